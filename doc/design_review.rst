@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first OUT edge comes later than half a period after EN (1782 ps against 1733 ps on a trial ring at 0.9 V). An EN to OUT path delay over a toggle every half period makes Icarus merge the first two edges or shift every later edge by the latency.
+     - high
+     - Only the first edge carries the EN to OUT path delay. Every later half period is timed from the previous OUT edge. Playback compares the first three edges at 1.6 V and at a setting where the latency exceeds half a period.
+     - Not built yet (``urchin:verilog_model``).
+   * - R2
+     - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
+     - high
+     - S to X is written as two groups like the kit's, positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0.
+     - Not built yet (``urchin:cells:mux2_1``).
+   * - R3
+     - A corner without a temperature renders an empty ``.temp`` card, and ngspice then runs at 0 C without a warning. The inv_2 delays move by less than the arc bound, so the wrong corner would pass.
+     - high
+     - Decks are rendered under StrictUndefined. After each run the engine reads back the temperature and supply that ngspice used and fails on a mismatch.
+     - ``tests/test_engine.py``: rendering with a missing temperature, with a missing supply, and a read-back mismatch.
+   * - R4
+     - Refinement every 0.05 V below 0.6 V would put knots at 0.45 V and 0.55 V, two of the unseen proof points, where PCHIP has no error by construction.
+     - high
+     - The fit keeps the 0.1 V knots and may add knots only at quarter-step probe points. A test asserts that knots and unseen points are disjoint.
+     - Not built yet (``urchin:kvco_fit``).
+   * - R5
+     - The spread of single periods is set by time-step quantisation, so the 0.4 V and 0.5 V points never reach a 0.1% spread, and a step fine enough everywhere costs 31 to 59 core-minutes.
+     - high
+     - Settling is judged by the drift of the mean of the last four periods against the four before, at 0.5%. Scatter without drift halves the step. The step is set per VCTRL band from a predicted period.
+     - The settling rule in ``urchin_ring/measure.py`` with ``tests/test_measure.py``, and the nominal sweep at tt 27 C 1.8 V.
+   * - R6
+     - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
+     - medium
+     - One instance name, ``u_vco``, in the SDF, the enable-and-select design and the testbench, annotated from the parent scope. The read script fails unless every IOPATH is annotated.
+     - Not built yet (``urchin:sdf_read``).
+   * - R7
+     - A worker killed by a segfault breaks a plain process pool, which fails every pending job and names no deck.
+     - medium
+     - The engine records only the jobs in flight, starts a new pool for the rest and reruns those jobs one at a time to name the one that kills its worker.
+     - ``tests/test_engine.py``: a deck that kills its worker.
+   * - R8
+     - At -40 C and 0.4 V the bias NMOS draws far less than at 27 C, so the README window holds too few periods. The macro draws 0.29 nA against 5.86 nA, a factor of 19.9 (S3 below).
+     - medium
+     - The first window and step come from a period predicted by a DC run of the bias branch. The run stops on a count of periods and a count of extensions.
+     - The settling rule and the nominal sweep. The cold corner belongs to release 3 and is not built yet (``urchin:corners``).
+   * - R9
+     - libngspice keeps every transient in memory (10.9 MB per 10 ns run of a trial ring), so a 30-point circuit would reach gigabytes.
+     - medium
+     - Decks save only the vectors the reduction reads, and the engine destroys each plot after reducing it.
+     - The engine's plot destruction. Peak memory is a row of ``reports/budget.md``.
+   * - R10
+     - The CI budget left out sign-off runs, fault copies, the peer and half of the cell runs, which together reach 34 to 66 minutes.
+     - medium
+     - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores.
+     - The measured times in ``reports/budget.md``.
+
+Cases of the second reading
+---------------------------
+
+All five cases hold for the plan. None could be fixed in place, because each concerns a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The locked limits list only tt_025C_1v80 for the cells and tt_027C_1v80 for the macro. A release 3 corner whose refinement stops above its bound is still written, ``signoff`` never simulates it again, and the scaling check compares with those same tables. The kit comparison at tt_100C_1v80 is not configured either.
+     - high
+     - Every corner that gets a Liberty must be a corner of a sign-off configuration. A table that still misses the arc bound after the last refinement is not written, and the cell is listed.
+     - Not built yet (``urchin:corner_signoff``).
+   * - S2
+     - The macro's own Liberty delay and transition tables are never compared with ngspice. ``signoff`` runs a stand-in bench for the macro, and the timed paths read the macro SDF, which replaces the Liberty arc. Transposed axes or a wrong time unit would pass.
+     - high
+     - An own check of macro delay and transition against direct runs on and off the grid, at 5% or 2 ps. The timed paths run once without the macro SDF.
+     - Not built yet (``urchin:macro_liberty_check``).
+   * - S3
+     - The Verilog model has one half-period table per VCTRL setting while its SDF changes with the corner, so a cold-corner simulation keeps the nominal period. At 0.4 V the bias current at -40 C is 19.9 times lower than at 27 C.
+     - high
+     - The half-period table is indexed by corner and VCTRL. Playback adds the slowest and fastest corners.
+     - Not built yet (``urchin:verilog_corner_table``). Bias currents from ``tests/cases/review/vco_bias_*.sp``.
+   * - S4
+     - OUT rests high, so the only Liberty arc is EN rising to OUT falling. No table gives OUT's rise transition against load, so in OpenSTA the load on OUT has no effect on its rising edge.
+     - medium
+     - A second EN to OUT timing group for the rising edge of OUT, with its delay and rise_transition against load, and a timed path launched by that edge.
+     - Not built yet (``urchin:macro_rise_arc``). OUT at 1.800 V with EN low in ``tests/cases/review/vco_bias_*.sp``.
+   * - S5
+     - A linear k_volt misses between 1.5 V and 2.0 V. For inv_2 at 50 ps and 5 fF, the rise delay at 2.0 V is missed by 12.4% (5.5 ps) when fitted on 1.5 V and 1.8 V, and by 8.6% (3.8 ps) with the best three-point factor.
+     - medium
+     - Scaling is fitted per table entry on the logarithm of the value, with a term in the square of log VPWR and a cross term with temperature, and checked at the four corners left out of the fit.
+     - Not built yet (``urchin:scaling_fit``). Delays from ``tests/cases/review/inv_2_*.sp``.

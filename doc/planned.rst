@@ -1,0 +1,183 @@
+Parts not yet built
+===================
+
+The parts below are not built yet. Each section gives the rules that the findings in :doc:`design_review` set for the part, and each part stands on the pending list until it is built.
+
+The figures here come from short decks under ``tests/cases/review/``. The script ``tests/cases/review/cases.py`` writes them, runs each with ``ngspice -b`` (one thread, the continuous model includes of the tt section) and prints the tables below. It is run from the repository root as ``.venv/bin/python tests/cases/review/cases.py``.
+
+Kvco fit
+--------
+
+The fit keeps the 0.1 V knots of the sweep. Refinement is decided on probe points at quarter steps (0.425 V, 0.475 V and so on) and may add knots only there, so the unseen points at the midpoints are never knots (R4). A test asserts that the two sets are disjoint.
+
+Cell Liberty
+------------
+
+The select arc of sky130_fd_sc_hd__mux2_1 is written as two timing groups, as the kit writes it: positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0 (R2). A merged non_unate group is never written.
+
+Refinement aims at half the arc bound (2.5% or 1 ps) at every midpoint. If a midpoint still misses the arc bound itself (5% or 2 ps) after the last refinement, the cell is left out of that corner's Liberty and listed by name with its error (for example ``cells_plain:liberty:sky130_fd_sc_hd__inv_2/tt_n40C_1v50/present``). No release is cut while such a row stands (S1).
+
+Release 3 corners
+-----------------
+
+Every corner for which a Liberty is written must be a corner of a sign-off configuration, with its ``lib``, so that ``signoff`` simulates its delays and slews again on and between grid points (S1). The locked limits list only tt_025C_1v80 for the cells and tt_027C_1v80 for the macro, so the nine release 3 corners and tt_100C_1v80 must be added to the locked limits before release 3 is built. ``make release`` fails when a written Liberty has a corner that no configuration lists. tt_100C_1v80 is a corner of both cell configurations, so that the reference check compares with the kit's tables at both kit corners.
+
+The tables of a corner serve as the reference of the scaling check only after that corner passes ``signoff``.
+
+The window and step of a cold-corner VCO run come from the period predicted by a DC run of the bias branch (R8). At 0.4 V the bias NMOS draws 19.9 times less at -40 C than at 27 C (see the table under Verilog model).
+
+Macro Liberty
+-------------
+
+With EN low, the NAND holds the ring and OUT rests high. OUT was at 1.800 V at VPWR 1.8 V, at VCTRL 0.4 V and 0.9 V and at -40 C, 27 C and 85 C (decks ``vco_bias_tt_n40C_1v80.sp``, ``vco_bias_tt_027C_1v80.sp`` and ``vco_bias_tt_085C_1v80.sp``). The first OUT edge after EN rises is therefore a fall and the second a rise. The macro Liberty holds one EN to OUT timing group for each (S4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Edge of OUT
+     - Sense
+     - Tables
+   * - first
+     - first fall after EN rises
+     - negative_unate
+     - cell_fall, fall_transition
+   * - second
+     - first rise after EN rises
+     - positive_unate
+     - cell_rise, rise_transition
+
+Both groups are indexed by EN transition and OUT load at VCTRL 0.9 V, and their senses are written as measured. The own macro pin check compares the sense of both groups.
+
+An own check compares the delay and transition tables of both groups with direct ngspice runs of the macro netlist, at one grid point and off the grid in each axis and in both, including the last interval, at 5% or 2 ps (S2). It reads the time and capacitance units from the header of the written file. Its tests include a table with the slew and load axes swapped and a table written 1000 times too small, and both must fail. ``signoff`` runs only a stand-in bench for the macro, so this check is the only comparison of these tables with ngspice.
+
+Verilog model
+-------------
+
+Only the first OUT edge carries the EN to OUT path delay. Every later half period is timed from the previous OUT edge (R1).
+
+The half-period table is indexed by corner and VCTRL setting (S3). A parameter ``CORNER`` selects the corner and takes the corner name used in the SDF file name (``tt_n40C_1v50`` in ``urchin_vco__tt_n40C_1v50__VCTRL.sdf``). A corner or setting with no entry stops elaboration with an error, and the nominal period is never used in its place.
+
+Playback covers the slowest and the fastest corner beside the nominal one. They are chosen from the measured periods at each setting, not from the corner names, because the bias current rises with temperature at both settings below.
+
+.. list-table:: Bias NMOS drain current with EN low, VPWR 1.8 V (``@m.xdut.xbias_n.msky130_fd_pr__nfet_01v8[id]``, DC)
+   :header-rows: 1
+
+   * - Temperature
+     - At 0.4 V
+     - At 0.9 V
+     - 27 C current over this one, 0.4 V
+     - Same at 0.9 V
+   * - -40 C
+     - 0.294 nA
+     - 41.50 uA
+     - 19.92
+     - 1.151
+   * - 27 C
+     - 5.855 nA
+     - 47.76 uA
+     - 1
+     - 1
+   * - 85 C
+     - 31.11 nA
+     - 51.81 uA
+     - 0.188
+     - 0.922
+
+The decks are ``vco_bias_tt_n40C_1v80.sp``, ``vco_bias_tt_027C_1v80.sp`` and ``vco_bias_tt_085C_1v80.sp``. The stage current sources take the same VCTRL and the mirrored bias current, so the half period scales about inversely with this current. A table generated at 27 C would make the clock at -40 C and 0.4 V roughly 20 times too fast, and about 5 times too slow at 85 C. The ring period itself was not simulated at -40 C or 85 C.
+
+SDF and timed paths
+-------------------
+
+The SDF, the enable-and-select design and the Icarus testbench use one instance name, ``u_vco``, annotated from the parent scope. The read script fails unless every IOPATH of the SDF is annotated (R6).
+
+Every timed path is run twice in OpenSTA, once with the macro SDF and once without it, so that the macro's Liberty arcs are timed on their own (S2). The paths include one launched by a rising OUT edge through sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__clkbuf_8, which uses the second EN to OUT group (S4). Each path must agree with the transistor-level run within 10%.
+
+Scaling factors
+---------------
+
+Scaling is fitted separately for every entry of every delay and transition table (S5). With x = ln(VPWR / 1.8 V) and t = T - 27 C, the form is
+
+.. math::
+
+   \ln\frac{d}{d_\mathrm{nom}} = a\,x + b\,x^2 + c\,t + e\,x\,t
+
+where d_nom is the entry at tt_027C_1v80. The coefficients are fitted on tt_n40C_1v50, tt_n40C_2v00, tt_085C_1v50 and tt_085C_2v00. Four corners fix the four coefficients exactly, so the check at the other four corners (tt_027C_1v50, tt_027C_2v00, tt_n40C_1v80 and tt_085C_1v80) is the only test of the form. Every entry must agree there with the directly characterised table within 5% or 2 ps, and an entry that misses is listed with its error. The coefficients are published in a table beside the Liberty files, because Liberty's k_volt and k_temp give one linear factor per table kind. Those factors are written only for a table kind whose every entry passes in the linear form.
+
+The linear form already misses at one point of one table. The table gives sky130_fd_sc_hd__inv_2 from A to Y at 27 C with a 50 ps input ramp (20% to 80%), a 5 fF load and 50% delay thresholds (decks ``inv_2_tt_027C_1v50.sp``, ``inv_2_tt_027C_1v80.sp`` and ``inv_2_tt_027C_2v00.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - 1.5 V
+     - 1.8 V
+     - 2.0 V
+     - k_volt from 1.5 V and 1.8 V
+     - Its error at 2.0 V
+     - Best k_volt on all three
+     - Its worst residual
+     - Exponent of VPWR on all three
+     - Its worst residual
+   * - cell_fall
+     - 39.23 ps
+     - 30.25 ps
+     - 25.83 ps
+     - -0.989 /V
+     - -6.0% (-1.6 ps)
+     - -0.910 /V
+     - -4.2% at 2.0 V
+     - -1.450
+     - 0.2%
+   * - cell_rise
+     - 68.25 ps
+     - 50.74 ps
+     - 44.61 ps
+     - -1.150 /V
+     - -12.4% (-5.5 ps)
+     - -0.982 /V
+     - -8.6% (-3.8 ps) at 2.0 V
+     - -1.494
+     - -1.1%
+   * - fall_transition
+     - 19.72 ps
+     - 19.15 ps
+     - 18.90 ps
+     - -0.100 /V
+     - -0.8%
+     - -0.089 /V
+     - -0.5% at 2.0 V
+     - -0.149
+     - -0.1%
+   * - rise_transition
+     - 47.33 ps
+     - 33.30 ps
+     - 30.63 ps
+     - -1.404 /V
+     - -21.8% (-6.7 ps)
+     - -1.095 /V
+     - -15.1% (-4.6 ps) at 2.0 V
+     - -1.558
+     - -3.1%
+
+One linear factor cannot serve a whole table either. Over the four points run (50 ps and 500 ps ramps, 5 fF and 50 fF loads), the best three-point k_volt ranges from -0.09 /V (fall_transition, 50 ps, 5 fF) to -3.85 /V (cell_fall, 500 ps, 5 fF).
+
+A power law in VPWR alone fits the 27 C row within 5% or 2 ps at all 16 entries, but it does not carry across temperature. Fitted on the four extreme corners and checked at the other four, over the 16 entries of those four points (decks ``inv_2_CORNER.sp`` for all nine corners), the forms compare as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Entries that miss
+     - Worst error
+   * - (1 + k_volt dV)(1 + k_temp dT)
+     - 9 of 16
+     - -21.6% (-27.5 ps), cell_fall at 500 ps and 5 fF, tt_027C_1v50
+   * - a x + c t
+     - 6 of 16
+     - 23.6% (6.1 ps), cell_fall at 500 ps and 5 fF, tt_027C_2v00
+   * - a x + b x\ :sup:`2` + c t + e x t
+     - 1 of 16
+     - -13.8% (-8.5 ps), cell_fall at 500 ps and 5 fF, tt_n40C_1v80
+
+The entry that the last form misses has a slow input and a light load, so its delay is set by where the ramp crosses the switching threshold (127 ps at 1.5 V, 55 ps at 1.8 V and 26 ps at 2.0 V at 27 C). Entries of this kind are the likeliest to stay on the list.

@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+from urchin_ring import decks, engine
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def rc_deck(temp=27, vdd=1.8, resistance="1k", includes=()):
+    return decks.render("rc.sp.j2", folder=CASES, temp=temp, vdd=vdd, resistance=resistance, includes=list(includes))
+
+
+def rc_job(name, reduction="conftest:final_voltage", temp=27.0, vdd=1.8, **values):
+    return engine.Job(name, rc_deck(temp=values.pop("deck_temp", temp), vdd=values.pop("deck_vdd", vdd), **values),
+                      reduction, temp, vdd)
+
+
+# reductions, imported by name in the workers
+
+def final_voltage(reader, options):
+    return {"vout": float(reader.get("vout")[0])}
+
+
+final_voltage.version = 1
+
+
+def not_a_number(reader, options):
+    return {"vout": float(reader.get("vout")[0]) * float("nan")}
+
+
+not_a_number.version = 1
+
+
+def missing_vector(reader, options):
+    return {"vout": float(reader.get("nosuch")[0])}
+
+
+missing_vector.version = 1
+
+
+@pytest.fixture(scope="session")
+def rc_engine(tmp_path_factory):
+    with engine.Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs"), log=None) as running:
+        yield running

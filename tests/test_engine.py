@@ -1,0 +1,146 @@
+import numpy
+import pytest
+
+from conftest import CASES, rc_job
+from urchin_ring import corners, decks, engine, kit, netlist, paths
+
+
+def crossing(time, wave, level, rising):
+    above = wave >= level
+    index = numpy.flatnonzero(above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def delays(reader, options):
+    time, source, output = reader.get("time"), reader.get("v(a)"), reader.get("v(y)")
+    half = options["vdd"] / 2
+    return {
+        "fall": crossing(time, output, half, False) - crossing(time, source, half, True),
+        "rise": crossing(time, output, half, True) - crossing(time, source, half, False),
+    }
+
+
+delays.version = 1
+
+
+def inverter_job(name, model_lines, corner=corners.NOMINAL):
+    deck = decks.render("inv_delay.sp.j2", corner=corner.name, models=model_lines, temp=corner.temp, vdd=corner.vdd,
+                        cell=kit.cell_subckt("sky130_fd_sc_hd__inv_2"), load="5f")
+    return engine.Job(name, deck, f"{__name__}:delays", corner.temp, corner.vdd, (("vdd", corner.vdd),))
+
+
+# model loading
+
+def test_continuous_includes_match_whole_section(tmp_path):
+    models = kit.models("tt")
+    results = []
+
+    # a second circuit with the whole section in one libngspice takes far longer, so each gets its own engine
+    for name, lines in [("continuous", models.lines()), ("section", [f'.lib "{models.library}" tt'])]:
+        with engine.Engine(jobs=1, cache=False, run_root=tmp_path / name, log=None) as running:
+            [result] = running.run([inverter_job(name, lines)])
+        assert result.ok, result.error
+        results.append(result)
+
+    continuous, section = (result.value for result in results)
+    assert 5e-12 < continuous["fall"] < 100e-12
+    for edge in ("fall", "rise"):
+        assert continuous[edge] == pytest.approx(section[edge], rel=1e-9, abs=0)
+    print(f"model load and run: continuous {results[0].seconds:.2f} s, whole section {results[1].seconds:.2f} s")
+
+
+# supply and temperature
+
+VCO_VALUES = dict(corner="tt_027C_1v80", models=[], netlist="urchin_vco.spice", temp=27, vdd=1.8, vctrl=0.9,
+                  enable_at=1e-9, enable_ramp=50e-12, print_step="2p", stop="20n", max_step="2p", load="5f")
+
+
+@pytest.mark.parametrize("name", ["temp", "vdd"])
+@pytest.mark.parametrize("absent", [True, False], ids=["absent", "none"])
+def test_deck_without_temperature_or_supply_fails_to_render(name, absent):
+    values = dict(VCO_VALUES)
+    if absent:
+        del values[name]
+    else:
+        values[name] = None
+    with pytest.raises(decks.DeckError, match="vco_tran.sp.j2"):
+        decks.render("vco_tran.sp.j2", **values)
+
+
+def test_temperature_and_supply_are_read_back(rc_engine):
+    good, hot, low = rc_engine.run([
+        rc_job("good"),
+        rc_job("hot", temp=85.0, deck_temp=27),
+        rc_job("low", vdd=1.62, deck_vdd=1.8),
+    ])
+    assert good.ok and good.value["vout"] == pytest.approx(1.8 * (1 - numpy.exp(-1)), rel=1e-3)
+    assert not hot.ok and "TEMP = 27 C" in hot.error and "85 C" in hot.error
+    assert not low.ok and "vpwr is 1.8 V" in low.error and "1.62 V" in low.error
+
+
+# bad input
+
+def test_garbled_deck_is_named(rc_engine):
+    text = (CASES / "garbled.sp").read_text()
+    [result] = rc_engine.run([engine.Job("garbled", text, "conftest:final_voltage", 27.0, 1.8)])
+    assert not result.ok
+    assert result.error.startswith("job garbled failed (deck ")
+    assert "could not find a valid modelname" in result.error and "q7 out vpwr" in result.error
+    deck = result.error.split("(deck ")[1].split(")")[0]
+    assert open(deck).read() == text
+
+
+def test_missing_model_file_is_named(rc_engine, tmp_path):
+    missing = tmp_path / "models_missing.spice"
+    [result] = rc_engine.run([rc_job("no_models", includes=[missing])])
+    assert not result.ok
+    assert "job no_models" in result.error and f"included file {missing} does not exist" in result.error
+
+
+def test_undefined_subcircuit_is_named(rc_engine, tmp_path):
+    source = tmp_path / "macro.spice"
+    source.write_text((paths.NETLIST / "urchin_vco.spice").read_text())
+    [result] = rc_engine.run([rc_job("raw_macro", includes=[source])])
+    assert not result.ok and "job raw_macro" in result.error
+    assert ("no model or subcircuit defines sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, "
+            "sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1") in result.error
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.models("tt", kit="nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        netlist.flat(kit_name="nokit")
+
+
+# supervision
+
+def test_worker_killer_is_named_and_others_finish(tmp_path):
+    killer = decks.render("kills_worker.sp.j2", folder=CASES, temp=27, vdd=1.8)
+    jobs = [rc_job(f"rc{index}", resistance=f"{index + 1}k") for index in range(2)]
+    jobs += [engine.Job("killer", killer, "conftest:final_voltage", 27.0, 1.8)]
+    jobs += [rc_job(f"rc{index}", resistance=f"{index + 1}k") for index in range(2, 5)]
+    lines = []
+    with engine.Engine(jobs=2, cache=False, run_root=tmp_path, log=lines.append) as running:
+        results = running.run(jobs)
+
+    killed = results[2]
+    assert not killed.ok
+    assert killed.error.startswith(f"job killer killed its ngspice worker (deck {tmp_path}/isolated/killer/deck.sp)")
+    assert "quit" in killed.error
+    others = results[:2] + results[3:]
+    assert all(result.ok for result in others), [result.error for result in others]
+    vout = [result.value["vout"] for result in others]
+    assert vout == sorted(vout, reverse=True) and len(set(vout)) == 5
+    assert any(line.startswith("6/6 done, 0 cached, 1 failed: ") for line in lines)
+    assert any(": killer failed in " in line for line in lines)
+
+
+def test_non_finite_reduction_fails(rc_engine):
+    [result] = rc_engine.run([rc_job("nan", reduction="conftest:not_a_number")])
+    assert not result.ok and result.value is None
+    assert "reduction returned nan in value['vout']" in result.error
+
+
+def test_ngspice_version_comes_from_the_library(rc_engine):
+    assert rc_engine.ngspice_version().startswith("ngspice-")

@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from urchin_ring import corners, decks, measure, vco
+from urchin_ring.engine import Engine, Job
+
+NOMINAL = corners.NOMINAL
+
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    with Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs")) as engine:
+        yield engine
+
+
+@pytest.fixture(scope="module")
+def netlist_path(tmp_path_factory):
+    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
+
+
+def test_readme_window_takes_the_nearest_setting():
+    assert vco.readme_window(0.4) == 100e-6
+    assert vco.readme_window(0.44) == 100e-6
+    assert vco.readme_window(0.46) == 5e-6
+    assert vco.readme_window(1.55) == 5e-9
+
+
+def test_band_step_is_a_250th_of_the_band_floor():
+    index, step = vco.band(1.1e-9)
+    assert index == -18 and step == pytest.approx(1e-9 / 250)
+    index, step = vco.band(3.0e-9)
+    assert index == -18 and step <= 3.0e-9 / 250
+    assert vco.band(3.2e-9)[0] == -17
+
+
+def test_prediction_scales_inversely_with_bias_current():
+    bias = {"vctrl": [0.4, 0.9, 1.6], "bias_current": [1e-9, 1e-5, 4e-5]}
+    predicted = vco.predict_periods([0.4, 0.9, 1.6], bias, 0.9, 1e-9)
+    assert predicted[0.9] == pytest.approx(1e-9)
+    assert predicted[0.4] == pytest.approx(1e-5)
+    assert predicted[1.6] == pytest.approx(0.25e-9)
+    with pytest.raises(vco.SweepError):
+        vco.predict_periods([0.9], {"vctrl": [0.4, 0.9], "bias_current": [0.0, 1e-5]}, 0.9, 1e-9)
+
+
+def test_window_holds_twenty_predicted_periods():
+    points = vco.plan([0.4, 1.6], {0.4: 1e-5, 1.6: 0.2e-9})
+    assert points[0].window >= 20 * 1e-5
+    assert points[1].window == 5e-9
+
+
+def test_rc_step_rise_time_matches_the_hand_value(simulator):
+    r1, r2, c1, vdd = 1e3, 2e3, 0.7e-12, 1.8
+    deck = decks.render("rc_step.sp.j2", temp=27, vdd=vdd, ramp=0.2e-9, width=3e-9, period=6e-9, r1=r1, r2=r2, c1=c1,
+                        step=1e-12, stop=3e-9)
+    result = simulator.run([Job("rc step", deck, "tests.test_vco:reduce_rise", 27.0, vdd, (("final", vdd * r2 / (r1 + r2)),))])[0]
+    assert result.ok, result.error
+    tau = r1 * r2 / (r1 + r2) * c1
+    # Lab 1, section P1: t_r = tau ln 9; the 0.2 ns input ramp adds about 1%
+    assert result.value["rise_time"] == pytest.approx(tau * math.log(9), rel=0.02)
+
+
+def reduce_rise(reader, options):
+    final = float(options["final"])
+    return {"rise_time": measure.edge_time(reader.get("time"), reader.get("v(out)"), 0.1 * final, 0.9 * final)}
+
+
+reduce_rise.version = 1
+
+
+def test_bias_current_agrees_with_a_dc_run_of_the_bias_branch(simulator, netlist_path):
+    dc = vco.bias_currents(simulator, NOMINAL, netlist_path)
+    at = dc["vctrl"].index(min(dc["vctrl"], key=lambda value: abs(value - 0.9)))
+    point = vco.Point(0.9, 1.1e-9, 25e-9, 4e-12, -18)
+    vco.settle(simulator, NOMINAL, [point], netlist_path)
+    assert point.ok, point.error
+    figures = point.figures(NOMINAL.vdd)
+    assert figures["bias_current_a"] == pytest.approx(dc["bias_current"][at], rel=0.05)
+    # supply current holds the bias branch, the ring and the buffers, so it must exceed the bias current
+    assert figures["supply_current_a"] > figures["bias_current_a"]
+    assert figures["power_w"] == pytest.approx(figures["supply_current_a"] * 1.8)

@@ -1,0 +1,52 @@
+import argparse
+import shlex
+import sys
+
+from . import corners, engine, netlist, paths, report, vco
+
+
+def datasheet(arguments):
+    corner = corners.parse(arguments.corner)
+    folder = paths.BUILD / "datasheet" / corner.name
+    netlist_path = vco.flat_netlist()
+    netlist.write_flat(paths.BUILD / "signoff" / f"{netlist.MACRO}.spice")
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        sweep = vco.control_sweep(simulator, corner, netlist_path=netlist_path)
+        record = report.run_record(" ".join(["urchin", *map(shlex.quote, sys.argv[1:])]), simulator.ngspice_version(), corner.process)
+    data = report.sweep_json(corner, sweep, record, vco.LOAD)
+    committed = paths.REPORTS / f"sweep_{corner.name}.md" if arguments.report else None
+    print(report.write_sweep(data, folder, committed))
+    failed = [point for point in data["points"] if not point["ok"]]
+    return 1 if failed else 0
+
+
+def write_netlist(arguments):
+    print(netlist.write_flat(arguments.path))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="urchin")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sheet = commands.add_parser("datasheet", help="sweep the macro at one corner and write its datasheet")
+    sheet.add_argument("--corner", default=corners.NOMINAL.name)
+    sheet.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    sheet.add_argument("--no-cache", action="store_true")
+    sheet.add_argument("--no-report", dest="report", action="store_false", help="leave reports/ untouched")
+    sheet.set_defaults(handler=datasheet)
+
+    flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
+    flat.add_argument("path")
+    flat.set_defaults(handler=write_netlist)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (vco.SweepError, engine.EngineError if hasattr(engine, "EngineError") else vco.SweepError) as error:
+        print(f"urchin: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

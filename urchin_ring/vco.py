@@ -1,0 +1,251 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from . import decks, kit, measure, netlist, paths
+from .engine import Job
+
+BIAS_DEVICE = "@m.xdut.xbias_n.msky130_fd_pr__nfet_01v8[id]"
+LOAD = 20e-15
+REFERENCE_VCTRL = 0.9
+STEPS_PER_PERIOD = 250
+PROOF_LIMIT = 0.002
+MAX_WINDOW_DOUBLINGS = 4
+MAX_STEP_HALVINGS = 4
+ENABLE_AT = 20e-12
+ENABLE_RAMP = 50e-12
+
+# transient windows of the reference README, by control voltage
+README_WINDOWS = {0.4: 100e-6, 0.5: 5e-6, 0.6: 500e-9, 0.7: 50e-9, 0.8: 20e-9, 0.9: 10e-9, 1.0: 5e-9,
+                  1.1: 5e-9, 1.2: 5e-9, 1.3: 5e-9, 1.4: 5e-9, 1.5: 5e-9, 1.6: 5e-9}
+
+CONTROL_SWEEP = tuple(round(0.4 + 0.1 * index, 2) for index in range(13))
+
+
+class SweepError(Exception):
+    pass
+
+
+def readme_window(vctrl):
+    nearest = min(README_WINDOWS, key=lambda known: (abs(known - vctrl), known))
+    return README_WINDOWS[nearest]
+
+
+def band(period):
+    """Half-decade band of a period, and the step that serves the whole band."""
+    index = math.floor(2 * math.log10(period))
+    return index, 10 ** (index / 2) / STEPS_PER_PERIOD
+
+
+def flat_netlist(folder=None):
+    folder = folder or paths.BUILD / "netlist"
+    return netlist.write_flat(folder / f"{netlist.MACRO}.spice")
+
+
+def tran_deck(corner, vctrl, window, max_step, netlist_path, load=LOAD):
+    return decks.render("vco_tran.sp.j2", corner=corner.name, vctrl=f"{vctrl:g}", models=kit.models(corner.process).lines(),
+                        netlist=str(netlist_path), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", enable_at=ENABLE_AT,
+                        enable_ramp=ENABLE_RAMP, load=f"{load:g}", print_step=f"{max_step:.6g}", stop=f"{window:.6g}",
+                        max_step=f"{max_step:.6g}")
+
+
+def bias_deck(corner, netlist_path, start=0.4, stop=1.6, step=0.05, load=LOAD):
+    return decks.render("vco_bias.sp.j2", corner=corner.name, models=kit.models(corner.process).lines(), netlist=str(netlist_path),
+                        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", vctrl_start=f"{start:g}", vctrl_stop=f"{stop:g}",
+                        vctrl_step=f"{step:g}", load=f"{load:g}")
+
+
+def reduce_wave(reader, options):
+    time = reader.get("time")
+    out = reader.get("v(out)")
+    supply = -reader.get("i(vpwr)")
+    bias = reader.get(BIAS_DEVICE)
+    vdd = float(options["vdd"])
+    rises = measure.crossings(time, out, vdd / 2, "rise")
+    settled_from = rises[-2 * measure.GROUP - 1] if len(rises) > 2 * measure.GROUP else time[len(time) // 2]
+    window = time >= settled_from
+    charges, bias_charges = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        charges.append(measure.integral(time, supply, start, stop))
+        bias_charges.append(measure.integral(time, bias, start, stop))
+    return {"rise_times": [float(value) for value in rises], "swing": float(np.ptp(out[window])),
+            "supply_charge": charges, "bias_charge": bias_charges, "samples": int(len(time))}
+
+
+reduce_wave.version = 1
+
+
+def reduce_bias(reader, options):
+    return {"vctrl": [float(value) for value in reader.get("v(vctrl)")],
+            "bias_current": [float(value) for value in reader.get(BIAS_DEVICE)]}
+
+
+reduce_bias.version = 1
+
+
+@dataclasses.dataclass
+class Point:
+    vctrl: float
+    predicted_period: float
+    window: float
+    max_step: float
+    band: int
+    window_doublings: int = 0
+    step_halvings: int = 0
+    settling: measure.Settling | None = None
+    wave: dict | None = None
+    error: str | None = None
+    seconds: float = 0.0
+    runs: int = 0
+    peak_rss_mb: float = 0.0
+
+    @property
+    def ok(self):
+        return self.error is None and self.settling is not None and self.settling.settled
+
+    def figures(self, vdd):
+        periods = len(self.settling.periods)
+        period_time = sum(self.settling.periods)
+        supply = sum(self.wave["supply_charge"][-periods:]) / period_time
+        bias = sum(self.wave["bias_charge"][-periods:]) / period_time
+        return {"frequency_hz": self.settling.frequency, "bias_current_a": bias, "supply_current_a": supply, "power_w": supply * vdd}
+
+
+def wave_job(corner, point, netlist_path, max_step=None):
+    step = max_step or point.max_step
+    return Job(name=f"{corner.name} vctrl={point.vctrl:g} window={point.window:.3g} step={step:.3g}",
+               deck=tran_deck(corner, point.vctrl, point.window, step, netlist_path), reduction="urchin_ring.vco:reduce_wave",
+               temp=corner.temp, vdd=corner.vdd, options=(("vdd", corner.vdd),))
+
+
+def judge_wave(wave, vdd):
+    return measure.judge(wave["rise_times"], wave["swing"], vdd)
+
+
+def settle(engine, corner, points, netlist_path):
+    """Run every point until it settles, doubling its window on drift and halving its step on scatter."""
+    pending = [point for point in points if point.error is None and not point.ok]
+    while pending:
+        results = engine.run([wave_job(corner, point, netlist_path) for point in pending])
+        waiting = []
+        for point, result in zip(pending, results):
+            point.runs += 1
+            point.seconds += result.seconds
+            point.peak_rss_mb = max(point.peak_rss_mb, result.peak_rss_mb or 0.0)
+            if not result.ok:
+                point.error = result.error
+                continue
+            try:
+                point.wave, point.settling = result.value, judge_wave(result.value, corner.vdd)
+            except measure.MeasureError as error:
+                point.error = f"{result.job.name}: {error}"
+                continue
+            if point.settling.settled:
+                continue
+            if point.settling.action == "window" and point.window_doublings < MAX_WINDOW_DOUBLINGS:
+                point.window_doublings += 1
+                point.window *= 2
+                waiting.append(point)
+            elif point.settling.action == "step" and point.step_halvings < MAX_STEP_HALVINGS:
+                point.step_halvings += 1
+                point.max_step /= 2
+                waiting.append(point)
+            else:
+                point.error = (f"not settled after {point.window_doublings} window doublings and {point.step_halvings} step halvings: "
+                               f"{point.settling.reason}")
+        pending = waiting
+    return points
+
+
+def plan(vctrls, predicted):
+    points = []
+    for vctrl in vctrls:
+        period = predicted[vctrl]
+        index, step = band(period)
+        window = max(readme_window(vctrl), ENABLE_AT + ENABLE_RAMP + (measure.MIN_PERIODS + 2 * measure.GROUP) * period)
+        points.append(Point(vctrl, period, window, step, index))
+    return points
+
+
+def bias_currents(engine, corner, netlist_path):
+    result = engine.run([Job(name=f"{corner.name} bias branch", deck=bias_deck(corner, netlist_path),
+                             reduction="urchin_ring.vco:reduce_bias", temp=corner.temp, vdd=corner.vdd)])[0]
+    if not result.ok:
+        raise SweepError(result.error)
+    return result.value
+
+
+def predict_periods(vctrls, bias, reference_vctrl, reference_period):
+    """Period scales inversely with the bias current, from one measured period."""
+    known_vctrl, known_current = np.asarray(bias["vctrl"]), np.asarray(bias["bias_current"])
+    if np.any(known_current <= 0):
+        raise SweepError("bias branch current is not positive over the sweep")
+    log_current = np.log(known_current)
+    current = lambda vctrl: float(np.exp(np.interp(vctrl, known_vctrl, log_current)))
+    return {vctrl: reference_period * current(reference_vctrl) / current(vctrl) for vctrl in vctrls}
+
+
+def reference_period(engine, corner, netlist_path, vctrl=REFERENCE_VCTRL):
+    """The one period measured before any prediction exists, on the README's window and step."""
+    window = readme_window(vctrl)
+    point = Point(vctrl, window / 10, window, 1e-12, band(window / 10)[0])
+    settle(engine, corner, [point], netlist_path)
+    if not point.ok:
+        raise SweepError(f"reference point at vctrl {vctrl:g} V: {point.error}")
+    return float(np.mean(point.settling.periods))
+
+
+def prove_steps(engine, corner, points, netlist_path):
+    """Halve the step once at the fastest point of every band and compare the frequency."""
+    proofs = []
+    bands = sorted({point.band for point in points if point.ok})
+    for index in bands:
+        members = [point for point in points if point.ok and point.band == index]
+        fastest = min(members, key=lambda point: float(np.mean(point.settling.periods)))
+        proofs.append((index, fastest))
+    results = engine.run([wave_job(corner, point, netlist_path, point.max_step / 2) for _, point in proofs])
+    report = []
+    for (index, point), result in zip(proofs, results):
+        entry = {"band": index, "vctrl": point.vctrl, "max_step_s": point.max_step, "frequency_hz": point.settling.frequency}
+        if not result.ok:
+            entry.update(ok=False, error=result.error)
+        else:
+            try:
+                halved = judge_wave(result.value, corner.vdd)
+                entry["halved_frequency_hz"] = halved.frequency
+                entry["difference"] = abs(halved.frequency - point.settling.frequency) / point.settling.frequency
+                entry["ok"] = entry["difference"] <= PROOF_LIMIT
+                if not entry["ok"]:
+                    entry["error"] = f"halving the step moves frequency by {entry['difference']:.3%}, over {PROOF_LIMIT:.1%}"
+            except measure.MeasureError as error:
+                entry.update(ok=False, error=f"halved step: {error}")
+        report.append(entry)
+    return report
+
+
+def control_sweep(engine, corner, vctrls=CONTROL_SWEEP, netlist_path=None):
+    netlist_path = netlist_path or flat_netlist()
+    bias = bias_currents(engine, corner, netlist_path)
+    period = reference_period(engine, corner, netlist_path)
+    predicted = predict_periods(vctrls, bias, REFERENCE_VCTRL, period)
+    points = plan(vctrls, predicted)
+
+    # a band whose step fails its proof runs again at half the step
+    for attempt in range(MAX_STEP_HALVINGS + 1):
+        settle(engine, corner, points, netlist_path)
+        proofs = prove_steps(engine, corner, points, netlist_path)
+        failed = {entry["band"] for entry in proofs if not entry["ok"] and "halved_frequency_hz" in entry}
+        if not failed or attempt == MAX_STEP_HALVINGS:
+            break
+        for point in points:
+            if point.band in failed:
+                point.max_step /= 2
+                point.settling = point.wave = None
+
+    for entry in proofs:
+        if not entry["ok"]:
+            for point in points:
+                if point.band == entry["band"] and point.error is None:
+                    point.error = f"step of band {entry['band']} not proven: {entry['error']}"
+    return {"bias": bias, "reference_period_s": period, "points": points, "proofs": proofs}

@@ -1,0 +1,40 @@
+# urchin-ring
+
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. Every figure comes from the project's own ngspice runs through libngspice. The datasheet is measured over control voltage at the nominal corner (process tt, 27 C, VPWR 1.8 V). Liberty, Verilog and SDF for the macro and the six kit cells are planned, and `signoff/pending` lists every part that is not built yet.
+
+## Set-up and use
+
+On a fresh machine these two commands do all set-up. Each creates `.venv`, installs the package and runs:
+
+```
+make datasheet    # the control sweep at tt_027C_1v80, into build/datasheet/ and reports/
+make test         # the test suite
+```
+
+`make datasheet JOBS=2` limits the worker processes. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, loaded with ctypes from `/usr/local/lib` |
+| sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`) and kit cell netlists |
+| Python 3.11 with numpy, scipy, jinja2, matplotlib | the package, from PyPI |
+| `signoff` | the project's sign-off, configured in `signoff/*.toml` |
+
+`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built.
+
+The statement of work names InSpice for the peer simulation on a small sample. That peer is not built yet.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `urchin_ring/` | engine, cache, kit reader, measurements, the control sweep, reports, command line |
+| `decks/` | SPICE deck templates (jinja2) |
+| `netlist/urchin_vco.spice` | the macro netlist, device sizes as `.param` values |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `benches/` | `signoff` benches and their post scripts |
+| `reports/` | short committed reports, each naming the run that made it |
+| `doc/` | the method and the design review table |
+| `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
