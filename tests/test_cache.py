@@ -34,26 +34,26 @@ def test_failure_is_never_a_value(tmp_path):
 def test_engine_cache_follows_included_files(tmp_path):
     parameters = tmp_path / "load.spice"
     parameters.write_text(".param rload=1k\n")
-    database = tmp_path / "results.sqlite"
-
-    def run(*jobs):
-        with engine.Engine(jobs=2, cache=database, run_root=tmp_path / "runs", log=None) as running:
-            return running.run(list(jobs))
-
     job = rc_job("rc", resistance="{rload}", includes=[parameters])
     broken = rc_job("broken", reduction="conftest:missing_vector")
+    settings = dict(jobs=2, cache=tmp_path / "results.sqlite", run_root=tmp_path / "runs", log=None)
 
-    first, failed = run(job, broken)
+    with engine.Engine(**settings) as running:
+        first, failed = running.run([job, broken])
     assert first.ok and not first.cached
     assert not failed.ok and "no vector nosuch in plot tran1" in failed.error
 
     # unchanged
-    second, failed_again = run(job, broken)
+    with engine.Engine(**settings) as running:
+        second, failed_again = running.run([job, broken])
+        stored = running.cache.lookup(running.key(broken))
     assert second.cached and second.value == first.value
     assert not failed_again.cached and not failed_again.ok
+    assert not stored.ok and stored.value is None and stored.error == failed_again.error
 
     # edited include
     parameters.write_text(".param rload=2k\n")
-    [third] = run(job)
+    with engine.Engine(**settings) as running:
+        [third] = running.run([job])
     assert third.ok and not third.cached
     assert third.value["vout"] < first.value["vout"]

@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from conftest import CASES, rc_job
-from urchin_ring import corners, decks, engine, kit, netlist, paths
+from urchin_ring import corners, decks, engine, kit, netlist
 
 
 def crossing(time, wave, level, rising):
@@ -97,10 +97,8 @@ def test_missing_model_file_is_named(rc_engine, tmp_path):
     assert "job no_models" in result.error and f"included file {missing} does not exist" in result.error
 
 
-def test_undefined_subcircuit_is_named(rc_engine, tmp_path):
-    source = tmp_path / "macro.spice"
-    source.write_text((paths.NETLIST / "urchin_vco.spice").read_text())
-    [result] = rc_engine.run([rc_job("raw_macro", includes=[source])])
+def test_undefined_subcircuit_is_named(rc_engine):
+    [result] = rc_engine.run([rc_job("raw_macro", includes=[netlist.SOURCE])])
     assert not result.ok and "job raw_macro" in result.error
     assert ("no model or subcircuit defines sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, "
             "sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1") in result.error

@@ -23,9 +23,8 @@ LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so.0")
 TEMP_TOLERANCE = 1e-6
 VDD_TOLERANCE = 1e-9
 
-ERROR_LINE = re.compile(
-    r"\berror\b|could not find a valid modelname|unknown subckt|fatal|aborted|timestep too small|cannot recover",
-    re.IGNORECASE)
+ERROR_LINE = re.compile(r"\berror\b|could not find a valid modelname|unknown subckt|fatal|aborted|"
+                        r"timestep too small|cannot recover|is not a valid", re.IGNORECASE)
 ANALYSIS_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 INCLUDE_LINE = re.compile(r"""(?im)^[ \t]*\.(include|inc|lib)[ \t]+("[^"\n]*"|'[^'\n]*'|\S+)(?:[ \t]+(\S+))?""")
 CONTROL_BLOCK = re.compile(r"(?ims)^[ \t]*\.control\b.*?^[ \t]*\.endc\b")
@@ -292,7 +291,7 @@ def error_lines(lines):
 def check_output(job, lines):
     errors = error_lines(lines)
     if errors:
-        raise EngineError("ngspice reported " + " | ".join(errors[:4]))
+        raise EngineError("ngspice reported " + " | ".join(errors[:6]))
     temps = [float(match[1]) for line in lines for match in [ANALYSIS_LINE.search(line)] if match]
     if not temps:
         raise EngineError("no analysis ran")
@@ -369,15 +368,20 @@ def _simulate(job, run_root, folder=None):
 
 
 def killed_cause(log):
-    """What a worker's log says about why it ended, or a note that it left none."""
+    """What ngspice printed on stderr before its worker ended, or a note that it left nothing."""
     if not log.is_file():
         return "the worker ended without a word from ngspice (a crash or a signal)"
-    lines = _output_text(log.read_text(errors="replace").splitlines())
-    notes = error_lines(lines) + [line for line in lines if line.startswith("ngspice asked to exit")]
-    return " | ".join(notes[-4:]) or "ngspice gave no error before the worker ended"
+    lines = log.read_text(errors="replace").splitlines()
+    said = list(dict.fromkeys(line.removeprefix("stderr ") for line in lines if line.startswith("stderr ")))
+    ending = [line for line in lines if line.startswith("ngspice asked to exit")]
+    return " | ".join(said[-6:] + ending[-1:]) or "ngspice printed nothing on stderr before its worker ended"
 
 
 # parent side
+
+def failure(error, seconds=0.0):
+    return {"ok": False, "value": None, "error": error, "seconds": seconds, "peak_rss_mb": None}
+
 
 class Pool(concurrent.futures.ProcessPoolExecutor):
     # python 3.11 can leave the pool with no worker when workers retire at max_tasks_per_child
@@ -522,12 +526,17 @@ class Engine:
                 for future in finished:
                     index = running.pop(future)
                     try:
-                        yield index, future.result()
+                        outcome = future.result()
                     except BrokenProcessPool:
                         suspects.append(index)
                         broken, lost = True, lost + 1
+                        continue
+                    except Exception as error:
+                        outcome = failure(f"job {jobs[index].name} failed in its worker: {type(error).__name__}: {error}")
+                    yield index, outcome
             if broken:
-                self.log(f"a worker died with {lost} job(s) in flight, each will be rerun alone")
+                if lost:
+                    self.log(f"a worker died with {lost} job(s) in flight, each will be rerun alone")
                 self._discard_pool()
 
         # isolate
@@ -542,11 +551,8 @@ class Engine:
                 return pool.submit(_simulate, job, str(self.run_root), str(folder)).result()
             except BrokenProcessPool:
                 pass
+            except Exception as error:
+                return failure(f"job {job.name} failed in its worker: {type(error).__name__}: {error}")
         cause = killed_cause(folder / "deck.log")
-        return {
-            "ok": False,
-            "value": None,
-            "error": f"job {job.name} killed its ngspice worker (deck {folder / 'deck.sp'}): {cause}",
-            "seconds": time.monotonic() - start,
-            "peak_rss_mb": None,
-        }
+        return failure(f"job {job.name} killed its ngspice worker (deck {folder / 'deck.sp'}): {cause}",
+                       time.monotonic() - start)

@@ -1,0 +1,114 @@
+Method
+======
+
+The macro
+---------
+
+``urchin_vco`` (``netlist/urchin_vco.spice``) is a five-stage current-starved ring oscillator built from sky130_fd_pr devices and two kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VPWR
+     - supply
+     - 1.8 V nominal, 1.5 V to 2.0 V
+   * - VGND
+     - ground
+     -
+   * - VCTRL
+     - analog input
+     - control voltage, 0.4 V to 1.6 V
+   * - EN
+     - input
+     - ring enable, active high
+   * - OUT
+     - output
+     - oscillator output
+
+VCTRL drives the gate of the bias NMOS, whose drain feeds a diode-connected PMOS (net ``bp``). Every stage is a current-starved inverter: a PMOS source mirrored from ``bp``, the two switches, and an NMOS source whose gate is VCTRL. The loop is sky130_fd_sc_hd__nand2_1 (EN and stage 5), sky130_fd_sc_hd__inv_2, then stages 1 to 5. With EN low the NAND output is high and OUT rests high. Two inverters of sky130_fd_pr devices buffer stage 5 onto OUT. Bodies are tied inside the macro, so there are no VPB or VNB ports.
+
+Device sizes are ``.param`` values at the top of the netlist, in um (the kit's models set ``scale=1u``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Device
+     - W (um)
+     - L (um)
+   * - bias NMOS (``l_bias_n``)
+     - nfet_01v8
+     - 2
+     - 0.3
+   * - bias PMOS, diode connected
+     - pfet_01v8
+     - 4
+     - 0.3
+   * - stage NMOS source
+     - nfet_01v8
+     - 2
+     - 0.3
+   * - stage PMOS source
+     - pfet_01v8
+     - 4
+     - 0.3
+   * - stage NMOS switch
+     - nfet_01v8
+     - 0.8
+     - 0.15
+   * - stage PMOS switch
+     - pfet_01v8
+     - 1.6
+     - 0.15
+   * - first buffer
+     - nfet_01v8, pfet_01v8
+     - 0.65, 1.3
+     - 0.15
+   * - second buffer
+     - nfet_01v8, pfet_01v8
+     - 2, 4
+     - 0.15
+
+The sizes were chosen toward the reference README's figures at the datasheet load of 20 fF on OUT. The README does not give its own sizing, so its figures are compared and not gated.
+
+Simulation
+----------
+
+Every figure comes from ngspice 45 through libngspice, driven over ctypes by ``urchin_ring/engine.py``. One worker process holds one libngspice instance and runs one circuit at a time in its own run folder, with one ngspice thread. Decks are jinja2 templates in ``decks/`` rendered under StrictUndefined. A deck loads only the continuous part of its process section of ``libs.tech/combined/sky130.lib.spice`` (the section's ``.param`` lines and its ``continuous/`` includes). The legacy discrete includes of the section hold RF, vpp, SONOS and SRAM devices that nothing here uses, and they make each circuit load about 20 times slower.
+
+After every run the engine compares the temperature of each analysis and the dc value of the supply source ``vpwr`` with the corner, and fails on a mismatch. A run also fails on any ngspice error, a missing vector or a value that is not finite. Failed runs are never given a value. Results are cached in ``build/cache/results.sqlite`` under the SHA-256 of the deck, the digests of its included files, the ngspice version and the reduction.
+
+Control sweep
+-------------
+
+``urchin datasheet`` sweeps VCTRL from 0.4 V to 1.6 V in 0.1 V steps at the nominal corner (tt, 27 C, VPWR 1.8 V) with 20 fF on OUT. EN rises from 0 V to VPWR over 50 ps, starting at 20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - frequency
+     - the mean of the last eight periods between rising crossings of OUT at VPWR/2
+   * - bias current
+     - drain current of the bias NMOS, averaged over the same whole periods
+   * - supply current
+     - current drawn from VPWR, averaged over the same whole periods
+   * - power
+     - supply current times VPWR
+
+The window and step of every point come from a predicted period. One DC run of the bias branch (EN low) gives the bias current at every VCTRL, and the period of the reference point at 0.9 V is measured first on the reference README's window and a 1 ps step. Every other period is predicted as the reference period scaled inversely with the bias current. A point's window is the README's window for the nearest VCTRL, lengthened to hold twenty predicted periods. Its maximum step is set by its half-decade band of predicted period, at a 250th of the shortest period of the band.
+
+A point is settled when at least twelve periods follow the first, the mean of the last four periods differs from the mean of the four before them by less than 0.5%, and OUT swings over 90% of VPWR in the last eight periods. A point that is not settled is run again:
+
+- with twice the window when it has too few periods, too little swing, or a drift between the two groups larger than the spread within either group,
+- with half the step when the two groups differ by less than their own spread, because the spread then comes from time-step quantisation.
+
+Each of these is done at most four times. A point that is still not settled fails with its last drift and spread, and the command exits non-zero.
+
+Every band's step is proved once by rerunning the band's fastest point at half the step. The frequency must move by at most 0.2%. A band that fails is run again at half its step, at most four times, and a band that is never proved fails its points.
+
+The sweep writes ``build/datasheet/CORNER/sweep.json`` and ``sweep.md``, and ``reports/sweep_CORNER.md``. The run line of a report gives the command, the project commit, the ngspice version and a digest of the PDK files that were read.
