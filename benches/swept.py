@@ -66,7 +66,7 @@ def check_conditions(sweep, path, corner, vdd, temp, load):
         raise BenchError(f"{path} is for corner {sweep.get('corner')!r}, and this run is at {corner}")
     for key, wanted in (("vdd", vdd), ("temp", temp), ("load_f", load)):
         stated = number(sweep.get(key), f"{key} in {path}")
-        if not math.isclose(stated, wanted, rel_tol=1e-6, abs_tol=1e-12):
+        if not math.isclose(stated, wanted, rel_tol=1e-6):
             raise BenchError(f"{path} has {key} {stated:g}, and this run has {wanted:g}")
 
 

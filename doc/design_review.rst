@@ -24,7 +24,7 @@ Findings of the architecture review
      - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
      - high
      - S to X is written as two groups like the kit's, positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0.
-     - Not built yet (``urchin:cells:mux2_1``).
+     - Not built yet (``urchin:cells_plain:sky130_fd_sc_hd__mux2_1`` and ``urchin:cells_extracted:sky130_fd_sc_hd__mux2_1``).
    * - R3
      - A corner without a temperature renders an empty ``.temp`` card, and ngspice then runs at 0 C without a warning. The inv_2 delays move by less than the arc bound, so the wrong corner would pass.
      - high
@@ -44,7 +44,7 @@ Findings of the architecture review
      - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
      - medium
      - One instance name, ``u_vco``, in the SDF, the enable-and-select design and the testbench, annotated from the parent scope. The read script fails unless every IOPATH is annotated.
-     - Not built yet (``urchin:sdf_read``).
+     - Not built yet (``urchin:sta_reads_sdf_spef``).
    * - R7
      - A worker killed by a segfault breaks a plain process pool, which fails every pending job and names no deck.
      - medium
@@ -54,7 +54,7 @@ Findings of the architecture review
      - At -40 C and 0.4 V the bias NMOS draws far less than at 27 C, so the README window holds too few periods. The macro draws 0.29 nA against 5.86 nA, a factor of 19.9 (S3 below).
      - medium
      - The first window and step come from a period predicted by a DC run of the bias branch. The run stops on a count of periods and a count of extensions.
-     - The settling rule and the nominal sweep. The cold corner belongs to release 3 and is not built yet (``urchin:corners``).
+     - The settling rule and the nominal sweep. The cold corner belongs to release 3 and is not built yet (``urchin:release3:corners``).
    * - R9
      - libngspice keeps every transient in memory (10.9 MB per 10 ns run of a trial ring), so a 30-point circuit would reach gigabytes.
      - medium
@@ -84,7 +84,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - The locked limits list only tt_025C_1v80 for the cells and tt_027C_1v80 for the macro. A release 3 corner whose refinement stops above its bound is still written, ``signoff`` never simulates it again, and the scaling check compares with those same tables. The kit comparison at tt_100C_1v80 is not configured either.
      - high
      - Every corner that gets a Liberty must be a corner of a sign-off configuration. A table that still misses the arc bound after the last refinement is not written, and the cell is listed.
-     - Not built yet (``urchin:corner_signoff``).
+     - Not built yet (``urchin:release3:corner_signoff``).
    * - S2
      - The macro's own Liberty delay and transition tables are never compared with ngspice. ``signoff`` runs a stand-in bench for the macro, and the timed paths read the macro SDF, which replaces the Liberty arc. Transposed axes or a wrong time unit would pass.
      - high
@@ -104,4 +104,4 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - A linear k_volt misses between 1.5 V and 2.0 V. For inv_2 at 50 ps and 5 fF, the rise delay at 2.0 V is missed by 12.4% (5.5 ps) when fitted on 1.5 V and 1.8 V, and by 8.6% (3.8 ps) with the best three-point factor.
      - medium
      - Scaling is fitted per table entry on the logarithm of the value, with a term in the square of log VPWR and a cross term with temperature, and checked at the four corners left out of the fit.
-     - Not built yet (``urchin:scaling_fit``). Delays from ``tests/cases/review/inv_2_*.sp``.
+     - Not built yet (``urchin:release3:scaling_fit``). Delays from ``tests/cases/review/inv_2_*.sp``.

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -70,14 +72,28 @@ def reduce_rise(reader, options):
 reduce_rise.version = 1
 
 
-def test_bias_current_agrees_with_a_dc_run_of_the_bias_branch(simulator, netlist_path):
-    dc = vco.bias_currents(simulator, NOMINAL, netlist_path)
-    at = dc["vctrl"].index(min(dc["vctrl"], key=lambda value: abs(value - 0.9)))
+@pytest.fixture(scope="module")
+def settled(simulator, netlist_path):
     point = vco.Point(0.9, 1.1e-9, 25e-9, 4e-12, -18)
     vco.settle(simulator, NOMINAL, [point], netlist_path)
     assert point.ok, point.error
-    figures = point.figures(NOMINAL.vdd)
+    return point
+
+
+def test_bias_current_agrees_with_a_dc_run_of_the_bias_branch(simulator, netlist_path, settled):
+    dc = vco.bias_currents(simulator, NOMINAL, netlist_path)
+    at = dc["vctrl"].index(min(dc["vctrl"], key=lambda value: abs(value - 0.9)))
+    figures = settled.figures(NOMINAL.vdd)
     assert figures["bias_current_a"] == pytest.approx(dc["bias_current"][at], rel=0.05)
-    # supply current holds the bias branch, the ring and the buffers, so it must exceed the bias current
-    assert figures["supply_current_a"] > figures["bias_current_a"]
     assert figures["power_w"] == pytest.approx(figures["supply_current_a"] * 1.8)
+
+
+def test_supply_current_agrees_with_batch_ngspice(netlist_path, settled, tmp_path):
+    """The same deck in batch ngspice, averaged by its own meas over the same whole periods."""
+    start, stop = settled.wave["rise_times"][-9], settled.wave["rise_times"][-1]
+    deck = vco.tran_deck(NOMINAL, 0.9, settled.window, settled.max_step, netlist_path)
+    deck = deck.replace(".endc", f"meas tran supply avg i(vpwr) from={start!r} to={stop!r}\n.endc")
+    (tmp_path / "deck.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300).stdout
+    supply = -float(re.search(r"(?m)^supply\s+=\s+(\S+)", output)[1])
+    assert settled.figures(NOMINAL.vdd)["supply_current_a"] == pytest.approx(supply, rel=0.01)

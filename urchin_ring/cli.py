@@ -2,7 +2,7 @@ import argparse
 import shlex
 import sys
 
-from . import corners, engine, netlist, paths, report, vco
+from . import corners, decks, engine, kit, netlist, paths, report, vco
 
 
 def datasheet(arguments):
@@ -43,7 +43,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (vco.SweepError, engine.EngineError if hasattr(engine, "EngineError") else vco.SweepError) as error:
+    except (vco.SweepError, engine.EngineError, kit.KitError, decks.DeckError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

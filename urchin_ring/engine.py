@@ -410,7 +410,7 @@ class Progress:
 
 class Engine:
     def __init__(self, jobs=None, cache=True, run_root=paths.BUILD / "runs", circuits_per_worker=40, log=print):
-        self.workers = jobs or os.cpu_count()
+        self.workers = jobs or len(os.sched_getaffinity(0))
         self.run_root = Path(run_root).resolve()
         self.circuits_per_worker = circuits_per_worker
         self.log = log or (lambda text: None)
