@@ -2,21 +2,15 @@ import numpy
 import pytest
 
 from conftest import CASES, rc_job
-from urchin_ring import corners, decks, engine, kit, netlist
-
-
-def crossing(time, wave, level, rising):
-    above = wave >= level
-    index = numpy.flatnonzero(above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:])[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+from urchin_ring import corners, decks, engine, kit, measure, netlist
 
 
 def delays(reader, options):
     time, source, output = reader.get("time"), reader.get("v(a)"), reader.get("v(y)")
     half = options["vdd"] / 2
     return {
-        "fall": crossing(time, output, half, False) - crossing(time, source, half, True),
-        "rise": crossing(time, output, half, True) - crossing(time, source, half, False),
+        "fall": measure.crossings(time, output, half, "fall")[0] - measure.crossings(time, source, half, "rise")[0],
+        "rise": measure.crossings(time, output, half, "rise")[0] - measure.crossings(time, source, half, "fall")[0],
     }
 
 

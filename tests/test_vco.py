@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from urchin_ring import corners, decks, measure, vco
-from urchin_ring.engine import Engine, Job
+from urchin_ring.engine import Engine, Job, Result
 
 NOMINAL = corners.NOMINAL
 
@@ -97,3 +97,61 @@ def test_supply_current_agrees_with_batch_ngspice(netlist_path, settled, tmp_pat
     output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300).stdout
     supply = -float(re.search(r"(?m)^supply\s+=\s+(\S+)", output)[1])
     assert settled.figures(NOMINAL.vdd)["supply_current_a"] == pytest.approx(supply, rel=0.01)
+
+
+class FakeEngine:
+    """Answers every wave job from a function of the job's window and step."""
+
+    def __init__(self, answer):
+        self.answer, self.jobs = answer, []
+
+    def run(self, jobs):
+        results = []
+        for job in jobs:
+            self.jobs.append(job)
+            window = float(job.name.split("window=")[1].split()[0])
+            step = float(job.name.split("step=")[1].split()[0])
+            value = self.answer(window, step)
+            results.append(Result(job, value is not None, value, None if value else "failed run", False, 1.0, 50.0))
+        return results
+
+
+def wave(periods, swing=1.75):
+    times = np.concatenate(([1e-9], 1e-9 + np.cumsum(periods)))
+    return {"rise_times": list(times), "swing": swing, "supply_charge": [1e-15] * len(periods),
+            "bias_charge": [1e-16] * len(periods), "samples": 1000}
+
+
+def settle_one(answer):
+    point = vco.Point(0.9, 1e-9, 10e-9, 4e-12, -18)
+    vco.settle(FakeEngine(answer), NOMINAL, [point], "netlist.spice")
+    return point
+
+
+def test_short_window_is_doubled_until_periods_suffice():
+    point = settle_one(lambda window, step: wave(np.full(int(window / 1e-9), 1e-9)))
+    assert point.ok and point.window_doublings == 1 and point.window == 20e-9
+
+
+def test_scatter_halves_the_step():
+    scattered = np.array([1.0] * 5 + [1.02, 0.98, 1.0, 1.0, 1.04, 0.99, 1.0, 1.0]) * 1e-9
+    point = settle_one(lambda window, step: wave(scattered if step > 3e-12 else np.full(13, 1e-9)))
+    assert point.ok and point.step_halvings == 1 and point.max_step == 2e-12
+
+
+def test_point_that_never_settles_fails_with_its_drift():
+    drifting = np.linspace(1.0, 1.2, 13) * 1e-9
+    point = settle_one(lambda window, step: wave(drifting))
+    assert not point.ok and point.window_doublings == vco.MAX_WINDOW_DOUBLINGS
+    assert "drifts" in point.error
+
+
+def test_failed_run_fails_the_point_without_a_value():
+    point = settle_one(lambda window, step: None)
+    assert not point.ok and point.error == "failed run" and point.wave is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_proof_takes_the_fastest_point_of_a_band(order):
+    slow, fast = (settle_one(lambda window, step, period=period: wave(np.full(13, period))) for period in (1.2e-9, 1.1e-9))
+    assert vco.fastest([slow, fast][::order]) is fast

@@ -130,8 +130,9 @@ def settle(engine, corner, points, netlist_path):
         results = engine.run([wave_job(corner, point, netlist_path) for point in pending])
         waiting = []
         for point, result in zip(pending, results):
-            point.runs += 1
-            point.seconds += result.seconds
+            if not result.cached:
+                point.runs += 1
+                point.seconds += result.seconds
             point.peak_rss_mb = max(point.peak_rss_mb, result.peak_rss_mb or 0.0)
             if not result.ok:
                 point.error = result.error
@@ -196,14 +197,16 @@ def reference_period(engine, corner, netlist_path, vctrl=REFERENCE_VCTRL):
     return float(np.mean(point.settling.periods))
 
 
+def fastest(points):
+    return min(points, key=lambda point: float(np.mean(point.settling.periods)))
+
+
 def prove_steps(engine, corner, points, netlist_path):
     """Halve the step once at the fastest point of every band and compare the frequency."""
     proofs = []
     bands = sorted({point.band for point in points if point.ok})
     for index in bands:
-        members = [point for point in points if point.ok and point.band == index]
-        fastest = min(members, key=lambda point: float(np.mean(point.settling.periods)))
-        proofs.append((index, fastest))
+        proofs.append((index, fastest([point for point in points if point.ok and point.band == index])))
     results = engine.run([wave_job(corner, point, netlist_path, point.max_step / 2) for _, point in proofs])
     report = []
     for (index, point), result in zip(proofs, results):
