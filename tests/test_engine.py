@@ -136,3 +136,18 @@ def test_non_finite_reduction_fails(rc_engine):
 
 def test_ngspice_version_comes_from_the_library(rc_engine):
     assert rc_engine.ngspice_version().startswith("ngspice-")
+
+
+def each_plot(reader, options):
+    return {"vout": [float(reader.get("vout", plot)[0]) for plot in reader.plots]}
+
+
+each_plot.version = 1
+
+
+def test_alter_loop_gives_one_plot_per_point(rc_engine):
+    deck = decks.render("rc_alter.sp.j2", folder=CASES, temp=27, vdd=1.8, resistances=["1k", "2k", "500"])
+    [result] = rc_engine.run([engine.Job("rc alter", deck, f"{__name__}:each_plot", 27.0, 1.8)])
+    assert result.ok, result.error
+    expected = [1.8 * (1 - numpy.exp(-1e-9 / (resistance * 1e-12))) for resistance in (1e3, 2e3, 500)]
+    assert result.value["vout"] == pytest.approx(expected, rel=1e-3)

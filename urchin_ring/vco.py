@@ -16,6 +16,9 @@ MAX_STEP_HALVINGS = 4
 ENABLE_AT = 20e-12
 ENABLE_RAMP = 50e-12
 
+# the README's own step at 0.9 V (tran 1ps 10ns)
+REFERENCE_STEP = 1e-12
+
 # transient windows of the reference README, by control voltage
 README_WINDOWS = {0.4: 100e-6, 0.5: 5e-6, 0.6: 500e-9, 0.7: 50e-9, 0.8: 20e-9, 0.9: 10e-9, 1.0: 5e-9,
                   1.1: 5e-9, 1.2: 5e-9, 1.3: 5e-9, 1.4: 5e-9, 1.5: 5e-9, 1.6: 5e-9}
@@ -189,8 +192,7 @@ def predict_periods(vctrls, bias, reference_vctrl, reference_period):
 
 def reference_period(engine, corner, netlist_path, vctrl=REFERENCE_VCTRL):
     """The one period measured before any prediction exists, on the README's window and step."""
-    window = readme_window(vctrl)
-    point = Point(vctrl, window / 10, window, 1e-12, band(window / 10)[0])
+    point = Point(vctrl, math.nan, readme_window(vctrl), REFERENCE_STEP, 0)
     settle(engine, corner, [point], netlist_path)
     if not point.ok:
         raise SweepError(f"reference point at vctrl {vctrl:g} V: {point.error}")
