@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
+The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
 
 Findings of the architecture review
 -----------------------------------

@@ -14,7 +14,7 @@ Both give the same inv_2 delays to the last bit (fall 1.807579928e-11 s, rise 3.
 
 ## VCO sweep at tt_027C_1v80
 
-From `build/datasheet/tt_027C_1v80/sweep.json` of the CI run below (2 cores, no cache). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker. Step proofs are not counted, and a rerun that the cache served from a proof run counts neither.
+From `build/datasheet/tt_027C_1v80/sweep.json` of the CI run below (commit f6936b0, 2 cores, no cache). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker. Step proofs are not counted, and a rerun that the cache served from a proof run counts neither.
 
 | VCTRL (V) | Band | Max step | Runs | Seconds | Window doublings | Step halvings |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Peak resident memory of a worker was 93 MB to 95 MB over the whole sweep, with e
 
 ## CI
 
-A fresh clone with an empty HOME, `bash .ci/run` under `taskset -c 0,1`, no cache:
+A fresh clone of commit f6936b0 with an empty HOME, `bash .ci/run` under `taskset -c 0,1`, no cache:
 
 | Step | Time on 2 cores |
 |---|---|
