@@ -29,7 +29,7 @@ Findings of the architecture review
      - A corner without a temperature renders an empty ``.temp`` card, and ngspice then runs at 0 C without a warning. The inv_2 delays move by less than the arc bound, so the wrong corner would pass.
      - high
      - Decks are rendered under StrictUndefined. After each run the engine reads back the temperature and supply that ngspice used and fails on a mismatch.
-     - ``tests/test_engine.py``: rendering with a missing temperature, with a missing supply, and a read-back mismatch.
+     - ``tests/test_engine.py``: rendering with a missing temperature, with a missing supply, and a read-back mismatch. ``tests/test_cache.py``: a mismatched job served from a filled cache.
    * - R4
      - Refinement every 0.05 V below 0.6 V would put knots at 0.45 V and 0.55 V, two of the unseen proof points, where PCHIP has no error by construction.
      - high

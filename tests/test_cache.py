@@ -1,3 +1,5 @@
+import sqlite3
+
 import pytest
 
 from conftest import rc_job
@@ -22,13 +24,53 @@ def test_key_covers_every_input(name, changed):
 
 def test_failure_is_never_a_value(tmp_path):
     with cache.Cache(tmp_path / "results.sqlite") as store:
-        store.store("good", "good", True, {"vout": 1.0}, None, 0.5)
-        store.store("bad", "bad", False, None, "job bad failed: no analysis ran", 0.5)
+        store.store("good", "good", True, {"vout": 1.0}, None, 0.5, [27.0], 1.8)
+        store.store("bad", "bad", False, None, "job bad failed: no analysis ran", 0.5, None, None)
         assert store.value("good") == {"vout": 1.0}
         assert store.value("bad") is None
         assert store.lookup("bad").error == "job bad failed: no analysis ran"
         with pytest.raises(ValueError):
-            store.store("bad", "bad", True, {"vout": float("nan")}, None, 0.5)
+            store.store("bad", "bad", True, {"vout": float("nan")}, None, 0.5, [27.0], 1.8)
+
+
+@pytest.mark.parametrize("temps, supply", [
+    (None, 1.8), ([], 1.8), ([27.0, float("nan")], 1.8), (["27"], 1.8), ([True], 1.8),
+    ([27.0], None), ([27.0], float("inf")), ([27.0], "1.8"),
+])
+def test_pass_needs_its_conditions(tmp_path, temps, supply):
+    with cache.Cache(tmp_path / "results.sqlite") as store:
+        with pytest.raises(ValueError, match="read-back temperature and supply"):
+            store.store("good", "good", True, {"vout": 1.0}, None, 0.5, temps, supply)
+        assert store.lookup("good") is None
+
+
+def test_failure_never_replaces_a_pass(tmp_path):
+    with cache.Cache(tmp_path / "results.sqlite") as store:
+        store.store("rc", "good", True, {"vout": 1.0}, None, 0.5, [27.0], 1.8)
+        store.store("rc", "hot", False, None, "job hot failed: TEMP", 0.5, [27.0], 1.8)
+        assert store.lookup("rc") == cache.Entry("good", True, {"vout": 1.0}, None, (27.0,), 1.8, 0.5,
+                                                 store.lookup("rc").stored)
+
+        store.store("other", "bad", False, None, "job bad failed: no analysis ran", 0.5, None, None)
+        store.store("other", "good", True, {"vout": 2.0}, None, 0.5, [85.0, 85.0], 1.62)
+        entry = store.lookup("other")
+        assert entry.ok and entry.value == {"vout": 2.0} and entry.temps == (85.0, 85.0) and entry.supply == 1.62
+
+
+def test_older_layout_is_dropped(tmp_path):
+    path = tmp_path / "results.sqlite"
+    with sqlite3.connect(path) as connection:
+        connection.execute("create table results (key text primary key, name text not null, ok integer not null, "
+                           "value text, error text, seconds real not null, stored real not null)")
+        connection.execute("insert into results values ('rc', 'good', 1, '{\"vout\": 1.0}', null, 0.5, 0.0)")
+    connection.close()
+
+    with cache.Cache(path) as store:
+        assert store.lookup("rc") is None
+        store.store("rc", "good", True, {"vout": 1.0}, None, 0.5, [27.0], 1.8)
+    with cache.Cache(path) as store:
+        assert store.lookup("rc").temps == (27.0,)
+        assert store.connection.execute("pragma user_version").fetchone()[0] == cache.LAYOUT
 
 
 def test_engine_cache_follows_included_files(tmp_path):
@@ -57,3 +99,88 @@ def test_engine_cache_follows_included_files(tmp_path):
         [third] = running.run([job])
     assert third.ok and not third.cached
     assert third.value["vout"] < first.value["vout"]
+
+
+# read-back conditions on a hit
+
+def test_mismatched_job_fails_on_a_hit(tmp_path):
+    good = rc_job("good")
+    hot = rc_job("hot", temp=85.0, deck_temp=27.0)
+    low = rc_job("low", vdd=1.62, deck_vdd=1.8)
+    runs = tmp_path / "runs"
+    with engine.Engine(jobs=1, cache=False, run_root=runs, log=None) as running:
+        fresh = running.run([hot, low])
+    with engine.Engine(jobs=1, cache=tmp_path / "results.sqlite", run_root=runs, log=None) as running:
+        [filled] = running.run([good])
+        served = running.run([hot, low, good])
+        stored = running.cache.lookup(running.key(good))
+
+    assert filled.ok and not filled.cached
+    assert "TEMP = 27 C" in fresh[0].error and "85 C" in fresh[0].error
+    assert "vpwr is 1.8 V" in fresh[1].error and "1.62 V" in fresh[1].error
+    for result, expected in zip(served[:2], fresh):
+        assert not result.ok and result.cached and result.value is None
+        assert result.error == expected.error
+
+    # the failed hits leave the pass in place
+    assert served[2].ok and served[2].cached and served[2].value == filled.value
+    assert stored.ok and stored.value == filled.value and stored.temps == (27.0,) and stored.supply == 1.8
+
+
+NEAR = [
+    (dict(temp=27 + 2e-6), False),
+    (dict(temp=27 - 2e-6), False),
+    (dict(temp=27 + 0.5e-6), True),
+    (dict(temp=27 - 0.5e-6), True),
+    (dict(vdd=1.8 + 2e-9), False),
+    (dict(vdd=1.8 - 2e-9), False),
+    (dict(vdd=1.8 + 0.5e-9), True),
+    (dict(vdd=1.8 - 0.5e-9), True),
+]
+
+
+def test_hit_is_compared_at_the_tolerance(tmp_path):
+    jobs = [rc_job(f"near{index}", deck_temp=27.0, deck_vdd=1.8, **values) for index, (values, _) in enumerate(NEAR)]
+    runs = tmp_path / "runs"
+    with engine.Engine(jobs=1, cache=False, run_root=runs, log=None) as running:
+        fresh = running.run(jobs)
+    with engine.Engine(jobs=1, cache=tmp_path / "results.sqlite", run_root=runs, log=None) as running:
+        [filled] = running.run([rc_job("good")])
+        served = running.run(jobs)
+
+    assert filled.ok
+    assert [result.ok for result in fresh] == [passes for _, passes in NEAR]
+    assert [result.ok for result in served] == [passes for _, passes in NEAR]
+    assert all(result.cached for result in served)
+    assert [result.error for result in served] == [result.error for result in fresh]
+
+
+def test_failed_run_leaves_the_pass_of_its_batch(tmp_path):
+    good, hot = rc_job("good"), rc_job("hot", temp=85.0, deck_temp=27.0)
+    with engine.Engine(jobs=1, cache=tmp_path / "results.sqlite", run_root=tmp_path / "runs", log=None) as running:
+        first = running.run([good, hot])
+        [again] = running.run([good])
+    assert [result.ok for result in first] == [True, False] and not any(result.cached for result in first)
+    assert again.ok and again.cached
+
+
+@pytest.mark.parametrize("temps, supply", [
+    (None, 1.8), ("[]", 1.8), ("27", 1.8), ("[27", 1.8), ('["27"]', 1.8), ("[NaN]", 1.8), ("[1e999]", 1.8),
+    ('{"tran": 27}', 1.8), ("[27.0]", None), ("[27.0]", "1.8 V"), ("[27.0]", b"1.8"),
+])
+def test_unreadable_conditions_are_run_again(tmp_path, temps, supply):
+    good, hot = rc_job("good"), rc_job("hot", temp=85.0, deck_temp=27.0)
+    with engine.Engine(jobs=1, cache=tmp_path / "results.sqlite", run_root=tmp_path / "runs", log=None) as running:
+        [filled] = running.run([good])
+        key = running.key(good)
+        with running.cache.connection as connection:
+            connection.execute("update results set temps = ?, supply = ? where key = ?", (temps, supply, key))
+        garbled = running.cache.lookup(key)
+        served = running.run([hot, good])
+        repaired = running.cache.lookup(key)
+
+    assert filled.ok and garbled.ok and garbled.temps is None and garbled.supply is None
+    hot_result, good_result = served
+    assert not hot_result.ok and not hot_result.cached and "TEMP = 27 C" in hot_result.error
+    assert good_result.ok and not good_result.cached and good_result.value == filled.value
+    assert repaired.temps == (27.0,) and repaired.supply == 1.8

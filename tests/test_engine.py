@@ -40,7 +40,8 @@ def test_continuous_includes_match_whole_section(tmp_path):
     assert 5e-12 < continuous["fall"] < 100e-12
     for edge in ("fall", "rise"):
         assert continuous[edge] == pytest.approx(section[edge], rel=1e-9, abs=0)
-    print(f"model load and run: continuous {results[0].seconds:.2f} s, whole section {results[1].seconds:.2f} s")
+    for name, result in zip(("continuous", "whole section"), results):
+        print(f"model load and run, {name}: {result.seconds:.2f} s, worker peak memory {result.peak_rss_mb:.0f} MB")
 
 
 # supply and temperature
@@ -70,6 +71,33 @@ def test_temperature_and_supply_are_read_back(rc_engine):
     assert good.ok and good.value["vout"] == pytest.approx(1.8 * (1 - numpy.exp(-1)), rel=1e-3)
     assert not hot.ok and "TEMP = 27 C" in hot.error and "85 C" in hot.error
     assert not low.ok and "vpwr is 1.8 V" in low.error and "1.62 V" in low.error
+
+
+@pytest.mark.parametrize("temp, vdd, temps, supply, message", [
+    (27.0, 1.8, [27.0], 1.8, None),
+    (27.0, 1.8, [27.0 + 0.5e-6, 27.0 - 0.5e-6], 1.8 + 0.5e-9, None),
+    (27.0, 1.8, [27.0 + 2e-6], 1.8, "TEMP = 27.000002 C but the job asks for 27 C"),
+    (27.0, 1.8, [27.0 - 2e-6], 1.8, "TEMP = 26.999998 C but the job asks for 27 C"),
+    (27.0, 1.8, [27.0, 85.0], 1.8, "TEMP = 85 C"),
+    (27.0, 1.8, [85.0, 27.0], 1.8, "TEMP = 85 C"),
+    (27.0, 1.8, [27.0], 1.8 + 2e-9, "vpwr is 1.800000002 V but the job asks for 1.8 V"),
+    (27.0, 1.8, [27.0], 1.8 - 2e-9, "vpwr is 1.799999998 V but the job asks for 1.8 V"),
+    (27.0, 1.8, [], 1.8, "no analysis ran"),
+    (27.0, 1.8, None, 1.8, "no analysis ran"),
+    (27.0, 1.8, [27.0], None, "no voltage source named vpwr"),
+    (27.0, 1.8, [float("nan")], 1.8, "TEMP = nan C"),
+    (27.0, 1.8, [27.0], float("nan"), "vpwr is nan V"),
+    (None, 1.8, [27.0], 1.8, "not both numbers"),
+    (27.0, "1.8", [27.0], 1.8, "not both numbers"),
+    (float("nan"), 1.8, [27.0], 1.8, "the job asks for nan C"),
+])
+def test_conditions_are_compared(temp, vdd, temps, supply, message):
+    job = engine.Job("rc", "", "conftest:final_voltage", temp, vdd)
+    if message is None:
+        engine.check_conditions(job, temps, supply)
+    else:
+        with pytest.raises(engine.EngineError, match=message):
+            engine.check_conditions(job, temps, supply)
 
 
 # bad input

@@ -5,6 +5,7 @@ import dataclasses
 import importlib
 import math
 import multiprocessing
+import numbers
 import os
 import re
 import resource
@@ -288,24 +289,48 @@ def error_lines(lines):
     return found
 
 
-def check_output(job, lines):
+def check_output(lines):
     errors = error_lines(lines)
     if errors:
         raise EngineError("ngspice reported " + " | ".join(errors[:6]))
-    temps = [float(match[1]) for line in lines for match in [ANALYSIS_LINE.search(line)] if match]
-    if not temps:
-        raise EngineError("no analysis ran")
-    wrong = [temp for temp in temps if abs(temp - job.temp) > TEMP_TOLERANCE]
-    if wrong:
-        raise EngineError(f"ngspice ran an analysis at TEMP = {wrong[0]:g} C but the job asks for {job.temp:g} C")
 
 
-def check_supply(job, session):
+def analysis_temps(lines):
+    """The temperature of every analysis that ngspice reports in its output."""
+    temps = []
+    for line in lines:
+        match = ANALYSIS_LINE.search(line)
+        if match:
+            try:
+                temps.append(float(match[1]))
+            except ValueError:
+                raise EngineError(f"ngspice printed an unreadable analysis temperature: {line.strip()}") from None
+    return temps
+
+
+def read_supply(session):
+    """The dc value of the source vpwr, or None when the deck has no such source."""
     supply = session.vector("@vpwr[dc]")
     if supply is None or len(supply) != 1:
+        return None
+    return float(supply[0])
+
+
+def check_conditions(job, temps, supply):
+    """Fail unless every analysis ran at the job's temperature and vpwr is at the job's supply."""
+    if not all(isinstance(value, numbers.Real) for value in (job.temp, job.vdd)):
+        raise EngineError(f"the job asks for TEMP = {job.temp!r} and vdd = {job.vdd!r}, which are not both numbers")
+    if not temps:
+        raise EngineError("no analysis ran")
+
+    # written as "not within" so that a nan is a mismatch and never a pass
+    wrong = [temp for temp in temps if not abs(temp - job.temp) <= TEMP_TOLERANCE]
+    if wrong:
+        raise EngineError(f"ngspice ran an analysis at TEMP = {wrong[0]:.10g} C but the job asks for {job.temp:.10g} C")
+    if supply is None:
         raise EngineError("the deck has no voltage source named vpwr")
-    if abs(supply[0] - job.vdd) > VDD_TOLERANCE:
-        raise EngineError(f"vpwr is {supply[0]:.9g} V but the job asks for {job.vdd:g} V")
+    if not abs(supply - job.vdd) <= VDD_TOLERANCE:
+        raise EngineError(f"vpwr is {supply:.12g} V but the job asks for {job.vdd:.12g} V")
 
 
 def _simulate(job, run_root, folder=None):
@@ -318,7 +343,7 @@ def _simulate(job, run_root, folder=None):
     deck.write_text(job.deck)
     log.unlink(missing_ok=True)
 
-    value, cause = None, None
+    value, cause, temps, supply = None, None, None, None
     try:
         session = _ngspice()
         session.log = log
@@ -327,8 +352,9 @@ def _simulate(job, run_root, folder=None):
         before = set(session.plots())
         lines = _output_text(session.command(f"source {deck}"))
         plots = [plot for plot in session.plots() if plot not in before]
-        check_output(job, lines)
-        check_supply(job, session)
+        check_output(lines)
+        temps, supply = analysis_temps(lines), read_supply(session)
+        check_conditions(job, temps, supply)
         reduction = load_reduction(job.reduction)
         value = clean(reduction(Reader(session, plots), dict(job.options)))
         if not isinstance(value, dict):
@@ -362,6 +388,8 @@ def _simulate(job, run_root, folder=None):
         "ok": cause is None,
         "value": value,
         "error": error,
+        "temps": temps,
+        "supply": supply,
         "seconds": time.monotonic() - start,
         "peak_rss_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
     }
@@ -380,7 +408,8 @@ def killed_cause(log):
 # parent side
 
 def failure(error, seconds=0.0):
-    return {"ok": False, "value": None, "error": error, "seconds": seconds, "peak_rss_mb": None}
+    return {"ok": False, "value": None, "error": error, "temps": None, "supply": None, "seconds": seconds,
+            "peak_rss_mb": None}
 
 
 class Pool(concurrent.futures.ProcessPoolExecutor):
@@ -401,7 +430,7 @@ class Progress:
         self.done += 1
         self.cached += result.cached
         self.failed += not result.ok
-        state = "cached" if result.cached else "ok" if result.ok else "failed"
+        state = "failed" if not result.ok else "cached" if result.cached else "ok"
         self.log(f"{self.done}/{self.total} done, {self.cached} cached, {self.failed} failed: "
                  f"{result.job.name} {state} in {result.seconds:.1f} s")
         if not result.ok:
@@ -483,8 +512,14 @@ class Engine:
             if self.cache is not None:
                 keys[index] = self.key(job, files, digests)
                 entry = self.cache.lookup(keys[index])
-                if entry is not None and entry.ok:
-                    results[index] = Result(job, True, entry.value, None, True, entry.seconds, None)
+
+                # an entry whose conditions are missing or unreadable is run again
+                if entry is not None and entry.ok and entry.temps is not None and entry.supply is not None:
+                    try:
+                        check_conditions(job, entry.temps, entry.supply)
+                        results[index] = Result(job, True, entry.value, None, True, entry.seconds, None)
+                    except EngineError as error:
+                        results[index] = self._rejected(job, str(error), cached=True)
                     progress.finished(results[index])
                     continue
             pending.append(index)
@@ -495,16 +530,20 @@ class Engine:
             result = Result(jobs[index], outcome["ok"], outcome["value"], outcome["error"], False,
                             outcome["seconds"], outcome["peak_rss_mb"])
             if self.cache is not None:
-                self.cache.store(keys[index], result.job.name, result.ok, result.value, result.error, result.seconds)
+                self.cache.store(keys[index], result.job.name, result.ok, result.value, result.error, result.seconds,
+                                 outcome["temps"], outcome["supply"])
             results[index] = result
             progress.finished(result)
         return results
 
-    def _rejected(self, job, cause):
+    def _rejected(self, job, cause, cached=False):
         kept = self.run_root / "failed" / f"{slug(job.name)}.sp"
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text(job.deck)
-        return Result(job, False, None, f"job {job.name} failed (deck {kept}): {cause}", False, 0.0, None)
+
+        # nothing ran, so a log left by an earlier run of the same name must not sit beside the deck
+        kept.with_suffix(".log").unlink(missing_ok=True)
+        return Result(job, False, None, f"job {job.name} failed (deck {kept}): {cause}", cached, 0.0, None)
 
     def _supervise(self, jobs):
         """(position, outcome) for every job as it finishes, keeping one job in flight per worker."""
