@@ -79,7 +79,7 @@ Simulation
 
 Every figure comes from ngspice 45 through libngspice, driven over ctypes by ``urchin_ring/engine.py``. One worker process holds one libngspice instance and runs one circuit at a time in its own run folder, with one ngspice thread. Decks are jinja2 templates in ``decks/`` rendered under StrictUndefined. A deck loads only the continuous part of its process section of ``libs.tech/combined/sky130.lib.spice`` (the section's ``.param`` lines and its ``continuous/`` includes). The legacy discrete includes of the section hold RF, vpp, SONOS and SRAM devices that nothing here uses. With them an inv_2 circuit took 10.8 s to 13.0 s to load and run, against 0.26 s to 0.64 s without, and both gave the same delays (``reports/budget.md``).
 
-After every run the engine compares the temperature of each analysis and the dc value of the supply source ``vpwr`` with the corner, and fails on a mismatch. A run also fails on any ngspice error, a missing vector or a value that is not finite. Failed runs are never given a value. Results are cached in ``build/cache/results.sqlite`` under the SHA-256 of the deck, the digests of its included files, the ngspice version and the reduction.
+After every run the engine compares the temperature of each analysis and the dc value of the supply source ``vpwr`` with the corner, and fails on a mismatch. A run also fails on any ngspice error, a missing vector or a value that is not finite. Failed runs are never given a value. Results are cached in ``build/cache/results.sqlite`` under the SHA-256 of the deck, the digests of its included files, the ngspice version and the reduction, and every hit is compared with the job's temperature and supply as a new run would be.
 
 Control sweep
 -------------
@@ -109,6 +109,6 @@ A point is settled when at least twelve periods follow the first, the mean of th
 
 Each of these is done at most four times. A point that is still not settled fails with its last drift and spread, and the command exits non-zero.
 
-Every band's step is proved once by rerunning the band's fastest point at half the step. The frequency must move by at most 0.2%. A band that fails is run again at half its step, at most four times, and a band that is never proved fails its points.
+Every band is proved at the coarsest step that any of its points used. The band's fastest point is run at that step and at half of it, and its frequency must move by at most 0.2%. When it moves more, or the run at the coarsest step does not settle, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes is not repeated, and a band that is never proved fails its points.
 
 The sweep writes ``build/datasheet/CORNER/sweep.json`` and ``sweep.md``, and ``reports/sweep_CORNER.md``. The run line of a report gives the command, the project commit, the ngspice version and a digest of the PDK files that were read.

@@ -63,6 +63,18 @@ def test_scatter_without_drift_halves_the_step():
     assert not verdict.settled and verdict.action == "step"
 
 
+@pytest.mark.parametrize("before, last", [
+    ([1.02, 0.98, 1.0, 1.0], [1.01] * 4),
+    ([1.0] * 4, [1.03, 0.99, 1.01, 1.01]),
+], ids=["spread in the earlier group", "spread in the last group"])
+def test_spread_of_either_group_halves_the_step(before, last):
+    periods = np.array([1.0] * 5 + before + last) * 1e-9
+    verdict = measure.judge(np.concatenate(([0.0], np.cumsum(periods))), 1.75, 1.8)
+    assert not verdict.settled and verdict.action == "step"
+    assert verdict.drift == pytest.approx(0.01, rel=1e-6)
+    assert verdict.scatter == pytest.approx(0.04, rel=1e-6)
+
+
 def test_too_few_periods_fail():
     verdict = measure.judge(settled_times(13), 1.75, 1.8)
     assert not verdict.settled and verdict.action == "window"

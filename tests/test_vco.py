@@ -100,7 +100,7 @@ def test_supply_current_agrees_with_batch_ngspice(netlist_path, settled, tmp_pat
 
 
 class FakeEngine:
-    """Answers every wave job from a function of the job's window and step."""
+    """Answers every wave job from a function of the job's control voltage, window and step."""
 
     def __init__(self, answer):
         self.answer, self.jobs = answer, []
@@ -109,11 +109,17 @@ class FakeEngine:
         results = []
         for job in jobs:
             self.jobs.append(job)
-            window = float(job.name.split("window=")[1].split()[0])
-            step = float(job.name.split("step=")[1].split()[0])
-            value = self.answer(window, step)
+            value = self.answer(*job_fields(job))
             results.append(Result(job, value is not None, value, None if value else "failed run", False, 1.0, 50.0))
         return results
+
+    def steps(self, vctrl):
+        return sorted(step for at, _, step in map(job_fields, self.jobs) if at == vctrl)
+
+
+def job_fields(job):
+    fields = dict(part.split("=") for part in job.name.split()[1:])
+    return float(fields["vctrl"]), float(fields["window"]), float(fields["step"])
 
 
 def wave(periods, swing=1.75):
@@ -124,7 +130,7 @@ def wave(periods, swing=1.75):
 
 def settle_one(answer):
     point = vco.Point(0.9, 1e-9, 10e-9, 4e-12, -18)
-    vco.settle(FakeEngine(answer), NOMINAL, [point], "netlist.spice")
+    vco.settle(FakeEngine(lambda vctrl, window, step: answer(window, step)), NOMINAL, [point], "netlist.spice")
     return point
 
 
@@ -133,9 +139,11 @@ def test_short_window_is_doubled_until_periods_suffice():
     assert point.ok and point.window_doublings == 1 and point.window == 20e-9
 
 
+SCATTERED = np.array([1.0] * 5 + [1.02, 0.98, 1.0, 1.0, 1.04, 0.99, 1.0, 1.0]) * 1e-9
+
+
 def test_scatter_halves_the_step():
-    scattered = np.array([1.0] * 5 + [1.02, 0.98, 1.0, 1.0, 1.04, 0.99, 1.0, 1.0]) * 1e-9
-    point = settle_one(lambda window, step: wave(scattered if step > 3e-12 else np.full(13, 1e-9)))
+    point = settle_one(lambda window, step: wave(SCATTERED if step > 3e-12 else np.full(13, 1e-9)))
     assert point.ok and point.step_halvings == 1 and point.max_step == 2e-12
 
 
@@ -155,3 +163,161 @@ def test_failed_run_fails_the_point_without_a_value():
 def test_proof_takes_the_fastest_point_of_a_band(order):
     slow, fast = (settle_one(lambda window, step, period=period: wave(np.full(13, period))) for period in (1.2e-9, 1.1e-9))
     assert vco.fastest([slow, fast][::order]) is fast
+
+
+@pytest.mark.parametrize("needed", [4, 5])
+def test_window_is_doubled_at_most_four_times(needed):
+    point = settle_one(lambda window, step: wave(np.full(13 if window > 0.99 * 10e-9 * 2 ** needed else 5, 1e-9)))
+    assert point.window_doublings == 4 and point.window == pytest.approx(160e-9)
+    assert point.ok is (needed == 4)
+    if needed == 5:
+        assert "5 periods" in point.error
+
+
+@pytest.mark.parametrize("needed", [4, 5])
+def test_step_is_halved_at_most_four_times(needed):
+    point = settle_one(lambda window, step: wave(np.full(13, 1e-9) if step < 1.01 * 4e-12 / 2 ** needed else SCATTERED))
+    assert point.step_halvings == 4 and point.max_step == pytest.approx(0.25e-12)
+    assert point.ok is (needed == 4)
+    if needed == 5:
+        assert "scatter" in point.error
+
+
+class Reader:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def get(self, name):
+        return self.vectors[name]
+
+
+def stepped_currents():
+    """1 GHz on OUT for 16 ns, with supply current stepping from 40 uA to 100 uA and bias from 10 uA to 30 uA at 5 ns."""
+    time = np.linspace(0, 16e-9, 16001)
+    late = time >= 5e-9
+    return {"time": time, "v(out)": 0.9 - 0.9 * np.cos(2 * np.pi * 1e9 * time), "i(vpwr)": np.where(late, -100e-6, -40e-6),
+            vco.BIAS_DEVICE: np.where(late, 30e-6, 10e-6)}
+
+
+def test_currents_are_averaged_over_the_last_eight_periods():
+    reduced = vco.reduce_wave(Reader(stepped_currents()), {"vdd": 1.8})
+    point = vco.Point(0.9, 1e-9, 16e-9, 1e-12, -18, settling=vco.judge_wave(reduced, 1.8), wave=reduced)
+    figures = point.figures(1.8)
+    assert figures["frequency_hz"] == pytest.approx(1e9, rel=1e-6)
+    assert figures["bias_current_a"] == pytest.approx(30e-6, rel=1e-6)
+    assert figures["supply_current_a"] == pytest.approx(100e-6, rel=1e-6)
+    assert figures["power_w"] == pytest.approx(180e-6, rel=1e-6)
+
+
+def test_garbled_waveform_is_not_reduced():
+    vectors = stepped_currents()
+    vectors["time"] = vectors["time"].copy()
+    vectors["time"][500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vco.reduce_wave(Reader(vectors), {"vdd": 1.8})
+
+
+# control sweep on the fake engine: bands -18 (0.8 V, 0.9 V, 4 ps) and -16 (0.5 V, 40 ps)
+
+PERIODS = {0.5: 22e-9, 0.8: 2.2e-9, 0.9: 1.1e-9}
+BAND_STEPS = {0.5: 40e-12, 0.8: 4e-12, 0.9: 4e-12}
+BIAS = {"vctrl": [0.5, 0.8, 0.9], "bias_current": [1e-6, 10e-6, 20e-6]}
+
+
+def converging(moves, broken=None):
+    """Steady waves whose frequency rises by moves[vctrl][n] between the n-th and the next halving of the band's step.
+    broken maps (vctrl, halvings) to the value of a run that crashed (None) or was garbled."""
+    broken = broken or {}
+
+    def answer(vctrl, window, step):
+        halvings = round(math.log2(BAND_STEPS[vctrl] / step))
+        if (vctrl, halvings) in broken:
+            return broken[vctrl, halvings]
+        return wave(np.full(13, PERIODS[vctrl] * math.prod(1 + move for move in moves.get(vctrl, [])[halvings:])))
+
+    return answer
+
+
+def sweep(monkeypatch, answer):
+    monkeypatch.setattr(vco, "bias_currents", lambda engine, corner, netlist_path: BIAS)
+    monkeypatch.setattr(vco, "reference_period", lambda engine, corner, netlist_path: PERIODS[0.9])
+    engine = FakeEngine(answer)
+    result = vco.control_sweep(engine, NOMINAL, tuple(PERIODS), "netlist.spice")
+    points = {point.vctrl: point for point in result["points"]}
+    assert [points[vctrl].band for vctrl in PERIODS] == [-16, -18, -18]
+    return engine, result, points
+
+
+def band_proofs(result, index):
+    return [entry for entry in result["proofs"] if entry["band"] == index]
+
+
+@pytest.mark.parametrize("past, inside", [(0.9, 0.5), (0.5, 0.9)])
+def test_proof_fails_just_past_its_limit_and_passes_just_inside(monkeypatch, past, inside):
+    engine, result, points = sweep(monkeypatch, converging({past: [0.00205], inside: [0.00195]}))
+    failed, passed = (band_proofs(result, points[vctrl].band) for vctrl in (past, inside))
+    assert [entry["ok"] for entry in failed] == [False, True] and failed[0]["difference"] == pytest.approx(0.00205)
+    assert failed[1]["max_step_s"] == pytest.approx(BAND_STEPS[past] / 2)
+    assert [entry["ok"] for entry in passed] == [True] and passed[0]["difference"] == pytest.approx(0.00195)
+    assert passed[0]["max_step_s"] == pytest.approx(BAND_STEPS[inside])
+    assert all(point.ok for point in points.values()), [point.error for point in points.values()]
+    assert points[past].max_step == pytest.approx(BAND_STEPS[past] / 2)
+    assert points[inside].max_step == pytest.approx(BAND_STEPS[inside])
+
+
+def test_band_proved_after_four_halvings_passes_beside_one_needing_five(monkeypatch):
+    engine, result, points = sweep(monkeypatch, converging({0.9: [0.01] * 4, 0.5: [0.01] * 5}))
+    assert points[0.9].ok and points[0.8].ok
+    assert [entry["ok"] for entry in band_proofs(result, -18)] == [False] * 4 + [True]
+    assert points[0.8].max_step == pytest.approx(0.25e-12)
+    assert not points[0.5].ok and points[0.5].max_step == pytest.approx(2.5e-12)
+    assert points[0.5].error.startswith("step of band -16 not proven: halving the step moves frequency by 1.000%")
+    assert [entry["ok"] for entry in band_proofs(result, -16)] == [False] * 5
+    assert engine.steps(0.5)[0] == pytest.approx(1.25e-12)
+
+
+@pytest.mark.parametrize("value", [None, wave(np.full(13, -1e-9))], ids=["crashed", "garbled"])
+def test_broken_proof_run_fails_its_band_without_a_retry(monkeypatch, value):
+    engine, result, points = sweep(monkeypatch, converging({}, {(0.9, 1): value}))
+    assert [entry["ok"] for entry in band_proofs(result, -18)] == [False]
+    assert not points[0.9].ok and not points[0.8].ok and "not proven: proof run" in points[0.9].error
+    assert engine.steps(0.8) == [4e-12] and engine.steps(0.9) == [2e-12, 4e-12]
+    assert points[0.5].ok
+
+
+@pytest.mark.parametrize("dropped, kept", [(-16, -18), (-18, -16)])
+def test_band_without_a_proof_fails_its_points(monkeypatch, dropped, kept):
+    prove = vco.prove_steps
+    monkeypatch.setattr(vco, "prove_steps", lambda *args: [entry for entry in prove(*args) if entry["band"] != dropped])
+    engine, result, points = sweep(monkeypatch, converging({}))
+    for point in points.values():
+        assert point.ok is (point.band == kept)
+        if point.band == dropped:
+            assert point.error == f"step of band {dropped} not proven: no proof ran"
+
+
+def settled_point(vctrl, max_step):
+    point = vco.Point(vctrl, PERIODS[vctrl], 20 * PERIODS[vctrl], max_step, -18)
+    point.wave = wave(np.full(13, PERIODS[vctrl]))
+    point.settling = vco.judge_wave(point.wave, NOMINAL.vdd)
+    return point
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_is_proved_at_its_coarsest_step(order):
+    engine = FakeEngine(converging({}))
+    points = [settled_point(0.9, 2e-12), settled_point(0.8, 4e-12)][::order]
+    entry, = vco.prove_steps(engine, NOMINAL, points, "netlist.spice")
+    assert engine.steps(0.9) == [2e-12, 4e-12] and engine.steps(0.8) == []
+    assert entry["ok"] and entry["vctrl"] == 0.9 and entry["max_step_s"] == 4e-12
+
+
+def test_fastest_point_that_scatters_at_the_coarsest_step_halves_the_band(monkeypatch):
+    steady = converging({})
+    engine, result, points = sweep(monkeypatch, lambda vctrl, window, step: wave(SCATTERED) if vctrl == 0.9 and step > 3e-12
+                                   else steady(vctrl, window, step))
+    first, second = band_proofs(result, -18)
+    assert not first["ok"] and first["max_step_s"] == 4e-12 and first["error"].startswith("not settled at a 4e-12 s step")
+    assert second["ok"] and second["max_step_s"] == 2e-12
+    assert points[0.9].ok and points[0.9].step_halvings == 1 and points[0.9].max_step == 2e-12
+    assert points[0.8].ok and points[0.8].step_halvings == 0 and points[0.8].max_step == 2e-12

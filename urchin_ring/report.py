@@ -54,6 +54,15 @@ def _engineering(value, unit):
     return f"{value:.3g} {unit}"
 
 
+def memory_line(points):
+    """Peak worker memory over the points that were simulated in this run, cached ones carry none."""
+    peaks = [point["peak_rss_mb"] for point in points if point.get("runs") and point.get("peak_rss_mb")]
+    if not peaks:
+        return "No point was simulated in this run, so no worker memory was measured."
+    count = f"{len(peaks)} simulated point" + ("s" if len(peaks) != 1 else "")
+    return f"Peak resident memory of the workers was {min(peaks):.0f} MB to {max(peaks):.0f} MB over {count}."
+
+
 def sweep_markdown(data):
     lines = [f"# Control sweep at {data['corner']}", "",
              f"VPWR {data['vdd']:g} V, {data['temp']:g} C, process {data['process']}, {data['load_f'] * 1e15:g} fF on OUT. "
@@ -71,11 +80,14 @@ def sweep_markdown(data):
     failed = [point for point in data["points"] if not point["ok"]]
     lines += ["", f"{len(data['points']) - len(failed)} of {len(data['points'])} points settled."]
     lines += [f"- {point['vctrl']:.2f} V failed: {point['error']}" for point in failed]
+    lines += ["", memory_line(data["points"])]
     lines += ["", "Frequency is the mean of the last eight periods between rising crossings of OUT at VPWR/2. Currents are "
               "averaged over the same whole periods. A point is settled when the mean of its last four periods differs from "
               "the four before by less than 0.5% and OUT swings over 90% of VPWR.", "",
-              "Each band's step was checked by halving it at the band's fastest point.", "",
-              "| Band | VCTRL (V) | Max step | Frequency change on halving | Result |", "|---|---|---|---|---|"]
+              "Each band was proved at the coarsest step any of its points used, by running the band's fastest point at that "
+              "step and at half of it. When a proof failed, the points at that step were run again at half of it and the band "
+              "was proved again. Each proof has its own row.", "",
+              "| Band | VCTRL (V) | Step proved | Frequency change on halving | Result |", "|---|---|---|---|---|"]
     for proof in data["proofs"]:
         change = f"{proof['difference']:.4%}" if "difference" in proof else "not measured"
         lines.append(f"| {proof['band']} | {proof['vctrl']:.2f} | {_engineering(proof['max_step_s'], 's')} | {change} | "

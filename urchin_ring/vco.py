@@ -204,29 +204,54 @@ def fastest(points):
 
 
 def prove_steps(engine, corner, points, netlist_path):
-    """Halve the step once at the fastest point of every band and compare the frequency."""
+    """Run the fastest point of every band at the coarsest step of the band and at half of it, and compare the frequency."""
     proofs = []
-    bands = sorted({point.band for point in points if point.ok})
-    for index in bands:
-        proofs.append((index, fastest([point for point in points if point.ok and point.band == index])))
-    results = engine.run([wave_job(corner, point, netlist_path, point.max_step / 2) for _, point in proofs])
+    for index in sorted({point.band for point in points if point.ok}):
+        members = [point for point in points if point.ok and point.band == index]
+        step = max(point.max_step for point in members)
+        point = fastest(members)
+        jobs = [wave_job(corner, point, netlist_path, step / 2)]
+        if not math.isclose(point.max_step, step, rel_tol=1e-9):
+            jobs.insert(0, wave_job(corner, point, netlist_path, step))
+        proofs.append((index, point, step, jobs))
+
+    results = engine.run([job for *_, jobs in proofs for job in jobs])
     report = []
-    for (index, point), result in zip(proofs, results):
-        entry = {"band": index, "vctrl": point.vctrl, "max_step_s": point.max_step, "frequency_hz": point.settling.frequency}
-        if not result.ok:
-            entry.update(ok=False, error=result.error)
-        else:
-            try:
-                halved = judge_wave(result.value, corner.vdd)
-                entry["halved_frequency_hz"] = halved.frequency
-                entry["difference"] = abs(halved.frequency - point.settling.frequency) / point.settling.frequency
-                entry["ok"] = entry["difference"] <= PROOF_LIMIT
-                if not entry["ok"]:
-                    entry["error"] = f"halving the step moves frequency by {entry['difference']:.3%}, over {PROOF_LIMIT:.1%}"
-            except measure.MeasureError as error:
-                entry.update(ok=False, error=f"halved step: {error}")
-        report.append(entry)
+    for index, point, step, jobs in proofs:
+        answers, results = results[:len(jobs)], results[len(jobs):]
+        report.append(proof_entry(index, point, step, answers, corner.vdd))
     return report
+
+
+def proof_entry(index, point, step, results, vdd):
+    """results ends with the run at half the step, after a run at the step itself when the point settled at a finer one.
+    retry marks a failure that a finer step may cure."""
+    entry = {"band": index, "vctrl": point.vctrl, "max_step_s": step, "ok": False, "retry": False}
+    crashed = [result for result in results if not result.ok]
+    if crashed:
+        entry["error"] = f"proof run {crashed[0].job.name} failed: {crashed[0].error}"
+        return entry
+    try:
+        judged = [judge_wave(result.value, vdd) for result in results]
+    except measure.MeasureError as error:
+        entry["error"] = f"proof run can't be judged: {error}"
+        return entry
+
+    coarse = judged[0] if len(judged) == 2 else point.settling
+    halved = judged[-1]
+    if not coarse.settled:
+        entry.update(retry=True, error=f"not settled at a {step:.3g} s step: {coarse.reason}")
+        return entry
+    if not halved.settled:
+        entry["error"] = f"not settled at a {step / 2:.3g} s step: {halved.reason}"
+        return entry
+
+    difference = abs(halved.frequency - coarse.frequency) / coarse.frequency
+    entry |= {"frequency_hz": coarse.frequency, "halved_frequency_hz": halved.frequency, "difference": difference,
+              "ok": difference <= PROOF_LIMIT}
+    if not entry["ok"]:
+        entry.update(retry=True, error=f"halving the step moves frequency by {difference:.3%}, over {PROOF_LIMIT:.1%}")
+    return entry
 
 
 def control_sweep(engine, corner, vctrls=CONTROL_SWEEP, netlist_path=None):
@@ -235,22 +260,33 @@ def control_sweep(engine, corner, vctrls=CONTROL_SWEEP, netlist_path=None):
     period = reference_period(engine, corner, netlist_path)
     predicted = predict_periods(vctrls, bias, REFERENCE_VCTRL, period)
     points = plan(vctrls, predicted)
+    settle(engine, corner, points, netlist_path)
 
-    # a band whose step fails its proof runs again at half the step
-    for attempt in range(MAX_STEP_HALVINGS + 1):
-        settle(engine, corner, points, netlist_path)
-        proofs = prove_steps(engine, corner, points, netlist_path)
-        failed = {entry["band"] for entry in proofs if not entry["ok"] and "halved_frequency_hz" in entry}
-        if not failed or attempt == MAX_STEP_HALVINGS:
+    # proof of every band, halving the coarsest step on failure
+    proofs, latest = [], {}
+    pending = points
+    for halvings in range(MAX_STEP_HALVINGS + 1):
+        entries = prove_steps(engine, corner, pending, netlist_path)
+        proofs += entries
+        latest |= {entry["band"]: entry for entry in entries}
+        retry = [entry for entry in entries if entry["retry"]]
+        if not retry or halvings == MAX_STEP_HALVINGS:
             break
-        for point in points:
-            if point.band in failed:
-                point.max_step /= 2
-                point.settling = point.wave = None
-
-    for entry in proofs:
-        if not entry["ok"]:
+        for entry in retry:
             for point in points:
-                if point.band == entry["band"] and point.error is None:
-                    point.error = f"step of band {entry['band']} not proven: {entry['error']}"
+                if point.ok and point.band == entry["band"] and math.isclose(point.max_step, entry["max_step_s"], rel_tol=1e-9):
+                    point.max_step /= 2
+                    point.settling = point.wave = None
+        settle(engine, corner, points, netlist_path)
+        pending = [point for point in points if point.band in {entry["band"] for entry in retry}]
+
+    # no passing proof, no figures
+    for point in points:
+        if not point.ok:
+            continue
+        entry = latest.get(point.band)
+        if entry is None:
+            point.error = f"step of band {point.band} not proven: no proof ran"
+        elif not entry["ok"]:
+            point.error = f"step of band {point.band} not proven: {entry['error']}"
     return {"bias": bias, "reference_period_s": period, "points": points, "proofs": proofs}
