@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "swept.py"
-RUN_LOG = Path(__file__).resolve().parent / "cases" / "swept" / "run_vctrl_0.9.txt"
+RUN_LOG = Path(__file__).resolve().parent / "fixtures" / "swept" / "run_vctrl_0.9.txt"
 CORNER = "tt_027C_1v80"
 RUN_FREQUENCY = 9.05921e8
 CASE_LOG = RUN_LOG.read_text()

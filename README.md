@@ -1,6 +1,6 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. Every figure comes from the project's own ngspice runs through libngspice. The datasheet is measured over control voltage at the nominal corner (process tt, 27 C, VPWR 1.8 V). Liberty, Verilog and SDF for the macro and the six kit cells are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage at the nominal corner (process tt, 27 C, VPWR 1.8 V). Liberty, Verilog and SDF for the macro and the six kit cells are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -37,4 +37,15 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 | `benches/` | `signoff` benches and their post scripts |
 | `reports/` | short committed reports, each naming the run that made it |
 | `doc/` | the method and the design review table |
-| `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
+| `tests/` | tests, with `cases/` (inputs written here) and `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) |
+
+## Sources of figures
+
+| Figures | Made by |
+|---|---|
+| `reports/sweep_*.md` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
+| `reports/budget.md` | the command or CI run named in each section |
+| `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
+| R1 to R10 of `doc/design_review.rst` | the trial runs of the first architecture review, not repeated here (R8's bias currents are those of S3) |
+| `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
+| second simulations in the tests | batch ngspice (`tests/test_vco.py`, supply current) and the engine (`tests/test_engine.py`, whole tt section against continuous includes) |
