@@ -41,7 +41,8 @@ def test_continuous_includes_match_whole_section(tmp_path):
     for edge in ("fall", "rise"):
         assert continuous[edge] == pytest.approx(section[edge], rel=1e-9, abs=0)
     for name, result in zip(("continuous", "whole section"), results):
-        print(f"model load and run, {name}: {result.seconds:.2f} s, worker peak memory {result.peak_rss_mb:.0f} MB")
+        print(f"model load and run, {name}: {result.seconds:.2f} s, worker peak memory {result.peak_rss_mb:.0f} MB, "
+              f"fall {result.value['fall']:.10g} s, rise {result.value['rise']:.10g} s")
 
 
 # supply and temperature

@@ -11,7 +11,7 @@ make datasheet    # the control sweep at tt_027C_1v80, into build/datasheet/ and
 make test         # the test suite
 ```
 
-`make datasheet JOBS=2` limits the worker processes. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed.
+`make datasheet JOBS=2` limits the worker processes. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed. Every hit is compared with the job's temperature and supply, as a fresh run is.
 
 ## Tools
 
