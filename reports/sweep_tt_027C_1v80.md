@@ -1,6 +1,6 @@
 # Control sweep at tt_027C_1v80
 
-VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet` at commit 0ece4d8aebd4, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache` at commit 4448b0b68b59, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 
 | VCTRL (V) | Frequency | Bias current | Supply current | Power | Periods | Window | Max step | Band |
 |---|---|---|---|---|---|---|---|---|
@@ -20,16 +20,20 @@ VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet` at commit
 
 13 of 13 points settled.
 
+Peak resident memory of the workers was 89 MB to 93 MB over 13 simulated points.
+
 Frequency is the mean of the last eight periods between rising crossings of OUT at VPWR/2. Currents are averaged over the same whole periods. A point is settled when the mean of its last four periods differs from the four before by less than 0.5% and OUT swings over 90% of VPWR.
 
-Each band's step was checked by halving it at the band's fastest point.
+Each band was proved at the coarsest step any of its points used, by running the band's fastest point at that step and at half of it. When a proof failed, the points at that step were run again at half of it and the band was proved again. Each proof has its own row.
 
-| Band | VCTRL (V) | Max step | Frequency change on halving | Result |
+| Band | VCTRL (V) | Step proved | Frequency change on halving | Result |
 |---|---|---|---|---|
 | -20 | 1.60 | 400 fs | 0.0028% | within 0.2% |
 | -19 | 1.20 | 1.265 ps | 0.0055% | within 0.2% |
 | -18 | 0.90 | 4 ps | 0.0135% | within 0.2% |
 | -16 | 0.70 | 40 ps | 0.1419% | within 0.2% |
 | -15 | 0.60 | 126.5 ps | 0.0485% | within 0.2% |
+| -13 | 0.50 | 632.5 ps | 0.2315% | halving the step moves frequency by 0.231%, over 0.2% |
+| -11 | 0.40 | 12.65 ns | 0.3684% | halving the step moves frequency by 0.368%, over 0.2% |
 | -13 | 0.50 | 316.2 ps | 0.0275% | within 0.2% |
 | -11 | 0.40 | 6.325 ns | 0.1441% | within 0.2% |
