@@ -31,7 +31,7 @@ From `build/datasheet/tt_027C_1v80/sweep.json` of the CI run below (commit 080e8
 | 1.5 | -20 | 0.4 ps | 2 | 10.9 | 1 | 0 |
 | 1.6 | -20 | 0.4 ps | 2 | 10.3 | 1 | 0 |
 
-Each band is proved at the coarsest step that any of its points used. Bands -11 (0.4 V) and -13 (0.5 V) failed their first proof, moving frequency by 0.368% and 0.231% on halving, and passed at half that step (0.144% and 0.027%). The band -11 step therefore went from 12.6 ns to 6.32 ns. The 0.5 V point halved its own step once before that, on scatter. Above 1.0 V the period predicted from the bias current is up to 2.1 times too short, because frequency saturates while the bias current still rises. Those points start in a band with a finer step than they need and double their window once. The sweep is still correct, only slower.
+Each band is proved at the coarsest step that any of its points used. Bands -11 (0.4 V) and -13 (0.5 V) failed their first proof, moving frequency by 0.368% and 0.231% on halving, and passed at half that step (0.144% and 0.027%). The band -11 step therefore went from 12.6 ns to 6.32 ns. The 0.5 V point halved its own step once before that, on scatter. Above 1.0 V the period predicted from the bias current is up to 2.1 times too short (measured period over `predicted_period_s` in the same file, 2.11 at 1.6 V), because frequency saturates while the bias current still rises. Those points start in a band with a finer step than they need and double their window once. The sweep is still correct, only slower.
 
 The sweep report of the same run gives a peak resident memory of 94 MB to 95 MB for the workers, with each plot destroyed after its reduction.
 
