@@ -34,7 +34,7 @@ Findings of the architecture review
      - Refinement every 0.05 V below 0.6 V would put knots at 0.45 V and 0.55 V, two of the unseen proof points, where PCHIP has no error by construction.
      - high
      - The fit keeps the 0.1 V knots and may add knots only at quarter-step probe points. A test asserts that knots and unseen points are disjoint.
-     - Not built yet (``urchin:kvco_fit``).
+     - ``tests/test_fit.py``: knots and unseen points disjoint on the fitted model, and a knot at an unseen point refused. The nominal datasheet (``reports/datasheet_tt_027C_1v80.md``) and the ``signoff`` rows ``frequency_unseen`` and ``supply_current_unseen``.
    * - R5
      - The spread of single periods is set by time-step quantisation, so the 0.4 V and 0.5 V points never reach a 0.1% spread, and a step fine enough everywhere costs 31 to 59 core-minutes.
      - high

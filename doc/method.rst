@@ -81,10 +81,10 @@ Every datasheet figure comes from ngspice 45 through libngspice, driven over cty
 
 After every run the engine compares the temperature of each analysis and the dc value of the supply source ``vpwr`` with the corner, and fails on a mismatch. A run also fails on any ngspice error, a missing vector or a value that is not finite. Failed runs are never given a value. Results are cached in ``build/cache/results.sqlite`` under the SHA-256 of the deck, the digests of its included files, the ngspice version and the reduction, and every hit is compared with the job's temperature and supply as a new run would be.
 
-Control sweep
--------------
+Sweeps
+------
 
-``urchin datasheet`` sweeps VCTRL from 0.4 V to 1.6 V in 0.1 V steps at the nominal corner (tt, 27 C, VPWR 1.8 V) with 20 fF on OUT. EN rises from 0 V to VPWR over 50 ps, starting at 20 ps.
+``urchin datasheet`` sweeps VCTRL from 0.4 V to 1.6 V in 0.1 V steps at the nominal corner (tt, 27 C, VPWR 1.8 V) with 20 fF on OUT, and VPWR from 1.5 V to 2.0 V in 0.1 V steps at VCTRL 0.9 V. The same run simulates the twelve unseen points (0.45 V to 1.55 V) and the 24 quarter-step probes (0.425 V, 0.475 V and so on to 1.575 V) at the nominal corner, so that all 54 points share the workers. EN rises from 0 V to VPWR over 50 ps, starting at 20 ps.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ Control sweep
    * - power
      - supply current times VPWR
 
-The window and step of every point come from a predicted period. One DC run of the bias branch (EN low) gives the bias current at every VCTRL, and the period of the reference point at 0.9 V is measured first on the reference README's window and a 1 ps step. Every other period is predicted as the reference period scaled inversely with the bias current. A point's window is the README's window for the nearest VCTRL, lengthened to hold twenty predicted periods. Its maximum step is set by its half-decade band of predicted period, at a 250th of the shortest period of the band.
+The window and step of every point come from a predicted period. One DC run of the bias branch (EN low) at each supply gives the bias current at every VCTRL, and the period of the reference point at 0.9 V and the nominal supply is measured first on the reference README's window and a 1 ps step. Every other period is predicted as the reference period scaled by VPWR over the bias current. A point's window is the README's window for the nearest VCTRL, lengthened to hold twenty predicted periods. Its maximum step is set by its half-decade band of predicted period, at a 250th of the shortest period of the band.
 
 A point is settled when at least twelve periods follow the first, the mean of the last four periods differs from the mean of the four before them by less than 0.5%, and OUT swings over 90% of VPWR in the last eight periods. A point that is not settled is run again:
 
@@ -109,6 +109,28 @@ A point is settled when at least twelve periods follow the first, the mean of th
 
 Each of these is done at most four times. A point that is still not settled fails with its last drift and spread, and the command exits non-zero.
 
-Every band is proved at the coarsest step that any of its points used. The band's fastest point is run at that step and at half of it, and its frequency must move by at most 0.2%. When it moves more, or the run at the coarsest step does not settle, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes is not repeated, and a band that is never proved fails its points.
+Every band of every supply is proved at the coarsest step that any of its points used. The band's fastest point is run at that step and at half of it, and its frequency must move by at most 0.2%. When it moves more, or the run at the coarsest step does not settle, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes is not repeated, and a band that is never proved fails its points.
 
-The sweep writes ``build/datasheet/CORNER/sweep.json`` and ``sweep.md``, and ``reports/sweep_CORNER.md``. The run line of a report gives the command, the project commit, the ngspice version and a digest of the PDK files that were read.
+Fit
+---
+
+Frequency against VCTRL is a monotone piecewise-cubic Hermite interpolant (PCHIP) of the natural log of frequency through the knots, and supply current is fitted the same way through the same knots. Kvco is the derivative of the fitted frequency. The knots are the 0.1 V grid. Every probe that misses the fit by more than half of a bound (2.5% in frequency, or the larger of 1% and 1 uA in current) becomes a knot, and the fit is repeated until no probe misses, at most once for each probe. Probes lie at quarter steps only, so a knot is never placed at an unseen point, where PCHIP would pass through the run by construction.
+
+The fit is stored as ``models/vco_fit__CORNER.json``, with the knots and the log value and log slope of both figures at each knot. A reader evaluates the cubic Hermite form of the log between the two knots around its VCTRL and takes the exponential, so no interpolation library is needed. Only ``urchin datasheet --write-model`` writes this file.
+
+Proof at unseen points
+----------------------
+
+The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1.55 V. Frequency must agree within 5%, and supply current within 2% of the run or 2 uA, whichever is larger. The fresh fit and the committed model are both compared, and a miss of either, a missing run or an unreadable model makes the command exit non-zero. At 0.45 V the supply current is about 3.3 uA, so the 2 uA floor governs there, and the report gives the relative current error beside the gated figure.
+
+``signoff`` makes the same comparison independently in the spec rows ``frequency_unseen`` and ``supply_current_unseen`` at 0.45 V, 0.85 V, 1.25 V and 1.55 V. Its bench ``holdout`` runs ``benches/vco.sp`` in ``signoff``'s own ngspice and its post script ``benches/holdout.py`` evaluates the committed model.
+
+Linearity
+---------
+
+The report gives two figures over 0.4 V to 1.6 V, both from the 0.1 V sweep points. The first is the coefficient of determination (R squared) of the least-squares straight line of frequency against VCTRL. The second is the largest deviation of frequency from that line, as a share of the frequency span.
+
+Output
+------
+
+``urchin datasheet`` writes ``build/datasheet/CORNER/datasheet.json``, the full report ``datasheet.md`` and its plots (frequency and Kvco, currents, frequency against VPWR, and histograms of the errors at the unseen points), and the short copy ``reports/datasheet_CORNER.md``. The run line of a report gives the command, the project commit, the ngspice version and a digest of the PDK files that were read.

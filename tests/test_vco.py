@@ -38,17 +38,24 @@ def test_band_step_is_a_250th_of_the_band_floor():
 
 
 def test_prediction_scales_inversely_with_bias_current():
-    bias = {"vctrl": [0.4, 0.9, 1.6], "bias_current": [1e-9, 1e-5, 4e-5]}
-    predicted = vco.predict_periods([0.4, 0.9, 1.6], bias, 0.9, 1e-9)
-    assert predicted[0.9] == pytest.approx(1e-9)
-    assert predicted[0.4] == pytest.approx(1e-5)
-    assert predicted[1.6] == pytest.approx(0.25e-9)
+    bias = {NOMINAL: {"vctrl": [0.4, 0.9, 1.6], "bias_current": [1e-9, 1e-5, 4e-5]}}
+    predicted = vco.predict_periods([(NOMINAL, 0.4), (NOMINAL, 0.9), (NOMINAL, 1.6)], bias, NOMINAL, 1e-9)
+    assert predicted[NOMINAL, 0.9] == pytest.approx(1e-9)
+    assert predicted[NOMINAL, 0.4] == pytest.approx(1e-5)
+    assert predicted[NOMINAL, 1.6] == pytest.approx(0.25e-9)
     with pytest.raises(vco.SweepError):
-        vco.predict_periods([0.9], {"vctrl": [0.4, 0.9], "bias_current": [0.0, 1e-5]}, 0.9, 1e-9)
+        vco.predict_periods([(NOMINAL, 0.9)], {NOMINAL: {"vctrl": [0.4, 0.9], "bias_current": [0.0, 1e-5]}}, NOMINAL, 1e-9)
+
+
+def test_prediction_scales_with_supply_over_bias_current():
+    low = corners.parse("tt_027C_1v50")
+    bias = {NOMINAL: {"vctrl": [0.4, 0.9], "bias_current": [1e-9, 1e-5]}, low: {"vctrl": [0.4, 0.9], "bias_current": [1e-9, 0.5e-5]}}
+    predicted = vco.predict_periods([(low, 0.9)], bias, NOMINAL, 1e-9)
+    assert predicted[low, 0.9] == pytest.approx(1e-9 * 2 * 1.5 / 1.8)
 
 
 def test_window_holds_twenty_predicted_periods():
-    points = vco.plan([0.4, 1.6], {0.4: 1e-5, 1.6: 0.2e-9})
+    points = vco.plan([(NOMINAL, 0.4), (NOMINAL, 1.6)], {(NOMINAL, 0.4): 1e-5, (NOMINAL, 1.6): 0.2e-9})
     assert points[0].window >= 20 * 1e-5
     assert points[1].window == 5e-9
 
@@ -74,8 +81,8 @@ reduce_rise.version = 1
 
 @pytest.fixture(scope="module")
 def settled(simulator, netlist_path):
-    point = vco.Point(0.9, 1.1e-9, 25e-9, 4e-12, -18)
-    vco.settle(simulator, NOMINAL, [point], netlist_path)
+    point = vco.Point(NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
+    vco.settle(simulator, [point], netlist_path)
     assert point.ok, point.error
     return point
 
@@ -129,8 +136,8 @@ def wave(periods, swing=1.75):
 
 
 def settle_one(answer):
-    point = vco.Point(0.9, 1e-9, 10e-9, 4e-12, -18)
-    vco.settle(FakeEngine(lambda vctrl, window, step: answer(window, step)), NOMINAL, [point], "netlist.spice")
+    point = vco.Point(NOMINAL, 0.9, 1e-9, 10e-9, 4e-12, -18)
+    vco.settle(FakeEngine(lambda vctrl, window, step: answer(window, step)), [point], "netlist.spice")
     return point
 
 
@@ -201,7 +208,7 @@ def stepped_currents():
 
 def test_currents_are_averaged_over_the_last_eight_periods():
     reduced = vco.reduce_wave(Reader(stepped_currents()), {"vdd": 1.8})
-    point = vco.Point(0.9, 1e-9, 16e-9, 1e-12, -18, settling=vco.judge_wave(reduced, 1.8), wave=reduced)
+    point = vco.Point(NOMINAL, 0.9, 1e-9, 16e-9, 1e-12, -18, settling=vco.judge_wave(reduced, 1.8), wave=reduced)
     figures = point.figures(1.8)
     assert figures["frequency_hz"] == pytest.approx(1e9, rel=1e-6)
     assert figures["bias_current_a"] == pytest.approx(30e-6, rel=1e-6)
@@ -242,7 +249,7 @@ def sweep(monkeypatch, answer):
     monkeypatch.setattr(vco, "bias_currents", lambda engine, corner, netlist_path: BIAS)
     monkeypatch.setattr(vco, "reference_period", lambda engine, corner, netlist_path: PERIODS[0.9])
     engine = FakeEngine(answer)
-    result = vco.control_sweep(engine, NOMINAL, tuple(PERIODS), "netlist.spice")
+    result = vco.sweep(engine, [(NOMINAL, vctrl) for vctrl in PERIODS], "netlist.spice")
     points = {point.vctrl: point for point in result["points"]}
     assert [points[vctrl].band for vctrl in PERIODS] == [-16, -18, -18]
     return engine, result, points
@@ -271,7 +278,7 @@ def test_band_proved_after_four_halvings_passes_beside_one_needing_five(monkeypa
     assert [entry["ok"] for entry in band_proofs(result, -18)] == [False] * 4 + [True]
     assert points[0.8].max_step == pytest.approx(0.25e-12)
     assert not points[0.5].ok and points[0.5].max_step == pytest.approx(2.5e-12)
-    assert points[0.5].error.startswith("step of band -16 not proven: halving the step moves frequency by 1.000%")
+    assert points[0.5].error.startswith("step of band -16 at tt_027C_1v80 not proven: halving the step moves frequency by 1.000%")
     assert [entry["ok"] for entry in band_proofs(result, -16)] == [False] * 5
     assert engine.steps(0.5)[0] == pytest.approx(1.25e-12)
 
@@ -293,11 +300,11 @@ def test_band_without_a_proof_fails_its_points(monkeypatch, dropped, kept):
     for point in points.values():
         assert point.ok is (point.band == kept)
         if point.band == dropped:
-            assert point.error == f"step of band {dropped} not proven: no proof ran"
+            assert point.error == f"step of band {dropped} at tt_027C_1v80 not proven: no proof ran"
 
 
 def settled_point(vctrl, max_step):
-    point = vco.Point(vctrl, PERIODS[vctrl], 20 * PERIODS[vctrl], max_step, -18)
+    point = vco.Point(NOMINAL, vctrl, PERIODS[vctrl], 20 * PERIODS[vctrl], max_step, -18)
     point.wave = wave(np.full(13, PERIODS[vctrl]))
     point.settling = vco.judge_wave(point.wave, NOMINAL.vdd)
     return point
@@ -307,7 +314,7 @@ def settled_point(vctrl, max_step):
 def test_band_is_proved_at_its_coarsest_step(order):
     engine = FakeEngine(converging({}))
     points = [settled_point(0.9, 2e-12), settled_point(0.8, 4e-12)][::order]
-    entry, = vco.prove_steps(engine, NOMINAL, points, "netlist.spice")
+    entry, = vco.prove_steps(engine, points, "netlist.spice")
     assert engine.steps(0.9) == [2e-12, 4e-12] and engine.steps(0.8) == []
     assert entry["ok"] and entry["vctrl"] == 0.9 and entry["max_step_s"] == 4e-12
 
@@ -321,3 +328,23 @@ def test_fastest_point_that_scatters_at_the_coarsest_step_halves_the_band(monkey
     assert second["ok"] and second["max_step_s"] == 2e-12
     assert points[0.9].ok and points[0.9].step_halvings == 1 and points[0.9].max_step == 2e-12
     assert points[0.8].ok and points[0.8].step_halvings == 0 and points[0.8].max_step == 2e-12
+
+
+def test_bands_at_two_supplies_are_proved_apart(monkeypatch):
+    low = corners.parse("tt_027C_1v50")
+    halved = {"vctrl": BIAS["vctrl"], "bias_current": [current / 2 for current in BIAS["bias_current"]]}
+    monkeypatch.setattr(vco, "bias_currents", lambda engine, corner, netlist_path: halved if corner == low else BIAS)
+    monkeypatch.setattr(vco, "reference_period", lambda engine, corner, netlist_path: PERIODS[0.9])
+
+    def answer(vctrl, window, step):
+        coarse = engine.jobs[-1].name.startswith(low.name) and step > 3e-12
+        return wave(np.full(13, PERIODS[vctrl] * (1.01 if coarse else 1.0)))
+
+    engine = FakeEngine(answer)
+    result = vco.sweep(engine, [(NOMINAL, 0.9), (low, 0.9)], "netlist.spice")
+    nominal, supply = result["points"]
+    assert nominal.band == supply.band == -18
+    assert [(entry["vdd"], entry["max_step_s"], entry["ok"]) for entry in result["proofs"]] == [
+        (1.5, 4e-12, False), (1.8, 4e-12, True), (1.5, 2e-12, True)]
+    assert nominal.ok and nominal.max_step == 4e-12
+    assert supply.ok and supply.max_step == 2e-12

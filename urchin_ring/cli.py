@@ -2,7 +2,8 @@ import argparse
 import shlex
 import sys
 
-from . import corners, decks, engine, kit, netlist, paths, report, vco
+from . import corners, decks, engine, fit, kit, netlist, paths, report, vco
+from .datasheet import build
 
 
 def datasheet(arguments):
@@ -11,13 +12,13 @@ def datasheet(arguments):
     netlist_path = vco.flat_netlist()
     netlist.write_flat(paths.BUILD / "signoff" / f"{netlist.MACRO}.spice")
     with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
-        sweep = vco.control_sweep(simulator, corner, netlist_path=netlist_path)
         record = report.run_record(" ".join(["urchin", *map(shlex.quote, sys.argv[1:])]), simulator.ngspice_version(), corner.process)
-    data = report.sweep_json(corner, sweep, record, vco.LOAD)
-    committed = paths.REPORTS / f"sweep_{corner.name}.md" if arguments.report else None
-    print(report.write_sweep(data, folder, committed))
-    failed = [point for point in data["points"] if not point["ok"]]
-    return 1 if failed else 0
+        data = build(simulator, corner, record, netlist_path, arguments.write_model)
+    committed = paths.REPORTS / f"datasheet_{corner.name}.md" if arguments.report else None
+    print(report.write_datasheet(data, folder, committed))
+    for failure in data["failures"]:
+        print(f"urchin: {failure}", file=sys.stderr)
+    return 1 if data["failures"] else 0
 
 
 def write_netlist(arguments):
@@ -34,6 +35,7 @@ def main(argv=None):
     sheet.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
     sheet.add_argument("--no-cache", action="store_true")
     sheet.add_argument("--no-report", dest="report", action="store_false", help="leave reports/ untouched")
+    sheet.add_argument("--write-model", action="store_true", help="write the fitted model to models/ before proving it")
     sheet.set_defaults(handler=datasheet)
 
     flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
@@ -43,7 +45,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (vco.SweepError, engine.EngineError, kit.KitError, decks.DeckError, ValueError) as error:
+    except (vco.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

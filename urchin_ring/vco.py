@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import decks, kit, measure, netlist, paths
+from . import corners, decks, kit, measure, netlist, paths
 from .engine import Job
 
 BIAS_DEVICE = "@m.xdut.xbias_n.msky130_fd_pr__nfet_01v8[id]"
@@ -89,6 +89,7 @@ reduce_bias.version = 1
 
 @dataclasses.dataclass
 class Point:
+    corner: corners.Corner
     vctrl: float
     predicted_period: float
     window: float
@@ -115,8 +116,8 @@ class Point:
         return {"frequency_hz": self.settling.frequency, "bias_current_a": bias, "supply_current_a": supply, "power_w": supply * vdd}
 
 
-def wave_job(corner, point, netlist_path, max_step=None):
-    step = max_step or point.max_step
+def wave_job(point, netlist_path, max_step=None):
+    corner, step = point.corner, max_step or point.max_step
     return Job(name=f"{corner.name} vctrl={point.vctrl:g} window={point.window:.3g} step={step:.3g}",
                deck=tran_deck(corner, point.vctrl, point.window, step, netlist_path), reduction="urchin_ring.vco:reduce_wave",
                temp=corner.temp, vdd=corner.vdd, options=(("vdd", corner.vdd),))
@@ -126,11 +127,11 @@ def judge_wave(wave, vdd):
     return measure.judge(wave["rise_times"], wave["swing"], vdd)
 
 
-def settle(engine, corner, points, netlist_path):
+def settle(engine, points, netlist_path):
     """Run every point until it settles, doubling its window on drift and halving its step on scatter."""
     pending = [point for point in points if point.error is None and not point.ok]
     while pending:
-        results = engine.run([wave_job(corner, point, netlist_path) for point in pending])
+        results = engine.run([wave_job(point, netlist_path) for point in pending])
         waiting = []
         for point, result in zip(pending, results):
             if not result.cached:
@@ -141,7 +142,7 @@ def settle(engine, corner, points, netlist_path):
                 point.error = result.error
                 continue
             try:
-                point.wave, point.settling = result.value, judge_wave(result.value, corner.vdd)
+                point.wave, point.settling = result.value, judge_wave(result.value, point.corner.vdd)
             except measure.MeasureError as error:
                 point.error = f"{result.job.name}: {error}"
                 continue
@@ -162,13 +163,13 @@ def settle(engine, corner, points, netlist_path):
     return points
 
 
-def plan(vctrls, predicted):
+def plan(settings, predicted):
     points = []
-    for vctrl in vctrls:
-        period = predicted[vctrl]
+    for corner, vctrl in settings:
+        period = predicted[corner, vctrl]
         index, step = band(period)
         window = max(readme_window(vctrl), ENABLE_AT + ENABLE_RAMP + (measure.MIN_PERIODS + 2 * measure.GROUP) * period)
-        points.append(Point(vctrl, period, window, step, index))
+        points.append(Point(corner, vctrl, period, window, step, index))
     return points
 
 
@@ -180,20 +181,24 @@ def bias_currents(engine, corner, netlist_path):
     return result.value
 
 
-def predict_periods(vctrls, bias, reference_vctrl, reference_period):
-    """Period scales inversely with the bias current, from one measured period."""
+def bias_at(bias, vctrl):
     known_vctrl, known_current = np.asarray(bias["vctrl"]), np.asarray(bias["bias_current"])
     if np.any(known_current <= 0):
         raise SweepError("bias branch current is not positive over the sweep")
-    log_current = np.log(known_current)
-    current = lambda vctrl: float(np.exp(np.interp(vctrl, known_vctrl, log_current)))
-    return {vctrl: reference_period * current(reference_vctrl) / current(vctrl) for vctrl in vctrls}
+    return float(np.exp(np.interp(vctrl, known_vctrl, np.log(known_current))))
+
+
+def predict_periods(settings, bias, reference, reference_period, reference_vctrl=REFERENCE_VCTRL):
+    """Period scales with VPWR over the bias current, from one measured period.
+    bias maps each corner to its bias branch run."""
+    charge = reference_period * bias_at(bias[reference], reference_vctrl) / reference.vdd
+    return {(corner, vctrl): charge * corner.vdd / bias_at(bias[corner], vctrl) for corner, vctrl in settings}
 
 
 def reference_period(engine, corner, netlist_path, vctrl=REFERENCE_VCTRL):
     """The one period measured before any prediction exists, on the README's window and step."""
-    point = Point(vctrl, math.nan, readme_window(vctrl), REFERENCE_STEP, 0)
-    settle(engine, corner, [point], netlist_path)
+    point = Point(corner, vctrl, math.nan, readme_window(vctrl), REFERENCE_STEP, 0)
+    settle(engine, [point], netlist_path)
     if not point.ok:
         raise SweepError(f"reference point at vctrl {vctrl:g} V: {point.error}")
     return float(np.mean(point.settling.periods))
@@ -203,36 +208,42 @@ def fastest(points):
     return min(points, key=lambda point: float(np.mean(point.settling.periods)))
 
 
-def prove_steps(engine, corner, points, netlist_path):
-    """Run the fastest point of every band at the coarsest step of the band and at half of it, and compare the frequency."""
+def prove_steps(engine, points, netlist_path):
+    """Run the fastest point of every band at the coarsest step of the band and at half of it, and compare the frequency.
+    Bands of different corners are proved apart."""
     proofs = []
-    for index in sorted({point.band for point in points if point.ok}):
-        members = [point for point in points if point.ok and point.band == index]
+    for key in sorted({group(point) for point in points if point.ok}):
+        members = [point for point in points if point.ok and group(point) == key]
         step = max(point.max_step for point in members)
         point = fastest(members)
-        jobs = [wave_job(corner, point, netlist_path, step / 2)]
+        jobs = [wave_job(point, netlist_path, step / 2)]
         if not math.isclose(point.max_step, step, rel_tol=1e-9):
-            jobs.insert(0, wave_job(corner, point, netlist_path, step))
-        proofs.append((index, point, step, jobs))
+            jobs.insert(0, wave_job(point, netlist_path, step))
+        proofs.append((point, step, jobs))
 
     results = engine.run([job for *_, jobs in proofs for job in jobs])
     report = []
-    for index, point, step, jobs in proofs:
+    for point, step, jobs in proofs:
         answers, results = results[:len(jobs)], results[len(jobs):]
-        report.append(proof_entry(index, point, step, answers, corner.vdd))
+        report.append(proof_entry(point, step, answers))
     return report
 
 
-def proof_entry(index, point, step, results, vdd):
+def group(point):
+    return point.corner.name, point.band
+
+
+def proof_entry(point, step, results):
     """results ends with the run at half the step, after a run at the step itself when the point settled at a finer one.
     retry marks a failure that a finer step may cure."""
-    entry = {"band": index, "vctrl": point.vctrl, "max_step_s": step, "ok": False, "retry": False}
+    entry = {"corner": point.corner.name, "vdd": point.corner.vdd, "band": point.band, "vctrl": point.vctrl, "max_step_s": step,
+             "ok": False, "retry": False}
     crashed = [result for result in results if not result.ok]
     if crashed:
         entry["error"] = f"proof run {crashed[0].job.name} failed: {crashed[0].error}"
         return entry
     try:
-        judged = [judge_wave(result.value, vdd) for result in results]
+        judged = [judge_wave(result.value, point.corner.vdd) for result in results]
     except measure.MeasureError as error:
         entry["error"] = f"proof run can't be judged: {error}"
         return entry
@@ -254,39 +265,42 @@ def proof_entry(index, point, step, results, vdd):
     return entry
 
 
-def control_sweep(engine, corner, vctrls=CONTROL_SWEEP, netlist_path=None):
+def sweep(engine, settings, netlist_path=None, reference=corners.NOMINAL):
+    """settings are (corner, vctrl) pairs. One bias branch run for each corner and one measured period at the
+    reference corner give every predicted period."""
     netlist_path = netlist_path or flat_netlist()
-    bias = bias_currents(engine, corner, netlist_path)
-    period = reference_period(engine, corner, netlist_path)
-    predicted = predict_periods(vctrls, bias, REFERENCE_VCTRL, period)
-    points = plan(vctrls, predicted)
-    settle(engine, corner, points, netlist_path)
+    settings = list(dict.fromkeys(settings))
+    bias = {corner: bias_currents(engine, corner, netlist_path) for corner in dict.fromkeys([reference, *(corner for corner, _ in settings)])}
+    period = reference_period(engine, reference, netlist_path)
+    points = plan(settings, predict_periods(settings, bias, reference, period))
+    settle(engine, points, netlist_path)
 
     # proof of every band, halving the coarsest step on failure
     proofs, latest = [], {}
     pending = points
     for halvings in range(MAX_STEP_HALVINGS + 1):
-        entries = prove_steps(engine, corner, pending, netlist_path)
+        entries = prove_steps(engine, pending, netlist_path)
         proofs += entries
-        latest |= {entry["band"]: entry for entry in entries}
+        latest |= {(entry["corner"], entry["band"]): entry for entry in entries}
         retry = [entry for entry in entries if entry["retry"]]
         if not retry or halvings == MAX_STEP_HALVINGS:
             break
-        for entry in retry:
-            for point in points:
-                if point.ok and point.band == entry["band"] and math.isclose(point.max_step, entry["max_step_s"], rel_tol=1e-9):
-                    point.max_step /= 2
-                    point.settling = point.wave = None
-        settle(engine, corner, points, netlist_path)
-        pending = [point for point in points if point.band in {entry["band"] for entry in retry}]
+        retried = {(entry["corner"], entry["band"]): entry["max_step_s"] for entry in retry}
+        for point in points:
+            step = retried.get(group(point))
+            if point.ok and step is not None and math.isclose(point.max_step, step, rel_tol=1e-9):
+                point.max_step /= 2
+                point.settling = point.wave = None
+        settle(engine, points, netlist_path)
+        pending = [point for point in points if group(point) in retried]
 
     # no passing proof, no figures
     for point in points:
         if not point.ok:
             continue
-        entry = latest.get(point.band)
+        entry = latest.get(group(point))
         if entry is None:
-            point.error = f"step of band {point.band} not proven: no proof ran"
+            point.error = f"step of band {point.band} at {point.corner.name} not proven: no proof ran"
         elif not entry["ok"]:
-            point.error = f"step of band {point.band} not proven: {entry['error']}"
+            point.error = f"step of band {point.band} at {point.corner.name} not proven: {entry['error']}"
     return {"bias": bias, "reference_period_s": period, "points": points, "proofs": proofs}

@@ -1,0 +1,98 @@
+import dataclasses
+import json
+import math
+
+from . import corners, fit, paths, vco
+
+SUPPLY_SWEEP = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0)
+SUPPLY_VCTRL = 0.9
+KVCO_STEP = 0.05
+
+
+def settings(corner):
+    control = [(corner, vctrl) for vctrl in sorted(fit.GRID + fit.UNSEEN + fit.PROBES)]
+    supply = [(supplied(corner, vdd), SUPPLY_VCTRL) for vdd in SUPPLY_SWEEP]
+    return list(dict.fromkeys(control + supply))
+
+
+def supplied(corner, vdd):
+    return corner if math.isclose(vdd, corner.vdd) else dataclasses.replace(corner, vdd=vdd)
+
+
+def model_path(corner):
+    return paths.ROOT / "models" / f"vco_fit__{corner.name}.json"
+
+
+def entry(point):
+    data = {"vctrl": point.vctrl, "vdd": point.corner.vdd, "ok": point.ok, "error": point.error, "band": point.band,
+            "predicted_period_s": point.predicted_period, "window_s": point.window, "max_step_s": point.max_step,
+            "window_doublings": point.window_doublings, "step_halvings": point.step_halvings, "runs": point.runs,
+            "seconds": round(point.seconds, 2), "peak_rss_mb": round(point.peak_rss_mb, 1)}
+    if point.ok:
+        data |= point.figures(point.corner.vdd)
+        data |= {"periods": len(point.settling.periods), "drift": point.settling.drift}
+    return data
+
+
+def grouped(corner, points):
+    """Entries of the control sweep, unseen points, probes and supply sweep. The supply sweep shares its
+    nominal point with the control sweep."""
+    nominal = {round(point.vctrl, 3): entry(point) for point in points if point.corner == corner}
+    pick = lambda vctrls: [nominal[vctrl] for vctrl in vctrls]
+    supply = {point.corner.vdd: entry(point) for point in points if point.vctrl == SUPPLY_VCTRL}
+    return {"points": pick(fit.GRID), "unseen": pick(fit.UNSEEN), "probes": pick(fit.PROBES),
+            "supply": [supply[supplied(corner, vdd).vdd] for vdd in SUPPLY_SWEEP]}
+
+
+def measured(entries):
+    return {round(item["vctrl"], 3): item for item in entries if item["ok"]}
+
+
+def build(engine, corner, record, netlist_path=None, write_model=False):
+    """Sweep, fit and prove the macro at one corner, and return the datasheet's data."""
+    result = vco.sweep(engine, settings(corner), netlist_path, reference=corner)
+    data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process, "load_f": vco.LOAD,
+            "run": record, "reference_period_s": result["reference_period_s"], "proofs": result["proofs"]}
+    data |= grouped(corner, result["points"])
+    failures = [f"{item['vctrl']:.3f} V at VPWR {item['vdd']:g} V: {item['error']}"
+                for group in ("points", "unseen", "probes", "supply") for item in data[group] if not item["ok"]]
+    data |= {"fit": None, "holdout": None, "linearity": None, "failures": failures}
+    path = model_path(corner)
+    shown = path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path
+    data["committed_model"] = {"path": str(shown), "written": False, "holdout": None, "error": None}
+
+    runs = measured(data["points"] + data["unseen"] + data["probes"])
+    grid = measured(data["points"])
+    if len(grid) < len(fit.GRID):
+        failures.append(f"linearity: {len(fit.GRID) - len(grid)} of the {len(fit.GRID)} control sweep points failed")
+    else:
+        try:
+            data["linearity"] = fit.linearity(grid)
+        except fit.FitError as error:
+            failures.append(f"linearity: {error}")
+    try:
+        model, probes = fit.refine(runs)
+    except fit.FitError as error:
+        failures.append(f"fit: {error}")
+        return data
+
+    kvco_at = [round(fit.GRID[0] + KVCO_STEP * index, 3) for index in range(round((fit.GRID[-1] - fit.GRID[0]) / KVCO_STEP) + 1)]
+    data["fit"] = {"knots_v": list(model.knots), "probes": probes, "kvco": fit.kvco_table(model, kvco_at)}
+    data["holdout"] = fit.holdout(model, runs)
+    failures += [f"fit: {failure}" for failure in data["holdout"]["failures"]]
+
+    # the committed model is proved against the same direct runs
+    if write_model:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        meta = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "load_f": vco.LOAD, "run": record}
+        path.write_text(json.dumps(model.to_dict(meta), indent=1) + "\n")
+        data["committed_model"]["written"] = True
+    try:
+        committed = fit.load(path, corner.name, corner.vdd, corner.temp, vco.LOAD)
+    except fit.FitError as error:
+        data["committed_model"]["error"] = str(error)
+        failures.append(f"committed model: {error}")
+        return data
+    data["committed_model"]["holdout"] = fit.holdout(committed, runs)
+    failures += [f"committed model: {failure}" for failure in data["committed_model"]["holdout"]["failures"]]
+    return data

@@ -1,17 +1,17 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage at the nominal corner (process tt, 27 C, VPWR 1.8 V). Liberty, Verilog and SDF for the macro and the six kit cells are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. Liberty, Verilog and SDF for the macro and the six kit cells are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
 On a fresh machine these two commands do all set-up. Each creates `.venv`, installs the package and runs:
 
 ```
-make datasheet    # the control sweep at tt_027C_1v80, into build/datasheet/ and reports/
+make datasheet    # the datasheet at tt_027C_1v80, into build/datasheet/ and reports/
 make test         # the test suite
 ```
 
-`make datasheet JOBS=2` limits the worker processes. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed. Every hit is compared with the job's temperature and supply, as a fresh run is.
+`make datasheet JOBS=2` limits the worker processes. The command exits non-zero when a point fails, or when the fit or the committed model `models/vco_fit__tt_027C_1v80.json` misses a direct run at an unseen control voltage by more than 5% in frequency or the larger of 2% and 2 uA in supply current. Only `.venv/bin/urchin datasheet --write-model` rewrites the committed model, so a change to the netlist shows up as a miss until the model is written again. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed. Every hit is compared with the job's temperature and supply, as a fresh run is.
 
 ## Tools
 
@@ -30,7 +30,8 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 
 | Path | Contents |
 |---|---|
-| `urchin_ring/` | engine, cache, kit reader, measurements, the control sweep, reports, command line |
+| `urchin_ring/` | engine, cache, kit reader, measurements, the sweeps, the fit and its proof, reports, command line |
+| `models/` | the fitted model of frequency and supply current (`vco_fit__CORNER.json`), written by `urchin datasheet --write-model` |
 | `decks/` | SPICE deck templates (jinja2) |
 | `netlist/urchin_vco.spice` | the macro netlist, device sizes as `.param` values |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
@@ -43,7 +44,7 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 
 | Figures | Made by |
 |---|---|
-| `reports/sweep_*.md` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
+| `reports/datasheet_*.md`, `models/` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
 | `reports/budget.md` | the command or CI run named in each section |
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
 | R1 to R10 of `doc/design_review.rst` | the trial runs of the first architecture review, not repeated here (R8's bias currents are those of S3) |
