@@ -11,10 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 from . import kit, paths  # noqa: E402
+from .fit import CURRENT_FLOOR_A, CURRENT_SHARE, FREQUENCY_LIMIT_PCT, REFINE_SHARE  # noqa: E402
 
-FREQUENCY_LIMIT_PCT = 5.0
-CURRENT_LIMIT_PCT = 2.0
-CURRENT_FLOOR_A = 2e-6
+CURRENT_LIMIT_PCT = CURRENT_SHARE * 100
 PLOTS = {"frequency.png": "Frequency and Kvco against VCTRL", "currents.png": "Bias and supply current against VCTRL",
          "supply.png": "Frequency against VPWR", "errors.png": "Errors of the fit at the unseen points"}
 
@@ -216,7 +215,7 @@ def _fit(data, full):
         lines += ["", "### Probes", "",
                   "Refinement is decided on direct runs at the quarter steps between the sweep points, which are never unseen "
                   "points. A probe is compared with half of each proof bound, which is "
-                  f"{FREQUENCY_LIMIT_PCT / 2:g}% for frequency and the current limit given in the table. A probe that misses "
+                  f"{FREQUENCY_LIMIT_PCT * REFINE_SHARE:g}% for frequency and the current limit given in the table. A probe that misses "
                   "becomes a knot.", ""]
         rows = [[_vctrl(probe["vctrl"]), f"{probe['frequency_error_pct']:+.2f}%", _engineering(probe["current_error_a"], "A"),
                  _engineering(probe["current_limit_a"], "A"), str(probe["round"]), "yes" if probe["knot"] else "no"]
