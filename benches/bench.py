@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -13,6 +14,12 @@ def setting(name):
     if value is None or not value.strip():
         raise BenchError(f"SIGNOFF_{name} is not set, so the run's conditions are unknown")
     return value.strip()
+
+
+def conditions():
+    """Corner, VCTRL, VDD and temperature of the run."""
+    return (setting("CORNER"), number(setting("VCTRL"), "SIGNOFF_VCTRL"), number(setting("VDD"), "SIGNOFF_VDD"),
+            number(setting("TEMP"), "SIGNOFF_TEMP"))
 
 
 def number(text, what):
@@ -61,3 +68,15 @@ def check_conditions(data, path, corner, vdd, temp, load):
         stated = stored_number(data.get(key), f"{key} in {path}")
         if not math.isclose(stated, wanted, rel_tol=1e-6):
             raise BenchError(f"{path} has {key} {stated:g}, and this run has {wanted:g}")
+
+
+def read_json(path, missing):
+    """The record in a JSON file, with missing as the advice when the file does not exist."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist; {missing}") from None
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not valid JSON: {error}") from None

@@ -1,10 +1,9 @@
 import bisect
-import json
 import math
 import sys
 from pathlib import Path
 
-from bench import BenchError, check_conditions, number, positive, run_figures, setting, stored_number
+from bench import BenchError, check_conditions, conditions, positive, read_json, run_figures, setting, stored_number
 
 FORM = "pchip_log"
 KEYS = ("corner", "vdd", "temp", "load_f", "form", "vctrl_v", "frequency_hz", "supply_current_a")
@@ -19,14 +18,7 @@ def numbers(values, what):
 
 
 def read_model(path):
-    try:
-        model = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist; the committed model is written by 'urchin datasheet'") from None
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is not valid JSON: {error}") from None
+    model = read_json(path, "the committed model is written by 'urchin datasheet --write-model'")
     if not isinstance(model, dict):
         raise BenchError(f"{path} holds no model record")
     missing = [key for key in KEYS if key not in model]
@@ -73,10 +65,7 @@ def evaluate(knots, logs, slopes, vctrl, what):
 
 def main():
     try:
-        corner = setting("CORNER")
-        vctrl = number(setting("VCTRL"), "SIGNOFF_VCTRL")
-        vdd = number(setting("VDD"), "SIGNOFF_VDD")
-        temp = number(setting("TEMP"), "SIGNOFF_TEMP")
+        corner, vctrl, vdd, temp = conditions()
         run_frequency, run_current, load = run_figures(setting("DIR"), "frequency_hz", "idd_a", "load_f")
         positive(run_frequency, "frequency_hz in the deck's log")
         positive(run_current, "idd_a in the deck's log")

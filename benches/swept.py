@@ -1,22 +1,14 @@
-import json
 import math
 import sys
 from pathlib import Path
 
-from bench import BenchError, check_conditions, number, positive, run_figures, setting, stored_number
+from bench import BenchError, check_conditions, conditions, positive, read_json, run_figures, setting, stored_number
 
 MATCH_VOLTS = 1e-6
 
 
 def read_datasheet(path):
-    try:
-        datasheet = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist; run 'urchin datasheet' first") from None
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is not valid JSON: {error}") from None
+    datasheet = read_json(path, "run 'urchin datasheet' first")
     if not isinstance(datasheet, dict) or not isinstance(datasheet.get("points"), list):
         raise BenchError(f"{path} holds no list of points")
     return datasheet
@@ -39,10 +31,7 @@ def swept_frequency(datasheet, path, vctrl):
 
 def main():
     try:
-        corner = setting("CORNER")
-        vctrl = number(setting("VCTRL"), "SIGNOFF_VCTRL")
-        vdd = number(setting("VDD"), "SIGNOFF_VDD")
-        temp = number(setting("TEMP"), "SIGNOFF_TEMP")
+        corner, vctrl, vdd, temp = conditions()
         run_frequency, load = run_figures(setting("DIR"), "frequency_hz", "load_f")
         positive(run_frequency, "frequency_hz in the deck's log")
         path = Path("build/datasheet") / corner / "datasheet.json"

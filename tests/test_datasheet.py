@@ -95,6 +95,7 @@ def test_failed_unseen_point_fails_the_proof(swept):
     assert not data["holdout"]["ok"]
     assert "0.850 V at VPWR 1.8 V: not settled after 4 window doublings" in data["failures"]
     assert any("0.85" in failure for failure in data["holdout"]["failures"])
+    assert any(failure.startswith("fit: ") and "0.85" in failure for failure in data["failures"])
 
 
 def test_failed_grid_point_leaves_no_fit_or_linearity(swept):

@@ -348,3 +348,10 @@ def test_bands_at_two_supplies_are_proved_apart(monkeypatch):
         (1.5, 4e-12, False), (1.8, 4e-12, True), (1.5, 2e-12, True)]
     assert nominal.ok and nominal.max_step == 4e-12
     assert supply.ok and supply.max_step == 2e-12
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss urchin:band_proof_slow_point: a band is proved at its fastest point only")
+def test_step_sensitive_slower_point_of_a_proved_band_is_refined(monkeypatch):
+    engine, result, points = sweep(monkeypatch, converging({0.8: [0.005]}))
+    assert [entry["ok"] for entry in band_proofs(result, -18)] == [True]
+    assert points[0.8].max_step < BAND_STEPS[0.8]

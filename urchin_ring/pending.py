@@ -30,8 +30,7 @@ def covers(row, gate):
     A row without an item covers every item of its check."""
     name, check, *item = row.split(":")
     gate_name, gate_check, gate_item = gate.split(":")
-    named = fnmatch.fnmatchcase(gate_name, name) or fnmatch.fnmatchcase(gate_name, name.split("-")[0]) and "-" in name
-    return named and check == gate_check and (not item or fnmatch.fnmatchcase(gate_item, item[0]))
+    return fnmatch.fnmatchcase(gate_name, name.split("-")[0]) and check == gate_check and (not item or fnmatch.fnmatchcase(gate_item, item[0]))
 
 
 def standing(text, gates=GATES):

@@ -49,4 +49,4 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
 | R1 to R10 of `doc/design_review.rst` | the trial runs of the first architecture review, not repeated here (R8's bias currents are those of S3) |
 | `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
-| second simulations in the tests | batch ngspice (`tests/test_vco.py`, supply current) and the engine (`tests/test_engine.py`, whole tt section against continuous includes) |
+| second simulations in the tests | batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
