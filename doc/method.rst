@@ -121,7 +121,7 @@ The fit is stored as ``models/vco_fit__CORNER.json``, with the knots and the log
 Proof at unseen points
 ----------------------
 
-The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1.55 V. Frequency must agree within 5%, and supply current within 2% of the run or 2 uA, whichever is larger. The fresh fit and the committed model are both compared, and a miss of either, a missing run or an unreadable model makes the command exit non-zero. At 0.45 V the supply current is about 3.3 uA, so the 2 uA floor governs there, and the report gives the relative current error beside the gated figure.
+The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1.55 V. Frequency must agree within 5%, and supply current within 2% of the run or 2 uA, whichever is larger. The fresh fit and the committed model are both compared, and a miss of either, a missing run or an unreadable model makes the command exit non-zero. At 0.45 V the supply current is 3.316 uA in ``reports/datasheet_tt_027C_1v80.md``, so the 2 uA floor governs there, and the report gives the relative current error beside the gated figure.
 
 ``signoff`` makes the same comparison independently in the spec rows ``frequency_unseen`` and ``supply_current_unseen`` at 0.45 V, 0.85 V, 1.25 V and 1.55 V. Its bench ``holdout`` runs ``benches/vco.sp`` in ``signoff``'s own ngspice and its post script ``benches/holdout.py`` evaluates the committed model.
 
