@@ -125,6 +125,63 @@ The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1
 
 ``signoff`` makes the same comparison independently in the spec rows ``frequency_unseen`` and ``supply_current_unseen`` at 0.45 V, 0.85 V, 1.25 V and 1.55 V. Its bench ``holdout`` runs ``benches/vco.sp`` in ``signoff``'s own ngspice and its post script ``benches/holdout.py`` evaluates the committed model.
 
+Planted fault
+-------------
+
+``tests/faults/bias_nmos_length.patch`` doubles the bias NMOS length ``l_bias_n`` from 0.3 um to 0.6 um. Its ``[[fault]]`` entry in ``signoff/vco.toml`` rewrites the flat netlist of the copy and no fit, so the committed model no longer describes the netlist, and the entry names ``spec:frequency_unseen`` as the item that must fail. ``tests/test_faults.py`` applies the patch to a copy of ``netlist/`` and runs the clean and the patched netlist at the same window and step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL (V)
+     - Frequency move, ``tests/test_faults.py``
+     - ``holdout.freq_err_pct`` in the fault copy
+   * - 0.45
+     - +6.78%
+     - 6.38%
+   * - 0.85
+     - -11.91%
+     - 13.29%
+   * - 1.25
+     - -5.16%
+     - 5.45%
+   * - 1.55
+     - not run
+     - 3.17%
+
+The test requires a move of more than 5% at each of its three points. The right column is from ``signoff run signoff/vco.toml`` at the commit that added the fault, where three of the four unseen points failed and the fault was caught.
+
+Peer simulation
+---------------
+
+Frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V are simulated a second time through InSpice. The circuit is built with InSpice's own netlist classes from the same model files and flat netlist, and each point runs in a fresh spawned process through InSpice's ``NgSpiceShared`` binding on the same libngspice. Every point uses the window and maximum step that the engine's deck gave ngspice for its settled run, and its waveforms are measured by the engine's reduction. Each figure must agree with the engine's within 1%, or ``urchin datasheet`` exits non-zero. The committed report holds the table.
+
+Second simulations
+------------------
+
+The figures that ``signoff`` does not simulate again are compared with a second simulation at VCTRL 0.9 V by ``tests/test_second.py``. The hand-written deck ``tests/cases/second/vco_0v9.sp`` runs in batch ngspice at the window and step of the engine's point and measures with its own ``meas`` commands over the same eight periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second simulation
+     - Tolerance
+   * - frequency, engine and committed model
+     - TRIG and TARG over eight rising crossings of OUT
+     - 0.01%
+   * - bias current
+     - average drain current of ``xbias_n``
+     - 0.01%
+   * - power
+     - average of -v(vpwr) times i(vpwr)
+     - 0.5%
+   * - supply current
+     - average of -i(vpwr)
+     - 0.5%
+
+The power and supply current tolerance is wider because ngspice's average starts and ends on its own time points, up to one step inside each crossing, where the supply current is several times its mean. Kvco at 0.9 V is compared with the slope between direct runs at 0.875 V and 0.925 V in ``tests/test_datasheet.py``, within 5%.
+
 Linearity
 ---------
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from urchin_ring import corners, datasheet, fit, measure, vco
+from urchin_ring import corners, datasheet, fit, measure, peer, vco
 from urchin_ring.engine import Engine
 
 NOMINAL = corners.NOMINAL
@@ -41,6 +41,13 @@ def swept(monkeypatch, tmp_path):
         return {"bias": {}, "reference_period_s": 1.1e-9, "points": points, "proofs": []}
 
     monkeypatch.setattr(vco, "sweep", sweep)
+
+    # the peer sees the same made-up waves unless a test sets one of its own
+    def peer_run(simulator, runs):
+        return [failing.get(("peer", run.vctrl)) or {"ok": True, "wave": made_up_point(run.corner, run.vctrl).wave, "seconds": 1.0,
+                                                     "inspice": "1.6.3.3", "ngspice": "ngspice-45"} for run in runs]
+
+    monkeypatch.setattr(peer, "run", peer_run)
     return failing
 
 
@@ -104,6 +111,29 @@ def test_failed_grid_point_leaves_no_fit_or_linearity(swept):
     assert data["fit"] is None and data["linearity"] is None and data["holdout"] is None
     assert any(failure.startswith("linearity: 1 of the 13") for failure in data["failures"])
     assert any(failure.startswith("fit: ") for failure in data["failures"])
+
+
+def test_peer_sample_is_compared_after_the_sweep(swept):
+    data = datasheet.build(None, NOMINAL, RECORD, "netlist.spice", write_model=True)
+    assert data["peer"]["ok"] and [row["vctrl"] for row in data["peer"]["points"]] == list(peer.SAMPLE)
+    assert data["peer"]["points"][1]["frequency_engine_hz"] == data["points"][5]["frequency_hz"]
+
+
+def test_peer_miss_or_failure_fails_the_datasheet(swept):
+    swept["peer", 0.5] = {"ok": False, "error": "InSpice cannot be imported: ModuleNotFoundError: No module named 'InSpice'"}
+    point = made_up_point(NOMINAL, 1.5)
+    swept["peer", 1.5] = {"ok": True, "wave": point.wave | {"rise_times": [time * 1.02 for time in point.wave["rise_times"]]}}
+    data = datasheet.build(None, NOMINAL, RECORD, "netlist.spice", write_model=True)
+    assert not data["peer"]["ok"]
+    assert data["failures"] == ["peer: 0.500 V not compared: InSpice cannot be imported: ModuleNotFoundError: No module named 'InSpice'",
+                                "peer: frequency at 1.500 V differs by -1.9608%, over 1%",
+                                "peer: supply current at 1.500 V differs by -1.9608%, over 1%"]
+
+
+def test_failed_sweep_point_is_not_compared_by_the_peer(swept):
+    swept[1.8, 0.9] = "ngspice error"
+    data = datasheet.build(None, NOMINAL, RECORD, "netlist.spice", write_model=True)
+    assert "peer: 0.900 V not compared: the engine's point failed: ngspice error" in data["failures"]
 
 
 def test_committed_kvco_agrees_with_a_difference_of_direct_runs(tmp_path):

@@ -26,6 +26,20 @@ def unseen(vctrl, run_hz, fit_hz, run_a, fit_a, ok=True):
             "current_error_ratio": abs(error) / bound}
 
 
+def compared(vctrl, engine_hz, peer_hz, engine_a, peer_a, window=20e-9, step=4e-12, seconds=2.91):
+    return {"vctrl": vctrl, "ok": True, "error": None, "frequency_engine_hz": engine_hz, "frequency_peer_hz": peer_hz,
+            "frequency_difference_pct": (peer_hz - engine_hz) / engine_hz * 100, "current_engine_a": engine_a, "current_peer_a": peer_a,
+            "current_difference_pct": (peer_a - engine_a) / engine_a * 100, "window_s": window, "max_step_s": step, "seconds": seconds}
+
+
+def peer_block():
+    points = [compared(0.5, 1.4798e6, 1.4785e6, 3.5874e-6, 3.5856e-6, 15.35e-6, 632.5e-12, 9.39),
+              compared(0.9, 905.8e6, 905.8e6, 155.1e-6, 155.1e-6), compared(1.5, 1.817e9, 1.817e9, 415e-6, 415e-6, 10.84e-9, 0.4e-12, 12.85)]
+    return {"frequency_limit_pct": 1.0, "current_limit_pct": 1.0, "points": points, "worst_frequency": points[0],
+            "worst_current": points[0], "ok": True, "failures": [], "simulator": "ngspice-shared",
+            "library": "/usr/local/lib/libngspice.so.0", "inspice": "1.6.3.3", "ngspice": "ngspice-45", "seconds": 25.15}
+
+
 def sample():
     record = {"commit": "0123456789ab", "command": "urchin datasheet", "ngspice": "ngspice-45", "pdk_digest": "feedface"}
     points = [run(0.4, 115.3e3, 5.855e-9, 3.164e-6, band=-11, peak=61.2), run(0.9, 905.8e6, 47.76e-6, 155.1e-6, peak=94.6),
@@ -56,7 +70,7 @@ def sample():
             "committed_model": {"path": "models/vco_fit__tt_027C_1v80.json", "written": False, "holdout": None, "error": None},
             "linearity": {"low_v": 0.4, "high_v": 1.6, "points": 13, "r_squared": 0.9123, "max_deviation_share": 0.1876,
                           "max_deviation_vctrl": 0.7, "slope_hz_per_v": 1.62e9, "intercept_hz": -5.1e8},
-            "failures": ["frequency at 0.95 V is off by +6.25%, over 5%"]}
+            "peer": peer_block(), "failures": ["frequency at 0.95 V is off by +6.25%, over 5%"]}
 
 
 def test_sweeps_name_the_run_and_carry_prefixes():
@@ -88,6 +102,55 @@ def test_proof_gives_every_unseen_point_and_the_verdict():
     assert "The worst supply current error is 0.025 of its bound at 0.45 V, against a limit of 1." in text
     assert "The proof failed:\n\n- frequency at 0.95 V is off by +6.25%, over 5%" in text
     assert "relative error is given beside the gated figure" in text
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_peer_simulation_gives_both_figures_and_the_verdict(full):
+    text = report.datasheet_markdown(sample(), full=full)
+    assert "\n## Peer simulation\n" in text and text.index("## Peer simulation") < text.index("## Reference figures")
+    assert "at VCTRL 0.50, 0.90 and 1.50 V are simulated a second time" in text
+    assert ("The runs used InSpice 1.6.3.3 with its ngspice-shared simulator (NgSpiceShared) on "
+            "`/usr/local/lib/libngspice.so.0`, which reported ngspice-45.") in text
+    assert ("| VCTRL (V) | Frequency, engine | Frequency, InSpice | Frequency difference | Supply current, engine | "
+            "Supply current, InSpice | Current difference |") in text
+    assert "| 0.50 | 1.48 MHz | 1.478 MHz | -0.088% | 3.587 uA | 3.586 uA | -0.050% |" in text
+    assert "| 0.90 | 905.8 MHz | 905.8 MHz | +0.000% | 155.1 uA | 155.1 uA | +0.000% |" in text
+    assert ("Each difference must stay within 1%. The largest frequency difference is -0.088% at 0.50 V. The largest supply "
+            "current difference is -0.050% at 0.50 V.\n\nThe peer check passed.") in text
+    assert ("| 1.50 | 10.84 ns | 400 fs | 12.8 |" in text and "took 25.1 s of worker time" in text) == full
+
+
+def test_peer_failures_are_listed():
+    data = sample()
+    block = data["peer"]
+    block["points"][1] = {"vctrl": 0.9, "ok": False, "error": "InSpice cannot be imported: ModuleNotFoundError"}
+    block["points"][2] = compared(1.5, 1.817e9, 1.85e9, 415e-6, 415e-6)
+    block |= {"ok": False, "frequency_limit_pct": 1.0, "current_limit_pct": 2.0, "worst_frequency": block["points"][2],
+              "failures": ["0.900 V not compared: InSpice cannot be imported: ModuleNotFoundError",
+                           "frequency at 1.500 V differs by +1.8162%, over 1%"]}
+    text = report.datasheet_markdown(data, full=False)
+    assert "| 0.90 | not compared |  |  |  |  |  |" in text
+    assert "- 0.90 V was not compared: InSpice cannot be imported: ModuleNotFoundError" in text
+    assert "The frequency difference must stay within 1% and the supply current difference within 2%." in text
+    assert "The largest frequency difference is +1.816% at 1.50 V." in text
+    assert ("The peer check failed:\n\n- 0.900 V not compared: InSpice cannot be imported: ModuleNotFoundError\n"
+            "- frequency at 1.500 V differs by +1.8162%, over 1%") in text
+
+
+def test_peer_without_inspice_names_no_version():
+    data = sample()
+    data["peer"] |= {"inspice": None, "ngspice": None, "points": [{"vctrl": 0.9, "ok": False, "error": "no InSpice result"}],
+                     "worst_frequency": None, "worst_current": None, "ok": False, "failures": ["0.900 V not compared: no InSpice result"]}
+    text = report.datasheet_markdown(data)
+    assert "at VCTRL 0.90 V are simulated" in text and "InSpice could not be loaded, so no version of it is known." in text
+    assert "No frequency difference was measured. No supply current difference was measured." in text
+
+
+def test_missing_peer_gives_the_reason():
+    data = sample()
+    del data["peer"]
+    text = report.datasheet_markdown(data, full=False)
+    assert "## Peer simulation\n\nNo peer simulation was run. The run recorded these failures:" in text
 
 
 def test_reference_figures_are_compared_not_gated():

@@ -2,7 +2,7 @@ import dataclasses
 import json
 import math
 
-from . import corners, fit, paths, vco
+from . import corners, fit, paths, peer, vco
 
 SUPPLY_SWEEP = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0)
 SUPPLY_VCTRL = 0.9
@@ -49,13 +49,16 @@ def measured(entries):
 
 
 def build(engine, corner, record, netlist_path=None, write_model=False):
-    """Sweep, fit and prove the macro at one corner, and return the datasheet's data."""
+    """Sweep the macro at one corner, run the peer sample through InSpice, fit and prove, and return the datasheet's data."""
+    netlist_path = netlist_path or vco.flat_netlist()
     result = vco.sweep(engine, settings(corner), netlist_path, reference=corner)
     data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process, "load_f": vco.LOAD,
             "run": record, "reference_period_s": result["reference_period_s"], "proofs": result["proofs"]}
     data |= grouped(corner, result["points"])
     failures = [f"{item['vctrl']:.3f} V at VPWR {item['vdd']:g} V: {item['error']}"
                 for group in ("points", "unseen", "probes", "supply") for item in data[group] if not item["ok"]]
+    data["peer"] = peer.check(engine, corner, result["points"], netlist_path)
+    failures += [f"peer: {failure}" for failure in data["peer"]["failures"]]
     data |= {"fit": None, "holdout": None, "linearity": None, "failures": failures}
     path = model_path(corner)
     shown = path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path

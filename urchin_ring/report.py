@@ -306,6 +306,66 @@ def _proof(data, full):
     return lines
 
 
+def _peer(data, full):
+    lines = ["## Peer simulation", ""]
+    peer = data.get("peer")
+    if peer is None:
+        return lines + _missing("No peer simulation was run", data)
+
+    volts = [_vctrl(point["vctrl"]) for point in peer["points"]]
+    if peer.get("inspice"):
+        found = f"which reported {peer['ngspice']}" if peer.get("ngspice") else "which reported no version"
+        binding = (f"The runs used InSpice {peer['inspice']} with its {peer['simulator']} simulator (NgSpiceShared) on "
+                   f"`{peer['library']}`, {found}.")
+    else:
+        binding = "InSpice could not be loaded, so no version of it is known."
+    if peer["frequency_limit_pct"] == peer["current_limit_pct"]:
+        limit = f"Each difference must stay within {peer['frequency_limit_pct']:g}%."
+    else:
+        limit = (f"The frequency difference must stay within {peer['frequency_limit_pct']:g}% and the supply current difference "
+                 f"within {peer['current_limit_pct']:g}%.")
+    listed = volts[0] if len(volts) == 1 else f"{', '.join(volts[:-1])} and {volts[-1]}"
+    lines += [f"Frequency and supply current at VCTRL {listed} V are simulated a second time with InSpice, which drives "
+              "libngspice through its shared-library binding. The circuit is built with InSpice from the same model files and "
+              "flat netlist, and every point runs in a fresh process at the window and maximum step of its settled run in the "
+              "control sweep. The waveforms are measured by the same code as the control sweep. A difference is the InSpice "
+              "figure minus the engine figure, relative to the engine figure. " + binding, ""]
+
+    rows, missed = [], []
+    for point in peer["points"]:
+        if "frequency_difference_pct" not in point:
+            rows.append([_vctrl(point["vctrl"]), "not compared", *[""] * 5])
+            missed.append(point)
+            continue
+        rows.append([_vctrl(point["vctrl"]), _engineering(point["frequency_engine_hz"], "Hz"),
+                     _engineering(point["frequency_peer_hz"], "Hz"), f"{point['frequency_difference_pct']:+.3f}%",
+                     _engineering(point["current_engine_a"], "A"), _engineering(point["current_peer_a"], "A"),
+                     f"{point['current_difference_pct']:+.3f}%"])
+    lines += _table(["VCTRL (V)", "Frequency, engine", "Frequency, InSpice", "Frequency difference", "Supply current, engine",
+                     "Supply current, InSpice", "Current difference"], rows)
+    if missed:
+        lines += [""] + [f"- {_vctrl(point['vctrl'])} V was not compared: {point['error']}" for point in missed]
+
+    worst = []
+    for key, figure in (("frequency", "frequency"), ("current", "supply current")):
+        point = peer[f"worst_{key}"]
+        if point:
+            worst.append(f"The largest {figure} difference is {point[f'{key}_difference_pct']:+.3f}% at {_vctrl(point['vctrl'])} V.")
+        else:
+            worst.append(f"No {figure} difference was measured.")
+    lines += ["", " ".join([limit, *worst]), ""]
+    lines += ["The peer check passed."] if peer["ok"] else ["The peer check failed:", "", *[f"- {failure}" for failure in peer["failures"]]]
+
+    if full:
+        runs = [point for point in peer["points"] if point.get("window_s")]
+        if runs:
+            lines += ["", *_table(["VCTRL (V)", "Window", "Max step", "Seconds"],
+                                  [[_vctrl(point["vctrl"]), _engineering(point["window_s"], "s"), _engineering(point["max_step_s"], "s"),
+                                    f"{point['seconds']:.1f}" if point.get("seconds") is not None else ""] for point in runs]),
+                      "", f"The InSpice runs took {peer['seconds']:.1f} s of worker time in all."]
+    return lines
+
+
 def _reference(data):
     lines = ["## Reference figures", "",
              "The reference README's figures are compared, not gated, because the README does not give its own sizing. The "
@@ -378,7 +438,7 @@ def _runs(data):
 
 def datasheet_markdown(data, full=True):
     sections = [_header(data, full), _control(data, full), _supply(data, full), _fit(data, full), _linearity(data),
-                _proof(data, full), _reference(data)]
+                _proof(data, full), _peer(data, full), _reference(data)]
     if full:
         sections += [_simulation(data), _runs(data)]
     return "\n\n".join("\n".join(section) for section in sections) + "\n"

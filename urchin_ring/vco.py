@@ -46,11 +46,16 @@ def flat_netlist(folder=None):
     return netlist.write_flat(folder / f"{netlist.MACRO}.spice")
 
 
+def printed(seconds):
+    """A time as the transient deck gives it to ngspice."""
+    return f"{seconds:.6g}"
+
+
 def tran_deck(corner, vctrl, window, max_step, netlist_path, load=LOAD):
     return decks.render("vco_tran.sp.j2", corner=corner.name, vctrl=f"{vctrl:g}", models=kit.models(corner.process).lines(),
                         netlist=str(netlist_path), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", enable_at=ENABLE_AT,
-                        enable_ramp=ENABLE_RAMP, load=f"{load:g}", print_step=f"{max_step:.6g}", stop=f"{window:.6g}",
-                        max_step=f"{max_step:.6g}")
+                        enable_ramp=ENABLE_RAMP, load=f"{load:g}", print_step=printed(max_step), stop=printed(window),
+                        max_step=printed(max_step))
 
 
 def bias_deck(corner, netlist_path, start=0.4, stop=1.6, step=0.05, load=LOAD):

@@ -20,11 +20,12 @@ make test         # the test suite
 | ngspice 45 with libngspice | every simulation, loaded with ctypes from `/usr/local/lib` |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`) and kit cell netlists |
 | Python 3.11 with numpy, scipy, jinja2, matplotlib | the package, from PyPI |
+| InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
-`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built.
+`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built.
 
-The statement of work names InSpice for the peer simulation on a small sample. That peer is not built yet.
+The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError, `urchin_ring/peer.py` compiles that module from its source with the inner quotes changed, and leaves every other line as it is. The same peer for the kit cells is not built yet.
 
 ## Layout
 
@@ -38,7 +39,7 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 | `benches/` | `signoff` benches and their post scripts |
 | `reports/` | short committed reports, each naming the run that made it |
 | `doc/` | the method and the design review table |
-| `tests/` | tests, with `cases/` (inputs written here) and `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) |
+| `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) and `faults/` (planted faults, each a patch that a `[[fault]]` entry applies to a copy) |
 
 ## Sources of figures
 
@@ -49,4 +50,6 @@ The statement of work names InSpice for the peer simulation on a small sample. T
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
 | R1 to R10 of `doc/design_review.rst` | the trial runs of the first architecture review, not repeated here (R8's bias currents are those of S3) |
 | `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
-| second simulations in the tests | batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
+| frequency moves of the planted fault in `doc/method.rst` | the engine's runs of the clean and the patched netlist in `tests/test_faults.py` |
+| Peer simulation in `reports/datasheet_*.md` | InSpice's `NgSpiceShared` binding, one circuit per process, beside the engine's run of the same point |
+| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
