@@ -1,6 +1,6 @@
 # urchin_vco datasheet at tt_027C_1v80
 
-VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache --write-model` at commit b8b1616e8664, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache` at commit a38dc798bbcd, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 
 urchin_vco is a five-stage current-starved ring oscillator on sky130A. VCTRL sets the current of every stage and with it the frequency. Every figure here comes from ngspice runs of the schematic netlist.
 
@@ -51,7 +51,7 @@ Knots (V): 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.5
 
 No probe became a knot, so every knot is a point of the control sweep.
 
-The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run wrote it.
+The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run did not write it.
 
 ## Linearity
 
@@ -90,6 +90,20 @@ The proof passed.
 The committed model `models/vco_fit__tt_027C_1v80.json` was checked against the same runs. The worst frequency error is -1.30% at 0.75 V, against a limit of 5%. The worst supply current error is 0.513 of its bound at 0.75 V, against a limit of 1.
 
 Its proof passed.
+
+## Peer simulation
+
+Frequency and supply current at VCTRL 0.50, 0.90 and 1.50 V are simulated a second time with InSpice, which drives libngspice through its shared-library binding. The circuit is built with InSpice from the same model files and flat netlist, and every point runs in a fresh process at the window and maximum step of its settled run in the control sweep. The waveforms are measured by the same code as the control sweep. A difference is the InSpice figure minus the engine figure, relative to the engine figure. The runs used InSpice 1.6.3.3 with its ngspice-shared simulator (NgSpiceShared) on `/usr/local/lib/libngspice.so.0`, which reported ngspice-45.
+
+| VCTRL (V) | Frequency, engine | Frequency, InSpice | Frequency difference | Supply current, engine | Supply current, InSpice | Current difference |
+|---|---|---|---|---|---|---|
+| 0.50 | 1.48 MHz | 1.48 MHz | +0.000% | 3.587 uA | 3.587 uA | +0.000% |
+| 0.90 | 905.8 MHz | 905.8 MHz | +0.000% | 155.1 uA | 155.1 uA | +0.000% |
+| 1.50 | 1.817 GHz | 1.817 GHz | +0.000% | 415 uA | 415 uA | +0.000% |
+
+Each difference must stay within 1%. The largest frequency difference is +0.000% at 0.50 V. The largest supply current difference is +0.000% at 0.50 V.
+
+The peer check passed.
 
 ## Reference figures
 
