@@ -63,8 +63,8 @@ Findings of the architecture review
    * - R10
      - The CI budget left out sign-off runs, fault copies, the peer and half of the cell runs, which together reach 34 to 66 minutes.
      - medium
-     - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores.
-     - The measured times in ``reports/budget.md``.
+     - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores. Each fault names the single item it must fail, and the peer runs one circuit per process.
+     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (26 s) and the InSpice peer (16.3 core-seconds) in the CI run at a38dc79 on two cores. The cell runs are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
 
 Cases of the second reading
 ---------------------------

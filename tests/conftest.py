@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from urchin_ring import decks, engine
+from urchin_ring import corners, decks, engine, vco
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -43,3 +43,24 @@ missing_vector.version = 1
 def rc_engine(tmp_path_factory):
     with engine.Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs"), log=None) as running:
         yield running
+
+
+# the macro at 0.9 V, shared by the tests of the sweep and its second simulations
+
+@pytest.fixture(scope="session")
+def simulator(tmp_path_factory):
+    with engine.Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs")) as running:
+        yield running
+
+
+@pytest.fixture(scope="session")
+def netlist_path(tmp_path_factory):
+    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.fixture(scope="session")
+def settled(simulator, netlist_path):
+    point = vco.Point(corners.NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
+    vco.settle(simulator, [point], netlist_path)
+    assert point.ok, point.error
+    return point

@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from urchin_ring import corners, datasheet, fit, netlist, paths, vco
-from urchin_ring.engine import Engine
 
 NOMINAL = corners.NOMINAL
 FAULTS = Path(__file__).resolve().parent / "faults"
@@ -36,7 +35,7 @@ def test_patch_doubles_l_bias_n_and_nothing_else(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def moved(tmp_path_factory):
+def moved(simulator, tmp_path_factory):
     """Frequency of the clean and the patched netlist at the same window and step."""
     folder = tmp_path_factory.mktemp("fault")
     flat = {"clean": netlist.write_flat(folder / "clean.spice"),
@@ -45,9 +44,8 @@ def moved(tmp_path_factory):
     settings = [(NOMINAL, vctrl) for vctrl in MOVED_AT]
     predicted = {setting: 1 / model.frequency(setting[1]) for setting in settings}
     points = {kind: vco.plan(settings, predicted) for kind in flat}
-    with Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs"), log=None) as engine:
-        for kind, path in flat.items():
-            vco.settle(engine, points[kind], path)
+    for kind, path in flat.items():
+        vco.settle(simulator, points[kind], path)
     for kind in flat:
         for point in points[kind]:
             assert point.ok, f"{kind} netlist at {point.vctrl:g} V: {point.error}"

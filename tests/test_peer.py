@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from urchin_ring import corners, engine, kit, measure, peer, vco
-from urchin_ring.engine import Engine
 
 NOMINAL = corners.NOMINAL
 
@@ -293,11 +292,6 @@ def test_circuit_is_built_from_the_engine_includes(tmp_path):
 
 # real runs
 
-@pytest.fixture(scope="module")
-def netlist_path(tmp_path_factory):
-    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
-
-
 def test_run_error_is_a_failure_with_its_reason(tmp_path):
     run = peer.Run("missing netlist", NOMINAL, 0.9, 2e-9, 4e-12, str(tmp_path / "nosuch.spice"))
     outcome = peer.isolated(run, engine.LIBRARY, str(tmp_path / "run"))
@@ -307,12 +301,9 @@ def test_run_error_is_a_failure_with_its_reason(tmp_path):
 
 
 @pytest.mark.slow
-def test_inspice_agrees_with_the_engine_at_0v9(tmp_path, netlist_path):
-    point = vco.Point(NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
-    with Engine(jobs=2, cache=False, run_root=tmp_path, log=None) as simulator:
-        vco.settle(simulator, [point], netlist_path)
-        assert point.ok, point.error
-        result = peer.check(simulator, NOMINAL, [point], netlist_path, sample=(0.9,))
+def test_inspice_agrees_with_the_engine_at_0v9(simulator, netlist_path, settled):
+    point = settled
+    result = peer.check(simulator, NOMINAL, [point], netlist_path, sample=(0.9,))
     assert result["ok"], result["failures"]
     [row] = result["points"]
     assert row["window_s"] == float(vco.printed(point.window)) and row["max_step_s"] == float(vco.printed(point.max_step))
@@ -320,4 +311,4 @@ def test_inspice_agrees_with_the_engine_at_0v9(tmp_path, netlist_path):
     assert 850e6 < row["frequency_peer_hz"] < 950e6 and 100e-6 < row["current_peer_a"] < 200e-6
     assert abs(row["frequency_difference_pct"]) < 0.01 and abs(row["current_difference_pct"]) < 0.01
     assert result["inspice"] == "1.6.3.3" and result["ngspice"].startswith("ngspice-")
-    assert math.isfinite(result["seconds"]) and (tmp_path / "peer").is_dir()
+    assert math.isfinite(result["seconds"]) and (simulator.run_root / "peer").is_dir()

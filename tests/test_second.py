@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from urchin_ring import corners, datasheet, fit, kit, vco
-from urchin_ring.engine import Engine
 
 NOMINAL = corners.NOMINAL
 DECK = Path(__file__).resolve().parent / "cases" / "second" / "vco_0v9.sp"
@@ -26,25 +25,6 @@ SUPPLY_TOLERANCE = 5e-3
 
 class Fields(string.Template):
     delimiter = "%"
-
-
-@pytest.fixture(scope="module")
-def simulator(tmp_path_factory):
-    with Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs")) as engine:
-        yield engine
-
-
-@pytest.fixture(scope="module")
-def netlist_path(tmp_path_factory):
-    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
-
-
-@pytest.fixture(scope="module")
-def settled(simulator, netlist_path):
-    point = vco.Point(NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
-    vco.settle(simulator, [point], netlist_path)
-    assert point.ok, point.error
-    return point
 
 
 def second_deck(point, netlist_path):

@@ -6,20 +6,9 @@ import numpy as np
 import pytest
 
 from urchin_ring import corners, decks, measure, vco
-from urchin_ring.engine import Engine, Job, Result
+from urchin_ring.engine import Job, Result
 
 NOMINAL = corners.NOMINAL
-
-
-@pytest.fixture(scope="module")
-def simulator(tmp_path_factory):
-    with Engine(jobs=2, cache=False, run_root=tmp_path_factory.mktemp("runs")) as engine:
-        yield engine
-
-
-@pytest.fixture(scope="module")
-def netlist_path(tmp_path_factory):
-    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
 
 
 def test_readme_window_takes_the_nearest_setting():
@@ -77,14 +66,6 @@ def reduce_rise(reader, options):
 
 
 reduce_rise.version = 1
-
-
-@pytest.fixture(scope="module")
-def settled(simulator, netlist_path):
-    point = vco.Point(NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
-    vco.settle(simulator, [point], netlist_path)
-    assert point.ok, point.error
-    return point
 
 
 def test_bias_current_agrees_with_a_dc_run_of_the_bias_branch(simulator, netlist_path, settled):

@@ -13,7 +13,7 @@ Both give the same inv_2 delays to the last printed digit (fall 1.807579928e-11 
 
 ## Datasheet at tt_027C_1v80
 
-From `build/datasheet/tt_027C_1v80/datasheet.json` of the CI run below (commit 6abeafe, 2 cores, no cache). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker. Step proofs are not counted, and the supply point at 1.8 V is the control point at 0.9 V, counted once.
+From `build/datasheet/tt_027C_1v80/datasheet.json` of the CI run at commit 6abeafe (2 cores, no cache). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker. Step proofs are not counted, and the supply point at 1.8 V is the control point at 0.9 V, counted once.
 
 | Group | Points | Runs | Core-seconds |
 |---|---|---|---|
@@ -24,15 +24,21 @@ From `build/datasheet/tt_027C_1v80/datasheet.json` of the CI run below (commit 6
 
 Over all 54 points the windows were doubled 22 times and the steps halved twice. Of the 17 step proofs, bands -12 (0.475 V) and -11 (0.425 V) failed at first and passed at half the step. Above 1.0 V the period predicted from the bias current is up to 2.1 times too short (measured period over `predicted_period_s`, 2.11 at 1.6 V in the sweep at 080e879), because frequency saturates while the bias current still rises. Those points start with a finer step than they need and double their window once, which makes the sweep slower but not less accurate. Peak resident memory of the workers was 171 MB to 174 MB.
 
+## Peer
+
+The InSpice peer of the CI run below took 16.3 core-seconds for its three points (0.5 V 6.7 s, 0.9 V 1.9 s, 1.5 V 7.7 s), each one circuit in its own spawned process with the continuous includes.
+
 ## CI
 
-A fresh clone of commit 6abeafe with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, no cache:
+A fresh clone of commit a38dc79 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, no cache:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (283 tests) | 79 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, fit and proof | 318 s |
-| `signoff run signoff/vco.toml`, whole (lock and the three spec rows) | 31 s |
-| total | 429 s |
+| `make test`, with the virtual environment made from nothing (367 tests) | 141 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 292 s |
+| `signoff run signoff/vco.toml`, whole | 55 s |
+| of which the three spec rows | 29 s |
+| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 26 s |
+| total | 490 s |
 
-CI must end within 60 minutes on two cores, so about 53 minutes are left for the parts still pending.
+CI must end within 60 minutes on two cores, so about 52 minutes are left for the parts still pending.
