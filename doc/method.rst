@@ -149,7 +149,7 @@ Planted fault
      - not run
      - 3.17%
 
-The test requires a move of more than 5% at each of its three points. The right column is from ``signoff run signoff/vco.toml`` in the CI run at commit a38dc79, where three of the four unseen points failed and the fault was caught.
+The test requires a move of more than 5% at each of its three points. The middle column is printed by ``.venv/bin/python -m pytest -s tests/test_faults.py`` at commit 1e33170. The right column is from ``signoff run signoff/vco.toml`` in the CI run at commit a38dc79, where three of the four unseen points failed and the fault was caught.
 
 Peer simulation
 ---------------
