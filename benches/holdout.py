@@ -10,6 +10,9 @@ KEYS = ("corner", "vdd", "temp", "load_f", "form", "vctrl_v", "frequency_hz", "s
 CURRENT_SHARE = 0.02
 CURRENT_FLOOR_A = 2e-6
 
+# the fit returns its own stored run at a knot, so an error there proves nothing
+KNOT_CLEARANCE_V = 1e-9
+
 
 def numbers(values, what):
     if not isinstance(values, list):
@@ -46,6 +49,13 @@ def read_model(path):
     return model, knots, curves
 
 
+def check_off_knots(knots, vctrl, path):
+    near = [knot for knot in knots if abs(knot - vctrl) <= KNOT_CLEARANCE_V]
+    if near:
+        raise BenchError(f"VCTRL {vctrl:.10g} V is within {KNOT_CLEARANCE_V * 1e9:g} nV of the knot at {near[0]:.10g} V in {path}, "
+                         "where the fit returns its own stored run")
+
+
 def evaluate(knots, logs, slopes, vctrl, what):
     if not knots[0] <= vctrl <= knots[-1]:
         raise BenchError(f"VCTRL {vctrl:g} V is outside the model's knots, {knots[0]:g} V to {knots[-1]:g} V")
@@ -72,6 +82,7 @@ def main():
         path = Path("models") / f"vco_fit__{corner}.json"
         model, knots, curves = read_model(path)
         check_conditions(model, path, corner, vdd, temp, load)
+        check_off_knots(knots, vctrl, path)
         fit_frequency = evaluate(knots, *curves["frequency_hz"], vctrl, "frequency")
         fit_current = evaluate(knots, *curves["supply_current_a"], vctrl, "supply current")
     except BenchError as error:

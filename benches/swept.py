@@ -14,6 +14,19 @@ def read_datasheet(path):
     return datasheet
 
 
+def check_run(datasheet, path):
+    failures = datasheet.get("failures")
+    if not isinstance(failures, list):
+        raise BenchError(f"{path} holds no list of failures, so the outcome of its run is unknown")
+    if failures:
+        raise BenchError(f"{path} records a failed run with {len(failures)} in failures, the first being {failures[0]!r}")
+    peer = datasheet.get("peer")
+    if not isinstance(peer, dict):
+        raise BenchError(f"{path} holds no peer record, so the run was not compared with InSpice")
+    if peer.get("ok") is not True:
+        raise BenchError(f"{path} records a peer comparison with ok {peer.get('ok')!r}, and it must be true")
+
+
 def swept_frequency(datasheet, path, vctrl):
     matched = []
     for point in datasheet["points"]:
@@ -37,6 +50,7 @@ def main():
         path = Path("build/datasheet") / corner / "datasheet.json"
         datasheet = read_datasheet(path)
         check_conditions(datasheet, path, corner, vdd, temp, load)
+        check_run(datasheet, path)
         swept = swept_frequency(datasheet, path, vctrl)
     except BenchError as error:
         print(f"swept: {error}", file=sys.stderr)

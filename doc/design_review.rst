@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
+The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Findings T1 to T4 and U1 to U7 come from two later reviews, of the mapping and timed paths and of the corners. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
 
 Findings of the architecture review
 -----------------------------------
@@ -105,3 +105,88 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - medium
      - Scaling is fitted per table entry on the logarithm of the value, with a term in the square of log VPWR and a cross term with temperature, and checked at the four corners left out of the fit.
      - Not built yet (``urchin:release3:scaling_fit``). Delays from ``tests/cases/review/inv_2_*.sp``.
+
+Review of the mapping and timed paths
+-------------------------------------
+
+The plan's mapping and timed-path rules were changed after trial runs of Yosys and OpenSTA on a six-cell cut of the kit's Liberty, and the change was reviewed against worked cases. The figures are those of the review's trial runs and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The cells are characterised at tt_025C_1v80 and the macro at tt_027C_1v80, so no landing times a path through the macro, and neither the macro's arcs nor the rising OUT edge through mux2_1 and clkbuf_8 meets the 10% path bound in CI.
+     - high
+     - The macro's two EN to OUT groups and pin capacitances are also characterised at tt_025C_1v80 (VCTRL 0.9 V), in CI too, and the macro paths are timed there. The locked ``vco.limits.toml`` holds that corner, and its unseen-point rows hold at tt_027C_1v80.
+     - The locked limits with both corners and the own ``frequency_swept`` row held at tt_027C_1v80 in ``signoff/vco.toml``. The macro Liberty at the kit corner is not built yet (``urchin:macro_liberty_kit_corner``).
+   * - T2
+     - abc places nand2_1 and inv_2 only in front of ``u_vco/EN``. Without the macro Liberty OpenSTA prints Warning 198, makes ``u_vco`` a black box and ends the path at ``u_vco/EN`` with no load.
+     - high
+     - Removed by T1. The timing script also fails on Warning 198.
+     - Not built yet (``urchin:timed_paths``).
+   * - T3
+     - With mux2_1 left out of a Liberty, abc builds the select from four nand2_1 and two inv_2, and every mapping and equivalence check still passes.
+     - medium
+     - The mapping asserts the count of each of the six cells. A corner whose Liberty lacks a cell lists its mapping and paths as misses by that cell's name.
+     - Not built yet (``urchin:yosys_mapping``).
+   * - T4
+     - OpenSTA reports ``u_vco/VCTRL`` as an unconstrained endpoint with zero delay, which a relative check divides by.
+     - low
+     - The SDC declares a false path to ``u_vco/VCTRL``, and the path check fails on any path with no cell or zero delay.
+     - Not built yet (``urchin:timed_paths``).
+
+Review of the corners
+---------------------
+
+The plan's corners were reviewed with about 45 transients of the macro at the nine corners and 32 of inv_2 and inv_8. U7 comes from a run of ``urchin datasheet --corner tt_n40C_1v80`` at commit 7a390c1. These figures were not run again here, except where the last column names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The swept row reads ``build/datasheet/CORNER/datasheet.json``, which CI builds at the nominal corner only, so it fails at the other ten corners. At tt_n40C_2v00 and 0.4 V the period is 168 us, and the bench's fixed window holds one rise.
+     - high
+     - The swept row reads the committed model, whose knots are the sweep points. Both benches take their window from the period predicted at their corner.
+     - Not built yet (``urchin:release3:corners``). Until then ``frequency_swept`` holds at tt_027C_1v80 only.
+   * - U2
+     - Fitted on the four extreme corners at VCTRL 0.4 V, ln(f/f_nom) linear in temperature missed the corners left out by -38.7% to +64.7%.
+     - high
+     - The frequency scaling uses u = 1/T - 1/300.15 K in place of the temperature.
+     - Not built yet (``urchin:release3:scaling_fit``).
+   * - U3
+     - A table entry that changes sign between corners has no logarithm, and a check written as "error > bound" passes its nan.
+     - high
+     - Such an entry is fitted as d - d_nom, and the scaling check fails on any value that is not finite.
+     - Not built yet (``urchin:release3:scaling_factors``).
+   * - U4
+     - At 0.4 V the nine corners span 5.936 kHz to 678.9 kHz. With one corner missing, the range would be 7% off with no mark.
+     - medium
+     - The range is taken over exactly the nine corners, and the function raises on a missing or non-finite corner.
+     - Not built yet (``urchin:release3:frequency_range``).
+   * - U5
+     - tt_n40C_1v80 and tt_085C_1v80 are never the slowest or fastest corner, so their Verilog table entries are never played back.
+     - medium
+     - ``make release`` plays back every corner at VCTRL 0.9 V, besides the slowest and fastest corner at every setting.
+     - Not built yet (``urchin:verilog_corner_table``).
+   * - U6
+     - Comparing -40 C with 85 C at 1.0 V reports a rise of 0.13% where the frequency peaks at 27 C.
+     - low
+     - Each arc entry and point is classed from all three temperatures with a dead band of 0.5%.
+     - Not built yet (``urchin:release3:temperature_inversion``).
+   * - U7
+     - At tt_n40C_1v80 the 0.4 V and 0.5 V points failed, and five of seventeen step proofs failed because their half-step runs drifted 0.56% to 1.2% in the window of their point and were never given a longer one.
+     - high
+     - A proof run settles by the same rules as its point, window doublings included, and keeps its step. Every band is proved at its fastest and its slowest point. The window and step per period grow at cold corners and low VCTRL.
+     - ``tests/test_vco.py``: a proof whose run drifts in the first window passes in a doubled one, one that never settles fails after four doublings, and one that scatters keeps its step. The growth at cold corners is not built yet (``urchin:release3:corners``).

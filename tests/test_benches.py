@@ -1,4 +1,5 @@
 import copy
+import importlib
 import json
 import math
 import os
@@ -17,6 +18,7 @@ SWEPT = ROOT / "benches" / "swept.py"
 RUN_LOG = TESTS / "fixtures" / "swept" / "run_vctrl_0.9.txt"
 RUN_FREQUENCY = 9.05921e8
 CASE_LOG = RUN_LOG.read_text()
+SWEPT_CASE = json.loads((TESTS / "cases" / "swept" / "datasheet.json").read_text())
 
 HOLDOUT = ROOT / "benches" / "holdout.py"
 HOLDOUT_LOG = (TESTS / "fixtures" / "holdout" / "run_vctrl_0.85.txt").read_text()
@@ -60,7 +62,8 @@ def swept_datasheet(frequency, vctrl=0.9, ok=True, **changes):
     points = [{"vctrl": 0.8, "ok": True, "frequency_hz": 4.5e8},
               {"vctrl": vctrl, "ok": ok, "frequency_hz": frequency},
               {"vctrl": 1.0, "ok": True, "frequency_hz": 1.3e9}]
-    return {"corner": CORNER, "vdd": 1.8, "temp": 27.0, "load_f": 2e-14, "points": points} | changes
+    return {"corner": CORNER, "vdd": 1.8, "temp": 27.0, "load_f": 2e-14, "points": points, "failures": [],
+            "peer": {"ok": True, "failures": []}} | changes
 
 
 def run_post(root, datasheet, log_text=CASE_LOG, vctrl="0.9"):
@@ -178,17 +181,58 @@ def test_missing_deck_log_fails(tmp_path):
     assert "cannot read the deck's log" in done.stderr
 
 
+# datasheet of a run that failed
+
+def test_datasheet_of_a_failed_run_fails(tmp_path):
+    refused(run_post(tmp_path, SWEPT_CASE), "records a failed run with 2 in failures")
+
+
+def test_recorded_failure_with_a_passing_peer_fails(tmp_path):
+    done = run_post(tmp_path, swept_datasheet(RUN_FREQUENCY, failures=["1.100 V at VPWR 1.8 V: no edges"]))
+    refused(done, "records a failed run with 1 in failures, the first being '1.100 V at VPWR 1.8 V: no edges'")
+
+
+@pytest.mark.parametrize("failures", [None, "[]", {}, 0])
+def test_missing_or_garbled_failures_fail(tmp_path, failures):
+    datasheet = swept_datasheet(RUN_FREQUENCY)
+    if failures is None:
+        del datasheet["failures"]
+    else:
+        datasheet["failures"] = failures
+    refused(run_post(tmp_path, datasheet), "holds no list of failures")
+
+
+@pytest.mark.parametrize("ok", [False, None, "true", 1])
+def test_failed_peer_with_no_failures_fails(tmp_path, ok):
+    done = run_post(tmp_path, swept_datasheet(RUN_FREQUENCY, peer={"ok": ok, "failures": []}))
+    refused(done, f"peer comparison with ok {ok!r}")
+
+
+@pytest.mark.parametrize("peer", ["missing", None, [True]])
+def test_missing_peer_fails(tmp_path, peer):
+    datasheet = swept_datasheet(RUN_FREQUENCY)
+    if peer == "missing":
+        del datasheet["peer"]
+    else:
+        datasheet["peer"] = peer
+    refused(run_post(tmp_path, datasheet), "holds no peer record")
+
+
 # holdout bench
 
-def run_holdout(root, model=CASE_MODEL, log_text=CASE_RUN_LOG, vctrl="0.8"):
+def run_holdout(root, model=CASE_MODEL, log_text=CASE_RUN_LOG, vctrl="0.85"):
     if model is not None:
         write_json(root / "models" / f"vco_fit__{CORNER}.json", model)
     return run_script(HOLDOUT, root, log_text, vctrl)
 
 
-def fitted(quantity, value, vctrl=0.8):
-    model = copy.deepcopy(CASE_MODEL)
-    model[quantity]["log"][model["vctrl_v"].index(vctrl)] = math.log(value)
+def fitted(quantity, value, model=CASE_MODEL):
+    """The model with quantity flat at value from the knot at 0.8 V to the knot at 1.0 V, so the fit at 0.85 V is value."""
+    model = copy.deepcopy(model)
+    for knot in (0.8, 1.0):
+        index = model["vctrl_v"].index(knot)
+        model[quantity]["log"][index] = math.log(value)
+        model[quantity]["log_slope"][index] = 0.0
     return model
 
 
@@ -230,8 +274,7 @@ def test_current_error_at_the_bound(tmp_path, run, fit, ratio):
 
 def test_ngspice_log_is_read(tmp_path):
     # figures of the real log: 6.78704e8 Hz and 1.12654e-4 A, so the current bound is 2.25308 uA
-    model = fitted("frequency_hz", 6.78704e8 * 1.03)
-    model["supply_current_a"]["log"][model["vctrl_v"].index(0.8)] = math.log(1.12654e-4 * 1.01)
+    model = fitted("supply_current_a", 1.12654e-4 * 1.01, fitted("frequency_hz", 6.78704e8 * 1.03))
     done = run_holdout(tmp_path, model, HOLDOUT_LOG)
     assert printed(done, "freq_err_pct") == pytest.approx(3.0, rel=1e-6)
     assert printed(done, "idd_err_ratio") == pytest.approx(0.5, rel=1e-6)
@@ -246,12 +289,58 @@ def test_hermite_midpoint_by_hand(tmp_path):
     assert printed(done, "fit_idd_a") == pytest.approx(math.exp(-12.3325), rel=1e-6)
 
 
+@pytest.fixture(scope="module")
+def holdout_bench():
+    sys.path.insert(0, str(HOLDOUT.parent))
+    try:
+        return importlib.import_module("holdout")
+    finally:
+        sys.path.remove(str(HOLDOUT.parent))
+
+
 @pytest.mark.parametrize("vctrl", [0.4, 0.725, 1.6])
-def test_knot_gives_its_stored_value(tmp_path, vctrl):
+def test_knot_gives_its_stored_value(holdout_bench, vctrl):
     index = CASE_MODEL["vctrl_v"].index(vctrl)
-    done = run_holdout(tmp_path, vctrl=str(vctrl))
-    assert printed(done, "fit_frequency_hz") == pytest.approx(math.exp(CASE_MODEL["frequency_hz"]["log"][index]), rel=1e-9)
-    assert printed(done, "fit_idd_a") == pytest.approx(math.exp(CASE_MODEL["supply_current_a"]["log"][index]), rel=1e-9)
+    for quantity in ("frequency_hz", "supply_current_a"):
+        curve = CASE_MODEL[quantity]
+        value = holdout_bench.evaluate(CASE_MODEL["vctrl_v"], curve["log"], curve["log_slope"], vctrl, quantity)
+        assert value == pytest.approx(math.exp(curve["log"][index]), rel=1e-12)
+
+
+# control voltage at or near a knot
+
+@pytest.mark.parametrize("vctrl", ["0.4", "0.725", "1.6", "0.8000000005", "0.7999999995"])
+def test_control_voltage_at_a_knot_fails(tmp_path, vctrl):
+    refused(run_holdout(tmp_path, vctrl=vctrl), "of the knot at")
+
+
+@pytest.mark.parametrize("vctrl", ["0.800000002", "0.799999998"])
+def test_control_voltage_just_off_a_knot_is_evaluated(tmp_path, vctrl):
+    done = run_holdout(tmp_path, vctrl=vctrl)
+    index = CASE_MODEL["vctrl_v"].index(0.8)
+    assert printed(done, "fit_frequency_hz") == pytest.approx(math.exp(CASE_MODEL["frequency_hz"]["log"][index]), rel=1e-6)
+
+
+def knots_at_unseen_points():
+    """The case model resampled on the sweep and unseen points, as a fit that took the unseen runs for knots would be."""
+    from scipy.interpolate import PchipInterpolator
+
+    model = copy.deepcopy(CASE_MODEL)
+    knots = [round(0.4 + 0.05 * index, 3) for index in range(25)]
+    for quantity in ("frequency_hz", "supply_current_a"):
+        logs = PchipInterpolator(model["vctrl_v"], model[quantity]["log"])(knots)
+        slopes = PchipInterpolator(knots, logs).derivative()(knots)
+        model[quantity] = {"log": [float(value) for value in logs], "log_slope": [float(value) for value in slopes]}
+    model["vctrl_v"] = knots
+    return model
+
+
+@pytest.mark.parametrize("vctrl", ["0.45", "0.85", "1.55"])
+def test_model_with_knots_at_unseen_points_fails(tmp_path, vctrl):
+    model = knots_at_unseen_points()
+    assert float(vctrl) in model["vctrl_v"] and 0.8 in model["vctrl_v"]
+    refused(run_holdout(tmp_path, model, vctrl=vctrl), f"of the knot at {vctrl} V")
+    assert printed(run_holdout(tmp_path, model, vctrl="0.875"), "fit_frequency_hz") > 0
 
 
 @pytest.mark.parametrize("vctrl", [0.45, 0.68, 0.85, 1.25, 1.55, 1.57])

@@ -291,6 +291,21 @@ def test_worst_current_is_the_largest_ratio(refined, errors):
     assert fit.holdout(model, measured)["worst_current"]["vctrl"] == 1.45
 
 
+@pytest.mark.parametrize("unseen", [(0.55, 1.45), (1.45, 0.55)])
+def test_worst_current_is_the_largest_ratio_not_the_largest_error(refined, unseen):
+    # fit minus run is -1.5 uA at 0.55 V, 0.75 of the 2 uA floor, and -1% at 1.45 V, 0.5 of 2% but about 3 uA
+    model = refined[0]
+    measured = sweep()
+    measured[0.55]["supply_current_a"] = model.supply_current(0.55) + 1.5e-6
+    measured[1.45]["supply_current_a"] = model.supply_current(1.45) / 0.99
+    result = fit.holdout(model, measured, unseen=unseen)
+    low, high = sorted(result["points"], key=lambda point: point["vctrl"])
+    assert low["current_error_a"] == pytest.approx(-1.5e-6) and low["current_error_ratio"] == pytest.approx(0.75)
+    assert high["current_error_pct"] == pytest.approx(-1.0) and high["current_error_ratio"] == pytest.approx(0.5)
+    assert high["current_error_a"] < -2e-6 and result["ok"]
+    assert result["worst_current"]["vctrl"] == 0.55 and result["worst_current"]["current_error_ratio"] == pytest.approx(0.75)
+
+
 # linearity
 
 def test_linearity_against_a_hand_calculation():
@@ -367,6 +382,53 @@ def test_load_refuses_a_garbled_model(model_file, damage):
 def test_load_refuses_a_model_of_other_conditions(model_file, corner, vdd, temp, load_f):
     with pytest.raises(fit.FitError):
         fit.load(model_file(), corner, vdd, temp, load_f)
+
+
+def fitted_on(knots):
+    """Model of the sweep with knots at the given points, built without the guard of fit.fit."""
+    measured = sweep(volts=knots)
+    columns = []
+    for figure in ("frequency_hz", "supply_current_a"):
+        logs = [math.log(measured[vctrl][figure]) for vctrl in knots]
+        slopes = PchipInterpolator(knots, logs).derivative()(knots)
+        columns += [tuple(logs), tuple(float(slope) for slope in slopes)]
+    return fit.Model(tuple(knots), *columns)
+
+
+def test_a_model_with_knots_at_unseen_points_is_refused(tmp_path):
+    model = fitted_on(sorted(fit.GRID + fit.UNSEEN))
+    result = fit.holdout(model, sweep())
+    assert result["ok"] and abs(result["worst_frequency"]["frequency_error_pct"]) < 1e-9
+    data = model.to_dict(META)
+    with pytest.raises(fit.FitError, match=r"knots at unseen points: 0\.45 V, 0\.55 V, .*, 1\.55 V$"):
+        fit.Model.from_dict(data)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(fit.FitError, match="unseen points"):
+        fit.load(path, "tt_027C_1v80", 1.8, 27.0, 2e-14)
+    assert fit.Model.from_dict(fitted_on(list(fit.GRID)).to_dict(META)).knots == fit.GRID
+
+
+@pytest.mark.parametrize("offset", [0.5e-9, -0.5e-9, 0.0])
+def test_a_knot_within_a_nanovolt_of_an_unseen_point_is_refused(offset):
+    data = fitted_on(sorted(fit.GRID + (0.85 + offset,))).to_dict(META)
+    with pytest.raises(fit.FitError, match=r"knots at unseen points: 0\.8[45]\d* V$"):
+        fit.Model.from_dict(data)
+
+
+@pytest.mark.parametrize("knot", [0.43, 0.85 + 2e-9, 0.85 - 2e-9, 1.1 + 2e-9, 1.475 - 2e-9])
+def test_a_knot_off_the_sweep_and_probes_is_refused(knot):
+    data = fitted_on(sorted(fit.GRID + (knot,))).to_dict(META)
+    with pytest.raises(fit.FitError, match="neither a sweep point nor a probe") as raised:
+        fit.Model.from_dict(data)
+    assert "unseen" not in str(raised.value)
+
+
+@pytest.mark.parametrize("knot", [1.1 + 0.5e-9, 1.475 - 0.5e-9])
+def test_a_knot_within_a_nanovolt_of_a_sweep_point_or_probe_is_read(knot):
+    knots = sorted(set(fit.GRID) - {1.1} | {knot})
+    model = fit.Model.from_dict(fitted_on(knots).to_dict(META))
+    assert knot in model.knots
 
 
 def test_load_refuses_a_missing_or_unreadable_file(tmp_path):

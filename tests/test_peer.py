@@ -290,6 +290,69 @@ def test_circuit_is_built_from_the_engine_includes(tmp_path):
     assert any(line.startswith(".save ") and vco.BIAS_DEVICE in line and "i(vpwr)" in line and "v(out)" in line for line in lines)
 
 
+# the InSpice fallback
+
+PACKAGE = "urchin_made_up"
+RECORD = "from . import runs\nruns.append(__name__)\n"
+NESTED = "def stop(**kwargs):\n    return f'stop after {kwargs['after']}'\n"
+
+
+@pytest.fixture
+def made_up(tmp_path, monkeypatch):
+    """A package on sys.path that is given its modules by the test, and is gone from sys.modules afterwards. Its
+    list runs names every module body that was executed."""
+    folder = tmp_path / PACKAGE
+    folder.mkdir()
+    (folder / "__init__.py").write_text("runs = []\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    yield folder
+    for name in [name for name in sys.modules if name.partition(".")[0] == PACKAGE]:
+        del sys.modules[name]
+
+
+def test_requoting_constants():
+    assert peer.NESTED_QUOTES == "kwargs['after']" and peer.REQUOTED == 'kwargs["after"]'
+
+
+def test_fallback_loads_a_module_with_the_expression_once(made_up):
+    (made_up / "shared.py").write_text(RECORD + NESTED)
+    with pytest.raises(SyntaxError):
+        compile(NESTED, "shared.py", "exec")
+
+    module = peer.load_shared(f"{PACKAGE}.shared")
+    assert module.stop(after=10) == "stop after 10"
+    assert sys.modules[f"{PACKAGE}.shared"] is module and peer.load_shared(f"{PACKAGE}.shared") is module
+    assert sys.modules[PACKAGE].runs == [f"{PACKAGE}.shared"]
+
+
+@pytest.mark.parametrize("modules, failing, reason, runs", [
+    ({"shared": RECORD + "from . import other\n\n\ndef stop(**kwargs):\n    return 'stop after ' + str(kwargs['after'])\n",
+      "other": NESTED}, "other", "the syntax error is in ", 1),
+    ({"shared": RECORD + NESTED + NESTED.replace("stop", "start")}, "shared", "kwargs['after'] occurs 2 times in ", 0),
+    ({"shared": RECORD + NESTED.replace("after", "before")}, "shared", "kwargs['after'] occurs 0 times in ", 0),
+], ids=["error in an imported module", "expression twice", "expression absent"])
+def test_fallback_refuses_any_other_syntax_error(made_up, modules, failing, reason, runs):
+    for name, text in modules.items():
+        (made_up / f"{name}.py").write_text(text)
+
+    with pytest.raises(SyntaxError) as raised:
+        peer.load_shared(f"{PACKAGE}.shared")
+    assert raised.value.filename == str(made_up / f"{failing}.py")
+    assert [note for note in raised.value.__notes__ if reason in note and "is not requoted" in note]
+    assert [name for name in sys.modules if name.startswith(f"{PACKAGE}.")] == []
+
+    # the import may run the module once, but the fallback never runs it
+    assert sys.modules[PACKAGE].runs == [f"{PACKAGE}.shared"] * runs
+
+
+def test_fallback_leaves_no_module_when_the_fixed_source_fails(made_up):
+    (made_up / "shared.py").write_text(RECORD + NESTED + "raise RuntimeError('made-up failure')\n")
+    with pytest.raises(RuntimeError, match="made-up failure"):
+        peer.load_shared(f"{PACKAGE}.shared")
+    assert [name for name in sys.modules if name.startswith(f"{PACKAGE}.")] == []
+    assert sys.modules[PACKAGE].runs == [f"{PACKAGE}.shared"]
+
+
 # real runs
 
 def test_run_error_is_a_failure_with_its_reason(tmp_path):
@@ -298,6 +361,24 @@ def test_run_error_is_a_failure_with_its_reason(tmp_path):
     assert not outcome["ok"] and outcome["wave"] is None
     assert "Could not find include file" in outcome["error"] and str(tmp_path / "run") in outcome["error"]
     assert (tmp_path / "run" / "peer.log").is_file()
+
+
+# a .temp card is used because an .options temp in the netlist is overridden by the deck's own .options TEMP,
+# which InSpice writes after the include
+@pytest.mark.parametrize("card, message", [
+    (".temp 37\n", "ngspice ran an analysis at TEMP = 37 C but the job asks for 27 C"),
+    (".control\nalter vpwr dc=1.9\n.endc\n", "vpwr is 1.9 V but the job asks for 1.8 V"),
+], ids=["temperature", "supply"])
+def test_run_off_the_corner_fails_on_its_read_back(tmp_path, netlist_path, card, message):
+    shifted = tmp_path / "urchin_vco_off_corner.spice"
+    shifted.write_text(netlist_path.read_text() + "\n" + card)
+    run = peer.Run("off the corner", NOMINAL, 0.9, 3e-9, 4e-12, str(shifted))
+    outcome = peer.isolated(run, engine.LIBRARY, str(tmp_path / "run"))
+    assert not outcome["ok"] and outcome["wave"] is None
+    assert message in outcome["error"]
+
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert ".options TEMP = 27.0C" in lines and "Vpwr vpwr 0 1.8" in lines
 
 
 @pytest.mark.slow

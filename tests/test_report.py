@@ -62,9 +62,12 @@ def sample():
             "probes": [run(0.425, 230e3, 9e-9, 3.2e-6), run(0.925, 1.01e9, 55e-6, 170e-6)],
             "supply": [run(0.9, 802.1e6, 45.1e-6, 120.4e-6, vdd=1.5), failed(0.9, "swing under 90% of VPWR", vdd=1.6),
                        run(0.9, 905.8e6, 47.76e-6, 155.1e-6)],
-            "proofs": [{"band": -18, "vdd": 1.8, "vctrl": 0.9, "max_step_s": 4e-12, "ok": True, "retry": False, "difference": 0.0001},
-                       {"band": -11, "vdd": 1.8, "vctrl": 0.4, "max_step_s": 1e-8, "ok": False, "retry": True,
-                        "error": "halving the step moves frequency by 0.3%"}],
+            "proofs": [{"band": -18, "vdd": 1.8, "vctrl": 0.9, "role": "fastest", "max_step_s": 4e-12, "ok": True, "retry": False,
+                        "difference": 0.0001, "runs": 1, "seconds": 2.5, "window_doublings": 0},
+                       {"band": -18, "vdd": 1.8, "vctrl": 0.8, "role": "slowest", "max_step_s": 4e-12, "ok": True, "retry": False,
+                        "difference": 0.0004, "runs": 3, "seconds": 7.25, "window_doublings": 1},
+                       {"band": -11, "vdd": 1.8, "vctrl": 0.4, "role": "only", "max_step_s": 1e-8, "ok": False, "retry": True,
+                        "error": "halving the step moves frequency by 0.3%", "runs": 2, "seconds": 40.0, "window_doublings": 0}],
             "fit": {"knots_v": [0.4, 0.425, 0.9, 1.6], "probes": probes, "kvco": kvco},
             "holdout": holdout,
             "committed_model": {"path": "models/vco_fit__tt_027C_1v80.json", "written": False, "holdout": None, "error": None},
@@ -101,7 +104,83 @@ def test_proof_gives_every_unseen_point_and_the_verdict():
     assert "The worst frequency error is +6.25% at 0.95 V, against a limit of 5%." in text
     assert "The worst supply current error is 0.025 of its bound at 0.45 V, against a limit of 1." in text
     assert "The proof failed:\n\n- frequency at 0.95 V is off by +6.25%, over 5%" in text
-    assert "relative error is given beside the gated figure" in text
+    assert ("The 2 uA floor governs below 100 uA, where 2% of the current is less than 2 uA, so the table gives the relative "
+            "error beside the gated figure.") in text
+    assert "The 2 uA floor governs at 0.45 V. No relative current error exceeds 2%." in text
+
+
+def proof_text(points, committed=None):
+    data = sample()
+    data["holdout"]["points"] = points
+    if committed is not None:
+        data["committed_model"]["holdout"] = {"ok": True, "failures": [], "points": committed, "worst_frequency": None,
+                                              "worst_current": None}
+    return report.datasheet_markdown(data, full=False)
+
+
+def floor_run():
+    return [unseen(0.45, 420.8e3, 422.5e3, 3.316e-6, 3.316e-6 * 0.9908), unseen(0.55, 5e6, 5e6, 4.233e-6, 4.233e-6 * 1.0216),
+            unseen(0.65, 47e6, 47e6, 10.49e-6, 10.49e-6 * 1.0088), unseen(0.75, 260e6, 256e6, 42.64e-6, 42.64e-6 * 0.9759),
+            unseen(0.85, 678e6, 677e6, 112.7e-6, 112.7e-6 * 0.9968)]
+
+
+def test_floor_names_every_point_it_governs_and_the_errors_it_passes():
+    text = proof_text(floor_run())
+    sentence = ("The 2 uA floor governs at 0.45, 0.55, 0.65 and 0.75 V. The relative current error exceeds 2% at "
+                "0.55 V (+2.16%) and 0.75 V (-2.41%), which pass only because of the floor.")
+    assert sentence in text
+    assert text.index("| 0.85 |") < text.index(sentence) < text.index("The worst frequency error")
+
+
+def test_floor_that_governs_nowhere_is_said():
+    points = [unseen(0.85, 678e6, 677e6, 100.1e-6, 100.1e-6 * 1.019), unseen(0.95, 1.1e9, 1.1e9, 198e-6, 198e-6 * 0.99)]
+    assert "The 2 uA floor governs at no point that was run. No relative current error exceeds 2%." in proof_text(points)
+
+
+def test_error_past_the_share_without_the_floor_misses_its_bound():
+    points = [unseen(0.45, 420e3, 420e3, 3.3e-6, 3.3e-6 * 1.05), unseen(0.95, 1.1e9, 1.1e9, 198e-6, 198e-6 * 0.975, ok=False)]
+    assert ("The 2 uA floor governs at 0.45 V. The relative current error exceeds 2% at 0.45 V (+5.00%) and 0.95 V (-2.50%). "
+            "The supply current at 0.45 V passes only because of the floor. The supply current at 0.95 V misses its bound.") in proof_text(points)
+
+
+# the float quotient is the current whose 2% equals the floor exactly
+@pytest.mark.parametrize("run_a, governs", [(99.9e-6, True), (100.1e-6, False), (100e-6, False),
+                                            (report.CURRENT_FLOOR_A / report.CURRENT_SHARE, False)])
+def test_floor_governs_below_100_ua_only(run_a, governs):
+    text = proof_text([unseen(0.85, 678e6, 677e6, run_a, run_a * 1.01), unseen(1.55, 1.83e9, 1.83e9, 420.5e-6, 420.6e-6)])
+    assert ("The 2 uA floor governs at 0.85 V." in text) == governs
+    assert ("The 2 uA floor governs at no point that was run." in text) != governs
+
+
+@pytest.mark.parametrize("share, listed", [(2.01, True), (-2.01, True), (1.99, False), (-1.99, False)])
+def test_relative_error_past_2_percent_is_listed(share, listed):
+    text = proof_text([unseen(0.75, 260e6, 256e6, 42.64e-6, 42.64e-6 * (1 + share / 100))])
+    assert ("The 2 uA floor governs at 0.75 V. The relative current error exceeds 2% at 0.75 V "
+            f"({share:+.2f}%), which passes only because of the floor." in text) == listed
+    assert ("No relative current error exceeds 2%." in text) != listed
+
+
+def test_points_not_run_are_left_out_of_the_floor():
+    points = floor_run()
+    points[1] = {"vctrl": 0.55, "ok": False, "error": "not settled after 4 window doublings"}
+    assert ("The 2 uA floor governs at 0.45, 0.65 and 0.75 V. The relative current error exceeds 2% at 0.75 V (-2.41%), "
+            "which passes only because of the floor.") in proof_text(points)
+    none_run = [{"vctrl": volts, "ok": False, "error": "no run"} for volts in (0.45, 0.55)]
+    text = proof_text(none_run)
+    assert "No unseen point was run, so no supply current was held to its bound." in text and "floor governs at" not in text
+
+
+def test_committed_model_lists_its_errors_past_2_percent():
+    text = proof_text(floor_run(), committed=floor_run()[:2])
+    assert ("against the same runs. No frequency error was measured. No supply current error was measured. The relative "
+            "current error exceeds 2% at 0.55 V (+2.16%), which passes only because of the floor.\n\nIts proof passed.") in text
+
+
+def test_point_without_its_run_current_fails():
+    points = floor_run()
+    del points[2]["current_run_a"]
+    with pytest.raises(KeyError):
+        proof_text(points)
 
 
 @pytest.mark.parametrize("full", [False, True])
@@ -180,7 +259,9 @@ def test_full_report_adds_plots_probes_proofs_and_runs():
     for name in ("frequency.png", "currents.png", "supply.png", "errors.png"):
         assert f"]({name})" in text
     assert "| 0.425 | +6.52% | 10 nA | 1 uA | 1 | yes |" in text
-    assert "| -11 | 1.80 | 0.40 | 10 ns | not measured | halving the step moves frequency by 0.3% |" in text
+    assert "| -18 | 1.80 | 0.80 | slowest | 4 ps | 3 | 1 | 0.0400% | within 0.2% |" in text
+    assert "| -11 | 1.80 | 0.40 | only | 10 ns | 2 | 0 | not measured | halving the step moves frequency by 0.3% |" in text
+    assert "The 3 proofs took 6 runs and 49.8 s of worker time" in text
     assert "| supply | 0.90 | 1.60 | -19 | 20 ns | 1.265 ps |  | 5 | 40.0 | failed |" in text
     assert "| supply | 0.90 | 1.80 |" not in text and "over 10 simulated points." in text
 

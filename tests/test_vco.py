@@ -148,9 +148,10 @@ def test_failed_run_fails_the_point_without_a_value():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_proof_takes_the_fastest_point_of_a_band(order):
+def test_proof_takes_the_fastest_and_the_slowest_point_of_a_band(order):
     slow, fast = (settle_one(lambda window, step, period=period: wave(np.full(13, period))) for period in (1.2e-9, 1.1e-9))
     assert vco.fastest([slow, fast][::order]) is fast
+    assert vco.slowest([slow, fast][::order]) is slow
 
 
 @pytest.mark.parametrize("needed", [4, 5])
@@ -236,14 +237,14 @@ def sweep(monkeypatch, answer):
     return engine, result, points
 
 
-def band_proofs(result, index):
-    return [entry for entry in result["proofs"] if entry["band"] == index]
+def band_proofs(result, index, vctrl=None):
+    return [entry for entry in result["proofs"] if entry["band"] == index and vctrl in (None, entry["vctrl"])]
 
 
 @pytest.mark.parametrize("past, inside", [(0.9, 0.5), (0.5, 0.9)])
 def test_proof_fails_just_past_its_limit_and_passes_just_inside(monkeypatch, past, inside):
     engine, result, points = sweep(monkeypatch, converging({past: [0.00205], inside: [0.00195]}))
-    failed, passed = (band_proofs(result, points[vctrl].band) for vctrl in (past, inside))
+    failed, passed = (band_proofs(result, points[vctrl].band, vctrl) for vctrl in (past, inside))
     assert [entry["ok"] for entry in failed] == [False, True] and failed[0]["difference"] == pytest.approx(0.00205)
     assert failed[1]["max_step_s"] == pytest.approx(BAND_STEPS[past] / 2)
     assert [entry["ok"] for entry in passed] == [True] and passed[0]["difference"] == pytest.approx(0.00195)
@@ -256,20 +257,23 @@ def test_proof_fails_just_past_its_limit_and_passes_just_inside(monkeypatch, pas
 def test_band_proved_after_four_halvings_passes_beside_one_needing_five(monkeypatch):
     engine, result, points = sweep(monkeypatch, converging({0.9: [0.01] * 4, 0.5: [0.01] * 5}))
     assert points[0.9].ok and points[0.8].ok
-    assert [entry["ok"] for entry in band_proofs(result, -18)] == [False] * 4 + [True]
+    assert [entry["ok"] for entry in band_proofs(result, -18, 0.9)] == [False] * 4 + [True]
+    assert [entry["ok"] for entry in band_proofs(result, -18, 0.8)] == [True] * 5
     assert points[0.8].max_step == pytest.approx(0.25e-12)
     assert not points[0.5].ok and points[0.5].max_step == pytest.approx(2.5e-12)
     assert points[0.5].error.startswith("step of band -16 at tt_027C_1v80 not proven: halving the step moves frequency by 1.000%")
     assert [entry["ok"] for entry in band_proofs(result, -16)] == [False] * 5
+    assert {entry["role"] for entry in band_proofs(result, -16)} == {"only"}
     assert engine.steps(0.5)[0] == pytest.approx(1.25e-12)
 
 
 @pytest.mark.parametrize("value", [None, wave(np.full(13, -1e-9))], ids=["crashed", "garbled"])
 def test_broken_proof_run_fails_its_band_without_a_retry(monkeypatch, value):
-    engine, result, points = sweep(monkeypatch, converging({}, {(0.9, 1): value}))
-    assert [entry["ok"] for entry in band_proofs(result, -18)] == [False]
-    assert not points[0.9].ok and not points[0.8].ok and "not proven: proof run" in points[0.9].error
-    assert engine.steps(0.8) == [4e-12] and engine.steps(0.9) == [2e-12, 4e-12]
+    # the slowest point asks for a finer step, which a broken run beside it must not grant
+    engine, result, points = sweep(monkeypatch, converging({0.8: [0.005]}, {(0.9, 1): value}))
+    assert [(entry["vctrl"], entry["ok"], entry["retry"]) for entry in band_proofs(result, -18)] == [(0.9, False, False), (0.8, False, True)]
+    assert not points[0.9].ok and not points[0.8].ok and "not proven: proof run at a 2e-12 s step failed" in points[0.9].error
+    assert engine.steps(0.8) == [2e-12, 4e-12] and engine.steps(0.9) == [2e-12, 4e-12]
     assert points[0.5].ok
 
 
@@ -285,7 +289,7 @@ def test_band_without_a_proof_fails_its_points(monkeypatch, dropped, kept):
 
 
 def settled_point(vctrl, max_step):
-    point = vco.Point(NOMINAL, vctrl, PERIODS[vctrl], 20 * PERIODS[vctrl], max_step, -18)
+    point = vco.Point(NOMINAL, vctrl, PERIODS[vctrl], 20 * PERIODS[vctrl], max_step, -18, runs=2, seconds=5.0)
     point.wave = wave(np.full(13, PERIODS[vctrl]))
     point.settling = vco.judge_wave(point.wave, NOMINAL.vdd)
     return point
@@ -295,16 +299,17 @@ def settled_point(vctrl, max_step):
 def test_band_is_proved_at_its_coarsest_step(order):
     engine = FakeEngine(converging({}))
     points = [settled_point(0.9, 2e-12), settled_point(0.8, 4e-12)][::order]
-    entry, = vco.prove_steps(engine, points, "netlist.spice")
-    assert engine.steps(0.9) == [2e-12, 4e-12] and engine.steps(0.8) == []
-    assert entry["ok"] and entry["vctrl"] == 0.9 and entry["max_step_s"] == 4e-12
+    fast, slow = vco.prove_steps(engine, points, "netlist.spice")
+    assert engine.steps(0.9) == [2e-12, 4e-12] and engine.steps(0.8) == [2e-12]
+    assert fast["ok"] and fast["vctrl"] == 0.9 and fast["role"] == "fastest" and fast["max_step_s"] == 4e-12 and fast["runs"] == 2
+    assert slow["ok"] and slow["vctrl"] == 0.8 and slow["role"] == "slowest" and slow["max_step_s"] == 4e-12 and slow["runs"] == 1
 
 
 def test_fastest_point_that_scatters_at_the_coarsest_step_halves_the_band(monkeypatch):
     steady = converging({})
     engine, result, points = sweep(monkeypatch, lambda vctrl, window, step: wave(SCATTERED) if vctrl == 0.9 and step > 3e-12
                                    else steady(vctrl, window, step))
-    first, second = band_proofs(result, -18)
+    first, second = band_proofs(result, -18, 0.9)
     assert not first["ok"] and first["max_step_s"] == 4e-12 and first["error"].startswith("not settled at a 4e-12 s step")
     assert second["ok"] and second["max_step_s"] == 2e-12
     assert points[0.9].ok and points[0.9].step_halvings == 1 and points[0.9].max_step == 2e-12
@@ -331,8 +336,50 @@ def test_bands_at_two_supplies_are_proved_apart(monkeypatch):
     assert supply.ok and supply.max_step == 2e-12
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss urchin:band_proof_slow_point: a band is proved at its fastest point only")
 def test_step_sensitive_slower_point_of_a_proved_band_is_refined(monkeypatch):
     engine, result, points = sweep(monkeypatch, converging({0.8: [0.005]}))
-    assert [entry["ok"] for entry in band_proofs(result, -18)] == [True]
+    assert [entry["ok"] for entry in band_proofs(result, -18, 0.9)] == [True, True]
+    assert [entry["ok"] for entry in band_proofs(result, -18, 0.8)] == [False, True]
+    assert band_proofs(result, -18, 0.8)[0]["difference"] == pytest.approx(0.005)
+    assert points[0.8].ok and points[0.9].ok
     assert points[0.8].max_step < BAND_STEPS[0.8]
+
+
+# proof runs settle as their points do, but keep their step
+
+def drifting_first_window(vctrl, step, steady=converging({})):
+    """Waves of vctrl at step drift in the window that the point settled in and hold in twice that window."""
+    def answer(at, window, step_asked):
+        if at == vctrl and math.isclose(step_asked, step) and window < 1.5 * 20 * PERIODS[at]:
+            return wave(np.linspace(1.0, 1.2, 13) * PERIODS[at])
+        return steady(at, window, step_asked)
+    return answer
+
+
+@pytest.mark.parametrize("step", [2e-12, 4e-12], ids=["halved", "coarse"])
+def test_proof_run_that_drifts_in_the_first_window_passes_in_a_doubled_one(step):
+    engine = FakeEngine(drifting_first_window(0.9, step))
+    points = [settled_point(0.9, 2e-12 if step == 4e-12 else 4e-12), settled_point(0.8, 4e-12)]
+    fast, slow = vco.prove_steps(engine, points, "netlist.spice")
+    assert fast["ok"] and slow["ok"], (fast, slow)
+    runs = 2 if step == 2e-12 else 3
+    assert fast["window_doublings"] == 1 and fast["difference"] == 0 and fast["runs"] == runs and fast["seconds"] == runs
+    assert slow["window_doublings"] == 0 and slow["runs"] == 1
+    assert [window for at, window, asked in map(job_fields, engine.jobs) if at == 0.9 and asked == step] == [
+        pytest.approx(20 * PERIODS[0.9]), pytest.approx(40 * PERIODS[0.9])]
+
+
+def test_proof_run_that_never_settles_fails_after_four_doublings():
+    engine = FakeEngine(lambda vctrl, window, step: wave(np.linspace(1.0, 1.2, 13) * PERIODS[vctrl]) if step < 3e-12
+                        else converging({})(vctrl, window, step))
+    fast, slow = vco.prove_steps(engine, [settled_point(0.9, 4e-12), settled_point(0.8, 4e-12)], "netlist.spice")
+    assert not fast["ok"] and not fast["retry"] and fast["window_doublings"] == vco.MAX_WINDOW_DOUBLINGS
+    assert fast["error"].startswith("not settled at a 2e-12 s step: mean period drifts")
+    assert len(engine.steps(0.9)) == 1 + vco.MAX_WINDOW_DOUBLINGS
+
+
+def test_proof_run_that_scatters_keeps_its_step():
+    engine = FakeEngine(lambda vctrl, window, step: wave(SCATTERED) if vctrl == 0.9 else converging({})(vctrl, window, step))
+    fast, slow = vco.prove_steps(engine, [settled_point(0.9, 4e-12), settled_point(0.8, 4e-12)], "netlist.spice")
+    assert not fast["ok"] and not fast["retry"] and fast["error"].startswith("not settled at a 2e-12 s step: periods scatter")
+    assert engine.steps(0.9) == [2e-12] and slow["ok"]

@@ -16,6 +16,9 @@ FREQUENCY_LIMIT_PCT = 5.0
 CURRENT_SHARE = 0.02
 CURRENT_FLOOR_A = 2e-6
 
+# a stored knot this close to a point counts as being at it
+KNOT_CLEARANCE_V = 1e-9
+
 # refinement aims at half of each proof bound
 REFINE_SHARE = 0.5
 
@@ -109,6 +112,14 @@ class Model:
         if len(knots) < 2 or any(low >= high for low, high in zip(knots, knots[1:])):
             raise FitError(f"model knots {knots} are not at least two in ascending order")
 
+        # a knot at an unseen point would make its proof error zero by construction
+        unseen = [knot for knot in knots if _near(knot, UNSEEN)]
+        if unseen:
+            raise FitError("model has knots at unseen points: " + ", ".join(f"{knot:.10g} V" for knot in unseen))
+        stray = [knot for knot in knots if not _near(knot, GRID + PROBES)]
+        if stray:
+            raise FitError("model has knots at neither a sweep point nor a probe: " + ", ".join(f"{knot:.10g} V" for knot in stray))
+
         columns = []
         for quantity in QUANTITIES:
             part = data.get(quantity)
@@ -120,6 +131,10 @@ class Model:
                     raise FitError(f"model {quantity} {key} holds {len(column)} values for {len(knots)} knots")
                 columns.append(column)
         return cls(knots, *columns)
+
+
+def _near(knot, volts):
+    return any(abs(knot - volt) <= KNOT_CLEARANCE_V for volt in volts)
 
 
 def _numbers(data, key, within=None):

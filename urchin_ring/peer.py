@@ -21,6 +21,8 @@ FREQUENCY_LIMIT_PCT = 1.0
 CURRENT_LIMIT_PCT = 1.0
 SIMULATOR = "ngspice-shared"
 SHARED_MODULE = "InSpice.Spice.NgSpice.Shared"
+NESTED_QUOTES = "kwargs['after']"
+REQUOTED = 'kwargs["after"]'
 FIGURES = (("frequency", "frequency_hz", "frequency", "hz"), ("supply current", "supply_current_a", "current", "a"))
 
 
@@ -40,24 +42,33 @@ class Run:
 
 # worker side
 
-def load_shared():
+def load_shared(name=SHARED_MODULE):
     """InSpice's module of NgSpiceShared, compiled with one fix when this Python rejects its source."""
     try:
-        return importlib.import_module(SHARED_MODULE)
-    except SyntaxError:
-        pass
+        return importlib.import_module(name)
+    except SyntaxError as error:
+        failure = error
 
     # InSpice 1.6.3.3 nests quotes in one f-string of NgSpiceShared.stop, which only Python 3.12 reads,
-    # so that expression is requoted and the module compiled from the fixed text
-    spec = importlib.util.find_spec(SHARED_MODULE)
-    source = Path(spec.origin).read_text(encoding="utf8")
-    fixed = source.replace("kwargs['after']", 'kwargs["after"]')
+    # so that expression is requoted and the module compiled from the fixed text. Any other syntax error
+    # is raised as it is.
+    spec = importlib.util.find_spec(name)
+    origin = spec.origin if spec else None
+    if origin is None or failure.filename != origin:
+        failure.add_note(f"{name} is not requoted: the syntax error is in {failure.filename}, not in {origin}")
+        raise failure
+    source = Path(origin).read_text(encoding="utf8")
+    count = source.count(NESTED_QUOTES)
+    if count != 1:
+        failure.add_note(f"{name} is not requoted: {NESTED_QUOTES} occurs {count} times in {origin}, not once")
+        raise failure
+
     module = importlib.util.module_from_spec(spec)
-    sys.modules[SHARED_MODULE] = module
+    sys.modules[name] = module
     try:
-        exec(compile(fixed, spec.origin, "exec"), module.__dict__)
+        exec(compile(source.replace(NESTED_QUOTES, REQUOTED), origin, "exec"), module.__dict__)
     except BaseException:
-        del sys.modules[SHARED_MODULE]
+        del sys.modules[name]
         raise
     return module
 

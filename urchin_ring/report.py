@@ -264,6 +264,48 @@ def _verdict(holdout):
     return ["The proof failed:", "", *[f"- {failure}" for failure in holdout["failures"]]]
 
 
+def _series(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def _floor_governs(point):
+    # at exactly 100 uA the two bounds are equal and the share is taken to govern
+    return CURRENT_SHARE * abs(point["current_run_a"]) < CURRENT_FLOOR_A
+
+
+def _beyond_share(points):
+    over = [point for point in points if abs(point["current_error_pct"]) > CURRENT_LIMIT_PCT]
+    if not over:
+        return f"No relative current error exceeds {CURRENT_LIMIT_PCT:g}%."
+
+    listed = _series([f"{_vctrl(point['vctrl'])} V ({point['current_error_pct']:+.2f}%)" for point in over])
+    rescued = [point for point in over if point["current_error_ratio"] <= 1]
+    missed = [point for point in over if point not in rescued]
+    if not missed:
+        verb = "passes" if len(rescued) == 1 else "pass"
+        return f"The relative current error exceeds {CURRENT_LIMIT_PCT:g}% at {listed}, which {verb} only because of the floor."
+    sentences = [f"The relative current error exceeds {CURRENT_LIMIT_PCT:g}% at {listed}."]
+    if rescued:
+        sentences.append(f"The supply current at {_series([_vctrl(point['vctrl']) for point in rescued])} V passes only "
+                         "because of the floor.")
+    sentences.append(f"The supply current at {_series([_vctrl(point['vctrl']) for point in missed])} V misses its bound.")
+    return " ".join(sentences)
+
+
+def _floor(points):
+    compared = [point for point in points if "current_error_pct" in point]
+    if not compared:
+        return "No unseen point was run, so no supply current was held to its bound."
+
+    governed = [_vctrl(point["vctrl"]) for point in compared if _floor_governs(point)]
+    floor = _engineering(CURRENT_FLOOR_A, "A")
+    if governed:
+        where = f"The {floor} floor governs at {_series(governed)} V."
+    else:
+        where = f"The {floor} floor governs at no point that was run."
+    return f"{where} {_beyond_share(compared)}"
+
+
 def _proof(data, full):
     lines = ["## Proof at unseen points", ""]
     holdout = data.get("holdout")
@@ -274,9 +316,10 @@ def _proof(data, full):
         lines += [f"The fit is checked against direct runs at {len(volts)} unseen points from {_vctrl(min(volts))} V to "
                   f"{_vctrl(max(volts))} V, midway between the sweep points and never knots. The frequency error must stay "
                   f"within {FREQUENCY_LIMIT_PCT:g}%. The supply current error is gated over its bound, the larger of "
-                  f"{CURRENT_LIMIT_PCT:g}% and {_engineering(CURRENT_FLOOR_A, 'A')}, and that ratio must not exceed 1. At the "
-                  f"lowest VCTRL the {_engineering(CURRENT_FLOOR_A, 'A')} floor is larger than {CURRENT_LIMIT_PCT:g}% of the "
-                  "current, so the relative error is given beside the gated figure.", ""]
+                  f"{CURRENT_LIMIT_PCT:g}% and {_engineering(CURRENT_FLOOR_A, 'A')}, and that ratio must not exceed 1. The "
+                  f"{_engineering(CURRENT_FLOOR_A, 'A')} floor governs below {_engineering(CURRENT_FLOOR_A / CURRENT_SHARE, 'A')}, "
+                  f"where {CURRENT_LIMIT_PCT:g}% of the current is less than {_engineering(CURRENT_FLOOR_A, 'A')}, so the table "
+                  "gives the relative error beside the gated figure.", ""]
         rows, unrun = [], []
         for point in holdout["points"]:
             if "frequency_error_pct" not in point:
@@ -292,7 +335,7 @@ def _proof(data, full):
                          "Supply current, fit", "Current error", "Relative current error", "Error over bound", "Result"], rows)
         if unrun:
             lines += [""] + [f"- {_vctrl(point['vctrl'])} V was not run: {point['error']}" for point in unrun]
-        lines += ["", _worst(holdout), "", *_verdict(holdout)]
+        lines += ["", _floor(holdout["points"]), "", _worst(holdout), "", *_verdict(holdout)]
     if full:
         lines += ["", *_figure("errors.png", data)]
 
@@ -301,7 +344,10 @@ def _proof(data, full):
         lines += ["", f"The committed model `{model['path']}` gave an error: {model['error']}"]
     if model.get("holdout"):
         checked = model["holdout"]
-        lines += ["", f"The committed model `{model['path']}` was checked against the same runs. " + _worst(checked), "",
+        compared = [point for point in checked["points"] if "current_error_pct" in point]
+        beyond = [_beyond_share(compared)] if compared else []
+        lines += ["", " ".join([f"The committed model `{model['path']}` was checked against the same runs.", _worst(checked),
+                                *beyond]), "",
                   *(["Its proof passed."] if checked["ok"] else ["Its proof failed:", "", *[f"- {failure}" for failure in checked["failures"]]])]
     return lines
 
@@ -407,15 +453,22 @@ def _simulation(data):
     lines = ["## Settling and step proofs", "",
              "A point is settled when the mean of its last four periods differs from the four before by less than 0.5% and "
              "OUT swings over 90% of VPWR.", "",
-             "Each band was proved at the coarsest step any of its points used, by running the band's fastest point at that "
-             "step and at half of it. When a proof failed, the points at that step were run again at half of it and the band "
-             "was proved again. Each proof has its own row.", ""]
+             "Each band was proved at the coarsest step any of its points used, by running the band's fastest and slowest "
+             "points at that step and at half of it. A proof run settles as a point does, with its window doubled on drift, "
+             "but it keeps its step. When a proof failed, the points at that step were run again at half of it and the band "
+             "was proved again. Each proof has its own row, and a band of one point has one proof a round.", ""]
     rows = []
     for proof in data["proofs"]:
         change = f"{proof['difference']:.4%}" if "difference" in proof else "not measured"
-        rows.append([str(proof["band"]), f"{proof['vdd']:.2f}", _vctrl(proof["vctrl"]), _engineering(proof["max_step_s"], "s"),
-                     change, "within 0.2%" if proof["ok"] else proof["error"]])
-    return lines + _table(["Band", "VPWR (V)", "VCTRL (V)", "Step proved", "Frequency change on halving", "Result"], rows)
+        rows.append([str(proof["band"]), f"{proof['vdd']:.2f}", _vctrl(proof["vctrl"]), proof["role"],
+                     _engineering(proof["max_step_s"], "s"), str(proof["runs"]), str(proof["window_doublings"]), change,
+                     "within 0.2%" if proof["ok"] else proof["error"]])
+    lines += _table(["Band", "VPWR (V)", "VCTRL (V)", "Point", "Step proved", "Runs", "Window doublings",
+                     "Frequency change on halving", "Result"], rows)
+    runs = sum(proof["runs"] for proof in data["proofs"])
+    seconds = sum(proof["seconds"] for proof in data["proofs"])
+    return lines + ["", f"The {len(data['proofs'])} proofs took {runs} runs and {seconds:.1f} s of worker time, not counting "
+                        "runs served from the cache."]
 
 
 def _runs(data):

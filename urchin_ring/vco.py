@@ -132,8 +132,9 @@ def judge_wave(wave, vdd):
     return measure.judge(wave["rise_times"], wave["swing"], vdd)
 
 
-def settle(engine, points, netlist_path):
-    """Run every point until it settles, doubling its window on drift and halving its step on scatter."""
+def settle(engine, points, netlist_path, step_halvings=MAX_STEP_HALVINGS):
+    """Run every point until it settles, doubling its window on drift and halving its step on scatter.
+    A proof run passes step_halvings=0, because its step is the one being proved."""
     pending = [point for point in points if point.error is None and not point.ok]
     while pending:
         results = engine.run([wave_job(point, netlist_path) for point in pending])
@@ -157,7 +158,7 @@ def settle(engine, points, netlist_path):
                 point.window_doublings += 1
                 point.window *= 2
                 waiting.append(point)
-            elif point.settling.action == "step" and point.step_halvings < MAX_STEP_HALVINGS:
+            elif point.settling.action == "step" and point.step_halvings < step_halvings:
                 point.step_halvings += 1
                 point.max_step /= 2
                 waiting.append(point)
@@ -209,65 +210,83 @@ def reference_period(engine, corner, netlist_path, vctrl=REFERENCE_VCTRL):
     return float(np.mean(point.settling.periods))
 
 
+def mean_period(point):
+    return float(np.mean(point.settling.periods))
+
+
 def fastest(points):
-    return min(points, key=lambda point: float(np.mean(point.settling.periods)))
+    return min(points, key=mean_period)
 
 
-def prove_steps(engine, points, netlist_path):
-    """Run the fastest point of every band at the coarsest step of the band and at half of it, and compare the frequency.
-    Bands of different corners are proved apart."""
-    proofs = []
-    for key in sorted({group(point) for point in points if point.ok}):
-        members = [point for point in points if point.ok and group(point) == key]
-        step = max(point.max_step for point in members)
-        point = fastest(members)
-        jobs = [wave_job(point, netlist_path, step / 2)]
-        if not math.isclose(point.max_step, step, rel_tol=1e-9):
-            jobs.insert(0, wave_job(point, netlist_path, step))
-        proofs.append((point, step, jobs))
-
-    results = engine.run([job for *_, jobs in proofs for job in jobs])
-    report = []
-    for point, step, jobs in proofs:
-        answers, results = results[:len(jobs)], results[len(jobs):]
-        report.append(proof_entry(point, step, answers))
-    return report
+def slowest(points):
+    return max(points, key=mean_period)
 
 
 def group(point):
     return point.corner.name, point.band
 
 
-def proof_entry(point, step, results):
-    """results ends with the run at half the step, after a run at the step itself when the point settled at a finer one.
-    retry marks a failure that a finer step may cure."""
-    entry = {"corner": point.corner.name, "vdd": point.corner.vdd, "band": point.band, "vctrl": point.vctrl, "max_step_s": step,
-             "ok": False, "retry": False}
-    crashed = [result for result in results if not result.ok]
-    if crashed:
-        entry["error"] = f"proof run {crashed[0].job.name} failed: {crashed[0].error}"
+def proof_run(point, step):
+    """A fresh run of point at step, from the window the point settled in."""
+    return dataclasses.replace(point, max_step=step, window_doublings=0, step_halvings=0, settling=None, wave=None, error=None,
+                               seconds=0.0, runs=0, peak_rss_mb=0.0)
+
+
+def prove_steps(engine, points, netlist_path):
+    """Run the fastest and the slowest point of every band at the coarsest step of the band and at half of it, and
+    compare the frequency. Every proof run settles as its point did, window doublings included, but keeps its step.
+    Bands of different corners are proved apart."""
+    proofs = []
+    for key in sorted({group(point) for point in points if point.ok}):
+        members = [point for point in points if point.ok and group(point) == key]
+        step = max(point.max_step for point in members)
+        chosen = [("fastest", fastest(members)), ("slowest", slowest(members))]
+        if chosen[0][1] is chosen[1][1]:
+            chosen = [("only", chosen[0][1])]
+        for role, point in chosen:
+            coarse = point if math.isclose(point.max_step, step, rel_tol=1e-9) else proof_run(point, step)
+            proofs.append((role, point, step, coarse, proof_run(point, step / 2)))
+
+    runs = [run for _, point, _, coarse, halved in proofs for run in (coarse, halved) if run is not point]
+    settle(engine, runs, netlist_path, step_halvings=0)
+    return [proof_entry(point, step, coarse, halved, role) for role, point, step, coarse, halved in proofs]
+
+
+def proof_entry(point, step, coarse, halved, role="fastest"):
+    """coarse is the point itself when it settled at the band's step, else a proof run at that step; halved is the
+    proof run at half of it. retry marks a failure that a finer step may cure."""
+    extra = [run for run in (coarse, halved) if run is not point]
+    entry = {"corner": point.corner.name, "vdd": point.corner.vdd, "band": point.band, "vctrl": point.vctrl, "role": role,
+             "max_step_s": step, "ok": False, "retry": False, "runs": sum(run.runs for run in extra),
+             "seconds": round(sum(run.seconds for run in extra), 2),
+             "window_doublings": sum(run.window_doublings for run in extra), "window_s": halved.window}
+    for run, at in ((coarse, step), (halved, step / 2)):
+        if run.settling is None:
+            entry["error"] = f"proof run at a {at:.3g} s step failed: {run.error}"
+            return entry
+    if not coarse.ok:
+        entry.update(retry=True, error=f"not settled at a {step:.3g} s step: {coarse.settling.reason}")
         return entry
-    try:
-        judged = [judge_wave(result.value, point.corner.vdd) for result in results]
-    except measure.MeasureError as error:
-        entry["error"] = f"proof run can't be judged: {error}"
+    if not halved.ok:
+        entry["error"] = f"not settled at a {step / 2:.3g} s step: {halved.settling.reason}"
         return entry
 
-    coarse = judged[0] if len(judged) == 2 else point.settling
-    halved = judged[-1]
-    if not coarse.settled:
-        entry.update(retry=True, error=f"not settled at a {step:.3g} s step: {coarse.reason}")
-        return entry
-    if not halved.settled:
-        entry["error"] = f"not settled at a {step / 2:.3g} s step: {halved.reason}"
-        return entry
-
-    difference = abs(halved.frequency - coarse.frequency) / coarse.frequency
-    entry |= {"frequency_hz": coarse.frequency, "halved_frequency_hz": halved.frequency, "difference": difference,
-              "ok": difference <= PROOF_LIMIT}
+    difference = abs(halved.settling.frequency - coarse.settling.frequency) / coarse.settling.frequency
+    entry |= {"frequency_hz": coarse.settling.frequency, "halved_frequency_hz": halved.settling.frequency,
+              "difference": difference, "ok": difference <= PROOF_LIMIT}
     if not entry["ok"]:
         entry.update(retry=True, error=f"halving the step moves frequency by {difference:.3%}, over {PROOF_LIMIT:.1%}")
     return entry
+
+
+def band_verdicts(entries):
+    """Entries of one round by band. A band is retried when some proof asks for a finer step and none failed for good."""
+    bands = {}
+    for entry in entries:
+        bands.setdefault((entry["corner"], entry["band"]), []).append(entry)
+    retried = {key: band[0]["max_step_s"] for key, band in bands.items()
+               if any(entry["retry"] for entry in band) and all(entry["ok"] or entry["retry"] for entry in band)}
+    return bands, retried
 
 
 def sweep(engine, settings, netlist_path=None, reference=corners.NOMINAL):
@@ -286,11 +305,10 @@ def sweep(engine, settings, netlist_path=None, reference=corners.NOMINAL):
     for halvings in range(MAX_STEP_HALVINGS + 1):
         entries = prove_steps(engine, pending, netlist_path)
         proofs += entries
-        latest |= {(entry["corner"], entry["band"]): entry for entry in entries}
-        retry = [entry for entry in entries if entry["retry"]]
-        if not retry or halvings == MAX_STEP_HALVINGS:
+        bands, retried = band_verdicts(entries)
+        latest |= bands
+        if not retried or halvings == MAX_STEP_HALVINGS:
             break
-        retried = {(entry["corner"], entry["band"]): entry["max_step_s"] for entry in retry}
         for point in points:
             step = retried.get(group(point))
             if point.ok and step is not None and math.isclose(point.max_step, step, rel_tol=1e-9):
@@ -303,9 +321,10 @@ def sweep(engine, settings, netlist_path=None, reference=corners.NOMINAL):
     for point in points:
         if not point.ok:
             continue
-        entry = latest.get(group(point))
-        if entry is None:
+        band = latest.get(group(point))
+        failed = [entry for entry in band or [] if not entry["ok"]]
+        if band is None:
             point.error = f"step of band {point.band} at {point.corner.name} not proven: no proof ran"
-        elif not entry["ok"]:
-            point.error = f"step of band {point.band} at {point.corner.name} not proven: {entry['error']}"
+        elif failed:
+            point.error = f"step of band {point.band} at {point.corner.name} not proven: {failed[0]['error']}"
     return {"bias": bias, "reference_period_s": period, "points": points, "proofs": proofs}

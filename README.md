@@ -25,7 +25,7 @@ make test         # the test suite
 
 `signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built.
 
-The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError, `urchin_ring/peer.py` compiles that module from its source with the inner quotes changed, and leaves every other line as it is. The same peer for the kit cells is not built yet.
+The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError in that module's own file, and the expression `kwargs['after']` occurs exactly once in it, `urchin_ring/peer.py` compiles the module from its source with those inner quotes changed and every other line as it is. Any other syntax error is raised as it is. The same peer for the kit cells is not built yet.
 
 ## Layout
 

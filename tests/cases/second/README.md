@@ -1,6 +1,6 @@
 # Second simulations
 
-`vco_0v9.sp` is a testbench of `urchin_vco` at tt_027C_1v80 with VCTRL 0.9 V and 20 fF on OUT, written by hand rather than rendered from `decks/`. `tests/test_second.py` fills its fields, runs it in batch ngspice (`ngspice -b`) and compares its measures with the engine's settled point at the same control voltage and with the committed model `models/vco_fit__tt_027C_1v80.json`.
+`vco_0v9.sp` is a testbench of `urchin_vco` at tt_027C_1v80 with VCTRL 0.9 V and 20 fF on OUT. It is its own deck, not one rendered from `decks/`, so that a fault in the templates cannot reach both sides. `tests/test_second.py` fills its fields, runs it in batch ngspice (`ngspice -b`) and compares its measures with the engine's settled point at the same control voltage and with the committed model `models/vco_fit__tt_027C_1v80.json`.
 
 The device models are the continuous includes of the tt section of the kit's `sky130.lib.spice`, the same files that `kit.models("tt").lines()` gives the engine. The legacy discrete models of that section are left out because the macro uses none of them and they add several seconds to every run.
 
