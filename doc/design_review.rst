@@ -109,7 +109,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
 Review of the mapping and timed paths
 -------------------------------------
 
-The plan's mapping and timed-path rules were changed after trial runs of Yosys and OpenSTA on a six-cell cut of the kit's Liberty, and the change was reviewed against worked cases. The figures are those of the review's trial runs and were not run again here.
+The plan's mapping and timed-path rules were changed after trial runs of Yosys and OpenSTA on a six-cell cut of the kit's Liberty, and cases were then worked through the changed plan with both tools. The figures are those of the trial runs and were not run again here.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ The plan's mapping and timed-path rules were changed after trial runs of Yosys a
 Review of the corners
 ---------------------
 
-The plan's corners were reviewed with about 45 transients of the macro at the nine corners and 32 of inv_2 and inv_8. U7 comes from a run of ``urchin datasheet --corner tt_n40C_1v80`` at commit 7a390c1. These figures were not run again here, except where the last column names a run.
+Cases for the plan's corners were worked with about 45 transients of the macro at the nine corners and 32 of inv_2 and inv_8. U7 comes from a run of ``urchin datasheet --corner tt_n40C_1v80`` at commit 7a390c1. These figures were not run again here, except where the last column names a run.
 
 .. list-table::
    :header-rows: 1

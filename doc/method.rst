@@ -109,7 +109,7 @@ A point is settled when at least twelve periods follow the first, the mean of th
 
 Each of these is done at most four times. A point that is still not settled fails with its last drift and spread, and the command exits non-zero.
 
-Every band of every supply is proved at the coarsest step that any of its points used. The band's fastest and slowest points are each run at that step and at half of it, and the frequency of each must move by at most 0.2%. The slower point has more steps per period, but it can still be the more step-sensitive one (0.5 V moved 0.231% on halving 632 ps in a sweep whose band passed at its fastest point, 0.525 V). A proof run settles by the same rules as a point, and its window is doubled on drift up to four times, starting from the window its point settled in. Its step is never halved, because that step is the one under proof, so a proof run whose periods scatter fails. When either proof of a band moves more than 0.2%, or its run at the coarsest step does not settle, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes or stays unsettled at the half step fails its band without a retry, and a band that is never proved fails its points.
+Every band of every supply is proved at the coarsest step that any of its points used. The band's fastest and slowest points are each run at that step and at half of it, and the frequency of each must move by at most 0.2%. The slower point has more steps per period, but it can still be the more step-sensitive one (0.5 V moved 0.231% on halving 632 ps in a sweep whose band passed at its fastest point, 0.525 V). A proof run settles by the same rules as a point, and its window is doubled on drift up to four times, starting from the window its point settled in. Its own step is never halved, because that step is the one under proof. When either proof of a band moves more than 0.2%, its run at the coarsest step does not settle, or its half-step run scatters, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes, or a half-step run that still drifts after four doublings, fails its band without a retry, and a band that is never proved fails its points.
 
 Fit
 ---

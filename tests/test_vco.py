@@ -378,8 +378,25 @@ def test_proof_run_that_never_settles_fails_after_four_doublings():
     assert len(engine.steps(0.9)) == 1 + vco.MAX_WINDOW_DOUBLINGS
 
 
-def test_proof_run_that_scatters_keeps_its_step():
+def test_proof_run_that_scatters_keeps_its_step_and_asks_for_a_finer_one():
     engine = FakeEngine(lambda vctrl, window, step: wave(SCATTERED) if vctrl == 0.9 else converging({})(vctrl, window, step))
     fast, slow = vco.prove_steps(engine, [settled_point(0.9, 4e-12), settled_point(0.8, 4e-12)], "netlist.spice")
-    assert not fast["ok"] and not fast["retry"] and fast["error"].startswith("not settled at a 2e-12 s step: periods scatter")
+    assert not fast["ok"] and fast["retry"] and fast["error"].startswith("not settled at a 2e-12 s step: periods scatter")
     assert engine.steps(0.9) == [2e-12] and slow["ok"]
+
+
+def test_band_whose_half_step_run_scatters_is_proved_at_half_its_step(monkeypatch):
+    steady, scattered = converging({}), []
+
+    # the first run of 0.8 V at 2 ps is the half-step proof run
+    def answer(vctrl, window, step):
+        if vctrl == 0.8 and math.isclose(step, 2e-12) and not scattered:
+            scattered.append(step)
+            return wave(SCATTERED)
+        return steady(vctrl, window, step)
+
+    engine, result, points = sweep(monkeypatch, answer)
+    assert [(entry["max_step_s"], entry["ok"], entry["retry"]) for entry in band_proofs(result, -18, 0.8)] == [
+        (4e-12, False, True), (2e-12, True, False)]
+    assert points[0.8].ok and points[0.9].ok and points[0.8].max_step == points[0.9].max_step == 2e-12
+    assert engine.steps(0.8) == [1e-12, 2e-12, 2e-12, 4e-12]

@@ -455,8 +455,9 @@ def _simulation(data):
              "OUT swings over 90% of VPWR.", "",
              "Each band was proved at the coarsest step any of its points used, by running the band's fastest and slowest "
              "points at that step and at half of it. A proof run settles as a point does, with its window doubled on drift, "
-             "but it keeps its step. When a proof failed, the points at that step were run again at half of it and the band "
-             "was proved again. Each proof has its own row, and a band of one point has one proof a round.", ""]
+             "but it keeps its step. When a proof moved too far, or a run at either step scattered, the points at the band's "
+             "step were run again at half of it and the band was proved again. Each proof has its own row, and a band of one "
+             "point has one proof a round.", ""]
     rows = []
     for proof in data["proofs"]:
         change = f"{proof['difference']:.4%}" if "difference" in proof else "not measured"

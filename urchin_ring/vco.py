@@ -268,7 +268,8 @@ def proof_entry(point, step, coarse, halved, role="fastest"):
         entry.update(retry=True, error=f"not settled at a {step:.3g} s step: {coarse.settling.reason}")
         return entry
     if not halved.ok:
-        entry["error"] = f"not settled at a {step / 2:.3g} s step: {halved.settling.reason}"
+        # scatter at the half step calls for a finer step, as it would for a point; drift after the last doubling does not
+        entry.update(retry=halved.settling.action == "step", error=f"not settled at a {step / 2:.3g} s step: {halved.settling.reason}")
         return entry
 
     difference = abs(halved.settling.frequency - coarse.settling.frequency) / coarse.settling.frequency
