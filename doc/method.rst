@@ -109,7 +109,7 @@ A point is settled when at least twelve periods follow the first, the mean of th
 
 Each of these is done at most four times. A point that is still not settled fails with its last drift and spread, and the command exits non-zero.
 
-Every band of every supply is proved at the coarsest step that any of its points used. The band's fastest and slowest points are each run at that step and at half of it, and the frequency of each must move by at most 0.2%. The slower point has more steps per period, but it can still be the more step-sensitive one (0.5 V moved 0.231% on halving 632 ps in a sweep whose band passed at its fastest point, 0.525 V). A proof run settles by the same rules as a point, and its window is doubled on drift up to four times, starting from the window its point settled in. Its own step is never halved, because that step is the one under proof. When either proof of a band moves more than 0.2%, its run at the coarsest step does not settle, or its half-step run scatters, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes, or a half-step run that still drifts after four doublings, fails its band without a retry, and a band that is never proved fails its points.
+Every band of every supply is proved at the coarsest step that any of its points used. The band's fastest and slowest points are each run at that step and at half of it, and the frequency of each must move by at most 0.2%. The slower point has more steps per period, but it can still be the more step-sensitive one. In the datasheet run at commit decf56e, band -14 passed at its fastest point (0.575 V moved 0.069% on halving 400 ps) and failed at its slowest (0.55 V moved 0.271%), and bands -12 to -14 (0.45 V to 0.575 V) ended at a quarter of the step that the proof at the fastest point alone had given them in ``urchin datasheet --jobs 2 --no-report`` at commit 7a390c1. Their figures moved by at most 0.48% (0.55 V). A proof run settles by the same rules as a point, and its window is doubled on drift up to four times, starting from the window its point settled in. Its own step is never halved, because that step is the one under proof. When either proof of a band moves more than 0.2%, its run at the coarsest step does not settle, or its half-step run scatters, the points at that step are run again at half of it and the band is proved again, at most four times. A proof run that crashes, or a half-step run that still drifts after four doublings, fails its band without a retry, and a band that is never proved fails its points.
 
 Fit
 ---
@@ -121,7 +121,7 @@ The fit is stored as ``models/vco_fit__CORNER.json``, with the knots and the log
 Proof at unseen points
 ----------------------
 
-The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1.55 V. Frequency must agree within 5%, and supply current within 2% of the run or 2 uA, whichever is larger. The fresh fit and the committed model are both compared, and a miss of either, a missing run or an unreadable model makes the command exit non-zero. The 2 uA floor governs wherever the run's supply current is below 100 uA, where 2% of it is less than 2 uA. At exactly 100 uA the two bounds are equal, and the report counts the point on the 2% side. The report gives the relative current error beside the gated figure and names the points at which the floor governs and those whose relative error exceeds 2%. In ``reports/datasheet_tt_027C_1v80.md`` the floor governs at 0.45, 0.55, 0.65 and 0.75 V, and 0.55 V (+2.16%) and 0.75 V (-2.41%) pass only because of it.
+The fit is compared with the direct runs at the twelve unseen points 0.45 V to 1.55 V. Frequency must agree within 5%, and supply current within 2% of the run or 2 uA, whichever is larger. The fresh fit and the committed model are both compared, and a miss of either, a missing run or an unreadable model makes the command exit non-zero. The 2 uA floor governs wherever the run's supply current is below 100 uA, where 2% of it is less than 2 uA. At exactly 100 uA the two bounds are equal, and the report counts the point on the 2% side. The report gives the relative current error beside the gated figure and names the points at which the floor governs and those whose relative error exceeds 2%. In ``reports/datasheet_tt_027C_1v80.md`` (the run at commit decf56e) the floor governs at 0.45, 0.55, 0.65 and 0.75 V, and 0.55 V (+2.50%) and 0.75 V (-2.41%) pass only because of it.
 
 ``signoff`` makes the same comparison independently in the spec rows ``frequency_unseen`` and ``supply_current_unseen`` at 0.45 V, 0.85 V, 1.25 V and 1.55 V. Its bench ``holdout`` runs ``benches/vco.sp`` in ``signoff``'s own ngspice and its post script ``benches/holdout.py`` evaluates the committed model. The post script refuses a control voltage within 1 nV of a knot of that model. The spec row ``frequency_swept`` compares the datasheet's frequency at 0.4 V, 0.9 V and 1.6 V with a fresh run through the post script ``benches/swept.py``, which refuses a ``datasheet.json`` that records any failure or a peer comparison that did not pass, because ``urchin datasheet`` exits non-zero on such a run.
 

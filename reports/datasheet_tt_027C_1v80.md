@@ -1,6 +1,6 @@
 # urchin_vco datasheet at tt_027C_1v80
 
-VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache` at commit a38dc798bbcd, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache --write-model` at commit decf56e67ec1, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 
 urchin_vco is a five-stage current-starved ring oscillator on sky130A. VCTRL sets the current of every stage and with it the frequency. Every figure here comes from ngspice runs of the schematic netlist.
 
@@ -12,9 +12,9 @@ VCTRL is stepped from 0.40 V to 1.60 V at VPWR 1.8 V. Frequency is the mean of t
 
 | VCTRL (V) | Frequency | Kvco | Bias current | Supply current | Power |
 |---|---|---|---|---|---|
-| 0.40 | 115.3 kHz | 3.045 MHz/V | 5.855 nA | 3.164 uA | 5.694 uW |
-| 0.50 | 1.48 MHz | 36.41 MHz/V | 68.68 nA | 3.587 uA | 6.457 uW |
-| 0.60 | 15.91 MHz | 348.6 MHz/V | 661.2 nA | 5.943 uA | 10.7 uW |
+| 0.40 | 115.3 kHz | 3.039 MHz/V | 5.855 nA | 3.164 uA | 5.694 uW |
+| 0.50 | 1.476 MHz | 36.33 MHz/V | 68.68 nA | 3.58 uA | 6.444 uW |
+| 0.60 | 15.91 MHz | 348.8 MHz/V | 661.2 nA | 5.943 uA | 10.7 uW |
 | 0.70 | 121.6 MHz | 1.945 GHz/V | 4.747 uA | 21.53 uA | 38.75 uW |
 | 0.80 | 454.5 MHz | 4.116 GHz/V | 19.59 uA | 73.98 uA | 133.2 uW |
 | 0.90 | 905.8 MHz | 4.284 GHz/V | 47.76 uA | 155.1 uA | 279.2 uW |
@@ -51,7 +51,7 @@ Knots (V): 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.5
 
 No probe became a knot, so every knot is a point of the control sweep.
 
-The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run did not write it.
+The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run wrote it.
 
 ## Linearity
 
@@ -66,13 +66,13 @@ Both figures refer to the least-squares straight line of frequency against VCTRL
 
 ## Proof at unseen points
 
-The fit is checked against direct runs at 12 unseen points from 0.45 V to 1.55 V, midway between the sweep points and never knots. The frequency error must stay within 5%. The supply current error is gated over its bound, the larger of 2% and 2 uA, and that ratio must not exceed 1. At the lowest VCTRL the 2 uA floor is larger than 2% of the current, so the relative error is given beside the gated figure.
+The fit is checked against direct runs at 12 unseen points from 0.45 V to 1.55 V, midway between the sweep points and never knots. The frequency error must stay within 5%. The supply current error is gated over its bound, the larger of 2% and 2 uA, and that ratio must not exceed 1. The 2 uA floor governs below 100 uA, where 2% of the current is less than 2 uA, so the table gives the relative error beside the gated figure.
 
 | VCTRL (V) | Frequency, run | Frequency, fit | Frequency error | Supply current, run | Supply current, fit | Current error | Relative current error | Error over bound | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.45 | 420.8 kHz | 422.5 kHz | +0.41% | 3.316 uA | 3.285 uA | -30.49 nA | -0.92% | 0.015 | pass |
-| 0.55 | 4.999 MHz | 5.018 MHz | +0.40% | 4.233 uA | 4.325 uA | 91.57 nA | +2.16% | 0.046 | pass |
-| 0.65 | 47.14 MHz | 47.35 MHz | +0.45% | 10.49 uA | 10.58 uA | 92.13 nA | +0.88% | 0.046 | pass |
+| 0.45 | 419.3 kHz | 421.8 kHz | +0.59% | 3.307 uA | 3.283 uA | -24.22 nA | -0.73% | 0.012 | pass |
+| 0.55 | 4.975 MHz | 5.012 MHz | +0.75% | 4.213 uA | 4.318 uA | 105.2 nA | +2.50% | 0.053 | pass |
+| 0.65 | 47.14 MHz | 47.36 MHz | +0.46% | 10.49 uA | 10.58 uA | 94.88 nA | +0.90% | 0.047 | pass |
 | 0.75 | 259.8 MHz | 256.4 MHz | -1.30% | 42.64 uA | 41.61 uA | -1.026 uA | -2.41% | 0.513 | pass |
 | 0.85 | 678.6 MHz | 677.3 MHz | -0.19% | 112.7 uA | 112.3 uA | -357.9 nA | -0.32% | 0.159 | pass |
 | 0.95 | 1.117 GHz | 1.117 GHz | +0.01% | 198.2 uA | 198.3 uA | 51.13 nA | +0.03% | 0.013 | pass |
@@ -83,11 +83,13 @@ The fit is checked against direct runs at 12 unseen points from 0.45 V to 1.55 V
 | 1.45 | 1.803 GHz | 1.803 GHz | +0.00% | 408.7 uA | 408.7 uA | 5.737 nA | +0.00% | 0.001 | pass |
 | 1.55 | 1.83 GHz | 1.83 GHz | +0.01% | 420.5 uA | 420.6 uA | 58.78 nA | +0.01% | 0.007 | pass |
 
+The 2 uA floor governs at 0.45, 0.55, 0.65 and 0.75 V. The relative current error exceeds 2% at 0.55 V (+2.50%) and 0.75 V (-2.41%), which pass only because of the floor.
+
 The worst frequency error is -1.30% at 0.75 V, against a limit of 5%. The worst supply current error is 0.513 of its bound at 0.75 V, against a limit of 1.
 
 The proof passed.
 
-The committed model `models/vco_fit__tt_027C_1v80.json` was checked against the same runs. The worst frequency error is -1.30% at 0.75 V, against a limit of 5%. The worst supply current error is 0.513 of its bound at 0.75 V, against a limit of 1.
+The committed model `models/vco_fit__tt_027C_1v80.json` was checked against the same runs. The worst frequency error is -1.30% at 0.75 V, against a limit of 5%. The worst supply current error is 0.513 of its bound at 0.75 V, against a limit of 1. The relative current error exceeds 2% at 0.55 V (+2.50%) and 0.75 V (-2.41%), which pass only because of the floor.
 
 Its proof passed.
 
@@ -97,7 +99,7 @@ Frequency and supply current at VCTRL 0.50, 0.90 and 1.50 V are simulated a seco
 
 | VCTRL (V) | Frequency, engine | Frequency, InSpice | Frequency difference | Supply current, engine | Supply current, InSpice | Current difference |
 |---|---|---|---|---|---|---|
-| 0.50 | 1.48 MHz | 1.48 MHz | +0.000% | 3.587 uA | 3.587 uA | +0.000% |
+| 0.50 | 1.476 MHz | 1.476 MHz | +0.000% | 3.58 uA | 3.58 uA | +0.000% |
 | 0.90 | 905.8 MHz | 905.8 MHz | +0.000% | 155.1 uA | 155.1 uA | +0.000% |
 | 1.50 | 1.817 GHz | 1.817 GHz | +0.000% | 415 uA | 415 uA | +0.000% |
 
