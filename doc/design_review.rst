@@ -39,7 +39,7 @@ Findings of the architecture review
      - The spread of single periods is set by time-step quantisation, so the 0.4 V and 0.5 V points never reach a 0.1% spread, and a step fine enough everywhere costs 31 to 59 core-minutes.
      - high
      - Settling is judged by the drift of the mean of the last four periods against the four before, at 0.5%. Scatter without drift halves the step. The step is set per VCTRL band from a predicted period.
-     - The settling rule in ``urchin_ring/measure.py`` with ``tests/test_measure.py``, the band proof at the coarsest step and the limits of four halvings and doublings with ``tests/test_vco.py``, and the nominal sweep at tt 27 C 1.8 V.
+     - The settling rule in ``urchin_ring/measure.py`` with ``tests/test_measure.py``, the band proof at the coarsest step on the fastest and the slowest point of each band, and the limits of four halvings and doublings with ``tests/test_vco.py``, and the nominal sweep at tt 27 C 1.8 V.
    * - R6
      - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
      - medium
@@ -64,7 +64,7 @@ Findings of the architecture review
      - The CI budget left out sign-off runs, fault copies, the peer and half of the cell runs, which together reach 34 to 66 minutes.
      - medium
      - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores. Each fault names the single item it must fail, and the peer runs one circuit per process.
-     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (26 s) and the InSpice peer (16.3 core-seconds) in the CI run at a38dc79 on two cores. The cell runs are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
+     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (25 s), the InSpice peer (33.3 core-seconds) and the step proofs (677.8 core-seconds) in the CI run at b3d876d on two cores. The cell runs are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
 
 Cases of the second reading
 ---------------------------
@@ -189,4 +189,4 @@ Cases for the plan's corners were worked with about 45 transients of the macro a
      - At tt_n40C_1v80 the 0.4 V and 0.5 V points failed, and five of seventeen step proofs failed because their half-step runs drifted 0.56% to 1.2% in the window of their point and were never given a longer one.
      - high
      - A proof run settles by the same rules as its point, window doublings included, and keeps its step. Every band is proved at its fastest and its slowest point. The window and step per period grow at cold corners and low VCTRL.
-     - ``tests/test_vco.py``: a proof whose run drifts in the first window passes in a doubled one, one that never settles fails after four doublings, and a half-step run that scatters keeps its step and halves its band. ``urchin datasheet --corner tt_n40C_1v80 --jobs 2 --no-report`` at commit decf56e settled all 54 points and proved every band, and its fit passed at the unseen points (worst 2.36% at 0.45 V). Its one failure was the missing committed model of that corner, which belongs to release 3 (``urchin:release3:corners``), so the growth of window and step at cold corners was not needed there.
+     - ``tests/test_vco.py``: a proof whose run drifts in the first window passes in a doubled one, one that never settles fails after four doublings, and a half-step run that scatters keeps its step and halves its band. ``urchin datasheet --corner tt_n40C_1v80 --jobs 2 --no-report`` at commit decf56e settled all 54 points and proved every band, and its fit passed at the unseen points (worst 2.36% at 0.45 V). Its one failure was the missing committed model of that corner, which belongs to release 3 (``urchin:release3:corners``). There bands -8 to -13 (0.4 V to 0.6 V) ended at 4 to 16 times finer steps than their first, through the points' own halvings and the proofs, and no window or step rule special to cold corners was needed.

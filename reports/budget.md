@@ -13,32 +13,46 @@ Both give the same inv_2 delays to the last printed digit (fall 1.807579928e-11 
 
 ## Datasheet at tt_027C_1v80
 
-From `build/datasheet/tt_027C_1v80/datasheet.json` of the CI run at commit 6abeafe (2 cores, no cache). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker. Step proofs are not counted, and the supply point at 1.8 V is the control point at 0.9 V, counted once.
+From `build/datasheet/tt_027C_1v80/datasheet.json` of the CI run at commit b3d876d (2 cores, cache emptied first). Runs and seconds count the simulations of each point's settling loop, each one circuit in one worker, and leave out runs that the same command served from its own cache. The supply point at 1.8 V is the control point at 0.9 V, counted once.
 
 | Group | Points | Runs | Core-seconds |
 |---|---|---|---|
-| control sweep, 0.4 V to 1.6 V | 13 | 21 | 128.8 |
-| unseen points, 0.45 V to 1.55 V | 12 | 18 | 124.3 |
-| probes, 0.425 V to 1.575 V | 24 | 35 | 194.5 |
-| supply sweep, 1.5 V to 2.0 V at 0.9 V | 5 | 5 | 14.7 |
+| control sweep, 0.4 V to 1.6 V | 13 | 20 | 134.3 |
+| unseen points, 0.45 V to 1.55 V | 12 | 18 | 131.6 |
+| probes, 0.425 V to 1.575 V | 24 | 35 | 220.5 |
+| supply sweep, 1.5 V to 2.0 V at 0.9 V | 5 | 5 | 12.5 |
 
-Over all 54 points the windows were doubled 22 times and the steps halved twice. Of the 17 step proofs, bands -12 (0.475 V) and -11 (0.425 V) failed at first and passed at half the step. Above 1.0 V the period predicted from the bias current is up to 2.1 times too short (measured period over `predicted_period_s`, 2.11 at 1.6 V in the sweep at 080e879), because frequency saturates while the bias current still rises. Those points start with a finer step than they need and double their window once, which makes the sweep slower but not less accurate. Peak resident memory of the workers was 171 MB to 174 MB.
+Over all 54 points the windows were doubled 22 times and the steps halved twice. Above 1.0 V the period predicted from the bias current is up to 2.1 times too short (measured period over `predicted_period_s`, 2.11 at 1.6 V in the sweep at 080e879), because frequency saturates while the bias current still rises. Those points start with a finer step than they need and double their window once, which makes the sweep slower but not less accurate. Peak resident memory of the workers was 171 MB to 174 MB.
+
+## Step proofs
+
+Every band is proved at its fastest and its slowest point, and a proof run settles with window doublings as a point does. The same CI run made 41 proofs in 39 runs and 677.8 core-seconds.
+
+| Proofs | Count | Runs | Core-seconds |
+|---|---|---|---|
+| band of one point (the supply sweep) | 5 | 5 | 24.2 |
+| fastest point of a band | 18 | 18 | 218.4 |
+| slowest point of a band | 18 | 16 | 435.2 |
+| first round, all bands | 25 | 23 | 202.5 |
+| later rounds at half the step, bands -11 to -14 | 16 | 16 | 475.3 |
+
+The slowest-point proofs are the runs that this rule adds, 16 runs and 435.2 core-seconds. They failed bands -14 (0.55 V, 0.271% at 400 ps) and -13 (0.5 V, scatter at 1.26 ns), which the fastest point had passed, so those bands and band -12 were halved until both points held, and their points were settled again at the finer steps. No proof run needed a window doubling. Proving every point instead would have taken one half-step run of each of the 54 points in the first round, estimated at 626.5 core-seconds from twice each point's mean run time, against 202.5 core-seconds for the first round of the fastest and slowest points.
 
 ## Peer
 
-The InSpice peer of the CI run below took 16.3 core-seconds for its three points (0.5 V 6.7 s, 0.9 V 1.9 s, 1.5 V 7.7 s), each one circuit in its own spawned process with the continuous includes.
+The InSpice peer of the same CI run took 33.3 core-seconds for its three points (0.5 V 18.7 s, 0.9 V 2.7 s, 1.5 V 12.0 s), each one circuit in its own spawned process with the continuous includes. 0.5 V now runs at its proven step of 316 ps, half the step of the run at a38dc79.
 
 ## CI
 
-A fresh clone of commit a38dc79 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, no cache:
+A fresh clone of commit b3d876d with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (367 tests) | 141 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 292 s |
-| `signoff run signoff/vco.toml`, whole | 55 s |
-| of which the three spec rows | 29 s |
-| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 26 s |
-| total | 490 s |
+| `make test`, with the virtual environment made from nothing (431 tests) | 149 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 705 s |
+| `signoff run signoff/vco.toml`, whole | 58 s |
+| of which the three spec rows | 32 s |
+| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 25 s |
+| total | 915 s |
 
-CI must end within 60 minutes on two cores, so about 52 minutes are left for the parts still pending.
+`make datasheet` took 292 s in the CI run at a38dc79, before the slowest-point proofs. CI must end within 60 minutes on two cores, so about 45 minutes are left for the parts still pending.
