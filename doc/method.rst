@@ -138,7 +138,7 @@ Planted fault
      - ``holdout.freq_err_pct`` in the fault copy
    * - 0.45
      - +6.78%
-     - 6.38%
+     - 6.55%
    * - 0.85
      - -11.91%
      - 13.29%
@@ -149,7 +149,7 @@ Planted fault
      - not run
      - 3.17%
 
-The test requires a move of more than 5% at each of its three points. The middle column is printed by ``.venv/bin/python -m pytest -s tests/test_faults.py`` at commit 1e33170. The right column is from ``signoff run signoff/vco.toml`` in the CI run at commit a38dc79, where three of the four unseen points failed and the fault was caught.
+The test requires a move of more than 5% at each of its three points. The middle column is printed by ``.venv/bin/python -m pytest -s tests/test_faults.py`` at commit 1e33170. The right column is from ``signoff run signoff/vco.toml`` in the CI run at commit 91e117b, with the committed model rewritten at decf56e, where three of the four unseen points failed and the fault was caught.
 
 Peer simulation
 ---------------
