@@ -2,7 +2,7 @@ import argparse
 import shlex
 import sys
 
-from . import corners, decks, engine, fit, kit, netlist, paths, report, vco
+from . import cell_report, cells, corners, decks, engine, fit, kit, library, liberty, netlist, paths, pending, report, vco
 from .datasheet import build
 
 
@@ -19,6 +19,37 @@ def datasheet(arguments):
     for failure in data["failures"]:
         print(f"urchin: {failure}", file=sys.stderr)
     return 1 if data["failures"] else 0
+
+
+def cell_library(arguments):
+    corner = corners.parse(arguments.corner)
+    command = " ".join(["urchin", *map(shlex.quote, sys.argv[1:])])
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        record = report.run_record(command, simulator.ngspice_version(), corner.process)
+        data = library.build(simulator, arguments.netlist, corner, record, arguments.cell or None, arguments.out)
+    print(data["liberty"])
+    code = 0
+    for entry in data["cells"]:
+        if entry["written"]:
+            continue
+        for failure in entry["failures"]:
+            print(f"urchin: {entry['name']}: {failure}", file=sys.stderr)
+            code = 1
+        if entry["left_out"]:
+            worst = max((miss for tables in entry["worst"].values() for miss in tables.values()), key=lambda miss: abs(miss["share"]))
+            print(f"urchin: {entry['name']} is left out, a table misses its midpoint by {worst['share']:+.2%} "
+                  f"({worst['error_s'] * 1e12:+.2f} ps)", file=sys.stderr)
+    missing = library.unlisted(arguments.netlist, data["cells"], pending.PENDING.read_text())
+    if missing:
+        print(f"urchin: {', '.join(missing)} left out of the Liberty but not on signoff/pending", file=sys.stderr)
+        code = 1
+    return code
+
+
+def cells_report(arguments):
+    corner = corners.parse(arguments.corner)
+    print(cell_report.write(arguments.netlist, corner.name, f"cells_{arguments.netlist}", committed=arguments.report))
+    return 0
 
 
 def write_netlist(arguments):
@@ -38,6 +69,21 @@ def main(argv=None):
     sheet.add_argument("--write-model", action="store_true", help="write the fitted model to models/ before proving it")
     sheet.set_defaults(handler=datasheet)
 
+    lib = commands.add_parser("cells", help="characterise the kit cells at a kit corner and write their Liberty")
+    lib.add_argument("--netlist", choices=library.NETLISTS, default="plain")
+    lib.add_argument("--corner", default=corners.KIT_REFERENCE.name)
+    lib.add_argument("--cell", action="append", help="one cell of the cell table (default: all)")
+    lib.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    lib.add_argument("--no-cache", action="store_true")
+    lib.add_argument("--out", default=None, help="folder for the Liberty file (default: liberty/)")
+    lib.set_defaults(handler=cell_library)
+
+    summary = commands.add_parser("cells-report", help="report the cell Liberty with signoff's kit comparison")
+    summary.add_argument("--netlist", choices=library.NETLISTS, default="plain")
+    summary.add_argument("--corner", default=corners.KIT_REFERENCE.name)
+    summary.add_argument("--no-report", dest="report", action="store_false", help="leave reports/ untouched")
+    summary.set_defaults(handler=cells_report)
+
     flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
     flat.add_argument("path")
     flat.set_defaults(handler=write_netlist)
@@ -45,7 +91,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (vco.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, ValueError) as error:
+    except (vco.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, liberty.LibertyError,
+            cells.CellTableError, library.LibraryError, cell_report.ReportError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

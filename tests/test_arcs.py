@@ -1,0 +1,174 @@
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from urchin_ring import arcs, cells, corners, liberty
+from urchin_ring.arcs import ArcError, Point
+from urchin_ring.engine import VectorError
+
+CASES = Path(__file__).resolve().parent / "cases" / "liberty"
+INV_2 = "sky130_fd_sc_hd__inv_2"
+VDD = 1.8
+STEP = 1e-12
+
+
+class Reader:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def get(self, name):
+        if name not in self.vectors:
+            raise VectorError(f"no vector {name}")
+        return self.vectors[name]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    return header, kit_cells[INV_2]
+
+
+def settled(sense):
+    """Rails of one point: before the rising input, before the falling input, at the end."""
+    low_input, high_input = (VDD, 0.0) if sense == "negative_unate" else (0.0, VDD)
+    return {"out_start": low_input, "out_high_input": high_input, "out_end": low_input}
+
+
+def vectors(sense, **changed):
+    figures = {"delay_in_rise": [12e-12, 15e-12], "delay_in_fall": [17e-12, 21e-12],
+               "slew_rise": [30e-12, 34e-12], "slew_fall": [20e-12, 26e-12]}
+    figures.update({name: [volts, volts] for name, volts in settled(sense).items()})
+    figures.update(changed)
+    return figures
+
+
+def reduce(sense, steps=(STEP, STEP), **changed):
+    return arcs.reduce_arc(Reader(vectors(sense, **changed)), {"vdd": VDD, "sense": sense, "steps": steps})
+
+
+# sense mapping
+
+def test_negative_unate_rises_after_the_falling_input():
+    tables = reduce("negative_unate")
+    assert tables == {"cell_rise": [17e-12, 21e-12], "cell_fall": [12e-12, 15e-12],
+                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12]}
+
+
+def test_positive_unate_rises_after_the_rising_input():
+    tables = reduce("positive_unate")
+    assert tables == {"cell_rise": [12e-12, 15e-12], "cell_fall": [17e-12, 21e-12],
+                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12]}
+
+
+# settling
+
+@pytest.mark.parametrize("sense", cells.SENSES)
+@pytest.mark.parametrize("name", ["out_start", "out_high_input", "out_end"])
+def test_output_settles_within_one_percent_of_its_rail(sense, name):
+    rail = settled(sense)[name]
+    inward = -1 if rail else 1
+
+    inside = rail + inward * 0.0099 * VDD
+    assert reduce(sense, **{name: [rail, inside]})["cell_rise"]
+
+    past = rail + inward * 0.0101 * VDD
+    with pytest.raises(ArcError, match="point 1: output"):
+        reduce(sense, **{name: [rail, past]})
+
+    # the far rail and a nan are never settled
+    with pytest.raises(ArcError):
+        reduce(sense, **{name: [VDD - rail, rail]})
+    with pytest.raises(ArcError):
+        reduce(sense, **{name: [math.nan, rail]})
+
+
+# steps per edge
+
+@pytest.mark.parametrize("name", ["slew_rise", "slew_fall"])
+def test_edge_spans_ten_steps(name):
+    coarse = 1.5e-12
+    assert reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 10.01 * coarse]})
+    assert reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 10 * coarse]})
+    with pytest.raises(ArcError, match=f"point 1: {name} .* fewer than 10 steps"):
+        reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 9.99 * coarse]})
+    with pytest.raises(ArcError, match=f"point 0: {name}"):
+        reduce("positive_unate", steps=(coarse, STEP), **{name: [9.99 * coarse, 30e-12]})
+    with pytest.raises(ArcError):
+        reduce("positive_unate", **{name: [math.nan, 30e-12]})
+
+
+# garbled runs
+
+def test_missing_vector_fails():
+    figures = vectors("negative_unate")
+    del figures["out_end"]
+    with pytest.raises(VectorError, match="out_end"):
+        arcs.reduce_arc(Reader(figures), {"vdd": VDD, "sense": "negative_unate", "steps": (STEP, STEP)})
+
+
+def test_vector_of_the_wrong_length_fails():
+    with pytest.raises(ArcError, match="holds . points"):
+        reduce("negative_unate", slew_fall=[20e-12])
+    with pytest.raises(ArcError, match="holds . points"):
+        reduce("negative_unate", steps=(STEP, STEP, STEP))
+
+
+# timing of a point
+
+def test_ramp_and_step_of_every_kit_point(kit):
+    header, kit_cell = kit
+    largest = kit_cell.index_2[-1]
+    for slew in kit_cell.index_1:
+        for load in kit_cell.index_2:
+            times = arcs.timing(header, Point(slew, load), largest)
+            assert times["ramp"] == pytest.approx(slew / 0.6 * 1e-9)
+            fastest, _ = arcs.expected_edges(times["ramp"], load, largest, header.default_max_transition * 1e-9)
+            assert times["step"] <= times["ramp"] / 25 * (1 + 1e-12)
+            assert times["step"] <= fastest / 25 * (1 + 1e-12)
+            assert arcs.START_S + times["ramp"] < times["fall_at"] < times["end_at"] < times["stop"]
+
+
+def test_unequal_rise_and_fall_slew_thresholds_fail(kit):
+    header, kit_cell = kit
+    skewed = dataclasses.replace(header, slew_lower_threshold_pct_fall=30.0)
+    with pytest.raises(ArcError, match="unequal ramps"):
+        arcs.timing(skewed, Point(0.1, 0.01), kit_cell.index_2[-1])
+
+    wide, _ = liberty.read(CASES / "case_wide.lib", [])
+    with pytest.raises(ArcError, match="unequal ramps"):
+        arcs.timing(wide, Point(0.1, 0.01), 0.1)
+
+
+# the arc deck
+
+def test_inv_2_deck(kit):
+    header, kit_cell = kit
+    cell = cells.load()[INV_2]
+    points = [Point(0.01, 0.0005), Point(0.122474, 0.012873), Point(1.5, 0.331431)]
+    job = arcs.arc_job("inv_2", cell, cell.arcs[0], header, points, kit_cell.index_2[-1], corners.KIT_REFERENCE)
+    deck = job.deck
+
+    assert len(re.findall(r"(?m)^alter @vin\[pulse\]", deck)) == len(points)
+    assert len(re.findall(r"(?m)^tran ", deck)) == len(points)
+    assert re.search(r"(?m)^vpwr vpwr 0 1\.8$", deck)
+    assert dict(job.options)["sense"] == "negative_unate"
+    assert len(dict(job.options)["steps"]) == len(points)
+
+    delays = re.findall(r"(?m)^meas tran delay_in_\w+ trig v\(a\) val=(\S+) (\w+)=1 targ v\(y\) val=(\S+) (\w+)=1$", deck)
+    assert delays == [("0.9", "rise", "0.9", "fall"), ("0.9", "fall", "0.9", "rise")] * len(points)
+    slews = re.findall(r"(?m)^meas tran slew_\w+ trig v\(y\) val=(\S+) \w+=1 targ v\(y\) val=(\S+) \w+=1$", deck)
+    assert slews == [("0.36", "1.44"), ("1.44", "0.36")] * len(points)
+
+    assert arcs.subckt_ports(deck[deck.index(".subckt"):]) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert re.search(rf"(?m)^xdut a 0 0 vpwr vpwr y {INV_2}$", deck)
+
+
+def test_subckt_ports_join_continuation_lines():
+    text = ".subckt case_nand A B\n+ VGND VPWR\n+ Y w=1\nX0 Y A VGND VGND nfet\n.ends\n"
+    assert arcs.subckt_ports(text) == ["A", "B", "VGND", "VPWR", "Y"]
+    assert [arcs.node(port) for port in arcs.subckt_ports(text)] == ["a", "b", "0", "vpwr", "y"]
+    with pytest.raises(ArcError):
+        arcs.subckt_ports("X0 Y A VGND VGND nfet\n")

@@ -1,0 +1,197 @@
+import dataclasses
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from urchin_ring import cell_liberty, cells, characterise, corners, liberty
+from urchin_ring.cell_liberty import WriterError
+
+TESTS = Path(__file__).resolve().parent
+BUF_4_RISE_FALL = TESTS / "faults" / "buf_4_rise_fall.patch"
+INV_2 = "sky130_fd_sc_hd__inv_2"
+BUF_4 = "sky130_fd_sc_hd__buf_4"
+CELLS = {INV_2: cells.Cell(INV_2, ("A",), {"Y": "(!A)"}, (cells.Arc("A", "Y", "negative_unate", "combinational"),)),
+         BUF_4: cells.Cell(BUF_4, ("A",), {"X": "(A)"}, (cells.Arc("A", "X", "positive_unate", "combinational"),))}
+
+
+# seconds at row i (slew) and column j (load), no table symmetric and no two tables alike
+
+def seconds(table, i, j):
+    return {"cell_rise": 50e-12 + 10e-12 * i + 1e-12 * j, "cell_fall": 40e-12 + 2e-12 * i + 0.5e-12 * j,
+            "rise_transition": 30e-12 + 4e-12 * i + 0.2e-12 * j, "fall_transition": 20e-12 + 3e-12 * i + 0.1e-12 * j}[table]
+
+
+def filled(name, kit_cell):
+    run = characterise.start(CELLS[name], kit_cell)
+    arc = run.cell.arcs[0]
+    for i, x in enumerate(run.index_1):
+        for j, y in enumerate(run.index_2):
+            run.values[arc.name, x, y] = {table: seconds(table, i, j) for table in cells.TABLES}
+    run.capacitance = {"A": {"rise": 4.5e-15, "fall": 4.1e-15}}
+    run.done = True
+    return run
+
+
+def library_text(derate=None):
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), list(CELLS))
+    if derate is not None:
+        header = dataclasses.replace(header, slew_derate_from_library=derate)
+    runs = [filled(name, kit_cells[name]) for name in CELLS]
+    return cell_liberty.render(header, runs, "plain", corners.KIT_REFERENCE, "urchin cells --netlist plain")
+
+
+def plain(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, list):
+        return [plain(item) for item in value]
+    return value
+
+
+def cell_group(library, name):
+    found = [cell for cell in library.get_groups("cell") if plain(cell.args) == [name]]
+    assert len(found) == 1
+    return found[0]
+
+
+def pin_group(cell, name):
+    found = [pin for pin in cell.get_groups("pin") if plain(pin.args) == [name]]
+    assert len(found) == 1
+    return found[0]
+
+
+def tables(text):
+    library = parse_liberty(text)
+    found = {}
+    for name, output in ((INV_2, "Y"), (BUF_4, "X")):
+        timing = pin_group(cell_group(library, name), output).get_groups("timing")[0]
+        found[name] = {table: timing.get_group(table).get_array("values").tolist() for table in cells.TABLES}
+    return found
+
+
+@pytest.fixture(scope="module")
+def written():
+    text = library_text()
+    return text, parse_liberty(text)
+
+
+def test_library_header(written):
+    _, library = written
+    assert plain(library.args) == ["urchin_ring_cells__plain__tt_025C_1v80"]
+    assert plain(library["time_unit"]) == "1ns"
+    assert plain(library["capacitive_load_unit"]) == [1, "pf"]
+    for edge in ("rise", "fall"):
+        assert library[f"input_threshold_pct_{edge}"] == 50
+        assert library[f"output_threshold_pct_{edge}"] == 50
+        assert library[f"slew_lower_threshold_pct_{edge}"] == 20
+        assert library[f"slew_upper_threshold_pct_{edge}"] == 80
+    assert library["slew_derate_from_library"] == 1
+
+    conditions = library.get_group("operating_conditions")
+    assert plain(conditions.args) == ["tt_025C_1v80"]
+    assert (conditions["process"], conditions["temperature"], conditions["voltage"]) == (1, 25, 1.8)
+    assert plain(conditions["tree_type"]) == "balanced_tree"
+    assert plain(library["default_operating_conditions"]) == "tt_025C_1v80"
+
+    supplies = dict(plain(item) for item in library.get_attributes("voltage_map"))
+    assert supplies == {"VPWR": 1.8, "VGND": 0, "VPB": 1.8, "VNB": 0}
+
+
+def test_inv_2_cell(written):
+    _, library = written
+    cell = cell_group(library, INV_2)
+    assert cell["area"] == 3.7536
+    assert {plain(pg.args)[0]: plain(pg["pg_type"]) for pg in cell.get_groups("pg_pin")} == {
+        "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+    # 4.5 fF and 4.1 fF in pF
+    pin = pin_group(cell, "A")
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0045, 0.0041)
+    assert pin["capacitance"] == pytest.approx(0.0043)
+
+    output = pin_group(cell, "Y")
+    assert output["max_capacitance"] == 0.331431
+    assert output["max_transition"] == 1.5
+    timing = output.get_groups("timing")[0]
+    assert plain(timing["timing_sense"]) == "negative_unate"
+    assert plain(timing["related_pin"]) == "A"
+
+
+def test_tables_in_ns_rows_by_slew(written):
+    _, library = written
+    timing = pin_group(cell_group(library, INV_2), "Y").get_groups("timing")[0]
+    rise = timing.get_group("cell_rise")
+    assert rise.get_array("index_1").ravel().tolist() == [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    assert rise.get_array("index_2").ravel().tolist()[-1] == 0.331431
+
+    values = rise.get_array("values")
+    assert values.shape == (7, 7)
+    assert values[0][0] == 0.05
+    assert values[6][0] == pytest.approx(0.11)
+    assert values[0][6] == pytest.approx(0.056)
+    for table in cells.TABLES:
+        expected = [[seconds(table, i, j) * 1e9 for j in range(7)] for i in range(7)]
+        assert timing.get_group(table).get_array("values") == pytest.approx(numpy.array(expected), rel=1e-6)
+
+
+def test_transitions_go_through_the_derate():
+    found = tables(library_text(derate=0.5))[INV_2]
+    assert found["rise_transition"][0][0] == pytest.approx(0.06)
+    assert found["fall_transition"][2][1] == pytest.approx((20e-12 + 6e-12 + 0.1e-12) / 0.5 * 1e9)
+    assert found["cell_rise"][0][0] == pytest.approx(0.05)
+
+
+def test_voltage_map_must_hold_every_pg_pin():
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    short = dataclasses.replace(header, voltage_map={"VPWR": 1.8, "VGND": 0.0})
+    with pytest.raises(WriterError, match="VNB, VPB"):
+        cell_liberty.render(short, [filled(INV_2, kit_cells[INV_2])], "plain", corners.KIT_REFERENCE, "urchin cells")
+
+
+# numbers
+
+def test_number_has_no_exponent():
+    assert cell_liberty.number(5e-05) == "0.00005"
+    assert cell_liberty.number(0.0045) == "0.0045"
+    assert cell_liberty.number(0.331431) == "0.331431"
+    assert cell_liberty.number(1.0) == "1"
+    assert cell_liberty.number(-2.5e-05) == "-0.000025"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, True, "1", None])
+def test_number_refuses_what_is_not_a_finite_number(value):
+    with pytest.raises(WriterError):
+        cell_liberty.number(value)
+
+
+def test_tiny_number_is_not_written_as_zero():
+    assert float(cell_liberty.number(4e-13)) == pytest.approx(4e-13, rel=1e-6, abs=0)
+
+
+# planted fault
+
+def test_buf_4_rise_fall_patch_swaps_buf_4_only(tmp_path):
+    assert BUF_4_RISE_FALL.read_text().startswith("Deliberate test bug")
+    package = Path(cell_liberty.__file__).resolve().parent
+    shutil.copytree(package, tmp_path / "urchin_ring", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(BUF_4_RISE_FALL)], cwd=tmp_path, check=True,
+                   capture_output=True, text=True)
+
+    environment = {**os.environ, "PYTHONPATH": os.pathsep.join([str(tmp_path), str(TESTS)])}
+    script = "import urchin_ring, test_cell_liberty; print(urchin_ring.__file__); print(test_cell_liberty.library_text())"
+    done = subprocess.run([sys.executable, "-P", "-c", script], env=environment, check=True, capture_output=True, text=True)
+    imported, text = done.stdout.split("\n", 1)
+    assert Path(imported).parent == tmp_path / "urchin_ring"
+
+    clean, patched = tables(library_text()), tables(text)
+    assert patched[BUF_4]["cell_rise"] == clean[BUF_4]["cell_fall"]
+    assert patched[BUF_4]["cell_rise"] != clean[BUF_4]["cell_rise"]
+    assert patched[INV_2] == clean[INV_2]

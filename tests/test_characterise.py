@@ -1,0 +1,180 @@
+import math
+import re
+
+import pytest
+
+from urchin_ring import arcs, cells, characterise, corners, grid, liberty
+from urchin_ring.engine import Result
+
+INV_2 = "sky130_fd_sc_hd__inv_2"
+BUF_4 = "sky130_fd_sc_hd__buf_4"
+POINT = re.compile(r"(?m)^\* slew (\S+), load (\S+)$")
+CAPACITANCE = {"rise": 4.5e-15, "fall": 4.1e-15}
+
+
+# delays in seconds at a slew in ns and a load in pF, each table a different multiple
+
+def bilinear(slew, load):
+    return 20e-12 + 30e-12 * slew + 4e-9 * load + 5e-9 * slew * load
+
+
+def bends(slew, load):
+    return 20e-12 + 10e-12 * math.exp(slew / 0.2) + 4e-9 * load
+
+
+def bends_too_far(slew, load):
+    return 20e-12 + 10e-12 * math.exp(slew / 0.1) + 4e-9 * load
+
+
+def expected(function, table, slew, load):
+    return function(slew, load) * (1 + 0.1 * cells.TABLES.index(table))
+
+
+class Engine:
+    """Answers capacitance jobs with a fixed charge and arc jobs with a function of each point's slew and load."""
+
+    def __init__(self, function, fails=()):
+        self.function, self.fails, self.calls = function, fails, []
+
+    def run(self, jobs):
+        self.calls.append(list(jobs))
+        return [self.result(job) for job in jobs]
+
+    def result(self, job):
+        if any(job.name.startswith(prefix) for prefix in self.fails):
+            return Result(job, False, None, f"job {job.name} failed: made up", False, 0.5, None)
+        if job.reduction == "urchin_ring.characterise:reduce_capacitance":
+            return Result(job, True, dict(CAPACITANCE), None, False, 0.5, None)
+        assert job.reduction == "urchin_ring.arcs:reduce_arc"
+        points = [(float(slew), float(load)) for slew, load in POINT.findall(job.deck)]
+        assert len(points) == len(dict(job.options)["steps"])
+        value = {name: [expected(self.function, name, *point) for point in points] for name in cells.TABLES}
+        return Result(job, True, value, None, False, 0.5, None)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4])
+
+
+def run(kit, engine, names=(INV_2,)):
+    header, kit_cells = kit
+    return characterise.characterise(engine, header, kit_cells, cells.load(), corners.KIT_REFERENCE, list(names))
+
+
+def points_run(engine, name):
+    return sum(len(POINT.findall(job.deck)) for jobs in engine.calls for job in jobs
+               if job.name.startswith(name) and "/round" in job.name)
+
+
+def test_bilinear_table_needs_one_round(kit):
+    engine = Engine(bilinear)
+    found = run(kit, engine)[INV_2]
+    _, kit_cells = kit
+
+    assert len(engine.calls) == 2
+    assert len(found.rounds) == 1
+    assert (found.rounds[0]["add_1"], found.rounds[0]["add_2"]) == ([], [])
+    assert found.index_1 == [grid.rounded(x) for x in kit_cells[INV_2].index_1]
+    assert found.index_2 == [grid.rounded(y) for y in kit_cells[INV_2].index_2]
+    assert found.written and not found.left_out and not found.failures
+    assert found.capacitance == {"A": CAPACITANCE}
+
+    # 7 by 7 grid points, 6 by 7 and 7 by 6 midpoints, one capacitance transient
+    assert found.transients == 49 + 84 + 1
+
+
+def test_bend_in_slew_refines_index_1_up_to_the_limit(kit):
+    engine = Engine(bends)
+    found = run(kit, engine)[INV_2]
+    _, kit_cells = kit
+    kit_index_2 = [grid.rounded(y) for y in kit_cells[INV_2].index_2]
+
+    assert len(found.rounds) == grid.MAX_REFINEMENTS + 1
+    assert len(engine.calls) == 1 + grid.MAX_REFINEMENTS + 1
+    assert all(item["add_1"] and not item["add_2"] for item in found.rounds)
+    assert found.index_2 == kit_index_2
+    for before, after in zip(found.rounds, found.rounds[1:]):
+        assert after["index_1"] == sorted(before["index_1"] + before["add_1"])
+        assert set(before["add_1"]) <= set(grid.midpoints(before["index_1"]))
+
+    # the last round still wants values, but its misses stay inside the leave-out limits
+    assert found.rounds[-1]["add_1"]
+    assert found.done and found.written and not found.left_out
+
+
+def test_every_point_has_its_value_after_the_rounds(kit):
+    engine = Engine(bends)
+    found = run(kit, engine)[INV_2]
+    arc = found.cell.arcs[0]
+
+    for name in cells.TABLES:
+        table = found.table(arc, name)
+        assert len(table) == len(found.index_1) and all(len(row) == len(found.index_2) for row in table)
+        for x, row in zip(found.index_1, table):
+            for y, value in zip(found.index_2, row):
+                assert value == pytest.approx(expected(bends, name, x, y), rel=1e-5)
+
+    midpoints = grid.axis_midpoints(found.index_1, found.index_2)
+    assert all((arc.name, *point) in found.values for point in midpoints)
+    simulated = len(found.index_1) * len(found.index_2) + len(midpoints)
+    assert points_run(engine, INV_2) == simulated
+    assert found.transients == simulated + 1
+
+
+def test_misses_past_the_leave_out_limits_leave_the_cell_out(kit):
+    found = run(kit, Engine(bends_too_far))[INV_2]
+
+    assert len(found.rounds) == grid.MAX_REFINEMENTS + 1
+    worst = found.rounds[-1]["worst"][found.cell.arcs[0].name]["cell_rise"]
+    assert abs(worst.share) > grid.LEAVE_OUT_SHARE and abs(worst.error_s) > grid.LEAVE_OUT_S
+    assert found.done and found.left_out and not found.written
+
+
+def test_failed_job_stops_its_cell_only(kit):
+    engine = Engine(bends, fails=[f"{BUF_4}/tt_025C_1v80/A_X_positive_unate/round1"])
+    runs = run(kit, engine, [BUF_4, INV_2])
+    failed, other = runs[BUF_4], runs[INV_2]
+
+    assert len(failed.failures) == 1 and "made up" in failed.failures[0]
+    assert len(failed.rounds) == 1
+    assert not failed.done and not failed.written
+    assert not any(job.name.startswith(BUF_4) for jobs in engine.calls[3:] for job in jobs)
+
+    assert len(other.rounds) == grid.MAX_REFINEMENTS + 1
+    assert other.written and not other.failures
+
+
+def test_failed_capacitance_job_runs_no_round(kit):
+    engine = Engine(bilinear, fails=[f"{INV_2}/tt_025C_1v80/capacitance/A"])
+    found = run(kit, engine)[INV_2]
+
+    assert len(engine.calls) == 1
+    assert found.failures and not found.rounds and not found.written
+
+
+# pin capacitance
+
+class Reader:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def get(self, name):
+        return self.vectors[name]
+
+
+def test_rising_charge_is_negative_source_current():
+    value = characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15], "charge_fall": [7.2e-15]}), {"vdd": 1.8})
+    assert value == pytest.approx({"rise": 5e-15, "fall": 4e-15})
+
+
+@pytest.mark.parametrize("rise, fall", [(9e-15, 7.2e-15), (-9e-15, -7.2e-15), (0.0, 7.2e-15), (-9e-15, 0.0),
+                                        (math.nan, 7.2e-15)])
+def test_capacitance_that_is_not_positive_fails(rise, fall):
+    with pytest.raises(arcs.ArcError, match="not both positive"):
+        characterise.reduce_capacitance(Reader({"charge_rise": [rise], "charge_fall": [fall]}), {"vdd": 1.8})
+
+
+def test_missing_charge_fails():
+    with pytest.raises(LookupError):
+        characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15]}), {"vdd": 1.8})

@@ -1,0 +1,273 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from urchin_ring import arcs, cells, characterise, corners, kit, liberty
+
+CELL = "sky130_fd_sc_hd__inv_2"
+SLEW_NS = 0.0531329
+LOAD_PF = 0.00435958
+TOLERANCE = 0.01
+MEASURES = ("fall_delay", "rise_transition")
+
+# the kit's slews are 20%-80% times of a linear ramp, so the whole ramp is the index over 0.6
+RAMP_S = SLEW_NS * 1e-9 / 0.6
+RISE_AT_S = 100e-12
+FALL_AT_S = 1.1e-9
+STOP_S = 2.2e-9
+STEP_S = 0.05e-12
+
+DECK = """\
+* {cell} A to Y at tt_025C_1v80, slew {slew} ns, load {load} pF: second simulation of one kit grid point
+.lib "{library}" tt
+.include "{cells}"
+.temp 25
+.options num_threads=1
+
+vpwr vpwr 0 1.8
+va a 0 pwl(0 0 {rise_at} 0 {rise_end} 1.8 {fall_at} 1.8 {fall_end} 0)
+xdut a 0 0 vpwr vpwr y {cell}
+cload y 0 {load_f}
+
+.tran {step} {stop} 0 {step}
+.meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+.end
+"""
+
+
+def hand_deck():
+    root = kit.kit_path()
+    number = lambda value: f"{value:.8g}"
+    return DECK.format(cell=CELL, slew=SLEW_NS, load=LOAD_PF,
+                       library=root / "libs.tech" / "combined" / "sky130.lib.spice",
+                       cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                       rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + RAMP_S),
+                       fall_at=number(FALL_AT_S), fall_end=number(FALL_AT_S + RAMP_S),
+                       load_f=number(LOAD_PF * 1e-12), step=number(STEP_S), stop=number(STOP_S))
+
+
+def hand_measures(returncode, text):
+    failed = re.findall(r"(?im)^.*\bfailed!.*$", text)
+    assert returncode == 0 and not failed, "\n".join(failed) or text[-2000:]
+    assert re.findall(r"Doing analysis at TEMP = (\S+)", text) == ["25.000000"], text[-2000:]
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s", text)}
+    missing = [name for name in MEASURES if name not in found]
+    assert not missing, f"no measure {', '.join(missing)} in:\n{text[-2000:]}"
+    return found
+
+
+def agrees(value, reference):
+    return abs(value - reference) <= TOLERANCE * abs(reference)
+
+
+@pytest.fixture(scope="module")
+def engine_point(simulator):
+    cell = cells.load()[CELL]
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [CELL])
+    job = arcs.arc_job(CELL, cell, cell.arcs[0], header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
+                       corners.KIT_REFERENCE)
+    result = simulator.run([job])[0]
+    assert result.ok, result.error
+    return {name: values[0] for name, values in result.value.items()}
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second_cells")
+    (folder / "inv_2.sp").write_text(hand_deck())
+    run = subprocess.run(["ngspice", "-b", "inv_2.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                         capture_output=True, text=True, timeout=300)
+    return hand_measures(run.returncode, run.stdout + run.stderr)
+
+
+@pytest.mark.slow
+def test_cell_fall_agrees_with_the_hand_deck(engine_point, hand):
+    assert agrees(engine_point["cell_fall"], hand["fall_delay"]), (engine_point["cell_fall"], hand["fall_delay"])
+
+
+@pytest.mark.slow
+def test_rise_transition_agrees_with_the_hand_deck(engine_point, hand):
+    assert agrees(engine_point["rise_transition"], hand["rise_transition"]), (engine_point["rise_transition"],
+                                                                              hand["rise_transition"])
+
+
+@pytest.mark.slow
+def test_swapped_edge_is_outside_the_tolerance(engine_point, hand):
+    assert not agrees(engine_point["cell_rise"], hand["fall_delay"])
+
+
+@pytest.mark.slow
+def test_doubled_value_is_outside_the_tolerance(hand):
+    assert not agrees(2 * hand["fall_delay"], hand["fall_delay"])
+    assert not agrees(2 * hand["rise_transition"], hand["rise_transition"])
+
+
+def test_failed_or_garbled_measure_fails_the_hand_run():
+    run = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+    good = run + "fall_delay          =  2.9e-11 targ=  1.7e-10 trig=  1.4e-10\nrise_transition     =  3.0e-11 targ= 1 trig= 1\n"
+    assert hand_measures(0, good) == {"fall_delay": 2.9e-11, "rise_transition": 3.0e-11}
+    failed = run + " .meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!\n"
+    with pytest.raises(AssertionError, match="failed!"):
+        hand_measures(0, good + failed)
+    with pytest.raises(AssertionError, match="no measure rise_transition"):
+        hand_measures(0, run + "fall_delay = 2.9e-11\nrise_transition = nan\n")
+    with pytest.raises(AssertionError):
+        hand_measures(1, good)
+
+
+# input capacitance by a quasi-static sweep
+
+VDD = 1.8
+LEVEL_STEP_V = 0.01
+LEVELS = 181
+# the methods were 0.035% apart (4.1114 fF from the engine, 4.1128 fF here) when this was set
+CAPACITANCE_TOLERANCE = 0.001
+
+QUASI_STATIC_DECK = """\
+* {cell} pin A quasi-static input capacitance at tt_025C_1v80, output unloaded
+.lib "{library}" tt
+.include "{cells}"
+.temp 25
+.options num_threads=1
+
+vpwr vpwr 0 {vdd}
+vin a 0 dc 0 ac 1
+xdut a 0 0 vpwr vpwr y {cell}
+
+* i(vin) flows into the positive node of vin, so the pin draws its negative.
+* 1 MHz is slow enough that the output stays on its DC transfer curve.
+.control
+let index = 0
+while index < {levels}
+  let level = index * {step}
+  alter vin dc = level
+  op
+  let input = v(a)
+  let output = v(y)
+  set input = $&input
+  set output = $&output
+  ac lin 1 1meg 1meg
+  let cap = -imag(i(vin)) / (2 * pi * 1e6)
+  echo "point $input $output $&cap"
+  destroy all
+  let index = index + 1
+end
+.endc
+.end
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def quasi_static_deck():
+    root = kit.kit_path()
+    return QUASI_STATIC_DECK.format(cell=CELL, vdd=VDD, levels=LEVELS, step=LEVEL_STEP_V,
+                                    library=root / "libs.tech" / "combined" / "sky130.lib.spice",
+                                    cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
+
+
+def quasi_static_points(returncode, text):
+    errors = re.findall(r"(?im)^.*\berror\b.*$", text)
+    assert returncode == 0 and not errors, "\n".join(errors) or text[-2000:]
+    temps = re.findall(r"Doing analysis at TEMP = (\S+)", text)
+    assert temps == ["25.000000"] * (2 * LEVELS), f"{len(temps)} analyses at {sorted(set(temps))}"
+
+    points = []
+    for line in re.findall(r"(?m)^point\b.*$", text):
+        match = re.fullmatch(rf"point ({NUMBER}) ({NUMBER}) ({NUMBER})\s*", line)
+        assert match, f"garbled line {line!r}"
+        points.append(tuple(float(value) for value in match.groups()))
+    assert len(points) == LEVELS, f"{len(points)} points, not {LEVELS}"
+
+    for index, (level, output, capacitance) in enumerate(points):
+        assert abs(level - index * LEVEL_STEP_V) < 1e-5, f"point {index} at {level} V"
+        assert capacitance > 0, f"{capacitance} F at {level} V"
+    assert points[0][1] > 0.9 * VDD and points[-1][1] < 0.1 * VDD, "the output does not swing"
+    return points
+
+
+def swing_capacitance(points):
+    charge = sum((high[0] - low[0]) * (low[2] + high[2]) / 2 for low, high in zip(points, points[1:]))
+    return charge / (points[-1][0] - points[0][0])
+
+
+def capacitance_agrees(value, reference):
+    return abs(value - reference) <= CAPACITANCE_TOLERANCE * abs(reference)
+
+
+@pytest.fixture(scope="module")
+def engine_capacitance(simulator):
+    cell = cells.load()[CELL]
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [CELL])
+    job = characterise.capacitance_job(cell, "A", header, corners.KIT_REFERENCE,
+                                       characterise.capacitance_slew(kit_cells[CELL]))
+    result = simulator.run([job])[0]
+    assert result.ok, result.error
+    return result.value
+
+
+@pytest.fixture(scope="module")
+def quasi_static(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second_capacitance")
+    (folder / "inv_2_capacitance.sp").write_text(quasi_static_deck())
+    run = subprocess.run(["ngspice", "-b", "inv_2_capacitance.sp"], cwd=folder,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True, timeout=300)
+    return swing_capacitance(quasi_static_points(run.returncode, run.stdout + run.stderr))
+
+
+@pytest.mark.slow
+def test_input_capacitance_agrees_with_the_quasi_static_deck(engine_capacitance, quasi_static):
+    mean = (engine_capacitance["rise"] + engine_capacitance["fall"]) / 2
+    assert capacitance_agrees(mean, quasi_static), (engine_capacitance, quasi_static)
+
+
+@pytest.mark.slow
+def test_doubled_or_halved_capacitance_is_outside_the_tolerance(quasi_static):
+    assert not capacitance_agrees(2 * quasi_static, quasi_static)
+    assert not capacitance_agrees(quasi_static / 2, quasi_static)
+
+
+def test_capacitance_tolerance_edges():
+    assert capacitance_agrees(4.1041e-15, 4.1e-15) and capacitance_agrees(4.1e-15, 4.1041e-15)
+    assert not capacitance_agrees(4.1042e-15, 4.1e-15) and not capacitance_agrees(4.0958e-15, 4.1e-15)
+    assert not capacitance_agrees(4.1e-15, 4.1042e-15)
+
+
+def test_swing_capacitance_integrates_the_points():
+    flat = [(0.0, 1.8, 3e-15), (0.9, 0.9, 3e-15), (1.8, 0.0, 3e-15)]
+    assert swing_capacitance(flat) == pytest.approx(3e-15)
+    peaked = [(0.0, 1.8, 2e-15), (0.9, 0.9, 8e-15), (1.8, 0.0, 2e-15)]
+    assert swing_capacitance(peaked) == pytest.approx(5e-15)
+
+
+def printed_sweep(capacitance="3.8E-15"):
+    lines = []
+    for index in range(LEVELS):
+        output = VDD if index * LEVEL_STEP_V < VDD / 2 else 0.0
+        lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"] * 2
+        lines.append(f"point {index * LEVEL_STEP_V:g} {output:g} {capacitance}")
+    return lines
+
+
+def test_missing_or_garbled_point_fails_the_quasi_static_run():
+    good = printed_sweep()
+    points = quasi_static_points(0, "\n".join(good))
+    assert len(points) == LEVELS and swing_capacitance(points) == pytest.approx(3.8e-15)
+
+    broken = {
+        "garbled": [line.replace("point 0.5 1.8 ", "point   ") for line in good],
+        "points, not": [line for line in good if not line.startswith("point 0.5 ")],
+        "point 50 at 0.6 V": [line.replace("point 0.5 ", "point 0.6 ") for line in good],
+        "no such variable": good + ["Error: &input: no such variable."],
+        "analyses at": [line.replace("25.000000", "27.000000", 1) for line in good],
+        "F at": printed_sweep("-3.8E-15"),
+        "does not swing": [line.replace(" 0 3.8E-15", " 1.8 3.8E-15") for line in good],
+    }
+    for message, lines in broken.items():
+        with pytest.raises(AssertionError, match=message):
+            quasi_static_points(0, "\n".join(lines))
+    with pytest.raises(AssertionError):
+        quasi_static_points(1, "\n".join(good))

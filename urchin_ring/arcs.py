@@ -1,0 +1,137 @@
+import dataclasses
+import math
+
+from . import decks, kit
+from .engine import Job
+
+# steps across the faster of the input ramp and the expected output edge
+STEPS_PER_EDGE = 25
+
+# a measured edge must span this many steps, or the point fails
+MIN_STEPS_PER_EDGE = 10
+
+# output within this share of a rail before each input edge and at the end
+SETTLED_SHARE = 0.01
+
+# expected output edges, as shares of the kit's default_max_transition at the grid's largest load, and of the
+# input ramp, which a slow input passes on to the output
+FASTEST_EDGE_S = 2e-12
+FASTEST_EDGE_SHARE = 0.2
+FASTEST_EDGE_RAMP_SHARE = 0.01
+SLOWEST_EDGE_S = 100e-12
+SLOWEST_EDGE_SHARE = 8.0
+
+START_S = 20e-12
+FIGURES = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall", "out_start", "out_high_input", "out_end")
+
+
+class ArcError(Exception):
+    pass
+
+
+def printed(seconds):
+    return f"{seconds:.6g}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+
+def subckt_ports(text):
+    """Port names of a .subckt card, continuation lines joined."""
+    card = text.replace("\n+", " ").splitlines()[0].split()
+    if len(card) < 3 or card[0].lower() != ".subckt":
+        raise ArcError(f"not a .subckt card: {card[:3]}")
+    return [word for word in card[2:] if "=" not in word]
+
+
+def node(port):
+    """Supplies and wells go to vpwr and ground, signals keep their pin names."""
+    return {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}.get(port.upper(), port.lower())
+
+
+def expected_edges(ramp, load, largest_load, default_max_transition_s):
+    """Fastest and slowest output edge (lower to upper threshold) expected at an input ramp and a load."""
+    share = load / largest_load
+    fastest = FASTEST_EDGE_S + FASTEST_EDGE_SHARE * default_max_transition_s * share + FASTEST_EDGE_RAMP_SHARE * ramp
+    slowest = SLOWEST_EDGE_S + SLOWEST_EDGE_SHARE * default_max_transition_s * share
+    return fastest, slowest
+
+
+def timing(header, point, largest_load):
+    """Ramp, pulse width, stop time and step of one point, in seconds."""
+    ramp_rise = header.ramp_s(point.slew, "rise")
+    ramp_fall = header.ramp_s(point.slew, "fall")
+    if not math.isclose(ramp_rise, ramp_fall, rel_tol=1e-12):
+        raise ArcError("the kit's rise and fall slew thresholds give unequal ramps, which one pulse can't make")
+    ramp = ramp_rise
+    fastest, slowest = expected_edges(ramp, point.load, largest_load, header.default_max_transition * header.time_s)
+    step = min(ramp, fastest) / STEPS_PER_EDGE
+    width = ramp + slowest
+    stop = START_S + 2 * ramp + 2 * width
+    return {"ramp": ramp, "width": width, "stop": stop, "step": step, "fall_at": START_S + ramp + width,
+            "end_at": stop - width / 100}
+
+
+def arc_job(name, cell, arc, header, points, largest_load, corner, netlist_kind="plain"):
+    """One circuit that runs every point of one arc by alter."""
+    if netlist_kind != "plain":
+        raise ArcError(f"netlist kind {netlist_kind!r} is not built")
+    subckt = kit.cell_subckt(cell.name)
+    nodes = [node(port) for port in subckt_ports(subckt)]
+    vdd = corner.vdd
+    rendered = []
+    for point in points:
+        times = timing(header, point, largest_load)
+        rendered.append({
+            "slew": f"{point.slew:g}", "load": f"{point.load:g}",
+            "load_f": printed(header.capacitance_f * point.load),
+            "start": printed(START_S), "ramp": printed(times["ramp"]), "width": printed(times["width"]),
+            "period": printed(4 * times["stop"]), "stop": printed(times["stop"]), "step": printed(times["step"]),
+            "fall_at": printed(times["fall_at"]), "end_at": printed(times["end_at"]),
+        })
+    in_rise, out_after_rise = header.delay_levels("rise", arc.output_edge("rise"))
+    in_fall, out_after_fall = header.delay_levels("fall", arc.output_edge("fall"))
+    rise_lower, rise_upper = header.slew_levels("rise")
+    fall_lower, fall_upper = header.slew_levels("fall")
+    volts = lambda share: f"{share * vdd:.6g}"
+    levels = {"in_rise": volts(in_rise), "in_fall": volts(in_fall), "out_after_rise": volts(out_after_rise),
+              "out_after_fall": volts(out_after_fall), "rise_lower": volts(rise_lower), "rise_upper": volts(rise_upper),
+              "fall_lower": volts(fall_lower), "fall_upper": volts(fall_upper)}
+    side = [(pin, f"{level * vdd:g}") for pin, level in arc.side]
+    deck = decks.render("cell_arc.sp.j2", cell=cell.name, related_pin=arc.related_pin, pin=arc.pin, corner=corner.name,
+                        models=kit.models(corner.process).lines(), subckt=subckt, temp=f"{corner.temp:g}",
+                        vdd=f"{vdd:g}", side=side, nodes=nodes, figures=FIGURES, points=rendered, levels=levels,
+                        after_rise=arc.output_edge("rise"), after_fall=arc.output_edge("fall"))
+    options = (("vdd", vdd), ("sense", arc.timing_sense), ("steps", tuple(item["step"] for item in rendered)))
+    return Job(name, deck, "urchin_ring.arcs:reduce_arc", corner.temp, vdd, options)
+
+
+def reduce_arc(reader, options):
+    """Delays and output slews of every point, refused where the output did not settle or an edge is too coarse."""
+    vdd = float(options["vdd"])
+    steps = [float(step) for step in options["steps"]]
+    figures = {name: [float(value) for value in reader.get(name)] for name in FIGURES}
+    if any(len(values) != len(steps) for values in figures.values()):
+        raise ArcError(f"the table holds {len(steps)} points but the run gave {[len(v) for v in figures.values()]}")
+    negative = options["sense"] == "negative_unate"
+    out_low, out_high = (vdd, 0.0) if negative else (0.0, vdd)
+    for index, step in enumerate(steps):
+        rails = {"before the rising input": (figures["out_start"][index], out_low),
+                 "before the falling input": (figures["out_high_input"][index], out_high),
+                 "at the end": (figures["out_end"][index], out_low)}
+        for where, (value, rail) in rails.items():
+            if not abs(value - rail) <= SETTLED_SHARE * vdd:
+                raise ArcError(f"point {index}: output is {value:.4g} V {where}, not within {SETTLED_SHARE:.0%} of {rail:g} V")
+        for name in ("slew_rise", "slew_fall"):
+            if not figures[name][index] >= MIN_STEPS_PER_EDGE * step:
+                raise ArcError(f"point {index}: {name} {figures[name][index]:.4g} s spans fewer than "
+                               f"{MIN_STEPS_PER_EDGE} steps of {step:.4g} s")
+    rise_delay, fall_delay = ("delay_in_fall", "delay_in_rise") if negative else ("delay_in_rise", "delay_in_fall")
+    return {"cell_rise": figures[rise_delay], "cell_fall": figures[fall_delay],
+            "rise_transition": figures["slew_rise"], "fall_transition": figures["slew_fall"]}
+
+
+reduce_arc.version = 1

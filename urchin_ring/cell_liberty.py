@@ -1,0 +1,96 @@
+import decimal
+import math
+from pathlib import Path
+
+import jinja2
+
+from . import cells, paths
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+POWER_TYPES = {"primary_power", "nwell"}
+
+
+class WriterError(Exception):
+    pass
+
+
+def number(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise WriterError(f"{value!r} is not a finite number")
+    # seven significant digits, never in exponent form
+    text = format(decimal.Decimal(f"{value:.7g}"), "f")
+    return "0" if text in ("-0", "0") else text
+
+
+def numbers(values):
+    return ", ".join(number(value) for value in values)
+
+
+def environment():
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    env.filters["number"] = number
+    env.filters["numbers"] = numbers
+    return env
+
+
+def library_name(netlist, corner):
+    return f"urchin_ring_cells__{netlist}__{corner}"
+
+
+def path(netlist, corner):
+    return paths.ROOT / "liberty" / f"{library_name(netlist, corner)}.lib"
+
+
+def rail(pg_pins, kind):
+    """The cell's primary power or ground pin."""
+    found = [name for name, pg_type in pg_pins.items() if pg_type == f"primary_{kind}"]
+    if len(found) != 1:
+        raise WriterError(f"the kit gives {len(found)} primary_{kind} pins, not one")
+    return found[0]
+
+
+def timing_tables(run, arc, header):
+    """The four tables of one arc in library units, delays by time unit and transitions through the derate."""
+    convert = {"cell_rise": header.time, "cell_fall": header.time,
+               "rise_transition": header.table_slew, "fall_transition": header.table_slew}
+    return [{"name": name, "rows": [[convert[name](value) for value in row] for row in run.table(arc, name)]}
+            for name in cells.TABLES]
+
+
+def cell_data(run, header):
+    cell, kit_cell = run.cell, run.kit_cell
+    pins = []
+    for pin in cell.inputs:
+        rise, fall = (header.capacitance(run.capacitance[pin][edge]) for edge in ("rise", "fall"))
+        pins.append({"name": pin, "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2})
+    outputs = []
+    for pin, function in cell.outputs.items():
+        timing = [{"related_pin": arc.related_pin, "timing_sense": arc.timing_sense, "timing_type": arc.timing_type,
+                   "tables": timing_tables(run, arc, header)} for arc in cell.arcs if arc.pin == pin]
+        outputs.append({"name": pin, "function": function, "timing": timing})
+    return {"name": cell.name, "template": f"urchin_{cell.name.removeprefix('sky130_fd_sc_hd__')}",
+            "area": kit_cell.area, "footprint": kit_cell.footprint,
+            "pg_pins": [{"name": name, "type": pg_type} for name, pg_type in kit_cell.pg_pins.items()],
+            "power": rail(kit_cell.pg_pins, "power"), "ground": rail(kit_cell.pg_pins, "ground"),
+            "index_1": run.index_1, "index_2": run.index_2, "inputs": pins, "outputs": outputs}
+
+
+def render(header, runs, netlist, corner, command):
+    """The Liberty text of the written cells, in the order given."""
+    data = [cell_data(run, header) for run in runs]
+    used = {pg["name"] for cell in data for pg in cell["pg_pins"]}
+    missing = used - set(header.voltage_map)
+    if missing:
+        raise WriterError(f"the kit's voltage_map has no {', '.join(sorted(missing))}")
+    voltage_map = [(name, volts / header.voltage_v) for name, volts in header.voltage_map.items() if name in used]
+    return environment().get_template("cells.lib.j2").render(
+        library=library_name(netlist, corner.name), command=command, netlist=netlist, header=header,
+        voltage_map=voltage_map, cells=data)
+
+
+def write(text, netlist, corner, folder=None):
+    target = (Path(folder) / f"{library_name(netlist, corner.name)}.lib") if folder else path(netlist, corner.name)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
