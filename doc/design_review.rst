@@ -64,7 +64,7 @@ Findings of the architecture review
      - The CI budget left out sign-off runs, fault copies, the peer and half of the cell runs, which together reach 34 to 66 minutes.
      - medium
      - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores. Each fault names the single item it must fail, and the peer runs one circuit per process.
-     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (25 s), the InSpice peer (33.3 core-seconds) and the step proofs (677.8 core-seconds) in the CI run at b3d876d on two cores. The cell runs are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
+     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (25 s), the InSpice peer (33.3 core-seconds) and the step proofs (677.8 core-seconds) in the CI run at b3d876d on two cores. The rows for the plain cells (the engine's table against per-point batch decks, the transients and time of the four cells, and ``signoff run signoff/cells_plain.toml`` with its fault copy on two cores) are in the same file, from the runs it names. nand2_1, mux2_1 and the extracted netlists are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
 
 Cases of the second reading
 ---------------------------
@@ -84,7 +84,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - The locked limits list only tt_025C_1v80 for the cells and tt_027C_1v80 for the macro. A release 3 corner whose refinement stops above its bound is still written, ``signoff`` never simulates it again, and the scaling check compares with those same tables. The kit comparison at tt_100C_1v80 is not configured either.
      - high
      - Every corner that gets a Liberty must be a corner of a sign-off configuration. A table that still misses the arc bound after the last refinement is not written, and the cell is listed.
-     - Not built yet (``urchin:release3:corner_signoff``).
+     - For the plain cells at tt_025C_1v80: ``grid.left_out`` (5% and 2 ps after the last refinement, tested just past each limit in ``tests/test_grid.py``) leaves the cell out, ``urchin cells`` exits non-zero when such a cell has no ``urchin:cells_plain:CELL`` row, and ``signoff/cells_plain.toml`` gives that corner its Liberty and lists the written cells (:doc:`cells`). The release 3 corners, tt_100C_1v80 and the extracted netlists are not built yet (``urchin:release3:corner_signoff``).
    * - S2
      - The macro's own Liberty delay and transition tables are never compared with ngspice. ``signoff`` runs a stand-in bench for the macro, and the timed paths read the macro SDF, which replaces the Liberty arc. Transposed axes or a wrong time unit would pass.
      - high

@@ -15,7 +15,7 @@ Cell Liberty
 
 The select arc of sky130_fd_sc_hd__mux2_1 is written as two timing groups, as the kit writes it: positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0 (R2). A merged non_unate group is never written.
 
-Refinement aims at half the arc bound (2.5% or 1 ps) at every midpoint. If a midpoint still misses the arc bound itself (5% or 2 ps) after the last refinement, the cell is left out of that corner's Liberty and listed by name with its error (for example ``cells_plain:liberty:sky130_fd_sc_hd__inv_2/tt_n40C_1v50/present``). No release is cut while such a row stands (S1).
+The grid refinement and the leave-out rule are built for the plain netlists at tt_025C_1v80 (:doc:`cells`). At the release 3 corners a cell left out of a corner's Liberty is listed by name with its error (for example ``cells_plain:liberty:sky130_fd_sc_hd__inv_2/tt_n40C_1v50/present``), and no release is cut while such a row stands (S1).
 
 Release 3 corners
 -----------------

@@ -59,8 +59,8 @@ def hand_measures(returncode, text):
     return found
 
 
-def agrees(value, reference):
-    return abs(value - reference) <= TOLERANCE * abs(reference)
+def agrees(value, reference, tolerance=TOLERANCE):
+    return abs(value - reference) <= tolerance * abs(reference)
 
 
 @pytest.fixture(scope="module")
@@ -195,7 +195,7 @@ def swing_capacitance(points):
 
 
 def capacitance_agrees(value, reference):
-    return abs(value - reference) <= CAPACITANCE_TOLERANCE * abs(reference)
+    return agrees(value, reference, CAPACITANCE_TOLERANCE)
 
 
 @pytest.fixture(scope="module")

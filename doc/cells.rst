@@ -1,0 +1,92 @@
+Cell Liberty
+============
+
+``urchin cells --netlist plain --corner tt_025C_1v80`` characterises the kit cells of ``cells/sky130_fd_sc_hd.toml`` from the kit's SPICE netlists (``libs.ref/sky130_fd_sc_hd/spice``) and writes ``liberty/urchin_ring_cells__plain__tt_025C_1v80.lib``. Every figure comes from the project's own ngspice runs through the engine. The kit's Liberty supplies the header, the starting grids, the areas and the pin names, and its table values are never read.
+
+Cell table
+----------
+
+The cell table holds one row a cell, and adding a cell is adding a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - ``name``
+     - the kit's cell name
+   * - ``inputs``
+     - input pins
+   * - ``outputs``
+     - output pins and their Liberty function strings
+   * - ``arcs``
+     - ``related_pin``, ``pin``, ``timing_sense``, ``timing_type`` and ``side``, the level of every other input
+
+A row whose side inputs are not exactly the cell's other inputs, or whose pins differ from the kit's Liberty, is refused. The table holds inv_2, inv_8, buf_4 and clkbuf_8. An arc with more than one allowed side state, which nand2_1 and mux2_1 need, is not built.
+
+Kit header
+----------
+
+``urchin_ring/liberty.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole 13 MB file. The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
+
+Stimulus and measurement
+------------------------
+
+The input is a straight ramp whose time between the slew thresholds is the index value times the derate, so its 0% to 100% time is index × derate / (upper − lower). The kit's 20% and 80% with a derate of 1.0 give index / 0.6. One transient of a point makes both input edges: the input rises at 20 ps, holds for a width, and falls. Delay runs from the input's threshold crossing to the output's, and the output transition is its time between the slew thresholds divided by the derate.
+
+The step and window of a point follow from its ramp and from the output edges expected at its load C, where Cmax is the largest load of the kit's grid and T is ``default_max_transition``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Rule
+   * - fastest expected output edge
+     - 2 ps + 0.2 T C / Cmax + 0.01 of the ramp
+   * - slowest expected output edge
+     - 100 ps + 8 T C / Cmax
+   * - maximum step
+     - the faster of the ramp and the fastest expected edge, over 25
+   * - hold time after each ramp
+     - the ramp plus the slowest expected edge
+
+A point fails when its output is more than 1% of VPWR from its rail before either input edge or at the end, or when a measured transition spans fewer than 10 steps.
+
+All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
+
+Pin capacitance
+---------------
+
+The rise and fall capacitance of an input are the charge drawn from its ramp over the swing, rising and falling, with the output unloaded and the other inputs at the side levels of the input's first arc. The ramp is the middle index of the kit's grid (0.122474 ns). ``capacitance`` is the mean of the two.
+
+Grids
+-----
+
+Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated, the midpoint of every interval of each axis is simulated at every grid value of the other axis, and each table's bilinear interpolation is compared with it. A midpoint whose error exceeds both 2.5% of the simulated value and 1 ps becomes a grid value of its axis. The step repeats up to three refinements, and all four tables of a cell share its grid. After the last round, a cell whose table still misses a midpoint by more than both 5% and 2 ps is left out of the Liberty, and ``urchin cells`` exits non-zero unless the cell's row ``urchin:cells_plain:CELL`` stands in ``signoff/pending``. A failed run leaves its cell out and makes the command exit non-zero.
+
+The written file
+----------------
+
+The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, and cell_rise, cell_fall, rise_transition and fall_transition for every arc on its refined grid. ``max_capacitance`` on the output is the largest load of the grid, and ``max_transition`` on every pin is its largest slew, so no timing is read beyond the tables. Leakage and internal power are not written yet (``urchin:cells_plain_power``).
+
+``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
+
+Sign-off and second simulations
+-------------------------------
+
+``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (inv_2, slew 0.0531329 ns, load 4.35958 fF)
+     - Second simulation
+     - Tolerance
+   * - cell_fall and rise_transition
+     - a hand-written batch deck with the whole tt section, a PWL ramp and a 0.05 ps step
+     - 1%
+   * - input capacitance, mean of rise and fall
+     - the charge of a quasi-static AC sweep of the input from 0 V to 1.8 V in 0.01 V steps at 1 MHz, integrated over the swing
+     - 0.1%
+
+The planted fault ``tests/faults/buf_4_rise_fall.patch`` swaps the rise and fall tables of buf_4 in a copy of the writer, and its ``[[fault]]`` entry rewrites the Liberty of the copy from the cache. ``signoff`` must fail its ``arcs`` check.

@@ -49,7 +49,7 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `benches/` | `signoff` benches and their post scripts |
 | `reports/` | short committed reports, each naming the run that made it |
-| `doc/` | the method and the design review table |
+| `doc/` | the method, the cell Liberty (`doc/cells.rst`) and the design review table |
 | `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) and `faults/` (planted faults, each a patch that a `[[fault]]` entry applies to a copy) |
 
 ## Sources of figures

@@ -42,6 +42,28 @@ The slowest-point proofs are the runs that this rule adds, 16 runs and 435.2 cor
 
 The InSpice peer of the same CI run took 33.3 core-seconds for its three points (0.5 V 18.7 s, 0.9 V 2.7 s, 1.5 V 12.0 s), each one circuit in its own spawned process with the continuous includes. 0.5 V now runs at its proven step of 316 ps, half the step of the run at a38dc79.
 
+## Cell Liberty at tt_025C_1v80
+
+One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through the engine, as one circuit in one worker, and once as 49 batch `ngspice -b` decks with the whole `.lib ... tt` section, two at a time, in one run of `taskset -c 2,3 .venv/bin/python -m urchin_ring.cost --cell sky130_fd_sc_hd__inv_2 --jobs 2 --out build/cost` at commit 43299f3. Both gave the same delays and transitions at every point to the seven digits that batch ngspice prints. The characterisation below ran on cores 0 and 1 at the same time (load average 3.6).
+
+| Method | Wall time | Time per point |
+|---|---|---|
+| engine, one circuit, continuous includes | 10.9 s | 0.22 s |
+| 49 batch decks, whole tt section, two at a time | 221.7 s (442.0 deck-seconds) | 9.0 s a deck |
+| ratio | 20.4 | |
+
+`taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 43299f3 took 406 s. Its transients and simulation times are those of `reports/cells_plain_tt_025C_1v80.md`.
+
+| Cell | Written grid | Transients | Core-seconds |
+|---|---|---|---|
+| inv_2 | 11 by 14 | 438 | 80.5 |
+| inv_8 | 11 by 16 | 502 | 303.9 |
+| buf_4 | 10 by 7 | 194 | 81.3 |
+| clkbuf_8 | 10 by 7 | 194 | 148.8 |
+| all four | | 1328 | 614.4 |
+
+Each round waits for its slowest circuit (inv_8 and clkbuf_8 in the first round, inv_8 alone in the last two), which is why 614.4 core-seconds took 406 s on two cores. `signoff run signoff/cells_plain.toml` on the Liberty of that run took 36 s under `taskset -c 0,1`, of which 29 s were the fault copy `buf_4_rise_fall`.
+
 ## CI
 
 A fresh clone of commit b3d876d with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
