@@ -66,15 +66,18 @@ Each round waits for its slowest circuit (inv_8 and clkbuf_8 in the first round,
 
 ## CI
 
-A fresh clone of commit b3d876d with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
+A fresh clone of commit 231263e with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (431 tests) | 149 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 705 s |
-| `signoff run signoff/vco.toml`, whole | 58 s |
-| of which the three spec rows | 32 s |
-| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 25 s |
-| total | 915 s |
+| `make test`, with the virtual environment made from nothing (612 tests) | 280 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 648 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, four cells, 1328 transients in 574.1 core-seconds | 393 s |
+| `signoff run signoff/cells_plain.toml`, whole | 27 s |
+| of which the fault copy `buf_4_rise_fall` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 20 s |
+| `signoff run signoff/vco.toml`, whole | 61 s |
+| of which the three spec rows | 31 s |
+| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 29 s |
+| total | 1413 s |
 
-`make datasheet` took 292 s in the CI run at a38dc79, before the slowest-point proofs. CI must end within 60 minutes on two cores, so about 45 minutes are left for the parts still pending.
+The cell Liberty that CI built equals the committed one, and the buf_4 fault was caught by `arcs:sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall` (the swapped table gave 129.9 ps where ngspice gave 191.2 ps). In the CI run at b3d876d, before the cells, `make test` took 149 s and the whole run 915 s. CI must end within 60 minutes on two cores, so about 36 minutes are left for the parts still pending.
