@@ -178,3 +178,23 @@ def test_capacitance_that_is_not_positive_fails(rise, fall):
 def test_missing_charge_fails():
     with pytest.raises(LookupError):
         characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15]}), {"vdd": 1.8})
+
+
+# stimulus choices
+
+def test_steps_follow_the_largest_load_of_the_kit_grid(kit):
+    header, kit_cells = kit
+    started = characterise.start(cells.load()[INV_2], kit_cells[INV_2])
+    assert started.largest_load == kit_cells[INV_2].index_2[-1] == max(kit_cells[INV_2].index_2)
+    job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0][3]
+    point = arcs.Point(kit_cells[INV_2].index_1[0], kit_cells[INV_2].index_2[-1])
+    step = arcs.timing(header, point, kit_cells[INV_2].index_2[-1])["step"]
+    assert arcs.printed(step) in dict(job.options)["steps"]
+
+
+def test_capacitance_ramp_is_the_middle_of_the_kit_grid(kit):
+    header, kit_cells = kit
+    index_1 = kit_cells[INV_2].index_1
+    assert characterise.capacitance_slew(kit_cells[INV_2]) == index_1[3] == sorted(index_1)[len(index_1) // 2]
+    job = characterise.capacitance_job(cells.load()[INV_2], "A", header, corners.KIT_REFERENCE, index_1[3])
+    assert f" {arcs.printed(index_1[3] * 1e-9 / 0.6)} " in job.deck

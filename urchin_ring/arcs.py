@@ -117,11 +117,12 @@ def reduce_arc(reader, options):
     if any(len(values) != len(steps) for values in figures.values()):
         raise ArcError(f"the table holds {len(steps)} points but the run gave {[len(v) for v in figures.values()]}")
     negative = options["sense"] == "negative_unate"
-    out_low, out_high = (vdd, 0.0) if negative else (0.0, vdd)
+    # output rail while the input is low, and while it is high
+    input_low, input_high = (vdd, 0.0) if negative else (0.0, vdd)
     for index, step in enumerate(steps):
-        rails = {"before the rising input": (figures["out_start"][index], out_low),
-                 "before the falling input": (figures["out_high_input"][index], out_high),
-                 "at the end": (figures["out_end"][index], out_low)}
+        rails = {"before the rising input": (figures["out_start"][index], input_low),
+                 "before the falling input": (figures["out_high_input"][index], input_high),
+                 "at the end": (figures["out_end"][index], input_low)}
         for where, (value, rail) in rails.items():
             if not abs(value - rail) <= SETTLED_SHARE * vdd:
                 raise ArcError(f"point {index}: output is {value:.4g} V {where}, not within {SETTLED_SHARE:.0%} of {rail:g} V")

@@ -7,7 +7,6 @@ import jinja2
 from . import cells, paths
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-POWER_TYPES = {"primary_power", "nwell"}
 
 
 class WriterError(Exception):

@@ -2,7 +2,7 @@ import argparse
 import shlex
 import sys
 
-from . import cell_report, cells, corners, decks, engine, fit, kit, library, liberty, netlist, paths, pending, report, vco
+from . import cell_liberty, cell_report, cells, corners, decks, engine, fit, kit, library, liberty, netlist, paths, pending, report, vco
 from .datasheet import build
 
 
@@ -92,7 +92,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (vco.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, liberty.LibertyError,
-            cells.CellTableError, library.LibraryError, cell_report.ReportError, ValueError) as error:
+            cells.CellTableError, library.LibraryError, cell_report.ReportError, cell_liberty.WriterError,
+            ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 
