@@ -20,9 +20,47 @@ The cell table holds one row a cell, and adding a cell is adding a row.
    * - ``outputs``
      - output pins and their Liberty function strings
    * - ``arcs``
-     - ``related_pin``, ``pin``, ``timing_sense``, ``timing_type`` and ``side``, the level of every other input
+     - ``related_pin``, ``pin``, ``timing_sense``, ``timing_type`` and ``side_states``, a list of the levels of every other input
 
-A row whose side inputs are not exactly the cell's other inputs, or whose pins differ from the kit's Liberty, is refused. The table holds inv_2, inv_8, buf_4 and clkbuf_8. An arc with more than one allowed side state, which nand2_1 and mux2_1 need, is not built.
+The table holds all six cells. Their side states follow the kit's Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Sense
+     - Side states
+   * - nand2_1
+     - A to Y, B to Y
+     - negative_unate
+     - the other input high
+   * - inv_2, inv_8
+     - A to Y
+     - negative_unate
+     -
+   * - buf_4, clkbuf_8
+     - A to X
+     - positive_unate
+     -
+   * - mux2_1
+     - A0 to X
+     - positive_unate
+     - S low, A1 low or high
+   * - mux2_1
+     - A1 to X
+     - positive_unate
+     - S high, A0 low or high
+   * - mux2_1
+     - S to X
+     - positive_unate
+     - A0 low, A1 high
+   * - mux2_1
+     - S to X
+     - negative_unate
+     - A0 high, A1 low
+
+Each side state runs as its own circuit. Where an arc has more than one, every entry of each of its four tables is the largest of the states' values at that point, because a Liberty arc without ``when`` must cover every state it allows. The select of mux2_1 is two timing groups, each from its one state, as the kit writes it. A merged non_unate group is never written, because it would carry the slower state for both edges (design review R2). A row is refused when its side inputs are not exactly the cell's other inputs, when a state is listed twice, when a state does not switch the output with the arc's sense by the cell's function, or when its pins differ from the kit's Liberty. A side state whose run failed fails its cell, and no table is filled from another state.
 
 Kit header
 ----------
@@ -50,14 +88,14 @@ The step and window of a point follow from its ramp and from the output edges ex
    * - hold time after each ramp
      - the ramp plus the slowest expected edge
 
-A point fails when its output is more than 1% of VPWR from its rail before either input edge or at the end, or when a measured transition spans fewer than 10 steps.
+A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point whose output is more than 1% from its rail before the falling input or at the end, or whose delay or transition finds no crossing, has not settled. It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above.
 
 All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
 
 Pin capacitance
 ---------------
 
-The rise and fall capacitance of an input are the charge drawn from its ramp over the swing, rising and falling, with the output unloaded and the other inputs at the side levels of the input's first arc. The ramp is the middle index of the kit's grid (0.122474 ns). ``capacitance`` is the mean of the two.
+The rise and fall capacitance of an input are the charge drawn from its ramp over the swing, rising and falling, with the output unloaded and the other inputs at the first side state of the input's first arc. The ramp is the middle index of the kit's grid (0.122474 ns). ``capacitance`` is the mean of the two.
 
 Grids
 -----
@@ -67,7 +105,17 @@ Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated
 The written file
 ----------------
 
-The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, and cell_rise, cell_fall, rise_transition and fall_transition for every arc on its refined grid. ``max_capacitance`` on the output is the largest load of the grid, and ``max_transition`` on every pin is its largest slew, so no timing is read beyond the tables. Leakage and internal power are not written yet (``urchin:cells_plain_power``).
+Leakage and internal power
+--------------------------
+
+Leakage is the VPWR current at DC times VPWR, from one ``op`` of every input state in one circuit, with ``.options gmin=1e-18``. The default gmin of 1e-12 S across each junction adds about 1.8 pA a junction, which is more than a stacked-off state leaks: nand2_1 with both inputs low reads 3.4e-3 nW at the default and 5.9e-5 nW at 1e-18 S. A state fails when its power is not above zero or an output is more than 1% of VPWR from the rail that the function gives. ``cell_leakage_power`` is the mean of all states.
+
+Internal power is taken from the same transients as the timing, as defined in ``doc/method.rst``. Its window for an input edge runs from the start of that edge to the start of the next, and leakage is that of the input state after the edge. Every related pin has one ``internal_power`` group on its output, without ``when``, whose ``rise_power`` and ``fall_power`` are for the output edges and hold, entry by entry, the largest value over the pin's arcs and side states. Input pins have no ``internal_power`` group.
+
+The written file
+----------------
+
+The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, leakage_power for every input state with its ``when``, cell_leakage_power, and cell_rise, cell_fall, rise_transition, fall_transition and internal power for every arc on its refined grid. Timing tables use one ``lu_table_template`` a cell and power tables one ``power_lut_template``, both with the cell's grid. ``max_capacitance`` on the output is the largest load of the grid, and ``max_transition`` on every pin is its largest slew, so no timing is read beyond the tables.
 
 ``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
 

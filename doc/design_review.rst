@@ -24,7 +24,7 @@ Findings of the architecture review
      - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
      - high
      - S to X is written as two groups like the kit's, positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0.
-     - Not built yet (``urchin:cells_plain:sky130_fd_sc_hd__mux2_1`` and ``urchin:cells_extracted:sky130_fd_sc_hd__mux2_1``).
+     - ``tests/test_cells.py``: the committed mux2_1 row has two S groups of one side state each, and no sense is non_unate. ``tests/test_characterise.py``: every side state switches its arc with its sense, and a state with the wrong levels is refused. ``tests/test_cell_liberty.py``: the written mux2_1 has the two S groups with their senses, without ``when``, each from its own state. The ``signoff`` arcs items ``S-X~pos`` and ``S-X~neg`` of ``signoff/cells_plain.toml``. The extracted library is not built yet (``urchin:cells_extracted:sky130_fd_sc_hd__mux2_1``), and the timed path through the select belongs to ``urchin:timed_paths``.
    * - R3
      - A corner without a temperature renders an empty ``.temp`` card, and ngspice then runs at 0 C without a warning. The inv_2 delays move by less than the arc bound, so the wrong corner would pass.
      - high

@@ -191,3 +191,14 @@ Output
 ------
 
 ``urchin datasheet`` writes ``build/datasheet/CORNER/datasheet.json``, the full report ``datasheet.md`` and its plots (frequency and Kvco, currents, frequency against VPWR, and histograms of the errors at the unseen points), and the short copy ``reports/datasheet_CORNER.md``. The run line of a report gives the command, the project commit, the ngspice version and a digest of the PDK files that were read.
+
+Cell power
+----------
+
+The internal energy of an output edge is the charge drawn from VPWR over the edge's window times VPWR, less the leakage of the input state after the edge over the same window, less C VPWR² of the load where VPWR charges it, which is on the rising output edge only:
+
+.. math::
+
+   E = V_{PWR} \int_{window} i_{VPWR}\,dt \; - \; P_{leak} \, t_{window} \; - \; [\text{output rises}] \; C_{load} V_{PWR}^2
+
+The window of an input edge runs from the start of its ramp to the start of the next input edge, or to the end of the transient, by which time the output has settled within 1% of its rail. The well ties VPB draw from the same source as VPWR and are counted with it. Leakage is the VPWR current at DC times VPWR, from an operating point with gmin at 1e-18 S. Both are written in the units of the kit's header: internal power in its capacitive load unit times the voltage unit squared (pJ for the kit), leakage in ``leakage_power_unit`` (nW).

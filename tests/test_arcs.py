@@ -39,7 +39,8 @@ def settled(sense):
 
 def vectors(sense, **changed):
     figures = {"delay_in_rise": [12e-12, 15e-12], "delay_in_fall": [17e-12, 21e-12],
-               "slew_rise": [30e-12, 34e-12], "slew_fall": [20e-12, 26e-12]}
+               "slew_rise": [30e-12, 34e-12], "slew_fall": [20e-12, 26e-12],
+               "charge_first": [-40e-15, -45e-15], "charge_second": [-3e-15, -4e-15]}
     figures.update({name: [volts, volts] for name, volts in settled(sense).items()})
     figures.update(changed)
     return figures
@@ -54,35 +55,50 @@ def reduce(sense, steps=(STEP, STEP), **changed):
 def test_negative_unate_rises_after_the_falling_input():
     tables = reduce("negative_unate")
     assert tables == {"cell_rise": [17e-12, 21e-12], "cell_fall": [12e-12, 15e-12],
-                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12]}
+                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12],
+                      "rise_charge": [3e-15, 4e-15], "fall_charge": [40e-15, 45e-15], "settled": [1, 1]}
 
 
 def test_positive_unate_rises_after_the_rising_input():
     tables = reduce("positive_unate")
     assert tables == {"cell_rise": [12e-12, 15e-12], "cell_fall": [17e-12, 21e-12],
-                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12]}
+                      "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12],
+                      "rise_charge": [40e-15, 45e-15], "fall_charge": [3e-15, 4e-15], "settled": [1, 1]}
 
 
 # settling
 
 @pytest.mark.parametrize("sense", cells.SENSES)
-@pytest.mark.parametrize("name", ["out_start", "out_high_input", "out_end"])
-def test_output_settles_within_one_percent_of_its_rail(sense, name):
+def test_output_off_its_rail_at_the_start_fails(sense):
+    rail = settled(sense)["out_start"]
+    inward = -1 if rail else 1
+    assert reduce(sense, out_start=[rail, rail + inward * 0.0099 * VDD])["settled"] == [1, 1]
+    with pytest.raises(ArcError, match="point 1: output .* before the rising input"):
+        reduce(sense, out_start=[rail, rail + inward * 0.0101 * VDD])
+    with pytest.raises(ArcError):
+        reduce(sense, out_start=[VDD - rail, rail])
+    with pytest.raises(ArcError):
+        reduce(sense, out_start=[math.nan, rail])
+
+
+@pytest.mark.parametrize("sense", cells.SENSES)
+@pytest.mark.parametrize("name", ["out_high_input", "out_end"])
+def test_output_off_its_rail_later_marks_the_point_unsettled(sense, name):
     rail = settled(sense)[name]
     inward = -1 if rail else 1
+    assert reduce(sense, **{name: [rail, rail + inward * 0.0099 * VDD]})["settled"] == [1, 1]
+    assert reduce(sense, **{name: [rail + inward * 0.0101 * VDD, rail]})["settled"] == [0, 1]
+    assert reduce(sense, **{name: [rail, VDD - rail]})["settled"] == [1, 0]
+    assert reduce(sense, **{name: [math.nan, rail]})["settled"] == [0, 1]
 
-    inside = rail + inward * 0.0099 * VDD
-    assert reduce(sense, **{name: [rail, inside]})["cell_rise"]
 
-    past = rail + inward * 0.0101 * VDD
-    with pytest.raises(ArcError, match="point 1: output"):
-        reduce(sense, **{name: [rail, past]})
+@pytest.mark.parametrize("name", arcs.MEASURED)
+def test_a_crossing_that_was_not_found_marks_the_point_unsettled(name):
+    values = vectors("negative_unate")[name]
+    assert reduce("negative_unate", **{name: [values[0], arcs.NOT_MEASURED]})["settled"] == [1, 0]
 
-    # the far rail and a nan are never settled
-    with pytest.raises(ArcError):
-        reduce(sense, **{name: [VDD - rail, rail]})
-    with pytest.raises(ArcError):
-        reduce(sense, **{name: [math.nan, rail]})
+    # an unsettled point is not judged by its steps
+    assert reduce("negative_unate", steps=(STEP, 1.0), **{name: [values[0], arcs.NOT_MEASURED]})["settled"] == [1, 0]
 
 
 # steps per edge
@@ -131,6 +147,15 @@ def test_ramp_and_step_of_every_kit_point(kit):
             assert arcs.START_S + times["ramp"] < times["fall_at"] < times["end_at"] < times["stop"]
 
 
+def test_hold_scales_the_time_after_each_ramp(kit):
+    header, kit_cell = kit
+    point = Point(0.0531329, 0.0005)
+    once, twice = (arcs.timing(header, point, kit_cell.index_2[-1], hold) for hold in (1, 2))
+    assert twice["width"] == pytest.approx(2 * once["width"], rel=1e-12, abs=0)
+    assert twice["step"] == once["step"]
+    assert twice["windows"]["rise"] == pytest.approx(once["ramp"] + 2 * once["width"], rel=1e-12, abs=0)
+
+
 def test_unequal_rise_and_fall_slew_thresholds_fail(kit):
     header, kit_cell = kit
     skewed = dataclasses.replace(header, slew_lower_threshold_pct_fall=30.0)
@@ -148,7 +173,7 @@ def test_inv_2_deck(kit):
     header, kit_cell = kit
     cell = cells.load()[INV_2]
     points = [Point(0.01, 0.0005), Point(0.122474, 0.012873), Point(1.5, 0.331431)]
-    job = arcs.arc_job("inv_2", cell, cell.arcs[0], header, points, kit_cell.index_2[-1], corners.KIT_REFERENCE)
+    job = arcs.arc_job("inv_2", cell, cell.arcs[0], (), header, points, kit_cell.index_2[-1], corners.KIT_REFERENCE)
     deck = job.deck
 
     assert len(re.findall(r"(?m)^alter @vin\[pulse\]", deck)) == len(points)
@@ -164,6 +189,34 @@ def test_inv_2_deck(kit):
 
     assert arcs.subckt_ports(deck[deck.index(".subckt"):]) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert re.search(rf"(?m)^xdut a 0 0 vpwr vpwr y {INV_2}$", deck)
+
+    # each crossing measure starts from the value that marks it not found
+    for name in arcs.MEASURED:
+        assert len(re.findall(rf"(?m)^let {name} = -1\n(?:let \w+ = -1\n)*meas tran ", deck)) == len(points)
+
+    # supply charge over the two windows of each point
+    windows = re.findall(r"(?m)^meas tran charge_(first|second) integ i\(vpwr\) from=(\S+) to=(\S+)$", deck)
+    assert len(windows) == 2 * len(points)
+    for point, (first, second) in zip(points, zip(windows[::2], windows[1::2])):
+        times = arcs.timing(header, point, kit_cell.index_2[-1])
+        assert first == ("first", arcs.printed(arcs.START_S), arcs.printed(times["fall_at"]))
+        assert second == ("second", arcs.printed(times["fall_at"]), arcs.printed(times["end_at"]))
+        assert times["windows"]["rise"] == pytest.approx(times["fall_at"] - arcs.START_S)
+        assert times["windows"]["fall"] == pytest.approx(times["end_at"] - times["fall_at"])
+
+
+def test_mux2_1_deck_holds_the_side_state_it_is_given(kit):
+    header, kit_cell = kit
+    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    a0 = mux.arcs[0]
+    for state, levels in zip(a0.side_states, [("0", "0"), ("1.8", "0")]):
+        deck = arcs.arc_job("mux", mux, a0, state, header, [Point(0.01, 0.0005)], 0.17, corners.KIT_REFERENCE).deck
+        assert re.findall(r"(?m)^v(a1|s) \1 0 (\S+)$", deck) == [("a1", levels[0]), ("s", levels[1])]
+        assert re.search(r"(?m)^xdut a0 a1 s 0 0 vpwr vpwr x sky130_fd_sc_hd__mux2_1$", deck)
+
+    # a state that is not the arc's own
+    with pytest.raises(ArcError, match="not one of its side states"):
+        arcs.arc_job("mux", mux, a0, (("A1", 0), ("S", 1)), header, [Point(0.01, 0.0005)], 0.17, corners.KIT_REFERENCE)
 
 
 def test_subckt_ports_join_continuation_lines():

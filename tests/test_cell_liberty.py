@@ -11,15 +11,18 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from urchin_ring import cell_liberty, cells, characterise, corners, liberty
+from urchin_ring import cell_liberty, cells, characterise, corners, liberty, power
 from urchin_ring.cell_liberty import WriterError
 
 TESTS = Path(__file__).resolve().parent
 BUF_4_RISE_FALL = TESTS / "faults" / "buf_4_rise_fall.patch"
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
+MUX2_1 = "sky130_fd_sc_hd__mux2_1"
 CELLS = {INV_2: cells.Cell(INV_2, ("A",), {"Y": "(!A)"}, (cells.Arc("A", "Y", "negative_unate", "combinational"),)),
          BUF_4: cells.Cell(BUF_4, ("A",), {"X": "(A)"}, (cells.Arc("A", "X", "positive_unate", "combinational"),))}
+LEAKAGE_W = {INV_2: [2e-12, 5e-12], BUF_4: [3e-12, 7e-12]}
+RISE_CHARGE, FALL_CHARGE = 40e-15, 3e-15
 
 
 # seconds at row i (slew) and column j (load), no table symmetric and no two tables alike
@@ -29,13 +32,17 @@ def seconds(table, i, j):
             "rise_transition": 30e-12 + 4e-12 * i + 0.2e-12 * j, "fall_transition": 20e-12 + 3e-12 * i + 0.1e-12 * j}[table]
 
 
-def filled(name, kit_cell):
-    run = characterise.start(CELLS[name], kit_cell)
-    arc = run.cell.arcs[0]
-    for i, x in enumerate(run.index_1):
-        for j, y in enumerate(run.index_2):
-            run.values[arc.name, x, y] = {table: seconds(table, i, j) for table in cells.TABLES}
-    run.capacitance = {"A": {"rise": 4.5e-15, "fall": 4.1e-15}}
+def filled(name, kit_cell, cell=None, state_share=0.0):
+    """A finished run whose later side states are slower by a share of the first one's values."""
+    run = characterise.start(cell or CELLS[name], kit_cell)
+    for arc in run.cell.arcs:
+        for number in range(len(arc.side_states)):
+            for i, x in enumerate(run.index_1):
+                for j, y in enumerate(run.index_2):
+                    times = {table: seconds(table, i, j) * (1 + state_share * number) for table in cells.TABLES}
+                    run.values[arc.name, number, x, y] = times | {"rise_charge": RISE_CHARGE, "fall_charge": FALL_CHARGE, "hold": 1}
+    run.capacitance = {pin: {"rise": 4.5e-15, "fall": 4.1e-15} for pin in run.cell.inputs}
+    run.leakage = LEAKAGE_W.get(name) or [1e-12 * (1 + index) for index in range(2 ** len(run.cell.inputs))]
     run.done = True
     return run
 
@@ -154,6 +161,63 @@ def test_voltage_map_must_hold_every_pg_pin():
     short = dataclasses.replace(header, voltage_map={"VPWR": 1.8, "VGND": 0.0})
     with pytest.raises(WriterError, match="VNB, VPB"):
         cell_liberty.render(short, [filled(INV_2, kit_cells[INV_2])], "plain", corners.KIT_REFERENCE, "urchin cells")
+
+
+# leakage and internal power
+
+def test_inv_2_leakage_of_each_state_and_the_mean(written):
+    _, library = written
+    cell = cell_group(library, INV_2)
+    groups = {plain(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
+    assert groups == {"!A": pytest.approx(0.002), "A": pytest.approx(0.005)}
+    assert cell["cell_leakage_power"] == pytest.approx(0.0035)
+
+
+def test_internal_power_of_each_arc_in_pj(written):
+    text, library = written
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4])
+    for name, output in ((INV_2, "Y"), (BUF_4, "X")):
+        groups = pin_group(cell_group(library, name), output).get_groups("internal_power")
+        assert [plain(group["related_pin"]) for group in groups] == ["A"]
+        rise = groups[0].get_group("rise_power").get_array("values")
+        fall = groups[0].get_group("fall_power").get_array("values")
+        assert rise.shape == fall.shape == (7, 7)
+
+        # 40 fC less the load's C V^2 rising, 3 fC falling, each times 1.8 V; leakage over a window is below 1e-20 J
+        loads = kit_cells[name].index_2
+        assert rise[2][0] == pytest.approx((40e-15 * 1.8 - loads[0] * 1e-12 * 1.8 ** 2) * 1e12, rel=1e-5)
+        assert rise[2][6] == pytest.approx((40e-15 * 1.8 - loads[6] * 1e-12 * 1.8 ** 2) * 1e12, rel=1e-5)
+        assert fall[4][3] == pytest.approx(3e-15 * 1.8 * 1e12, rel=1e-5)
+    assert 'power_lut_template ("urchin_power_inv_2")' in text
+
+
+def test_mux2_1_select_is_two_groups_and_tables_take_the_slower_state():
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [MUX2_1])
+    mux = cells.load()[MUX2_1]
+    run = filled(MUX2_1, kit_cells[MUX2_1], mux, state_share=0.25)
+    library = parse_liberty(cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells"))
+    output = pin_group(cell_group(library, MUX2_1), "X")
+
+    groups = [(plain(timing["related_pin"]), plain(timing["timing_sense"])) for timing in output.get_groups("timing")]
+    assert groups == [("A0", "positive_unate"), ("A1", "positive_unate"), ("S", "positive_unate"), ("S", "negative_unate")]
+    assert not any(timing.get_attributes("when") for timing in output.get_groups("timing"))
+
+    # A0 and A1 hold their second state, 25% slower; each S group its one state
+    for timing, share in zip(output.get_groups("timing"), (1.25, 1.25, 1.0, 1.0)):
+        assert timing.get_group("cell_rise").get_array("values")[1][2] == pytest.approx(seconds("cell_rise", 1, 2) * share * 1e9)
+
+    # one internal power group a related pin, and eight leakage states
+    assert [plain(group["related_pin"]) for group in output.get_groups("internal_power")] == ["A0", "A1", "S"]
+    whens = [plain(group["when"]) for group in cell_group(library, MUX2_1).get_groups("leakage_power")]
+    assert whens == ["!A0&!A1&!S", "!A0&!A1&S", "!A0&A1&!S", "!A0&A1&S", "A0&!A1&!S", "A0&!A1&S", "A0&A1&!S", "A0&A1&S"]
+
+
+def test_leakage_of_the_wrong_count_fails():
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    run = filled(INV_2, kit_cells[INV_2])
+    run.leakage = [1e-12]
+    with pytest.raises((WriterError, power.PowerError), match="leakage values"):
+        cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
 
 
 # numbers

@@ -9,8 +9,8 @@ name = "nokit__nand2_1"
 inputs = ["A", "B"]
 outputs = {Y = "(!(A&B))"}
 arcs = [
-    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side = {B = 1}},
-    {related_pin = "B", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side = {A = 1}},
+    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side_states = [{B = 1}]},
+    {related_pin = "B", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side_states = [{A = 1}]},
 ]
 """
 
@@ -20,24 +20,41 @@ name = "nokit__inv_1"
 inputs = ["A"]
 outputs = {Y = "(!A)"}
 arcs = [
-    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side = {}},
+    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side_states = [{}]},
 ]
 """
 
 
 # committed table
 
-def test_committed_table_holds_the_four_cells():
+def test_committed_table_holds_the_six_cells():
     table = cells.load()
-    assert list(table) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__buf_4",
-                           "sky130_fd_sc_hd__clkbuf_8"]
+    assert list(table) == ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8",
+                           "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__mux2_1"]
     senses = {name: [arc.timing_sense for arc in cell.arcs] for name, cell in table.items()}
-    assert senses == {"sky130_fd_sc_hd__inv_2": ["negative_unate"], "sky130_fd_sc_hd__inv_8": ["negative_unate"],
-                      "sky130_fd_sc_hd__buf_4": ["positive_unate"], "sky130_fd_sc_hd__clkbuf_8": ["positive_unate"]}
+    assert senses == {"sky130_fd_sc_hd__nand2_1": ["negative_unate"] * 2,
+                      "sky130_fd_sc_hd__inv_2": ["negative_unate"], "sky130_fd_sc_hd__inv_8": ["negative_unate"],
+                      "sky130_fd_sc_hd__buf_4": ["positive_unate"], "sky130_fd_sc_hd__clkbuf_8": ["positive_unate"],
+                      "sky130_fd_sc_hd__mux2_1": ["positive_unate"] * 3 + ["negative_unate"]}
     assert table["sky130_fd_sc_hd__inv_8"].pins() == {"A": "input", "Y": "output"}
     assert table["sky130_fd_sc_hd__clkbuf_8"].pins() == {"A": "input", "X": "output"}
     assert [arc.name for arc in table["sky130_fd_sc_hd__buf_4"].arcs] == ["A_X_positive_unate"]
-    assert table["sky130_fd_sc_hd__inv_2"].arcs == (Arc("A", "Y", "negative_unate", "combinational", ()),)
+    assert table["sky130_fd_sc_hd__inv_2"].arcs == (Arc("A", "Y", "negative_unate", "combinational", ((),)),)
+    assert [arc.side_states for arc in table["sky130_fd_sc_hd__nand2_1"].arcs] == [((("B", 1),),), ((("A", 1),),)]
+
+
+def test_mux2_1_side_states_and_select_groups():
+    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    found = [(arc.related_pin, arc.timing_sense, [dict(state) for state in arc.side_states]) for arc in mux.arcs]
+    assert found == [("A0", "positive_unate", [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}]),
+                     ("A1", "positive_unate", [{"S": 1, "A0": 0}, {"S": 1, "A0": 1}]),
+                     ("S", "positive_unate", [{"A0": 0, "A1": 1}]),
+                     ("S", "negative_unate", [{"A0": 1, "A1": 0}])]
+
+    # the select is two groups of one side state each, never one merged group
+    select = [arc for arc in mux.arcs if arc.related_pin == "S"]
+    assert len(select) == 2 and all(len(arc.side_states) == 1 for arc in select)
+    assert all(arc.timing_sense in cells.SENSES for arc in mux.arcs) and "non_unate" not in cells.SENSES
 
 
 def test_output_edge_of_each_sense():
@@ -52,22 +69,27 @@ def test_output_edge_of_each_sense():
 def test_two_input_cell_parses_with_its_side_levels():
     cell = cells.parse(NAND)["nokit__nand2_1"]
     assert cell.inputs == ("A", "B")
-    assert [arc.side for arc in cell.arcs] == [(("B", 1),), (("A", 1),)]
+    assert [arc.side_states for arc in cell.arcs] == [((("B", 1),),), ((("A", 1),),)]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('timing_type = "combinational", side = {B = 1}', 'timing_type = "combinational", when = "B", side = {B = 1}', "keys"),
+    ('timing_type = "combinational", side_states = [{B = 1}]', 'timing_type = "combinational", when = "B", side_states = [{B = 1}]', "keys"),
     ('related_pin = "A", pin', 'related_pin = "C", pin', "related_pin C is not an input"),
     ('related_pin = "A", pin = "Y"', 'related_pin = "A", pin = "Z"', "pin Z is not an output"),
-    ('timing_sense = "negative_unate", timing_type = "combinational", side = {B = 1}',
-     'timing_sense = "non_unate", timing_type = "combinational", side = {B = 1}', "timing_sense"),
-    ('timing_type = "combinational", side = {B = 1}', 'timing_type = "setup_rising", side = {B = 1}', "timing_type"),
-    ("side = {B = 1}", "side = {}", "side inputs"),
-    ("side = {B = 1}", "side = {A = 1, B = 1}", "side inputs"),
-    ("side = {B = 1}", "side = {C = 1}", "side inputs"),
-    ("side = {B = 1}", "side = {B = 2}", "not 0 or 1"),
-    ("side = {B = 1}", "side = {B = true}", "not 0 or 1"),
-    (", side = {B = 1}", "", "keys"),
+    ('timing_sense = "negative_unate", timing_type = "combinational", side_states = [{B = 1}]',
+     'timing_sense = "non_unate", timing_type = "combinational", side_states = [{B = 1}]', "timing_sense"),
+    ('timing_type = "combinational", side_states = [{B = 1}]', 'timing_type = "setup_rising", side_states = [{B = 1}]', "timing_type"),
+    ("side_states = [{B = 1}]", "side_states = [{}]", "side inputs"),
+    ("side_states = [{B = 1}]", "side_states = [{A = 1, B = 1}]", "side inputs"),
+    ("side_states = [{B = 1}]", "side_states = [{C = 1}]", "side inputs"),
+    ("side_states = [{B = 1}]", "side_states = [{B = 1}, {C = 1}]", "side inputs"),
+    ("side_states = [{B = 1}]", "side_states = [{B = 2}]", "not 0 or 1"),
+    ("side_states = [{B = 1}]", "side_states = [{B = true}]", "not 0 or 1"),
+    ("side_states = [{B = 1}]", "side_states = [{B = 1}, {B = 1}]", "listed twice"),
+    ("side_states = [{B = 1}]", "side_states = []", "not a list"),
+    ("side_states = [{B = 1}]", "side_states = {B = 1}", "not a list"),
+    ("side_states = [{B = 1}]", "side = {B = 1}", "keys"),
+    (", side_states = [{B = 1}]", "", "keys"),
     ('name = "nokit__nand2_1"\n', 'name = "nokit__nand2_1"\narea = 3.75\n', "has keys"),
     ('inputs = ["A", "B"]', "inputs = []", "needs inputs"),
 ])
@@ -83,7 +105,7 @@ def test_a_cell_listed_twice_fails():
 
 
 def test_an_arc_listed_twice_fails():
-    arc = '    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side = {}},\n'
+    arc = '    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side_states = [{}]},\n'
     with pytest.raises(CellTableError, match="arc twice"):
         cells.parse(INVERTER.replace(arc, arc + arc))
 
@@ -94,6 +116,6 @@ def test_a_garbled_table_fails(text):
         cells.parse(text)
 
 
-def test_a_side_that_is_not_a_table_fails():
-    with pytest.raises(CellTableError, match="not a table of input levels"):
-        cells.parse(NAND.replace("side = {B = 1}", "side = 1", 1))
+def test_a_side_state_that_is_not_a_table_fails():
+    with pytest.raises(CellTableError, match="not a list of tables"):
+        cells.parse(NAND.replace("side_states = [{B = 1}]", "side_states = [1]", 1))

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -8,7 +9,10 @@ from urchin_ring.engine import Result
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
+MUX2_1 = "sky130_fd_sc_hd__mux2_1"
 POINT = re.compile(r"(?m)^\* slew (\S+), load (\S+)$")
+STOPS = re.compile(r"(?m)^tran \S+ (\S+) ")
+SIDE = re.compile(r"(?m)^v(a0|a1|s|b) \1 0 (\S+)$")
 CAPACITANCE = {"rise": 4.5e-15, "fall": 4.1e-15}
 
 
@@ -30,11 +34,20 @@ def expected(function, table, slew, load):
     return function(slew, load) * (1 + 0.1 * cells.TABLES.index(table))
 
 
-class Engine:
-    """Answers capacitance jobs with a fixed charge and arc jobs with a function of each point's slew and load."""
+def one_state(function, sides, slew, load):
+    return function(slew, load)
 
-    def __init__(self, function, fails=()):
-        self.function, self.fails, self.calls = function, fails, []
+
+def crossing_states(function, sides, slew, load):
+    """mux2_1 A0 with A1 high is slower above 0.2 ns and faster below it."""
+    return function(slew, load) * (1 + 0.2 * (slew - 0.2)) if sides.get("a1") == "1.8" else function(slew, load)
+
+
+class Engine:
+    """Answers capacitance and leakage jobs with fixed values and arc jobs with a function of each point's slew and load."""
+
+    def __init__(self, function, fails=(), states=one_state, settles=lambda slew, load, hold: True):
+        self.function, self.fails, self.states, self.settles, self.calls = function, fails, states, settles, []
 
     def run(self, jobs):
         self.calls.append(list(jobs))
@@ -45,16 +58,24 @@ class Engine:
             return Result(job, False, None, f"job {job.name} failed: made up", False, 0.5, None)
         if job.reduction == "urchin_ring.characterise:reduce_capacitance":
             return Result(job, True, dict(CAPACITANCE), None, False, 0.5, None)
+        if job.reduction == "urchin_ring.leakage:reduce_leakage":
+            count = dict(job.options)["states"]
+            return Result(job, True, {"power_w": [1e-12 * (1 + index) for index in range(count)]}, None, False, 0.5, None)
         assert job.reduction == "urchin_ring.arcs:reduce_arc"
         points = [(float(slew), float(load)) for slew, load in POINT.findall(job.deck)]
+        sides = dict(SIDE.findall(job.deck))
         assert len(points) == len(dict(job.options)["steps"])
-        value = {name: [expected(self.function, name, *point) for point in points] for name in cells.TABLES}
+        value = {name: [self.states(lambda x, y: expected(self.function, name, x, y), sides, *point) for point in points]
+                 for name in cells.TABLES}
+        hold = int(job.name.rsplit("/hold", 1)[1]) if "/hold" in job.name else 1
+        value |= {"rise_charge": [40e-15] * len(points), "fall_charge": [3e-15] * len(points),
+                  "settled": [int(self.settles(*point, hold)) for point in points]}
         return Result(job, True, value, None, False, 0.5, None)
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4])
+    return liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4, MUX2_1])
 
 
 def run(kit, engine, names=(INV_2,)):
@@ -79,6 +100,7 @@ def test_bilinear_table_needs_one_round(kit):
     assert found.index_2 == [grid.rounded(y) for y in kit_cells[INV_2].index_2]
     assert found.written and not found.left_out and not found.failures
     assert found.capacitance == {"A": CAPACITANCE}
+    assert found.leakage == [1e-12, 2e-12]
 
     # 7 by 7 grid points, 6 by 7 and 7 by 6 midpoints, one capacitance transient
     assert found.transients == 49 + 84 + 1
@@ -116,7 +138,7 @@ def test_every_point_has_its_value_after_the_rounds(kit):
                 assert value == pytest.approx(expected(bends, name, x, y), rel=1e-5)
 
     midpoints = grid.axis_midpoints(found.index_1, found.index_2)
-    assert all((arc.name, *point) in found.values for point in midpoints)
+    assert all((arc.name, 0, *point) in found.values for point in midpoints)
     simulated = len(found.index_1) * len(found.index_2) + len(midpoints)
     assert points_run(engine, INV_2) == simulated
     assert found.transients == simulated + 1
@@ -132,7 +154,7 @@ def test_misses_past_the_leave_out_limits_leave_the_cell_out(kit):
 
 
 def test_failed_job_stops_its_cell_only(kit):
-    engine = Engine(bends, fails=[f"{BUF_4}/tt_025C_1v80/A_X_positive_unate/round1"])
+    engine = Engine(bends, fails=[f"{BUF_4}/tt_025C_1v80/A_X_positive_unate/state0/round1"])
     runs = run(kit, engine, [BUF_4, INV_2])
     failed, other = runs[BUF_4], runs[INV_2]
 
@@ -151,6 +173,131 @@ def test_failed_capacitance_job_runs_no_round(kit):
 
     assert len(engine.calls) == 1
     assert found.failures and not found.rounds and not found.written
+
+
+def test_failed_leakage_job_runs_no_round(kit):
+    engine = Engine(bilinear, fails=[f"{INV_2}/tt_025C_1v80/leakage"])
+    found = run(kit, engine)[INV_2]
+
+    assert len(engine.calls) == 1
+    assert found.failures and not found.rounds and not found.written and not found.leakage
+
+
+# holds
+
+def test_a_point_that_did_not_settle_runs_again_with_a_doubled_hold(kit):
+    smallest = 0.0005
+    engine = Engine(bilinear, settles=lambda slew, load, hold: load > smallest or hold >= 4)
+    found = run(kit, engine)[INV_2]
+    arc = found.cell.arcs[0]
+
+    assert found.written and not found.failures
+    holds = {key[2:]: value["hold"] for key, value in found.values.items()}
+    assert all(hold == (4 if load == smallest else 1) for (slew, load), hold in holds.items())
+
+    # round 0 at hold 1, its smallest loads at 2 and at 4
+    names = [job.name.removeprefix(f"{INV_2}/tt_025C_1v80/{arc.name}/state0/") for jobs in engine.calls for job in jobs
+             if "/state0/" in job.name]
+    assert names == ["round0", "round0/hold2", "round0/hold4"]
+    smallest_points = sum(load == smallest for _, load in holds)
+    assert found.doublings == 2 * smallest_points
+    assert found.transients == 49 + 84 + 2 * smallest_points + 1
+
+
+def test_a_point_that_never_settles_fails_its_cell_after_the_last_doubling(kit):
+    engine = Engine(bilinear, settles=lambda slew, load, hold: load > 0.0005)
+    found = run(kit, engine)[INV_2]
+
+    assert not found.written and len(found.failures) == 1
+    assert f"with its hold {2 ** arcs.MAX_DOUBLINGS} times the first" in found.failures[0]
+    assert len(engine.calls) == 1 + arcs.MAX_DOUBLINGS + 1
+    assert not found.rounds
+
+
+# side states
+
+@pytest.mark.parametrize("values, chosen", [([2.0, 3.0], 3.0), ([3.0, 2.0], 3.0), ([2.0, 2.0], 2.0), ([1.0, 4.0, 2.0], 4.0)])
+def test_slowest_side_state_in_either_order(values, chosen):
+    assert characterise.slowest(values) == chosen
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf], [None, 1.0], [True, 1.0]])
+def test_slowest_of_no_value_or_a_value_that_is_not_finite_fails(values):
+    with pytest.raises(cells.CellTableError):
+        characterise.slowest(values)
+
+
+def test_every_side_state_of_the_table_switches_its_arc_with_its_sense():
+    for cell in cells.load().values():
+        characterise.check_senses(cell)
+
+
+@pytest.mark.parametrize("arc, state", [(2, {"A0": 1, "A1": 0}), (3, {"A0": 0, "A1": 1}), (2, {"A0": 1, "A1": 1}),
+                                        (0, {"S": 1, "A1": 0})])
+def test_a_side_state_that_does_not_give_the_sense_fails(arc, state):
+    mux = cells.load()[MUX2_1]
+    changed = list(mux.arcs)
+    changed[arc] = dataclasses.replace(changed[arc], side_states=(tuple(sorted(state.items())),))
+    with pytest.raises(cells.CellTableError, match="not (positive|negative)_unate"):
+        characterise.check_senses(dataclasses.replace(mux, arcs=tuple(changed)))
+
+
+def test_mux2_1_tables_hold_the_slowest_state_of_each_entry(kit):
+    found = run(kit, Engine(bilinear, states=crossing_states), [MUX2_1])[MUX2_1]
+    a0, a1, select, select_negative = found.cell.arcs
+
+    assert found.written and not found.failures
+    for name in cells.TABLES:
+        table = found.table(a0, name)
+        for x, row in zip(found.index_1, table):
+            for y, value in zip(found.index_2, row):
+                low, high = found.states(a0, name, x, y)
+                assert value == max(low, high)
+                assert value == pytest.approx(expected(bilinear, name, x, y) * max(1.0, 1 + 0.2 * (x - 0.2)), rel=1e-9)
+
+        # A1 high wins above 0.2 ns, and the first state wins the ties below
+        above = sum(x > 0.2 for x in found.index_1) * len(found.index_2)
+        assert found.winners(a0, name) == [len(found.index_1) * len(found.index_2) - above, above]
+        assert 0 < above < len(found.index_1) * len(found.index_2)
+
+        # one state each for the select groups, and A1 is the same in both of its states
+        assert found.winners(select, name) == [len(found.index_1) * len(found.index_2)]
+        assert found.winners(a1, name)[1] == 0
+
+
+def test_mux2_1_runs_one_circuit_for_each_arc_and_side_state(kit):
+    engine = Engine(bilinear)
+    run(kit, engine, [MUX2_1])
+    names = [job.name.removeprefix(f"{MUX2_1}/tt_025C_1v80/") for job in engine.calls[1]]
+    assert names == ["A0_X_positive_unate/state0/round0", "A0_X_positive_unate/state1/round0",
+                     "A1_X_positive_unate/state0/round0", "A1_X_positive_unate/state1/round0",
+                     "S_X_positive_unate/state0/round0", "S_X_negative_unate/state0/round0"]
+    sides = [dict(SIDE.findall(job.deck)) for job in engine.calls[1]]
+    assert sides == [{"a1": "0", "s": "0"}, {"a1": "1.8", "s": "0"}, {"a0": "0", "s": "1.8"}, {"a0": "1.8", "s": "1.8"},
+                     {"a0": "0", "a1": "1.8"}, {"a0": "1.8", "a1": "0"}]
+
+
+def test_longest_circuits_run_first(kit):
+    header, _ = kit
+    engine = Engine(bends)
+    runs = run(kit, engine, [INV_2, MUX2_1])
+    for batch in engine.calls[1:]:
+        steps = [sum(float(stop) / float(step) for stop, step in zip(STOPS.findall(job.deck), dict(job.options)["steps"]))
+                 * (12 if MUX2_1 in job.name else 2) for job in batch]
+        assert steps == sorted(steps, reverse=True) and len(set(steps)) > 1
+    assert engine.calls[1][0].name.startswith(MUX2_1)
+
+
+def test_a_failed_side_state_fails_the_cell_and_is_never_filled(kit):
+    engine = Engine(bilinear, fails=[f"{MUX2_1}/tt_025C_1v80/A0_X_positive_unate/state1/round0"])
+    found = run(kit, engine, [MUX2_1])[MUX2_1]
+    a0 = found.cell.arcs[0]
+
+    assert len(found.failures) == 1 and not found.written and not found.rounds
+    assert any(key[:2] == (a0.name, 0) for key in found.values)
+    assert not any(key[:2] == (a0.name, 1) for key in found.values)
+    with pytest.raises(cells.CellTableError, match="side state"):
+        found.table(a0, "cell_rise")
 
 
 # pin capacitance
@@ -186,7 +333,7 @@ def test_steps_follow_the_largest_load_of_the_kit_grid(kit):
     header, kit_cells = kit
     started = characterise.start(cells.load()[INV_2], kit_cells[INV_2])
     assert started.largest_load == kit_cells[INV_2].index_2[-1] == max(kit_cells[INV_2].index_2)
-    job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0][3]
+    job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0][-1]
     point = arcs.Point(kit_cells[INV_2].index_1[0], kit_cells[INV_2].index_2[-1])
     step = arcs.timing(header, point, kit_cells[INV_2].index_2[-1])["step"]
     assert arcs.printed(step) in dict(job.options)["steps"]

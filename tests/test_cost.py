@@ -12,6 +12,8 @@ slew_fall           =  3.562094e-12 targ=  3.952275e-11 trig=  3.596065e-11
 out_start           =  1.800000e+00
 out_high_input      =  -7.230777e-06
 out_end             =  1.800000e+00
+charge_first        =  -5.468306e-15 from=  2.000000e-11 to=  1.768330e-10
+charge_second       =  -1.203470e-14 from=  1.768330e-10 to=  3.353300e-10
 """
 
 

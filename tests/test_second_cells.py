@@ -67,7 +67,7 @@ def agrees(value, reference, tolerance=TOLERANCE):
 def engine_point(simulator):
     cell = cells.load()[CELL]
     header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [CELL])
-    job = arcs.arc_job(CELL, cell, cell.arcs[0], header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
+    job = arcs.arc_job(CELL, cell, cell.arcs[0], (), header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
                        corners.KIT_REFERENCE)
     result = simulator.run([job])[0]
     assert result.ok, result.error

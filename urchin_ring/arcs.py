@@ -21,8 +21,16 @@ FASTEST_EDGE_RAMP_SHARE = 0.01
 SLOWEST_EDGE_S = 100e-12
 SLOWEST_EDGE_SHARE = 8.0
 
+# a point whose output has not settled is run again with its hold doubled, at most this many times
+MAX_DOUBLINGS = 4
+
+# a measurement that found no crossing keeps this value
+NOT_MEASURED = -1.0
+MEASURED = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall")
+
 START_S = 20e-12
-FIGURES = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall", "out_start", "out_high_input", "out_end")
+FIGURES = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall", "out_start", "out_high_input", "out_end",
+           "charge_first", "charge_second")
 
 
 class ArcError(Exception):
@@ -60,8 +68,8 @@ def expected_edges(ramp, load, largest_load, default_max_transition_s):
     return fastest, slowest
 
 
-def timing(header, point, largest_load):
-    """Ramp, pulse width, stop time and step of one point, in seconds."""
+def timing(header, point, largest_load, hold=1):
+    """Ramp, pulse width, stop time and step of one point, in seconds, its hold after each ramp times hold."""
     ramp_rise = header.ramp_s(point.slew, "rise")
     ramp_fall = header.ramp_s(point.slew, "fall")
     if not math.isclose(ramp_rise, ramp_fall, rel_tol=1e-12):
@@ -69,22 +77,29 @@ def timing(header, point, largest_load):
     ramp = ramp_rise
     fastest, slowest = expected_edges(ramp, point.load, largest_load, header.default_max_transition * header.time_s)
     step = min(ramp, fastest) / STEPS_PER_EDGE
-    width = ramp + slowest
+    width = hold * (ramp + slowest)
     stop = START_S + 2 * ramp + 2 * width
-    return {"ramp": ramp, "width": width, "stop": stop, "step": step, "fall_at": START_S + ramp + width,
-            "end_at": stop - width / 100}
+    fall_at = START_S + ramp + width
+    end_at = stop - width / 100
+    return {"ramp": ramp, "width": width, "stop": stop, "step": step, "fall_at": fall_at, "end_at": end_at,
+            "windows": {"rise": fall_at - START_S, "fall": end_at - fall_at}}
 
 
-def arc_job(name, cell, arc, header, points, largest_load, corner, netlist_kind="plain"):
-    """One circuit that runs every point of one arc by alter."""
+def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlist_kind="plain", holds=None):
+    """One circuit that runs every point of one arc in one side state by alter."""
+    holds = holds or [1] * len(points)
+    if len(holds) != len(points):
+        raise ArcError(f"{len(holds)} holds for {len(points)} points")
+    if state not in arc.side_states:
+        raise ArcError(f"{cell.name} {arc.name}: {state} is not one of its side states")
     if netlist_kind != "plain":
         raise ArcError(f"netlist kind {netlist_kind!r} is not built")
     subckt = kit.cell_subckt(cell.name)
     nodes = [node(port) for port in subckt_ports(subckt)]
     vdd = corner.vdd
     rendered = []
-    for point in points:
-        times = timing(header, point, largest_load)
+    for point, hold in zip(points, holds):
+        times = timing(header, point, largest_load, hold)
         rendered.append({
             "slew": f"{point.slew:g}", "load": f"{point.load:g}",
             "load_f": printed(header.capacitance_f * point.load),
@@ -100,17 +115,21 @@ def arc_job(name, cell, arc, header, points, largest_load, corner, netlist_kind=
     levels = {"in_rise": volts(in_rise), "in_fall": volts(in_fall), "out_after_rise": volts(out_after_rise),
               "out_after_fall": volts(out_after_fall), "rise_lower": volts(rise_lower), "rise_upper": volts(rise_upper),
               "fall_lower": volts(fall_lower), "fall_upper": volts(fall_upper)}
-    side = [(pin, f"{level * vdd:g}") for pin, level in arc.side]
+    side = [(pin, f"{level * vdd:g}") for pin, level in state]
     deck = decks.render("cell_arc.sp.j2", cell=cell.name, related_pin=arc.related_pin, pin=arc.pin, corner=corner.name,
                         models=kit.models(corner.process).lines(), subckt=subckt, temp=f"{corner.temp:g}",
                         vdd=f"{vdd:g}", side=side, nodes=nodes, figures=FIGURES, points=rendered, levels=levels,
+                        measured=MEASURED, not_measured=f"{NOT_MEASURED:g}",
                         after_rise=arc.output_edge("rise"), after_fall=arc.output_edge("fall"))
     options = (("vdd", vdd), ("sense", arc.timing_sense), ("steps", tuple(item["step"] for item in rendered)))
     return Job(name, deck, "urchin_ring.arcs:reduce_arc", corner.temp, vdd, options)
 
 
 def reduce_arc(reader, options):
-    """Delays and output slews of every point, refused where the output did not settle or an edge is too coarse."""
+    """Delays, output slews and supply charges of every point, and which points settled in their hold.
+
+    A point whose output was off its rail at the start, or whose edge spans too few steps, fails the run.
+    """
     vdd = float(options["vdd"])
     steps = [float(step) for step in options["steps"]]
     figures = {name: [float(value) for value in reader.get(name)] for name in FIGURES}
@@ -119,20 +138,30 @@ def reduce_arc(reader, options):
     negative = options["sense"] == "negative_unate"
     # output rail while the input is low, and while it is high
     input_low, input_high = (vdd, 0.0) if negative else (0.0, vdd)
+    settled = []
     for index, step in enumerate(steps):
-        rails = {"before the rising input": (figures["out_start"][index], input_low),
-                 "before the falling input": (figures["out_high_input"][index], input_high),
-                 "at the end": (figures["out_end"][index], input_low)}
-        for where, (value, rail) in rails.items():
-            if not abs(value - rail) <= SETTLED_SHARE * vdd:
-                raise ArcError(f"point {index}: output is {value:.4g} V {where}, not within {SETTLED_SHARE:.0%} of {rail:g} V")
+        start = figures["out_start"][index]
+        if not abs(start - input_low) <= SETTLED_SHARE * vdd:
+            raise ArcError(f"point {index}: output is {start:.4g} V before the rising input, "
+                           f"not within {SETTLED_SHARE:.0%} of {input_low:g} V")
+        rails = ((figures["out_high_input"][index], input_high), (figures["out_end"][index], input_low))
+        done = (all(abs(value - rail) <= SETTLED_SHARE * vdd for value, rail in rails)
+                and all(figures[name][index] != NOT_MEASURED for name in MEASURED))
+        settled.append(int(done))
+        if not done:
+            continue
         for name in ("slew_rise", "slew_fall"):
             if not figures[name][index] >= MIN_STEPS_PER_EDGE * step:
                 raise ArcError(f"point {index}: {name} {figures[name][index]:.4g} s spans fewer than "
                                f"{MIN_STEPS_PER_EDGE} steps of {step:.4g} s")
     rise_delay, fall_delay = ("delay_in_fall", "delay_in_rise") if negative else ("delay_in_rise", "delay_in_fall")
+
+    # charge drawn from vpwr in the window of each output edge
+    rise_charge, fall_charge = ("charge_second", "charge_first") if negative else ("charge_first", "charge_second")
     return {"cell_rise": figures[rise_delay], "cell_fall": figures[fall_delay],
-            "rise_transition": figures["slew_rise"], "fall_transition": figures["slew_fall"]}
+            "rise_transition": figures["slew_rise"], "fall_transition": figures["slew_fall"],
+            "rise_charge": [-value for value in figures[rise_charge]],
+            "fall_charge": [-value for value in figures[fall_charge]], "settled": settled}
 
 
-reduce_arc.version = 1
+reduce_arc.version = 3

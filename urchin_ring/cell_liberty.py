@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells, paths
+from . import cells, leakage, paths, power
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -25,11 +25,17 @@ def numbers(values):
     return ", ".join(number(value) for value in values)
 
 
+def rows(table):
+    """Quoted rows of a values attribute, one a line under the first."""
+    return (", \\\n" + " " * 24).join(f'"{numbers(row)}"' for row in table)
+
+
 def environment():
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     env.filters["number"] = number
     env.filters["numbers"] = numbers
+    env.filters["rows"] = rows
     return env
 
 
@@ -57,7 +63,22 @@ def timing_tables(run, arc, header):
             for name in cells.TABLES]
 
 
-def cell_data(run, header):
+def leakage_data(run, header):
+    """Leakage of every input state with its when, and the mean of all states as the cell's default."""
+    states = leakage.states(run.cell)
+    if len(run.leakage) != len(states):
+        raise WriterError(f"{run.cell.name}: {len(run.leakage)} leakage values for {len(states)} input states")
+    groups = [{"when": leakage.when(state), "value": header.leakage(watts)} for state, watts in zip(states, run.leakage)]
+    return groups, sum(group["value"] for group in groups) / len(groups)
+
+
+def power_data(run, header, vdd, output):
+    return [{"related_pin": pin, "tables": [{"name": name, "rows": [[header.energy(value) for value in row] for row in rows]}
+                                            for name, rows in found.items()]}
+            for pin, found in power.tables(run, header, vdd, output).items()]
+
+
+def cell_data(run, header, vdd):
     cell, kit_cell = run.cell, run.kit_cell
     pins = []
     for pin in cell.inputs:
@@ -67,8 +88,12 @@ def cell_data(run, header):
     for pin, function in cell.outputs.items():
         timing = [{"related_pin": arc.related_pin, "timing_sense": arc.timing_sense, "timing_type": arc.timing_type,
                    "tables": timing_tables(run, arc, header)} for arc in cell.arcs if arc.pin == pin]
-        outputs.append({"name": pin, "function": function, "timing": timing})
-    return {"name": cell.name, "template": f"urchin_{cell.name.removeprefix('sky130_fd_sc_hd__')}",
+        outputs.append({"name": pin, "function": function, "timing": timing,
+                        "internal_power": power_data(run, header, vdd, pin)})
+    leakage_power, cell_leakage_power = leakage_data(run, header)
+    short = cell.name.removeprefix("sky130_fd_sc_hd__")
+    return {"name": cell.name, "template": f"urchin_{short}", "power_template": f"urchin_power_{short}",
+            "leakage_power": leakage_power, "cell_leakage_power": cell_leakage_power,
             "area": kit_cell.area, "footprint": kit_cell.footprint,
             "pg_pins": [{"name": name, "type": pg_type} for name, pg_type in kit_cell.pg_pins.items()],
             "power": rail(kit_cell.pg_pins, "power"), "ground": rail(kit_cell.pg_pins, "ground"),
@@ -77,7 +102,7 @@ def cell_data(run, header):
 
 def render(header, runs, netlist, corner, command):
     """The Liberty text of the written cells, in the order given."""
-    data = [cell_data(run, header) for run in runs]
+    data = [cell_data(run, header, corner.vdd) for run in runs]
     used = {pg["name"] for cell in data for pg in cell["pg_pins"]}
     missing = used - set(header.voltage_map)
     if missing:

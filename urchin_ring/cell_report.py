@@ -30,7 +30,7 @@ def read_json(path, what):
 
 
 def signoff_reference(configuration, corner, folder=SIGNOFF_FOLDER):
-    """signoff's verdict, its kit median and every kit comparison entry of one corner."""
+    """signoff's verdict, its kit median, every kit comparison entry of one corner and its arcs items."""
     root = Path(folder) / configuration
     data = read_json(root / "report.json", "signoff report")
     try:
@@ -39,6 +39,12 @@ def signoff_reference(configuration, corner, folder=SIGNOFF_FOLDER):
         verdict, version = data["verdict"], data["version"]
     except (KeyError, TypeError) as error:
         raise ReportError(f"{root / 'report.json'} has no reference figure for {corner}: {error}") from None
+    try:
+        items = data["checks"]["arcs"]["items"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{root / 'report.json'} has no arcs check with items: {error}") from None
+    if not isinstance(items, list):
+        raise ReportError(f"{root / 'report.json'} gives the arcs items as {type(items).__name__}, not a list")
     if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
         raise ReportError(f"{root / 'report.json'} gives the kit median for {corner} as {figure!r}, not a number")
     path = root / "models" / f"reference.{corner}.csv"
@@ -59,7 +65,7 @@ def signoff_reference(configuration, corner, folder=SIGNOFF_FOLDER):
             entries.append({**row, "own_ps": own, "kit_ps": kit, "error": (own - kit) / abs(kit)})
     if not entries:
         raise ReportError(f"{path} holds no entry")
-    return {"median_pct": figure, "verdict": verdict, "version": version, "entries": entries}
+    return {"median_pct": figure, "verdict": verdict, "version": version, "entries": entries, "arcs": items}
 
 
 def kit_errors(entries):
@@ -99,6 +105,161 @@ def histograms(summary, reference, folder):
 
 def _pct(share):
     return f"{100 * share:+.2f}%"
+
+
+def _quoted(text):
+    return " ".join(str(text).split()).replace("|", "\\|")
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def arc_label(entry, arc):
+    """The arc's pins, and its sense too where another arc of the cell has the same pins."""
+    pins = entry["arcs"][arc]
+    if list(entry["arcs"].values()).count(pins) == 1:
+        return pins
+    prefix = pins.replace("-", "_") + "_"
+    if not arc.startswith(prefix):
+        raise ReportError(f"{entry['name']}: arc {arc} does not begin with its pins {pins}")
+    return f"{pins} {arc[len(prefix):]}"
+
+
+def shared_kit_rows(written):
+    """Sentences for arcs that signoff's kit comparison reads as one group."""
+    sentences = []
+    for entry in written:
+        groups = collections.defaultdict(list)
+        for arc in entry["worst"]:
+            groups[entry["arcs"][arc]].append(arc_label(entry, arc))
+        for pins, labels in groups.items():
+            if len(labels) > 1:
+                sentences.append(f"The {' and '.join(labels)} rows of {entry['name']} share one kit median and kit worst, "
+                                 f"because signoff's kit comparison names each of them {pins}.")
+    return sentences
+
+
+def side_rows(entry):
+    """One row an arc and side state with how many entries of each table that state gave."""
+    where = entry["name"]
+    states = entry.get("side_states")
+    if not isinstance(states, dict):
+        raise ReportError(f"{where}: cells.json gives no side_states")
+    if entry["written"] and set(states) != set(entry["arcs"]):
+        raise ReportError(f"{where}: side states are given for {sorted(states)}, not for the arcs {sorted(entry['arcs'])}")
+    grid = len(entry["index_1"]) * len(entry["index_2"])
+    rows = []
+    for arc, side in states.items():
+        if arc not in entry["arcs"]:
+            raise ReportError(f"{where}: side states of {arc}, which is not one of the cell's arcs")
+        levels = side.get("states") if isinstance(side, dict) else None
+        if not isinstance(levels, list) or not levels or not all(isinstance(state, dict) for state in levels):
+            raise ReportError(f"{where} {arc}: side states are {levels!r}, not a list of input levels")
+        if "won" not in side:
+            if entry["written"] and len(levels) > 1:
+                raise ReportError(f"{where} {arc}: {len(levels)} side states but no count of the entries each gave")
+            continue
+        won = side["won"]
+        if not isinstance(won, dict) or set(won) != set(cells.TABLES):
+            raise ReportError(f"{where} {arc}: won holds {sorted(won) if isinstance(won, dict) else won!r}, "
+                              f"not {', '.join(cells.TABLES)}")
+        for name in cells.TABLES:
+            counts = won[name]
+            if (not isinstance(counts, list) or len(counts) != len(levels)
+                    or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 0 for count in counts)
+                    or sum(counts) != grid):
+                raise ReportError(f"{where} {arc} {name}: counts {counts!r} are not {len(levels)} counts adding up "
+                                  f"to the {grid} entries of the grid")
+        for number, state in enumerate(levels):
+            text = ", ".join(f"{pin}={level}" for pin, level in state.items()) or "none"
+            rows.append(f"| {where} | {arc_label(entry, arc)} | {text} | "
+                        + " | ".join(f"{won[name][number]} of {grid}" for name in cells.TABLES) + " |")
+    return rows
+
+
+def power_of(entry):
+    """Leakage by state and internal energy tables of a written cell, checked for shape."""
+    where = entry["name"]
+    found = entry.get("power")
+    if not isinstance(found, dict):
+        raise ReportError(f"{where} is written but cells.json gives its power as {found!r}")
+    leakage = found.get("leakage_w")
+    if not isinstance(leakage, list) or not leakage:
+        raise ReportError(f"{where}: leakage_w is {leakage!r}, not a list of states")
+    for state in leakage:
+        if not isinstance(state, dict) or not isinstance(state.get("when"), str) or not _number(state.get("power_w")):
+            raise ReportError(f"{where}: leakage state {state!r} has no when and finite power_w")
+    if len({state["when"] for state in leakage}) != len(leakage):
+        raise ReportError(f"{where}: a leakage state is listed twice")
+    internal = found.get("internal_j")
+    if not isinstance(internal, dict) or not internal:
+        raise ReportError(f"{where}: internal_j is {internal!r}, not tables by output pin")
+    shape = len(entry["index_1"]), len(entry["index_2"])
+    for output, pins in internal.items():
+        if not isinstance(pins, dict) or not pins:
+            raise ReportError(f"{where} {output}: internal_j gives no related pin")
+        for pin, tables in pins.items():
+            for name in ("rise_power", "fall_power"):
+                rows = tables.get(name) if isinstance(tables, dict) else None
+                if (not isinstance(rows, list) or len(rows) != shape[0]
+                        or not all(isinstance(row, list) and len(row) == shape[1] and all(map(_number, row)) for row in rows)):
+                    raise ReportError(f"{where} {output} from {pin}: {name} is not {shape[0]} by {shape[1]} finite values")
+    return found
+
+
+def power_items(items, written, corner):
+    """signoff's leakage and energy items of one corner by cell, kind and state or output."""
+    power = {entry["name"]: power_of(entry) for entry in written}
+    found = {}
+    for item in items:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+            raise ReportError(f"signoff's arcs item {item!r} has no name")
+        parts = item["name"].split("/", 3)
+        if len(parts) < 4 or parts[1] != corner or parts[2] not in ("leakage", "energy"):
+            continue
+        cell, _, kind, key = parts
+        if not isinstance(item.get("status"), str) or not isinstance(item.get("text"), str):
+            raise ReportError(f"signoff's item {item['name']} has no status and text")
+        if cell not in power:
+            raise ReportError(f"signoff judges {item['name']}, but cells.json holds no written cell {cell}")
+        if kind == "leakage" and key != "mean" and key not in {state["when"] for state in power[cell]["leakage_w"]}:
+            raise ReportError(f"signoff judges {item['name']}, but cells.json holds no leakage state {key} of {cell}")
+        if kind == "energy" and key not in power[cell]["internal_j"]:
+            raise ReportError(f"signoff judges {item['name']}, but cells.json holds no internal power of output {key}")
+        if (cell, kind, key) in found:
+            raise ReportError(f"signoff's report holds {item['name']} twice")
+        found[cell, kind, key] = item
+    return power, found
+
+
+def _verdict(item):
+    return f"{item['status']} | {_quoted(item['text'])}" if item else " | "
+
+
+def power_lines(written, items, corner):
+    power, judged = power_items(items, written, corner)
+    lines = []
+    for entry in written:
+        cell, found = entry["name"], power[entry["name"]]
+        leakage = found["leakage_w"]
+        mean = sum(state["power_w"] for state in leakage) / len(leakage)
+        lines += [f"### {cell}", "", "| State | Leakage | signoff | signoff's text |", "|---|---|---|---|"]
+        lines += [f"| {state['when']} | {state['power_w'] * 1e12:.4g} pW | "
+                  f"{_verdict(judged.get((cell, 'leakage', state['when'])))} |" for state in leakage]
+        lines += [f"| mean | {mean * 1e12:.4g} pW | {_verdict(judged.get((cell, 'leakage', 'mean')))} |", ""]
+
+        slew, load = entry["index_1"][0], entry["index_2"][0]
+        if slew != min(entry["index_1"]) or load != min(entry["index_2"]):
+            raise ReportError(f"{cell}: the grid does not begin at its smallest slew and load")
+        lines += [f"| Output | rise_power + fall_power at {slew:g} ns, {load:g} pF | signoff | signoff's text |",
+                  "|---|---|---|---|"]
+        for output, pins in found["internal_j"].items():
+            energy = ", ".join(f"{pin} {(tables['rise_power'][0][0] + tables['fall_power'][0][0]) * 1e15:.4g} fJ"
+                               for pin, tables in pins.items())
+            lines.append(f"| {output} | {energy} | {_verdict(judged.get((cell, 'energy', output)))} |")
+        lines.append("")
+    return lines
 
 
 def markdown(summary, reference, configuration):
@@ -142,13 +303,30 @@ def markdown(summary, reference, configuration):
                 if kit is None:
                     raise ReportError(f"signoff's kit comparison has no {name} of {entry['name']} {pins}")
                 worst = kit["worst"]
-                lines.append(f"| {entry['name']} | {pins} | {name} | {len(entry['index_1'])} by {len(entry['index_2'])} | "
+                lines.append(f"| {entry['name']} | {arc_label(entry, arc)} | {name} | "
+                             f"{len(entry['index_1'])} by {len(entry['index_2'])} | "
                              f"{_pct(miss['share'])} ({miss['error_s'] * 1e12:+.2f} ps) | {miss['slew']:g} ns, {miss['load']:g} pF | "
                              f"{100 * kit['median']:.2f}% | {_pct(worst['error'])} | "
                              f"{worst['own_ps']:.2f} ps, {worst['kit_ps']:.2f} ps |")
-    lines += ["", f"The kit median over all {len(reference['entries'])} entries is {reference['median_pct']:.2f}%, "
-              f"against signoff's bound of 25% for plain netlists.", ""]
-    return "\n".join(lines)
+    lines += ["", *shared_kit_rows(written),
+              f"The kit median over all {len(reference['entries'])} entries is {reference['median_pct']:.2f}%, "
+              f"against signoff's bound of 25% for plain netlists.", "",
+              "## Side states", "",
+              "An arc with more than one side state is simulated in each, and every entry of its tables is the largest "
+              "of the states' values at that point, the first state winning a tie. The table counts the entries "
+              "that each state gave.", ""]
+    rows = [row for entry in summary["cells"] for row in side_rows(entry)]
+    if rows:
+        lines += ["| Cell | Arc | Side state | " + " | ".join(cells.TABLES) + " |", "|---|---|---|---|---|---|---|", *rows]
+    else:
+        lines.append("No arc has more than one side state.")
+    lines += ["", "## Leakage and internal power", "",
+              "Leakage is that of every input state in ngspice, and the cell's figure is the mean of its states. "
+              "The energy of an output is rise_power plus fall_power at the first point of the written grid, "
+              "the smallest slew and load, for each related pin. signoff's status and text are quoted for the "
+              "states and outputs it judged, and its cells are empty for the others.", "",
+              *power_lines(written, reference["arcs"], corner)]
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def write(netlist, corner, configuration, committed=True, signoff_folder=SIGNOFF_FOLDER):

@@ -8,7 +8,7 @@ TABLE = paths.ROOT / "cells" / "sky130_fd_sc_hd.toml"
 SENSES = ("positive_unate", "negative_unate")
 TIMING_TYPES = ("combinational",)
 CELL_KEYS = {"name", "inputs", "outputs", "arcs"}
-ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "side"}
+ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "side_states"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -22,7 +22,7 @@ class Arc:
     pin: str
     timing_sense: str
     timing_type: str
-    side: tuple = ()
+    side_states: tuple = ((),)
 
     @property
     def name(self):
@@ -60,16 +60,20 @@ def _arc(cell, number, data):
     if data["timing_type"] not in TIMING_TYPES:
         raise CellTableError(f"{where}: timing_type {data['timing_type']!r} is not one of {', '.join(TIMING_TYPES)}")
 
-    # every other input is held at a stated level
-    side = data["side"]
+    # every other input is held at a stated level, in one or more states
+    states = data["side_states"]
     others = set(cell["inputs"]) - {data["related_pin"]}
-    if not isinstance(side, dict):
-        raise CellTableError(f"{where}: side is {side!r}, not a table of input levels")
-    if set(side) != others:
-        raise CellTableError(f"{where}: side inputs {sorted(side)} are not the other inputs {sorted(others)}")
-    if any(level not in (0, 1) or isinstance(level, bool) for level in side.values()):
-        raise CellTableError(f"{where}: a side input level is not 0 or 1")
-    return Arc(data["related_pin"], data["pin"], data["timing_sense"], data["timing_type"], tuple(sorted(side.items())))
+    if not isinstance(states, list) or not states or not all(isinstance(state, dict) for state in states):
+        raise CellTableError(f"{where}: side_states is {states!r}, not a list of tables of input levels")
+    for state in states:
+        if set(state) != others:
+            raise CellTableError(f"{where}: side inputs {sorted(state)} are not the other inputs {sorted(others)}")
+        if any(level not in (0, 1) or isinstance(level, bool) for level in state.values()):
+            raise CellTableError(f"{where}: a side input level is not 0 or 1")
+    side_states = tuple(tuple(sorted(state.items())) for state in states)
+    if len(set(side_states)) != len(side_states):
+        raise CellTableError(f"{where}: a side state is listed twice")
+    return Arc(data["related_pin"], data["pin"], data["timing_sense"], data["timing_type"], side_states)
 
 
 def parse(text, where="cell table"):
@@ -88,7 +92,7 @@ def parse(text, where="cell table"):
         if not row["inputs"] or not row["outputs"] or not row["arcs"]:
             raise CellTableError(f"{where}: cell {row['name']} needs inputs, outputs and arcs")
         arcs = tuple(_arc(row, number, arc) for number, arc in enumerate(row["arcs"], 1))
-        if len(set(arcs)) != len(arcs):
+        if len({arc.name for arc in arcs}) != len(arcs):
             raise CellTableError(f"{where}: cell {row['name']} lists an arc twice")
         found[row["name"]] = Cell(row["name"], tuple(row["inputs"]), dict(row["outputs"]), arcs)
     return found

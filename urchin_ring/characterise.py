@@ -1,6 +1,7 @@
 import dataclasses
+import math
 
-from . import arcs, cells, decks, grid, kit
+from . import arcs, cells, decks, grid, kit, leakage, power
 from .engine import Job
 
 CAPACITANCE_STEPS = 100
@@ -16,9 +17,11 @@ class CellRun:
     values: dict = dataclasses.field(default_factory=dict)
     rounds: list = dataclasses.field(default_factory=list)
     capacitance: dict = dataclasses.field(default_factory=dict)
+    leakage: list = dataclasses.field(default_factory=list)
     failures: list = dataclasses.field(default_factory=list)
     misses: dict = dataclasses.field(default_factory=dict)
     transients: int = 0
+    doublings: int = 0
     seconds: float = 0.0
     done: bool = False
 
@@ -26,12 +29,34 @@ class CellRun:
     def largest_load(self):
         return self.kit_cell.index_2[-1]
 
+    def states(self, arc, name, x, y):
+        """One value of a table in each side state of the arc, in the cell table's order."""
+        found = []
+        for number, state in enumerate(arc.side_states):
+            key = (arc.name, number, x, y)
+            if key not in self.values:
+                raise cells.CellTableError(f"{self.cell.name} {arc.name}: no {name} at ({x:g}, {y:g}) "
+                                           f"with side state {dict(state)}")
+            found.append(self.values[key][name])
+        return found
+
     def table(self, arc, name):
-        """Values in seconds, rows by index_1."""
-        return [[self.values[arc.name, x, y][name] for y in self.index_2] for x in self.index_1]
+        """Values in seconds, rows by index_1, each entry the slowest of the arc's side states."""
+        return [[slowest(self.states(arc, name, x, y)) for y in self.index_2] for x in self.index_1]
+
+    def winners(self, arc, name):
+        """How many entries of a table each side state gave."""
+        counts = [0] * len(arc.side_states)
+        for x in self.index_1:
+            for y in self.index_2:
+                values = self.states(arc, name, x, y)
+                counts[values.index(slowest(values))] += 1
+        return counts
 
     def missing(self, points):
-        return [point for point in points if any((arc.name, *point) not in self.values for arc in self.cell.arcs)]
+        return [point for point in points
+                if any((arc.name, number, *point) not in self.values
+                       for arc in self.cell.arcs for number in range(len(arc.side_states)))]
 
     @property
     def written(self):
@@ -42,6 +67,14 @@ class CellRun:
         return any(grid.left_out(misses) for tables in self.misses.values() for misses in tables.values())
 
 
+def slowest(values):
+    """The largest of the side states' values; the first state wins a tie."""
+    if not values or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                             for value in values):
+        raise cells.CellTableError(f"side state values {values} are not all finite")
+    return max(values)
+
+
 def capacitance_job(cell, pin, header, corner, slew):
     """Charge drawn from a ramp on one input, rising and falling, with the output unloaded."""
     subckt = kit.cell_subckt(cell.name)
@@ -50,7 +83,7 @@ def capacitance_job(cell, pin, header, corner, slew):
     width = ramp + CAPACITANCE_SETTLE_S
     fall_at = start + ramp + width
     stop = fall_at + ramp + width
-    side = next((arc.side for arc in cell.arcs if arc.related_pin == pin), ())
+    side = next((arc.side_states[0] for arc in cell.arcs if arc.related_pin == pin), ())
     deck = decks.render("cell_capacitance.sp.j2", cell=cell.name, related_pin=pin, corner=corner.name,
                         models=kit.models(corner.process).lines(), subckt=subckt, temp=f"{corner.temp:g}",
                         vdd=f"{corner.vdd:g}", side=[(name, f"{level * corner.vdd:g}") for name, level in side],
@@ -79,32 +112,96 @@ def capacitance_slew(kit_cell):
     return kit_cell.index_1[len(kit_cell.index_1) // 2]
 
 
+def check_senses(cell):
+    """Each side state must let the related pin switch the output with the arc's sense."""
+    for arc in cell.arcs:
+        for state in arc.side_states:
+            low, high = (leakage.evaluate(cell.outputs[arc.pin], dict(state) | {arc.related_pin: level}) for level in (0, 1))
+            wanted = (0, 1) if arc.timing_sense == "positive_unate" else (1, 0)
+            if (low, high) != wanted:
+                raise cells.CellTableError(f"{cell.name} {arc.name}: with {dict(state)} the function gives {low} and "
+                                           f"{high} for {arc.related_pin} low and high, not {arc.timing_sense}")
+
+
 def start(cell, kit_cell):
     cells.check_kit(cell, kit_cell)
+    check_senses(cell)
     return CellRun(cell, kit_cell, [grid.rounded(x) for x in kit_cell.index_1], [grid.rounded(y) for y in kit_cell.index_2])
 
 
 def round_jobs(run, header, corner, number):
-    """Jobs for the grid points and axis midpoints that have no value yet, one circuit an arc."""
+    """Jobs for the grid points and axis midpoints that have no value yet, one circuit an arc and side state."""
     wanted = [(x, y) for x in run.index_1 for y in run.index_2] + grid.axis_midpoints(run.index_1, run.index_2)
     points = run.missing(list(dict.fromkeys(wanted)))
     jobs = []
     for arc in run.cell.arcs:
-        todo = [arcs.Point(x, y) for x, y in points if (arc.name, x, y) not in run.values]
-        if todo:
-            name = f"{run.cell.name}/{corner.name}/{arc.name}/round{number}"
-            jobs.append((run, arc, todo, arcs.arc_job(name, run.cell, arc, header, todo, run.largest_load, corner)))
+        for state_number in range(len(arc.side_states)):
+            todo = [arcs.Point(x, y) for x, y in points if (arc.name, state_number, x, y) not in run.values]
+            if todo:
+                name = f"{run.cell.name}/{corner.name}/{arc.name}/state{state_number}/round{number}"
+                jobs.append(arc_job(run, header, corner, name, arc, state_number, todo, [1] * len(todo)))
     return jobs
 
 
-def take(run, arc, points, result):
+def arc_job(run, header, corner, name, arc, state_number, points, holds):
+    job = arcs.arc_job(name, run.cell, arc, arc.side_states[state_number], header, points, run.largest_load, corner,
+                       holds=holds)
+    return run, (arc, state_number), points, holds, job
+
+
+def take(run, key, points, holds, result):
+    """Store the settled points of a result and give back the points and holds that did not settle."""
+    arc, state_number = key
     run.transients += len(points)
     run.seconds += result.seconds
     if not result.ok:
         run.failures.append(result.error)
-        return
-    for index, point in enumerate(points):
-        run.values[arc.name, point.slew, point.load] = {name: result.value[name][index] for name in cells.TABLES}
+        return []
+    unsettled = []
+    for index, (point, hold) in enumerate(zip(points, holds)):
+        if not result.value["settled"][index]:
+            unsettled.append((point, hold))
+            continue
+        figures = {name: result.value[name][index] for name in cells.TABLES + power.CHARGES}
+        run.values[arc.name, state_number, point.slew, point.load] = figures | {"hold": hold}
+    return unsettled
+
+
+def effort(header, run, points, holds):
+    """Steps at the maximum step times the cell's devices, a measure of a circuit's run time."""
+    devices = sum(line[:1].upper() in "XM" for line in kit.cell_subckt(run.cell.name).splitlines()[1:])
+    total = 0.0
+    for point, hold in zip(points, holds):
+        times = arcs.timing(header, point, run.largest_load, hold)
+        total += times["stop"] / times["step"]
+    return total * devices
+
+
+def run_jobs(engine, header, corner, jobs):
+    """Run a round's jobs, and run each point that did not settle again with its hold doubled."""
+    for doubling in range(arcs.MAX_DOUBLINGS + 1):
+        if not jobs:
+            return
+
+        # longest circuits first, so that the round does not end on one of them
+        jobs = sorted(jobs, key=lambda item: -effort(header, item[0], item[2], item[3]))
+        again = []
+        for (run, key, points, holds, job), result in zip(jobs, engine.run([item[-1] for item in jobs])):
+            unsettled = take(run, key, points, holds, result)
+            if not unsettled or run.failures:
+                continue
+            arc, state_number = key
+            if doubling == arcs.MAX_DOUBLINGS:
+                point, hold = unsettled[0]
+                run.failures.append(f"{job.name}: {len(unsettled)} points did not settle, the first at "
+                                    f"({point.slew:g}, {point.load:g}) with its hold {hold} times the first")
+                continue
+            run.doublings += len(unsettled)
+            points_again = [point for point, _ in unsettled]
+            name = f"{job.name.split('/hold')[0]}/hold{2 ** (doubling + 1)}"
+            again.append(arc_job(run, header, corner, name, arc, state_number, points_again,
+                                 [2 * hold for _, hold in unsettled]))
+        jobs = again
 
 
 def judge(run):
@@ -114,7 +211,7 @@ def judge(run):
     for arc in run.cell.arcs:
         misses[arc.name] = {}
         for name in cells.TABLES:
-            simulated = {point: run.values[arc.name, *point][name] for point in midpoints}
+            simulated = {point: slowest(run.states(arc, name, *point)) for point in midpoints}
             misses[arc.name][name] = grid.compare(run.index_1, run.index_2, run.table(arc, name), simulated)
     everything = [miss for tables in misses.values() for table in tables.values() for miss in table]
     return misses, grid.refinement(run.index_1, run.index_2, everything)
@@ -128,25 +225,26 @@ def characterise(engine, header, kit_cells, table, corner, names):
             raise cells.CellTableError(f"{name} is not in the cell table")
         runs[name] = start(table[name], kit_cells[name])
 
-    # pin capacitance
+    # pin capacitance and leakage
     jobs = [(run, pin, capacitance_job(run.cell, pin, header, corner, capacitance_slew(run.kit_cell)))
             for run in runs.values() for pin in run.cell.inputs]
+    jobs += [(run, None, leakage.leakage_job(run.cell, corner)) for run in runs.values()]
     for (run, pin, job), result in zip(jobs, engine.run([job for *_, job in jobs])):
-        run.transients += 1
+        run.transients += pin is not None
         run.seconds += result.seconds
-        if result.ok:
-            run.capacitance[pin] = result.value
-        else:
+        if not result.ok:
             run.failures.append(result.error)
+        elif pin is None:
+            run.leakage = list(result.value["power_w"])
+        else:
+            run.capacitance[pin] = result.value
 
     # refinement rounds
     for number in range(grid.MAX_REFINEMENTS + 1):
         active = [run for run in runs.values() if not run.done and not run.failures]
         if not active:
             break
-        jobs = [job for run in active for job in round_jobs(run, header, corner, number)]
-        for (run, arc, points, _), result in zip(jobs, engine.run([job for *_, job in jobs])):
-            take(run, arc, points, result)
+        run_jobs(engine, header, corner, [job for run in active for job in round_jobs(run, header, corner, number)])
         for run in active:
             if run.failures:
                 continue

@@ -101,7 +101,7 @@ def measure(name, jobs, out):
     cell, grid = table[name], kit_cells[name]
     arc, largest = cell.arcs[0], grid.index_2[-1]
     points = [arcs.Point(x, y) for x in grid.index_1 for y in grid.index_2]
-    table_job = arcs.arc_job(name, cell, arc, header, points, largest, corners.KIT_REFERENCE)
+    table_job = arcs.arc_job(name, cell, arc, arc.side_states[0], header, points, largest, corners.KIT_REFERENCE)
 
     # engine, one circuit for the table
     start = time.monotonic()
@@ -115,7 +115,7 @@ def measure(name, jobs, out):
     subckt = kit.cell_subckt(name)
     runs = []
     for number, point in enumerate(points):
-        job = arcs.arc_job(name, cell, arc, header, [point], largest, corners.KIT_REFERENCE)
+        job = arcs.arc_job(name, cell, arc, arc.side_states[0], header, [point], largest, corners.KIT_REFERENCE)
         folder = out / "points" / f"{number:02d}_slew{point.slew:g}_load{point.load:g}"
         runs.append((plain_deck(job.deck, subckt), folder, dict(job.options)))
     start = time.monotonic()

@@ -94,6 +94,13 @@ class Header:
     def capacitance(self, farads):
         return farads / self.capacitance_f
 
+    def leakage(self, watts):
+        return watts / self.leakage_power_w
+
+    def energy(self, joules):
+        """Internal power tables are in the load unit times the voltage unit squared."""
+        return joules / (self.capacitance_f * self.voltage_v ** 2)
+
 
 @dataclass(frozen=True)
 class KitCell:

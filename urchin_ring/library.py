@@ -1,6 +1,6 @@
 import json
 
-from . import cell_liberty, cells, characterise, grid, liberty, paths, pending
+from . import cell_liberty, cells, characterise, grid, leakage, liberty, paths, pending, power
 
 NETLISTS = ("plain",)
 PENDING_ROW = "urchin:cells_{netlist}:{cell}"
@@ -19,14 +19,34 @@ def miss_entry(miss):
             "error_s": miss.error_s, "share": miss.share}
 
 
-def cell_entry(run):
+def side_entry(run):
+    """Side states of each arc and, where there are several, how many entries of each table each state gave."""
+    entry = {}
+    for arc in run.cell.arcs:
+        entry[arc.name] = {"states": [dict(state) for state in arc.side_states]}
+        if run.written and len(arc.side_states) > 1:
+            entry[arc.name]["won"] = {name: run.winners(arc, name) for name in cells.TABLES}
+    return entry
+
+
+def power_entry(run, header, vdd):
+    if not run.written:
+        return None
+    return {"leakage_w": [{"when": leakage.when(state), "power_w": watts}
+                          for state, watts in zip(leakage.states(run.cell), run.leakage)],
+            "internal_j": {output: power.tables(run, header, vdd, output) for output in run.cell.outputs}}
+
+
+def cell_entry(run, header, vdd):
     final = run.rounds[-1] if run.rounds else None
     return {"name": run.cell.name, "written": run.written, "left_out": run.done and run.left_out,
-            "failures": run.failures, "transients": run.transients, "seconds": round(run.seconds, 2),
+            "failures": run.failures, "transients": run.transients, "doublings": run.doublings,
+            "seconds": round(run.seconds, 2),
             "index_1": run.index_1, "index_2": run.index_2,
             "kit_index": [list(run.kit_cell.index_1), list(run.kit_cell.index_2)],
             "capacitance_f": run.capacitance,
             "arcs": {arc.name: f"{arc.related_pin}-{arc.pin}" for arc in run.cell.arcs},
+            "side_states": side_entry(run), "power": power_entry(run, header, vdd),
             "rounds": [{"grid": [len(item["index_1"]), len(item["index_2"])], "add_1": item["add_1"], "add_2": item["add_2"]}
                        for item in run.rounds],
             "worst": {arc: {name: miss_entry(miss) for name, miss in tables.items()}
@@ -61,7 +81,7 @@ def build(engine, netlist, corner, record, names=None, folder=None):
     written = [runs[name] for name in names if runs[name].written]
     text = cell_liberty.render(header, written, netlist, corner, f"urchin cells --netlist {netlist} --corner {corner.name}")
     target = cell_liberty.write(text, netlist, corner, folder)
-    entries = [cell_entry(runs[name]) for name in names]
+    entries = [cell_entry(runs[name], header, corner.vdd) for name in names]
     data = {"netlist": netlist, "corner": corner.name, "run": record, "liberty": str(target), "cells": entries,
             "limits": {"refine_share": grid.REFINE_SHARE, "refine_s": grid.REFINE_S, "leave_out_share": grid.LEAVE_OUT_SHARE,
                        "leave_out_s": grid.LEAVE_OUT_S, "max_refinements": grid.MAX_REFINEMENTS}}

@@ -38,11 +38,25 @@ library ("{{ library }}") {
         index_1 ("{{ cell.index_1 | numbers }}");
         index_2 ("{{ cell.index_2 | numbers }}");
     }
+
+    power_lut_template ("{{ cell.power_template }}") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("{{ cell.index_1 | numbers }}");
+        index_2 ("{{ cell.index_2 | numbers }}");
+    }
 {% endfor %}
 {% for cell in cells %}
 
     cell ("{{ cell.name }}") {
         area : {{ cell.area | number }};
+        cell_leakage_power : {{ cell.cell_leakage_power | number }};
+{% for group in cell.leakage_power %}
+        leakage_power () {
+            when : "{{ group.when }}";
+            value : {{ group.value | number }};
+        }
+{% endfor %}
 {% if cell.footprint %}
         cell_footprint : "{{ cell.footprint }}";
 {% endif %}
@@ -71,6 +85,18 @@ library ("{{ library }}") {
             related_ground_pin : "{{ cell.ground }}";
             max_capacitance : {{ cell.index_2[-1] | number }};
             max_transition : {{ cell.index_1[-1] | number }};
+{% for group in pin.internal_power %}
+            internal_power () {
+                related_pin : "{{ group.related_pin }}";
+{% for table in group.tables %}
+                {{ table.name }} ("{{ cell.power_template }}") {
+                    index_1 ("{{ cell.index_1 | numbers }}");
+                    index_2 ("{{ cell.index_2 | numbers }}");
+                    values ({{ table.rows | rows }});
+                }
+{% endfor %}
+            }
+{% endfor %}
 {% for timing in pin.timing %}
             timing () {
                 related_pin : "{{ timing.related_pin }}";
@@ -80,8 +106,7 @@ library ("{{ library }}") {
                 {{ table.name }} ("{{ cell.template }}") {
                     index_1 ("{{ cell.index_1 | numbers }}");
                     index_2 ("{{ cell.index_2 | numbers }}");
-                    values ({% for row in table.rows %}"{{ row | numbers }}"{% if not loop.last %}, \
-                        {% endif %}{% endfor %});
+                    values ({{ table.rows | rows }});
                 }
 {% endfor %}
             }

@@ -1,6 +1,6 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The kit cells inv_2, inv_8, buf_4 and clkbuf_8 are characterised from the kit's SPICE netlists at tt_025C_1v80 into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib`. Liberty for the macro and the other two cells, the Verilog model and SDF are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised from the kit's SPICE netlists at tt_025C_1v80 into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. Liberty for the macro, the extracted cells, the Verilog model and SDF are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -57,7 +57,7 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | Figures | Made by |
 |---|---|
 | `reports/datasheet_*.md`, `models/` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
-| `liberty/urchin_ring_cells__plain__*.lib` and the grids and capacitances of `reports/cells_plain_*.md` | `urchin cells`, libngspice in the project's engine, one circuit an arc |
+| `liberty/urchin_ring_cells__plain__*.lib` and the grids, capacitances, side states, leakage and energies of `reports/cells_plain_*.md` | `urchin cells`, libngspice in the project's engine, one circuit an arc |
 | kit errors in `reports/cells_plain_*.md` | `signoff`'s kit comparison (`build/signoff/cells_plain/models/reference.CORNER.csv`), read by `urchin cells-report` |
 | `reports/budget.md` | the command or CI run named in each section |
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
