@@ -42,6 +42,8 @@ meas tran out_high_input find v({{ pin | lower }}) at={{ point.fall_at }}
 meas tran out_end find v({{ pin | lower }}) at={{ point.end_at }}
 meas tran charge_first integ i(vpwr) from={{ point.start }} to={{ point.fall_at }}
 meas tran charge_second integ i(vpwr) from={{ point.fall_at }} to={{ point.end_at }}
+meas tran tail_first integ i(vpwr) from={{ point.first_tail }} to={{ point.fall_at }}
+meas tran tail_second integ i(vpwr) from={{ point.second_tail }} to={{ point.end_at }}
 {% set index = loop.index0 %}
 {% for name in figures %}
 let {$table}.{{ name }}[{{ index }}] = {{ name }}

@@ -40,7 +40,8 @@ def settled(sense):
 def vectors(sense, **changed):
     figures = {"delay_in_rise": [12e-12, 15e-12], "delay_in_fall": [17e-12, 21e-12],
                "slew_rise": [30e-12, 34e-12], "slew_fall": [20e-12, 26e-12],
-               "charge_first": [-40e-15, -45e-15], "charge_second": [-3e-15, -4e-15]}
+               "charge_first": [-40e-15, -45e-15], "charge_second": [-3e-15, -4e-15],
+               "tail_first": [-1e-18, -2e-18], "tail_second": [-1e-19, 0.0]}
     figures.update({name: [volts, volts] for name, volts in settled(sense).items()})
     figures.update(changed)
     return figures
@@ -90,6 +91,20 @@ def test_output_off_its_rail_later_marks_the_point_unsettled(sense, name):
     assert reduce(sense, **{name: [rail + inward * 0.0101 * VDD, rail]})["settled"] == [0, 1]
     assert reduce(sense, **{name: [rail, VDD - rail]})["settled"] == [1, 0]
     assert reduce(sense, **{name: [math.nan, rail]})["settled"] == [0, 1]
+
+
+@pytest.mark.parametrize("charge, tail", [("charge_first", "tail_first"), ("charge_second", "tail_second")])
+def test_supply_charge_still_flowing_at_the_end_of_a_window_marks_the_point_unsettled(charge, tail):
+    total = vectors("negative_unate")[charge]
+    limit = [arcs.TAIL_SHARE * abs(value) for value in total]
+    assert reduce("negative_unate", **{tail: [-0.999 * limit[0], 0.999 * limit[1]]})["settled"] == [1, 1]
+    assert reduce("negative_unate", **{tail: [-1.001 * limit[0], 0.999 * limit[1]]})["settled"] == [0, 1]
+    assert reduce("negative_unate", **{tail: [0.0, 1.001 * limit[1]]})["settled"] == [1, 0]
+
+    # a window that draws almost nothing is judged against the floor
+    small = {charge: [1e-17, 1e-17], tail: [0.99 * arcs.TAIL_FLOOR_C, 1.01 * arcs.TAIL_FLOOR_C]}
+    assert reduce("negative_unate", **small)["settled"] == [1, 0]
+    assert reduce("negative_unate", **{tail: [math.nan, 0.0]})["settled"] == [0, 1]
 
 
 @pytest.mark.parametrize("name", arcs.MEASURED)
@@ -201,6 +216,12 @@ def test_inv_2_deck(kit):
         times = arcs.timing(header, point, kit_cell.index_2[-1])
         assert first == ("first", arcs.printed(arcs.START_S), arcs.printed(times["fall_at"]))
         assert second == ("second", arcs.printed(times["fall_at"]), arcs.printed(times["end_at"]))
+    tails = re.findall(r"(?m)^meas tran tail_(first|second) integ i\(vpwr\) from=(\S+) to=(\S+)$", deck)
+    assert len(tails) == 2 * len(points)
+    for point, (first, second) in zip(points, zip(tails[::2], tails[1::2])):
+        times = arcs.timing(header, point, kit_cell.index_2[-1])
+        assert first == ("first", arcs.printed(times["fall_at"] - 0.1 * times["width"]), arcs.printed(times["fall_at"]))
+        assert second == ("second", arcs.printed(times["end_at"] - 0.1 * times["width"]), arcs.printed(times["end_at"]))
         assert times["windows"]["rise"] == pytest.approx(times["fall_at"] - arcs.START_S)
         assert times["windows"]["fall"] == pytest.approx(times["end_at"] - times["fall_at"])
 

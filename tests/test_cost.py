@@ -14,6 +14,8 @@ out_high_input      =  -7.230777e-06
 out_end             =  1.800000e+00
 charge_first        =  -5.468306e-15 from=  2.000000e-11 to=  1.768330e-10
 charge_second       =  -1.203470e-14 from=  1.768330e-10 to=  3.353300e-10
+tail_first          =  -1.512000e-20 from=  1.611330e-10 to=  1.768330e-10
+tail_second         =  -2.017000e-20 from=  3.196300e-10 to=  3.353300e-10
 """
 
 

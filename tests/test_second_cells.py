@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from urchin_ring import arcs, cells, characterise, corners, kit, liberty
+from urchin_ring import arcs, cells, characterise, corners, kit, leakage, liberty, power
 
 CELL = "sky130_fd_sc_hd__inv_2"
 SLEW_NS = 0.0531329
@@ -271,3 +271,106 @@ def test_missing_or_garbled_point_fails_the_quasi_static_run():
             quasi_static_points(0, "\n".join(lines))
     with pytest.raises(AssertionError):
         quasi_static_points(1, "\n".join(good))
+
+
+# internal energy of buf_4 by a batch deck
+
+BUFFER = "sky130_fd_sc_hd__buf_4"
+ENERGY_SLEW_NS = 0.01
+ENERGY_LOAD_PF = 0.0005
+# leakage over a window is below 1e-19 J here, far under the tolerance, so the hand deck leaves it in
+ENERGY_TOLERANCE = 0.01
+
+ENERGY_DECK = """\
+* {cell} A to X at tt_025C_1v80, slew {slew} ns, load {load} pF: supply charge of each input edge
+.lib "{library}" tt
+.include "{cells}"
+.temp 25
+.options num_threads=1
+
+vpwr vpwr 0 1.8
+va a 0 pwl(0 0 {rise_at} 0 {rise_end} 1.8 {fall_at} 1.8 {fall_end} 0)
+xdut a 0 0 vpwr vpwr x {cell}
+cload x 0 {load_f}
+
+.tran {step} {stop} 0 {step}
+.meas tran charge_rising_input integ i(vpwr) from={rise_at} to={fall_at}
+.meas tran charge_falling_input integ i(vpwr) from={fall_at} to={stop}
+.end
+"""
+
+
+def energy_deck():
+    root = kit.kit_path()
+    number = lambda value: f"{value:.8g}"
+    ramp = ENERGY_SLEW_NS * 1e-9 / 0.6
+    return ENERGY_DECK.format(cell=BUFFER, slew=ENERGY_SLEW_NS, load=ENERGY_LOAD_PF,
+                              library=root / "libs.tech" / "combined" / "sky130.lib.spice",
+                              cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                              rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + ramp), fall_at=number(FALL_AT_S),
+                              fall_end=number(FALL_AT_S + ramp), load_f=number(ENERGY_LOAD_PF * 1e-12),
+                              step=number(STEP_S), stop=number(STOP_S))
+
+
+def hand_energy(returncode, text):
+    """Energy of the rising and the falling output: supply charge times 1.8 V, less C V^2 where vpwr charges the load."""
+    failed = re.findall(r"(?im)^.*\bfailed!.*$", text)
+    assert returncode == 0 and not failed, "\n".join(failed) or text[-2000:]
+    found = {name: float(value) for name, value in re.findall(rf"(?m)^(charge_\w+)\s*=\s*({NUMBER})\s", text)}
+    assert set(found) == {"charge_rising_input", "charge_falling_input"}, text[-2000:]
+    load_f = ENERGY_LOAD_PF * 1e-12
+    return {"rise_power": -found["charge_rising_input"] * VDD - load_f * VDD ** 2,
+            "fall_power": -found["charge_falling_input"] * VDD}
+
+
+@pytest.fixture(scope="module")
+def engine_energy(simulator):
+    cell = cells.load()[BUFFER]
+    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [BUFFER])
+    run = characterise.start(cell, kit_cells[BUFFER])
+    point = arcs.Point(ENERGY_SLEW_NS, ENERGY_LOAD_PF)
+    run.index_1, run.index_2 = [point.slew], [point.load]
+    arc = cell.arcs[0]
+
+    # the point doubles its hold until the supply charge has settled, as in a round
+    job = characterise.arc_job(run, header, corners.KIT_REFERENCE, f"{BUFFER}/energy", arc, 0, [point], [1])
+    characterise.run_jobs(simulator, header, corners.KIT_REFERENCE, [job])
+    leaks = simulator.run([leakage.leakage_job(cell, corners.KIT_REFERENCE)])[0]
+    assert not run.failures and leaks.ok, (run.failures, leaks.error)
+    run.leakage = leaks.value["power_w"]
+    return {name: rows[0][0] for name, rows in power.tables(run, header, VDD, "X")["A"].items()}
+
+
+@pytest.fixture(scope="module")
+def hand_buffer_energy(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second_energy")
+    (folder / "buf_4_energy.sp").write_text(energy_deck())
+    run = subprocess.run(["ngspice", "-b", "buf_4_energy.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                         capture_output=True, text=True, timeout=300)
+    return hand_energy(run.returncode, run.stdout + run.stderr)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_buffer_energy_agrees_with_the_hand_deck(engine_energy, hand_buffer_energy, name):
+    assert agrees(engine_energy[name], hand_buffer_energy[name], ENERGY_TOLERANCE), (engine_energy, hand_buffer_energy)
+
+
+@pytest.mark.slow
+def test_buffer_energy_without_the_load_or_swapped_is_outside_the_tolerance(engine_energy, hand_buffer_energy):
+    load = ENERGY_LOAD_PF * 1e-12 * VDD ** 2
+    assert not agrees(engine_energy["rise_power"] + load, hand_buffer_energy["rise_power"], ENERGY_TOLERANCE)
+    assert not agrees(engine_energy["rise_power"], hand_buffer_energy["fall_power"], ENERGY_TOLERANCE)
+    assert not agrees(2 * engine_energy["fall_power"], hand_buffer_energy["fall_power"], ENERGY_TOLERANCE)
+
+
+def test_garbled_or_failed_charge_fails_the_hand_energy():
+    good = "charge_rising_input = -2.0e-14 from= 1e-10 to= 1.1e-09\ncharge_falling_input = -3.0e-15 from= 1 to= 2\n"
+    assert hand_energy(0, good) == pytest.approx({"rise_power": 2.0e-14 * 1.8 - 0.5e-15 * 1.8 ** 2,
+                                                  "fall_power": 3.0e-15 * 1.8}, rel=1e-9, abs=0)
+    with pytest.raises(AssertionError, match="failed!"):
+        hand_energy(0, good + " .meas tran charge_falling_input integ i(vpwr) from=1 to=2 failed!\n")
+    with pytest.raises(AssertionError):
+        hand_energy(0, good.replace("-3.0e-15", "nope"))
+    with pytest.raises(AssertionError):
+        hand_energy(1, good)

@@ -21,6 +21,11 @@ FASTEST_EDGE_RAMP_SHARE = 0.01
 SLOWEST_EDGE_S = 100e-12
 SLOWEST_EDGE_SHARE = 8.0
 
+# the supply charge has settled when the last tenth of a window draws at most this share of it, or the floor
+TAIL_SHARE = 0.002
+TAIL_FLOOR_C = 1e-18
+TAIL = 0.1
+
 # a point whose output has not settled is run again with its hold doubled, at most this many times
 MAX_DOUBLINGS = 4
 
@@ -30,7 +35,7 @@ MEASURED = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall")
 
 START_S = 20e-12
 FIGURES = ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall", "out_start", "out_high_input", "out_end",
-           "charge_first", "charge_second")
+           "charge_first", "charge_second", "tail_first", "tail_second")
 
 
 class ArcError(Exception):
@@ -82,7 +87,8 @@ def timing(header, point, largest_load, hold=1):
     fall_at = START_S + ramp + width
     end_at = stop - width / 100
     return {"ramp": ramp, "width": width, "stop": stop, "step": step, "fall_at": fall_at, "end_at": end_at,
-            "windows": {"rise": fall_at - START_S, "fall": end_at - fall_at}}
+            "windows": {"rise": fall_at - START_S, "fall": end_at - fall_at},
+            "tails": {"rise": fall_at - TAIL * width, "fall": end_at - TAIL * width}}
 
 
 def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlist_kind="plain", holds=None):
@@ -106,6 +112,7 @@ def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlis
             "start": printed(START_S), "ramp": printed(times["ramp"]), "width": printed(times["width"]),
             "period": printed(4 * times["stop"]), "stop": printed(times["stop"]), "step": printed(times["step"]),
             "fall_at": printed(times["fall_at"]), "end_at": printed(times["end_at"]),
+            "first_tail": printed(times["tails"]["rise"]), "second_tail": printed(times["tails"]["fall"]),
         })
     in_rise, out_after_rise = header.delay_levels("rise", arc.output_edge("rise"))
     in_fall, out_after_fall = header.delay_levels("fall", arc.output_edge("fall"))
@@ -145,8 +152,11 @@ def reduce_arc(reader, options):
             raise ArcError(f"point {index}: output is {start:.4g} V before the rising input, "
                            f"not within {SETTLED_SHARE:.0%} of {input_low:g} V")
         rails = ((figures["out_high_input"][index], input_high), (figures["out_end"][index], input_low))
+        tails = (("charge_first", "tail_first"), ("charge_second", "tail_second"))
         done = (all(abs(value - rail) <= SETTLED_SHARE * vdd for value, rail in rails)
-                and all(figures[name][index] != NOT_MEASURED for name in MEASURED))
+                and all(figures[name][index] != NOT_MEASURED for name in MEASURED)
+                and all(abs(figures[tail][index]) <= max(TAIL_SHARE * abs(figures[charge][index]), TAIL_FLOOR_C)
+                        for charge, tail in tails))
         settled.append(int(done))
         if not done:
             continue
@@ -164,4 +174,4 @@ def reduce_arc(reader, options):
             "fall_charge": [-value for value in figures[fall_charge]], "settled": settled}
 
 
-reduce_arc.version = 3
+reduce_arc.version = 4
