@@ -88,7 +88,7 @@ The step and window of a point follow from its ramp and from the output edges ex
    * - hold time after each ramp
      - the ramp plus the slowest expected edge
 
-A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point whose output is more than 1% from its rail before the falling input or at the end, or whose delay or transition finds no crossing, has not settled. It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above.
+A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of either input edge's window draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above. The buffers need it for their supply charge, because the first stage keeps charging the large gate of the second for about 300 ps after the output has crossed (buf_4 at 10 ps and 0.5 fF had drawn 10.3 fC of its 12.7 fC 133 ps after the falling input).
 
 All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
 
@@ -117,12 +117,12 @@ The written file
 
 The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, leakage_power for every input state with its ``when``, cell_leakage_power, and cell_rise, cell_fall, rise_transition, fall_transition and internal power for every arc on its refined grid. Timing tables use one ``lu_table_template`` a cell and power tables one ``power_lut_template``, both with the cell's grid. ``max_capacitance`` on the output is the largest load of the grid, and ``max_transition`` on every pin is its largest slew, so no timing is read beyond the tables.
 
-``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
+``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. It counts, for each arc with several side states, how many entries of each table each state gave, and it lists the leakage of every state and the energy of every related pin at the grid's first point beside the figures that ``signoff`` printed for them. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
 
 Sign-off and second simulations
 -------------------------------
 
-``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py``.
+``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In the second simulation of buf_4, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ), and the nand2_1 leakage agreed to about 1e-8. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current and one current triangle in each window.
 
 .. list-table::
    :header-rows: 1
@@ -136,5 +136,11 @@ Sign-off and second simulations
    * - input capacitance, mean of rise and fall
      - the charge of a quasi-static AC sweep of the input from 0 V to 1.8 V in 0.01 V steps at 1 MHz, integrated over the swing
      - 0.1%
+   * - rise_power and fall_power of buf_4 at 0.01 ns and 0.5 fF
+     - a hand-written batch deck with the whole tt section whose windows are 1.1 ns long
+     - 1%
+   * - leakage of nand2_1 with A and B high
+     - a hand-written batch deck with the whole tt section, one ``op`` at gmin 1e-18 S
+     - 1%
 
 The planted fault ``tests/faults/buf_4_rise_fall.patch`` swaps the rise and fall tables of buf_4 in a copy of the writer, and its ``[[fault]]`` entry rewrites the Liberty of the copy from the cache. ``signoff`` must fail its ``arcs`` check. In the CI run at commit 231263e it failed ``arcs:sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall``, where the swapped table gave 129.9 ps at a slew of 202.4 ps and a load of 5.196 fF and ngspice gave 191.2 ps (-32.1%), so no stand-in check is needed.

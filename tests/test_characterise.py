@@ -209,8 +209,10 @@ def test_a_point_that_never_settles_fails_its_cell_after_the_last_doubling(kit):
     found = run(kit, engine)[INV_2]
 
     assert not found.written and len(found.failures) == 1
-    assert f"with its hold {2 ** arcs.MAX_DOUBLINGS} times the first" in found.failures[0]
-    assert len(engine.calls) == 1 + arcs.MAX_DOUBLINGS + 1
+    assert "with its hold 16 times the first" in found.failures[0]
+
+    # the round, then four doublings
+    assert len(engine.calls) == 1 + 1 + 4
     assert not found.rounds
 
 
