@@ -96,13 +96,13 @@ def test_output_off_its_rail_later_marks_the_point_unsettled(sense, name):
 @pytest.mark.parametrize("charge, tail", [("charge_first", "tail_first"), ("charge_second", "tail_second")])
 def test_supply_charge_still_flowing_at_the_end_of_a_window_marks_the_point_unsettled(charge, tail):
     total = vectors("negative_unate")[charge]
-    limit = [arcs.TAIL_SHARE * abs(value) for value in total]
+    limit = [0.002 * abs(value) for value in total]
     assert reduce("negative_unate", **{tail: [-0.999 * limit[0], 0.999 * limit[1]]})["settled"] == [1, 1]
     assert reduce("negative_unate", **{tail: [-1.001 * limit[0], 0.999 * limit[1]]})["settled"] == [0, 1]
     assert reduce("negative_unate", **{tail: [0.0, 1.001 * limit[1]]})["settled"] == [1, 0]
 
     # a window that draws almost nothing is judged against the floor
-    small = {charge: [1e-17, 1e-17], tail: [0.99 * arcs.TAIL_FLOOR_C, 1.01 * arcs.TAIL_FLOOR_C]}
+    small = {charge: [1e-17, 1e-17], tail: [0.99e-18, 1.01e-18]}
     assert reduce("negative_unate", **small)["settled"] == [1, 0]
     assert reduce("negative_unate", **{tail: [math.nan, 0.0]})["settled"] == [0, 1]
 

@@ -191,11 +191,21 @@ def test_internal_power_of_each_arc_in_pj(written):
     assert 'power_lut_template ("urchin_power_inv_2")' in text
 
 
-def test_mux2_1_select_is_two_groups_and_tables_take_the_slower_state():
+def mux_text():
+    """mux2_1 whose second side state is 25% slower than its first."""
     header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [MUX2_1])
-    mux = cells.load()[MUX2_1]
-    run = filled(MUX2_1, kit_cells[MUX2_1], mux, state_share=0.25)
-    library = parse_liberty(cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells"))
+    run = filled(MUX2_1, kit_cells[MUX2_1], cells.load()[MUX2_1], state_share=0.25)
+    return cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
+
+
+def mux_tables(text):
+    output = pin_group(cell_group(parse_liberty(text), MUX2_1), "X")
+    return [{table: timing.get_group(table).get_array("values").tolist() for table in cells.TABLES}
+            for timing in output.get_groups("timing")]
+
+
+def test_mux2_1_select_is_two_groups_and_tables_take_the_slower_state():
+    library = parse_liberty(mux_text())
     output = pin_group(cell_group(library, MUX2_1), "X")
 
     groups = [(plain(timing["related_pin"]), plain(timing["timing_sense"])) for timing in output.get_groups("timing")]
@@ -259,3 +269,23 @@ def test_buf_4_rise_fall_patch_swaps_buf_4_only(tmp_path):
     assert patched[BUF_4]["cell_rise"] == clean[BUF_4]["cell_fall"]
     assert patched[BUF_4]["cell_rise"] != clean[BUF_4]["cell_rise"]
     assert patched[INV_2] == clean[INV_2]
+
+
+def test_mux2_1_first_side_state_patch_writes_the_faster_state(tmp_path):
+    patch = TESTS / "faults" / "mux2_1_first_side_state.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    package = Path(cell_liberty.__file__).resolve().parent
+    shutil.copytree(package, tmp_path / "urchin_ring", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(package.parent / "cells", tmp_path / "cells")
+    subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True, text=True)
+
+    environment = {**os.environ, "PYTHONPATH": os.pathsep.join([str(tmp_path), str(TESTS)])}
+    script = "import test_cell_liberty; print(test_cell_liberty.mux_text())"
+    done = subprocess.run([sys.executable, "-P", "-c", script], env=environment, check=True, capture_output=True, text=True)
+
+    # A0 and A1 lose their 25% slower state, the select groups have only one
+    clean, patched = mux_tables(mux_text()), mux_tables(done.stdout)
+    for group in (0, 1):
+        assert patched[group]["cell_rise"][1][2] == pytest.approx(clean[group]["cell_rise"][1][2] / 1.25, rel=1e-6)
+    assert patched[2:] == clean[2:]
