@@ -119,7 +119,7 @@ def energy_rows(first):
 
 def summary():
     shares = {"cell_rise": -0.0181, "cell_fall": 0.0248, "rise_transition": 0.0234, "fall_transition": -0.0244}
-    cell = {"name": CELL, "written": True, "left_out": False, "failures": [], "transients": 438, "seconds": 95.78,
+    cell = {"name": CELL, "written": True, "left_out": False, "failures": [], "transients": 438, "doublings": 3, "seconds": 95.78,
             "index_1": [0.01, 0.1, 1.5], "index_2": [0.0005, 0.01, 0.05, 0.33],
             "kit_index": [[0.01, 1.5], [0.0005, 0.33]], "arcs": {"A_Y_negative_unate": "A-Y"}, "capacitance_f": {"A": {"rise": 4.11e-15, "fall": 4.10e-15}},
             "rounds": [{"grid": [2, 2], "add_1": [0.1], "add_2": [0.01, 0.05]}, {"grid": [3, 4], "add_1": [], "add_2": []}],
@@ -155,6 +155,10 @@ def test_markdown_row():
     assert fields[8] == "46.50 ps, 50.00 ps"
     fall = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | A-Y | cell_fall |"))
     assert "| +2.48% (" in fall
+
+    # rounds, transients and doubled holds of the grid table
+    grid = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | 2 by 2 |"))
+    assert [field.strip() for field in grid.strip("|").split("|")][3:6] == ["2", "438", "3"]
 
 
 def test_markdown_without_table():

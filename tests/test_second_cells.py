@@ -12,15 +12,13 @@ LOAD_PF = 0.00435958
 TOLERANCE = 0.01
 MEASURES = ("fall_delay", "rise_transition")
 
-# the kit's slews are 20%-80% times of a linear ramp, so the whole ramp is the index over 0.6
-RAMP_S = SLEW_NS * 1e-9 / 0.6
 RISE_AT_S = 100e-12
 FALL_AT_S = 1.1e-9
 STOP_S = 2.2e-9
 STEP_S = 0.05e-12
 
 DECK = """\
-* {cell} A to Y at tt_025C_1v80, slew {slew} ns, load {load} pF: second simulation of one kit grid point
+* {cell} A to {output} at tt_025C_1v80, slew {slew} ns, load {load} pF: second simulation of one kit grid point
 .lib "{library}" tt
 .include "{cells}"
 .temp 25
@@ -28,25 +26,31 @@ DECK = """\
 
 vpwr vpwr 0 1.8
 va a 0 pwl(0 0 {rise_at} 0 {rise_end} 1.8 {fall_at} 1.8 {fall_end} 0)
-xdut a 0 0 vpwr vpwr y {cell}
-cload y 0 {load_f}
+xdut a 0 0 vpwr vpwr {output} {cell}
+cload {output} 0 {load_f}
 
 .tran {step} {stop} 0 {step}
-.meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-.meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+{measures}
 .end
 """
 
+DELAY_MEASURES = """\
+.meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1"""
 
-def hand_deck():
+
+def hand_deck(cell=CELL, output="y", slew_ns=SLEW_NS, load_pf=LOAD_PF, measures=DELAY_MEASURES):
     root = kit.kit_path()
     number = lambda value: f"{value:.8g}"
-    return DECK.format(cell=CELL, slew=SLEW_NS, load=LOAD_PF,
+
+    # the kit's slews are 20%-80% times of a linear ramp, so the whole ramp is the index over 0.6
+    ramp = slew_ns * 1e-9 / 0.6
+    return DECK.format(cell=cell, output=output, slew=slew_ns, load=load_pf, measures=measures,
                        library=root / "libs.tech" / "combined" / "sky130.lib.spice",
                        cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
-                       rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + RAMP_S),
-                       fall_at=number(FALL_AT_S), fall_end=number(FALL_AT_S + RAMP_S),
-                       load_f=number(LOAD_PF * 1e-12), step=number(STEP_S), stop=number(STOP_S))
+                       rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + ramp),
+                       fall_at=number(FALL_AT_S), fall_end=number(FALL_AT_S + ramp),
+                       load_f=number(load_pf * 1e-12), step=number(STEP_S), stop=number(STOP_S))
 
 
 def hand_measures(returncode, text):
@@ -281,35 +285,13 @@ ENERGY_LOAD_PF = 0.0005
 # leakage over a window is below 1e-19 J here, far under the tolerance, so the hand deck leaves it in
 ENERGY_TOLERANCE = 0.01
 
-ENERGY_DECK = """\
-* {cell} A to X at tt_025C_1v80, slew {slew} ns, load {load} pF: supply charge of each input edge
-.lib "{library}" tt
-.include "{cells}"
-.temp 25
-.options num_threads=1
-
-vpwr vpwr 0 1.8
-va a 0 pwl(0 0 {rise_at} 0 {rise_end} 1.8 {fall_at} 1.8 {fall_end} 0)
-xdut a 0 0 vpwr vpwr x {cell}
-cload x 0 {load_f}
-
-.tran {step} {stop} 0 {step}
-.meas tran charge_rising_input integ i(vpwr) from={rise_at} to={fall_at}
-.meas tran charge_falling_input integ i(vpwr) from={fall_at} to={stop}
-.end
-"""
+ENERGY_MEASURES = f"""\
+.meas tran charge_rising_input integ i(vpwr) from={RISE_AT_S:.8g} to={FALL_AT_S:.8g}
+.meas tran charge_falling_input integ i(vpwr) from={FALL_AT_S:.8g} to={STOP_S:.8g}"""
 
 
 def energy_deck():
-    root = kit.kit_path()
-    number = lambda value: f"{value:.8g}"
-    ramp = ENERGY_SLEW_NS * 1e-9 / 0.6
-    return ENERGY_DECK.format(cell=BUFFER, slew=ENERGY_SLEW_NS, load=ENERGY_LOAD_PF,
-                              library=root / "libs.tech" / "combined" / "sky130.lib.spice",
-                              cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
-                              rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + ramp), fall_at=number(FALL_AT_S),
-                              fall_end=number(FALL_AT_S + ramp), load_f=number(ENERGY_LOAD_PF * 1e-12),
-                              step=number(STEP_S), stop=number(STOP_S))
+    return hand_deck(BUFFER, "x", ENERGY_SLEW_NS, ENERGY_LOAD_PF, ENERGY_MEASURES)
 
 
 def hand_energy(returncode, text):

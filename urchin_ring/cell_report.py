@@ -273,8 +273,9 @@ def markdown(summary, reference, configuration):
              f"`{Path(summary['liberty']).name}` holds {len(written)} cells. "
              + (f"Left out: {', '.join(entry['name'] for entry in left)}." if left else "No cell is left out."), "",
              "## Grids and pin capacitance", "",
-             "| Cell | Kit grid | Written grid | Rounds | Transients | Core-seconds | Rise capacitance | Fall capacitance |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Cell | Kit grid | Written grid | Rounds | Transients | Holds doubled | Core-seconds | Rise capacitance "
+             "| Fall capacitance |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for entry in summary["cells"]:
         kit_1, kit_2 = entry["kit_index"]
         capacitance = entry["capacitance_f"]
@@ -282,7 +283,8 @@ def markdown(summary, reference, configuration):
         rise = ", ".join(f"{pin} {capacitance[pin]['rise'] * 1e15:.3f} fF" for pin in pins)
         fall = ", ".join(f"{pin} {capacitance[pin]['fall'] * 1e15:.3f} fF" for pin in pins)
         lines.append(f"| {entry['name']} | {len(kit_1)} by {len(kit_2)} | {len(entry['index_1'])} by {len(entry['index_2'])} | "
-                     f"{len(entry['rounds'])} | {entry['transients']} | {entry['seconds']:.1f} | {rise} | {fall} |")
+                     f"{len(entry['rounds'])} | {entry['transients']} | {entry['doublings']} | {entry['seconds']:.1f} | "
+                     f"{rise} | {fall} |")
     transients = sum(entry["transients"] for entry in summary["cells"])
     seconds = sum(entry["seconds"] for entry in summary["cells"])
     lines += ["", f"In all {transients} transients in {seconds:.1f} core-seconds, each transient one point with both input edges.",

@@ -136,10 +136,10 @@ def round_jobs(run, header, corner, number):
     jobs = []
     for arc in run.cell.arcs:
         for state_number in range(len(arc.side_states)):
-            todo = [arcs.Point(x, y) for x, y in points if (arc.name, state_number, x, y) not in run.values]
-            if todo:
+            left = [arcs.Point(x, y) for x, y in points if (arc.name, state_number, x, y) not in run.values]
+            if left:
                 name = f"{run.cell.name}/{corner.name}/{arc.name}/state{state_number}/round{number}"
-                jobs.append(arc_job(run, header, corner, name, arc, state_number, todo, [1] * len(todo)))
+                jobs.append(arc_job(run, header, corner, name, arc, state_number, left, [1] * len(left)))
     return jobs
 
 
