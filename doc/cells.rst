@@ -143,4 +143,4 @@ Sign-off and second simulations
      - a hand-written batch deck with the whole tt section, one ``op`` at gmin 1e-18 S
      - 1%
 
-The planted fault ``tests/faults/buf_4_rise_fall.patch`` swaps the rise and fall tables of buf_4 in a copy of the writer, and its ``[[fault]]`` entry rewrites the Liberty of the copy from the cache. ``signoff`` must fail its ``arcs`` check. In the CI run at commit 231263e it failed ``arcs:sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall``, where the swapped table gave 129.9 ps at a slew of 202.4 ps and a load of 5.196 fF and ngspice gave 191.2 ps (-32.1%), so no stand-in check is needed.
+The planted fault ``tests/faults/buf_4_rise_fall.patch`` swaps the rise and fall tables of buf_4 in a copy of the writer, and its ``[[fault]]`` entry rewrites the Liberty of the copy from the cache. ``signoff`` must fail its ``arcs`` check. In the CI run at commit 231263e it failed ``arcs:sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall``, where the swapped table gave 129.9 ps at a slew of 202.4 ps and a load of 5.196 fF and ngspice gave 191.2 ps (-32.1%), so no stand-in check is needed. The planted fault ``tests/faults/mux2_1_first_side_state.patch`` makes the writer take the first side state of every arc instead of the slowest. In ``signoff run signoff/cells_plain.toml`` at commit 5f0015a it failed ``arcs:sky130_fd_sc_hd__mux2_1/tt_025C_1v80/delay/A0-X/fall/between``, where the table gave 173.6 ps and ngspice 203.4 ps (-14.6%) in the slowest state, A0=1 A1=1 S=0.

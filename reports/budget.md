@@ -52,17 +52,19 @@ One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through t
 | 49 batch decks, whole tt section, two at a time | 221.7 s (442.0 deck-seconds) | 9.0 s a deck |
 | ratio | 20.4 | |
 
-`taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 43299f3 took 406 s. Its transients and simulation times are those of `reports/cells_plain_tt_025C_1v80.md`.
+`taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 4f372f0 took 735 s for the six cells, while tests ran on four other cores. Its transients and simulation times are those of `reports/cells_plain_tt_025C_1v80.md`. A transient is one point of one side state with both input edges, and its reruns with a doubled hold are counted again.
 
-| Cell | Written grid | Transients | Core-seconds |
-|---|---|---|---|
-| inv_2 | 11 by 14 | 438 | 80.5 |
-| inv_8 | 11 by 16 | 502 | 303.9 |
-| buf_4 | 10 by 7 | 194 | 81.3 |
-| clkbuf_8 | 10 by 7 | 194 | 148.8 |
-| all four | | 1328 | 614.4 |
+| Cell | Written grid | Transients | Holds doubled | Core-seconds |
+|---|---|---|---|---|
+| nand2_1 | 12 by 13 | 888 | 0 | 138.3 |
+| inv_2 | 11 by 14 | 438 | 0 | 66.2 |
+| inv_8 | 11 by 16 | 502 | 0 | 265.7 |
+| buf_4 | 10 by 7 | 216 | 22 | 83.3 |
+| clkbuf_8 | 10 by 7 | 211 | 17 | 181.0 |
+| mux2_1 | 9 by 7 | 1288 | 247 | 666.5 |
+| all six | | 3543 | 286 | 1400.9 |
 
-Each round waits for its slowest circuit (inv_8 and clkbuf_8 in the first round, inv_8 alone in the last two), which is why 614.4 core-seconds took 406 s on two cores. `signoff run signoff/cells_plain.toml` on the Liberty of that run took 36 s under `taskset -c 0,1`, of which 29 s were the fault copy `buf_4_rise_fall`.
+mux2_1 costs most, because its six circuits a round (A0 and A1 in two side states each, and the two select groups) each hold twelve devices. Each batch starts its circuits longest first, by steps at the maximum step times devices, so the two workers end a round close together. An earlier run of the same six cells before commit 4f372f0 (`--jobs 6`), whose windows did not yet require the supply charge to settle, refined mux2_1 to 15 by 11 in 1552 core-seconds. Why the shorter windows needed more refinement was not examined.
 
 ## CI
 
