@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,6 +16,26 @@ def rc_deck(temp=27, vdd=1.8, resistance="1k", includes=()):
 def rc_job(name, reduction="conftest:final_voltage", temp=27.0, vdd=1.8, **values):
     return engine.Job(name, rc_deck(temp=values.pop("deck_temp", temp), vdd=values.pop("deck_vdd", vdd), **values),
                       reduction, temp, vdd)
+
+
+class Reader:
+    """Vectors of a made-up run, as the engine hands them to a reduction."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def get(self, name):
+        if name not in self.vectors:
+            raise engine.VectorError(f"no vector {name}")
+        return self.vectors[name]
+
+
+def batch(folder, name, deck):
+    """Return code and output of a hand-written deck run by ngspice -b in its own folder."""
+    (folder / name).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                         capture_output=True, text=True, timeout=300)
+    return run.returncode, run.stdout + run.stderr
 
 
 # reductions, imported by name in the workers

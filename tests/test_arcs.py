@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import Reader
 
 from urchin_ring import arcs, cells, corners, liberty
 from urchin_ring.arcs import ArcError, Point
@@ -13,16 +14,6 @@ CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 INV_2 = "sky130_fd_sc_hd__inv_2"
 VDD = 1.8
 STEP = 1e-12
-
-
-class Reader:
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def get(self, name):
-        if name not in self.vectors:
-            raise VectorError(f"no vector {name}")
-        return self.vectors[name]
 
 
 @pytest.fixture(scope="module")

@@ -3,6 +3,7 @@ import math
 import re
 
 import pytest
+from conftest import Reader
 
 from urchin_ring import arcs, cells, characterise, corners, grid, liberty
 from urchin_ring.engine import Result
@@ -303,14 +304,6 @@ def test_a_failed_side_state_fails_the_cell_and_is_never_filled(kit):
 
 
 # pin capacitance
-
-class Reader:
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def get(self, name):
-        return self.vectors[name]
-
 
 def test_rising_charge_is_negative_source_current():
     value = characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15], "charge_fall": [7.2e-15]}), {"vdd": 1.8})

@@ -1,14 +1,12 @@
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import types
 
 import pytest
+from conftest import Reader, batch
 
 from urchin_ring import cells, corners, decks, kit, leakage
-from urchin_ring.engine import VectorError
 from urchin_ring.leakage import LeakageError
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
@@ -88,16 +86,6 @@ def test_level_that_is_not_0_or_1_fails():
 
 
 # reduction
-
-class Reader:
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def get(self, name):
-        if name not in self.vectors:
-            raise VectorError(f"no vector {name}")
-        return self.vectors[name]
-
 
 OPTIONS = {"vdd": VDD, "states": 4, "outputs": (("Y", (1, 1, 1, 0)),)}
 POWER = [5.9e-14, 2.2e-13, 2.1e-13, 5.4e-12]
@@ -271,11 +259,7 @@ def engine_run(simulator, table):
 
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second_leakage")
-    (folder / "nand2_1_leakage.sp").write_text(hand_deck())
-    run = subprocess.run(["ngspice", "-b", "nand2_1_leakage.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=300)
-    return hand_values(run.returncode, run.stdout + run.stderr)
+    return hand_values(*batch(tmp_path_factory.mktemp("second_leakage"), "nand2_1_leakage.sp", hand_deck()))
 
 
 @pytest.mark.slow

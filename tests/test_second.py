@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import Reader
 
 from urchin_ring import corners, datasheet, fit, kit, vco
 
@@ -86,14 +87,6 @@ def test_currents_and_power_have_the_delivered_sense(settled, second):
     figures = settled.figures(NOMINAL.vdd)
     assert second["supply"] < 0 < second["power"] and second["bias"] > 0
     assert figures["supply_current_a"] == pytest.approx(-second["supply"], rel=SUPPLY_TOLERANCE)
-
-
-class Reader:
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def get(self, name):
-        return self.vectors[name]
 
 
 def test_figures_are_amperes_and_watts_at_the_supply_given():

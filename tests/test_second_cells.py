@@ -1,8 +1,7 @@
-import os
 import re
-import subprocess
 
 import pytest
+from conftest import batch
 
 from urchin_ring import arcs, cells, characterise, corners, kit, leakage, liberty, power
 
@@ -80,11 +79,7 @@ def engine_point(simulator):
 
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second_cells")
-    (folder / "inv_2.sp").write_text(hand_deck())
-    run = subprocess.run(["ngspice", "-b", "inv_2.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=300)
-    return hand_measures(run.returncode, run.stdout + run.stderr)
+    return hand_measures(*batch(tmp_path_factory.mktemp("second_cells"), "inv_2.sp", hand_deck()))
 
 
 @pytest.mark.slow
@@ -216,10 +211,7 @@ def engine_capacitance(simulator):
 @pytest.fixture(scope="module")
 def quasi_static(tmp_path_factory):
     folder = tmp_path_factory.mktemp("second_capacitance")
-    (folder / "inv_2_capacitance.sp").write_text(quasi_static_deck())
-    run = subprocess.run(["ngspice", "-b", "inv_2_capacitance.sp"], cwd=folder,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True, timeout=300)
-    return swing_capacitance(quasi_static_points(run.returncode, run.stdout + run.stderr))
+    return swing_capacitance(quasi_static_points(*batch(folder, "inv_2_capacitance.sp", quasi_static_deck())))
 
 
 @pytest.mark.slow
@@ -325,11 +317,7 @@ def engine_energy(simulator):
 
 @pytest.fixture(scope="module")
 def hand_buffer_energy(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second_energy")
-    (folder / "buf_4_energy.sp").write_text(energy_deck())
-    run = subprocess.run(["ngspice", "-b", "buf_4_energy.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=300)
-    return hand_energy(run.returncode, run.stdout + run.stderr)
+    return hand_energy(*batch(tmp_path_factory.mktemp("second_energy"), "buf_4_energy.sp", energy_deck()))
 
 
 @pytest.mark.slow

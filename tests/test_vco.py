@@ -4,6 +4,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from conftest import Reader
 
 from urchin_ring import corners, decks, measure, vco
 from urchin_ring.engine import Job, Result
@@ -170,14 +171,6 @@ def test_step_is_halved_at_most_four_times(needed):
     assert point.ok is (needed == 4)
     if needed == 5:
         assert "scatter" in point.error
-
-
-class Reader:
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def get(self, name):
-        return self.vectors[name]
 
 
 def stepped_currents():
