@@ -287,7 +287,8 @@ def markdown(summary, reference, configuration):
                      f"{rise} | {fall} |")
     transients = sum(entry["transients"] for entry in summary["cells"])
     seconds = sum(entry["seconds"] for entry in summary["cells"])
-    lines += ["", f"In all {transients} transients in {seconds:.1f} core-seconds, each transient one point with both input edges.",
+    lines += ["", f"In all {transients} transients in {seconds:.1f} core-seconds. A transient is one point of one side state "
+              "with both input edges, and a point run again with its hold doubled counts again.",
               "", "## Tables", "",
               f"The midpoint error is that of the written table's bilinear interpolation against ngspice at the axis midpoints "
               f"of the last round, the one furthest past {100 * limits['leave_out_share']:g}% and "

@@ -52,7 +52,7 @@ One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through t
 | 49 batch decks, whole tt section, two at a time | 221.7 s (442.0 deck-seconds) | 9.0 s a deck |
 | ratio | 20.4 | |
 
-`taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 4f372f0 took 735 s for the six cells, while tests ran on four other cores. Its transients and simulation times are those of `reports/cells_plain_tt_025C_1v80.md`. A transient is one point of one side state with both input edges, and its reruns with a doubled hold are counted again.
+`taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 4f372f0 took 735 s for the six cells, while tests ran on four other cores. A transient is one point of one side state with both input edges, and its reruns with a doubled hold are counted again.
 
 | Cell | Written grid | Transients | Holds doubled | Core-seconds |
 |---|---|---|---|---|
@@ -68,18 +68,18 @@ mux2_1 costs most, because its six circuits a round (A0 and A1 in two side state
 
 ## CI
 
-A fresh clone of commit 231263e with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
+A fresh clone of commit 7f800c3 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (612 tests) | 280 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 648 s |
-| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, four cells, 1328 transients in 574.1 core-seconds | 393 s |
-| `signoff run signoff/cells_plain.toml`, whole | 27 s |
-| of which the fault copy `buf_4_rise_fall` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 20 s |
-| `signoff run signoff/vco.toml`, whole | 61 s |
-| of which the three spec rows | 31 s |
-| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 29 s |
-| total | 1413 s |
+| `make test`, with the virtual environment made from nothing (729 tests) | 254 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 654 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells, 3543 transients in 1279.0 core-seconds | 675 s |
+| `signoff run signoff/cells_plain.toml`, whole | 39 s |
+| of which the fault copies `buf_4_rise_fall` and `mux2_1_first_side_state` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 31 s |
+| `signoff run signoff/vco.toml`, whole | 50 s |
+| of which the three spec rows | 26 s |
+| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 24 s |
+| total | 1675 s |
 
-The cell Liberty that CI built equals the committed one, and the buf_4 fault was caught by `arcs:sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall` (the swapped table gave 129.9 ps where ngspice gave 191.2 ps). In the CI run at b3d876d, before the cells, `make test` took 149 s and the whole run 915 s. CI must end within 60 minutes on two cores, so about 36 minutes are left for the parts still pending.
+The cell Liberty that CI built equals the committed one, and both faults were caught by `arcs` items: `buf_4_rise_fall` by `sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall` and `mux2_1_first_side_state` by `sky130_fd_sc_hd__mux2_1/tt_025C_1v80/delay/A0-X/fall/between`. `reports/cells_plain_tt_025C_1v80.md` comes from this run, whose record says "with uncommitted changes" because `make datasheet` rewrites `reports/datasheet_tt_027C_1v80.md` in the clone (only its run line and the sentence on the model file differ). CI must end within 60 minutes on two cores, so about 32 minutes are left for the parts still pending.
