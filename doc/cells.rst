@@ -88,7 +88,7 @@ The step and window of a point follow from its ramp and from the output edges ex
    * - hold time after each ramp
      - the ramp plus the slowest expected edge
 
-A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of either input edge's window draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above. The buffers need it for their supply charge, because the first stage keeps charging the large gate of the second for about 300 ps after the output has crossed (buf_4 at 10 ps and 0.5 fF had drawn 10.3 fC of its 12.7 fC 133 ps after the falling input).
+A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of either input edge's window draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above. The buffers need it for their supply charge, because the first stage keeps charging the large gate of the second for about 300 ps after the output has crossed (a batch run of the buf_4 energy deck of ``tests/test_second_cells.py``, with the charge also measured over the first 133 ps after the falling input, gave 10.3 fC of the 12.7 fC that the whole window drew).
 
 All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
 
@@ -108,7 +108,7 @@ The written file
 Leakage and internal power
 --------------------------
 
-Leakage is the VPWR current at DC times VPWR, from one ``op`` of every input state in one circuit, with ``.options gmin=1e-18``. The default gmin of 1e-12 S across each junction adds about 1.8 pA a junction, which is more than a stacked-off state leaks: nand2_1 with both inputs low reads 3.4e-3 nW at the default and 5.9e-5 nW at 1e-18 S. A state fails when its power is not above zero or an output is more than 1% of VPWR from the rail that the function gives. ``cell_leakage_power`` is the mean of all states.
+Leakage is the VPWR current at DC times VPWR, from one ``op`` of every input state in one circuit, with ``.options gmin=1e-18``. The default gmin of 1e-12 S across each junction adds about 1.8 pA a junction, which is more than a stacked-off state leaks. In the CI run at commit 7f800c3, nand2_1 with both inputs low leaked 0.0587 pW at 1e-18 S, and ``signoff``'s own runs of that state gave 3.359 pW at its default gmin and 0.062 pW at 1e-15 S (``reports/cells_plain_tt_025C_1v80.md``). A state fails when its power is not above zero or an output is more than 1% of VPWR from the rail that the function gives. ``cell_leakage_power`` is the mean of all states.
 
 Internal power is taken from the same transients as the timing, as defined in ``doc/method.rst``. Its window for an input edge runs from the start of that edge to the start of the next, and leakage is that of the input state after the edge. Every related pin has one ``internal_power`` group on its output, without ``when``, whose ``rise_power`` and ``fall_power`` are for the output edges and hold, entry by entry, the largest value over the pin's arcs and side states. Input pins have no ``internal_power`` group.
 
@@ -122,7 +122,7 @@ The Liberty copies the kit's header values and names the library by netlist kind
 Sign-off and second simulations
 -------------------------------
 
-``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In the second simulation of buf_4, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ), and the nand2_1 leakage agreed to about 1e-8. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current and one current triangle in each window.
+``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In a run of the buf_4 fixtures of ``tests/test_second_cells.py`` at commit 4f372f0, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ). ``pytest -s tests/test_leakage.py`` prints the nand2_1 leakage of both, which agreed to about 1e-8 of the value. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current and one current triangle in each window.
 
 .. list-table::
    :header-rows: 1
