@@ -65,7 +65,7 @@ Each side state runs as its own circuit. Where an arc has more than one, every e
 Kit header
 ----------
 
-``urchin_ring/liberty.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole 13 MB file. The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
+``urchin_ring/liberty/reader.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole 13 MB file. The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
 
 Stimulus and measurement
 ------------------------
@@ -90,7 +90,7 @@ The step and window of a point follow from its ramp and from the output edges ex
 
 A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of either input edge's window draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above. The buffers need it for their supply charge, because the first stage keeps charging the large gate of the second for about 300 ps after the output has crossed (a batch run of the buf_4 energy deck of ``tests/test_second_cells.py``, with the charge also measured over the first 133 ps after the falling input, gave 10.3 fC of the 12.7 fC that the whole window drew).
 
-All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
+All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cells.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
 
 Pin capacitance
 ---------------

@@ -39,7 +39,7 @@ Findings of the architecture review
      - The spread of single periods is set by time-step quantisation, so the 0.4 V and 0.5 V points never reach a 0.1% spread, and a step fine enough everywhere costs 31 to 59 core-minutes.
      - high
      - Settling is judged by the drift of the mean of the last four periods against the four before, at 0.5%. Scatter without drift halves the step. The step is set per VCTRL band from a predicted period.
-     - The settling rule in ``urchin_ring/measure.py`` with ``tests/test_measure.py``, the band proof at the coarsest step on the fastest and the slowest point of each band, and the limits of four halvings and doublings with ``tests/test_vco.py``, and the nominal sweep at tt 27 C 1.8 V.
+     - The settling rule in ``urchin_ring/simulation/measurements.py`` with ``tests/test_measure.py``, the band proof at the coarsest step on the fastest and the slowest point of each band, and the limits of four halvings and doublings with ``tests/test_vco.py``, and the nominal sweep at tt 27 C 1.8 V.
    * - R6
      - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
      - medium

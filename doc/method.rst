@@ -77,7 +77,7 @@ The sizes were chosen toward the reference README's figures at the datasheet loa
 Simulation
 ----------
 
-Every datasheet figure comes from ngspice 45 through libngspice, driven over ctypes by ``urchin_ring/engine.py``. One worker process holds one libngspice instance and runs one circuit at a time in its own run folder, with one ngspice thread. Decks are jinja2 templates in ``decks/`` rendered under StrictUndefined. A deck loads only the continuous part of its process section of ``libs.tech/combined/sky130.lib.spice`` (the section's ``.param`` lines and its ``continuous/`` includes). The legacy discrete includes of the section hold RF, vpp, SONOS and SRAM devices that nothing here uses. With them an inv_2 circuit took 8.98 s to 12.87 s to load and run, against 0.38 s to 0.59 s without, and both gave the same delays (``reports/budget.md``, which names the command).
+Every datasheet figure comes from ngspice 45 through libngspice, driven over ctypes by ``urchin_ring/simulation/engine.py``. One worker process holds one libngspice instance and runs one circuit at a time in its own run folder, with one ngspice thread. Decks are jinja2 templates in ``decks/`` rendered under StrictUndefined. A deck loads only the continuous part of its process section of ``libs.tech/combined/sky130.lib.spice`` (the section's ``.param`` lines and its ``continuous/`` includes). The legacy discrete includes of the section hold RF, vpp, SONOS and SRAM devices that nothing here uses. With them an inv_2 circuit took 8.98 s to 12.87 s to load and run, against 0.38 s to 0.59 s without, and both gave the same delays (``reports/budget.md``, which names the command).
 
 After every run the engine compares the temperature of each analysis and the dc value of the supply source ``vpwr`` with the corner, and fails on a mismatch. A run also fails on any ngspice error, a missing vector or a value that is not finite. Failed runs are never given a value. Results are cached in ``build/cache/results.sqlite`` under the SHA-256 of the deck, the digests of its included files, the ngspice version and the reduction, and every hit is compared with the job's temperature and supply as a new run would be.
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from urchin_ring import corners, decks, engine, vco
+from urchin_ring.simulation import corners, decks, engine
+from urchin_ring.vco import sweep
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -77,12 +78,12 @@ def simulator(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def netlist_path(tmp_path_factory):
-    return vco.flat_netlist(tmp_path_factory.mktemp("netlist"))
+    return sweep.flat_netlist(tmp_path_factory.mktemp("netlist"))
 
 
 @pytest.fixture(scope="session")
 def settled(simulator, netlist_path):
-    point = vco.Point(corners.NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
-    vco.settle(simulator, [point], netlist_path)
+    point = sweep.Point(corners.NOMINAL, 0.9, 1.1e-9, 25e-9, 4e-12, -18)
+    sweep.settle(simulator, [point], netlist_path)
     assert point.ok, point.error
     return point

@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 from conftest import Reader
 
-from urchin_ring import arcs, cells, corners, liberty
-from urchin_ring.arcs import ArcError, Point
-from urchin_ring.engine import VectorError
+from urchin_ring.cells import arcs, cell_table
+from urchin_ring.liberty import reader
+from urchin_ring.simulation import corners
+from urchin_ring.cells.arcs import ArcError, Point
+from urchin_ring.simulation.engine import VectorError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 INV_2 = "sky130_fd_sc_hd__inv_2"
@@ -18,7 +20,7 @@ STEP = 1e-12
 
 @pytest.fixture(scope="module")
 def kit():
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
     return header, kit_cells[INV_2]
 
 
@@ -60,7 +62,7 @@ def test_positive_unate_rises_after_the_rising_input():
 
 # settling
 
-@pytest.mark.parametrize("sense", cells.SENSES)
+@pytest.mark.parametrize("sense", cell_table.SENSES)
 def test_output_off_its_rail_at_the_start_fails(sense):
     rail = settled(sense)["out_start"]
     inward = -1 if rail else 1
@@ -73,7 +75,7 @@ def test_output_off_its_rail_at_the_start_fails(sense):
         reduce(sense, out_start=[math.nan, rail])
 
 
-@pytest.mark.parametrize("sense", cells.SENSES)
+@pytest.mark.parametrize("sense", cell_table.SENSES)
 @pytest.mark.parametrize("name", ["out_high_input", "out_end"])
 def test_output_off_its_rail_later_marks_the_point_unsettled(sense, name):
     rail = settled(sense)[name]
@@ -168,7 +170,7 @@ def test_unequal_rise_and_fall_slew_thresholds_fail(kit):
     with pytest.raises(ArcError, match="unequal ramps"):
         arcs.timing(skewed, Point(0.1, 0.01), kit_cell.index_2[-1])
 
-    wide, _ = liberty.read(CASES / "case_wide.lib", [])
+    wide, _ = reader.read(CASES / "case_wide.lib", [])
     with pytest.raises(ArcError, match="unequal ramps"):
         arcs.timing(wide, Point(0.1, 0.01), 0.1)
 
@@ -177,7 +179,7 @@ def test_unequal_rise_and_fall_slew_thresholds_fail(kit):
 
 def test_inv_2_deck(kit):
     header, kit_cell = kit
-    cell = cells.load()[INV_2]
+    cell = cell_table.load()[INV_2]
     points = [Point(0.01, 0.0005), Point(0.122474, 0.012873), Point(1.5, 0.331431)]
     job = arcs.arc_job("inv_2", cell, cell.arcs[0], (), header, points, kit_cell.index_2[-1], corners.KIT_REFERENCE)
     deck = job.deck
@@ -219,7 +221,7 @@ def test_inv_2_deck(kit):
 
 def test_mux2_1_deck_holds_the_side_state_it_is_given(kit):
     header, kit_cell = kit
-    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    mux = cell_table.load()["sky130_fd_sc_hd__mux2_1"]
     a0 = mux.arcs[0]
     for state, levels in zip(a0.side_states, [("0", "0"), ("1.8", "0")]):
         deck = arcs.arc_job("mux", mux, a0, state, header, [Point(0.01, 0.0005)], 0.17, corners.KIT_REFERENCE).deck

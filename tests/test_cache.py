@@ -3,17 +3,17 @@ import sqlite3
 import pytest
 
 from conftest import rc_job
-from urchin_ring import cache, engine
+from urchin_ring.simulation import cache, engine
 
 BASE = dict(deck="* deck\n.end\n", digests={"/models/a.spice": "1" * 64}, ngspice="ngspice-45",
-            reduction="urchin_ring.vco:reduce_wave", version=1, options=(("edges", 4),))
+            reduction="urchin_ring.vco.sweep:reduce_wave", version=1, options=(("edges", 4),))
 
 
 @pytest.mark.parametrize("name, changed", [
     ("deck", "* deck\n.temp 85\n.end\n"),
     ("digests", {"/models/a.spice": "2" * 64}),
     ("ngspice", "ngspice-44"),
-    ("reduction", "urchin_ring.vco:reduce_bias"),
+    ("reduction", "urchin_ring.vco.sweep:reduce_bias"),
     ("version", 2),
     ("options", (("edges", 6),)),
 ])

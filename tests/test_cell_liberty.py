@@ -11,16 +11,18 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from urchin_ring import cell_liberty, cells, characterise, corners, liberty, power
-from urchin_ring.cell_liberty import WriterError
+from urchin_ring.cells import cell_table, characterise, groups, power
+from urchin_ring.liberty import reader, writer
+from urchin_ring.simulation import corners
+from urchin_ring.liberty.writer import WriterError
 
 TESTS = Path(__file__).resolve().parent
 BUF_4_RISE_FALL = TESTS / "faults" / "buf_4_rise_fall.patch"
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
 MUX2_1 = "sky130_fd_sc_hd__mux2_1"
-CELLS = {INV_2: cells.Cell(INV_2, ("A",), {"Y": "(!A)"}, (cells.Arc("A", "Y", "negative_unate", "combinational"),)),
-         BUF_4: cells.Cell(BUF_4, ("A",), {"X": "(A)"}, (cells.Arc("A", "X", "positive_unate", "combinational"),))}
+CELLS = {INV_2: cell_table.Cell(INV_2, ("A",), {"Y": "(!A)"}, (cell_table.Arc("A", "Y", "negative_unate", "combinational"),)),
+         BUF_4: cell_table.Cell(BUF_4, ("A",), {"X": "(A)"}, (cell_table.Arc("A", "X", "positive_unate", "combinational"),))}
 LEAKAGE_W = {INV_2: [2e-12, 5e-12], BUF_4: [3e-12, 7e-12]}
 RISE_CHARGE, FALL_CHARGE = 40e-15, 3e-15
 
@@ -39,7 +41,7 @@ def filled(name, kit_cell, cell=None, state_share=0.0):
         for number in range(len(arc.side_states)):
             for i, x in enumerate(run.index_1):
                 for j, y in enumerate(run.index_2):
-                    times = {table: seconds(table, i, j) * (1 + state_share * number) for table in cells.TABLES}
+                    times = {table: seconds(table, i, j) * (1 + state_share * number) for table in cell_table.TABLES}
                     run.values[arc.name, number, x, y] = times | {"rise_charge": RISE_CHARGE, "fall_charge": FALL_CHARGE, "hold": 1}
     run.capacitance = {pin: {"rise": 4.5e-15, "fall": 4.1e-15} for pin in run.cell.inputs}
     run.leakage = LEAKAGE_W.get(name) or [1e-12 * (1 + index) for index in range(2 ** len(run.cell.inputs))]
@@ -48,11 +50,11 @@ def filled(name, kit_cell, cell=None, state_share=0.0):
 
 
 def library_text(derate=None):
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), list(CELLS))
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), list(CELLS))
     if derate is not None:
         header = dataclasses.replace(header, slew_derate_from_library=derate)
     runs = [filled(name, kit_cells[name]) for name in CELLS]
-    return cell_liberty.render(header, runs, "plain", corners.KIT_REFERENCE, "urchin cells --netlist plain")
+    return groups.render(header, runs, "plain", corners.KIT_REFERENCE, "urchin cells --netlist plain")
 
 
 def plain(value):
@@ -80,7 +82,7 @@ def tables(text):
     found = {}
     for name, output in ((INV_2, "Y"), (BUF_4, "X")):
         timing = pin_group(cell_group(library, name), output).get_groups("timing")[0]
-        found[name] = {table: timing.get_group(table).get_array("values").tolist() for table in cells.TABLES}
+        found[name] = {table: timing.get_group(table).get_array("values").tolist() for table in cell_table.TABLES}
     return found
 
 
@@ -144,7 +146,7 @@ def test_tables_in_ns_rows_by_slew(written):
     assert values[0][0] == 0.05
     assert values[6][0] == pytest.approx(0.11)
     assert values[0][6] == pytest.approx(0.056)
-    for table in cells.TABLES:
+    for table in cell_table.TABLES:
         expected = [[seconds(table, i, j) * 1e9 for j in range(7)] for i in range(7)]
         assert timing.get_group(table).get_array("values") == pytest.approx(numpy.array(expected), rel=1e-6)
 
@@ -157,10 +159,10 @@ def test_transitions_go_through_the_derate():
 
 
 def test_voltage_map_must_hold_every_pg_pin():
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
     short = dataclasses.replace(header, voltage_map={"VPWR": 1.8, "VGND": 0.0})
     with pytest.raises(WriterError, match="VNB, VPB"):
-        cell_liberty.render(short, [filled(INV_2, kit_cells[INV_2])], "plain", corners.KIT_REFERENCE, "urchin cells")
+        groups.render(short, [filled(INV_2, kit_cells[INV_2])], "plain", corners.KIT_REFERENCE, "urchin cells")
 
 
 # leakage and internal power
@@ -175,7 +177,7 @@ def test_inv_2_leakage_of_each_state_and_the_mean(written):
 
 def test_internal_power_of_each_arc_in_pj(written):
     text, library = written
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4])
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4])
     for name, output in ((INV_2, "Y"), (BUF_4, "X")):
         groups = pin_group(cell_group(library, name), output).get_groups("internal_power")
         assert [plain(group["related_pin"]) for group in groups] == ["A"]
@@ -193,14 +195,14 @@ def test_internal_power_of_each_arc_in_pj(written):
 
 def mux_text():
     """mux2_1 whose second side state is 25% slower than its first."""
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [MUX2_1])
-    run = filled(MUX2_1, kit_cells[MUX2_1], cells.load()[MUX2_1], state_share=0.25)
-    return cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [MUX2_1])
+    run = filled(MUX2_1, kit_cells[MUX2_1], cell_table.load()[MUX2_1], state_share=0.25)
+    return groups.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
 
 
 def mux_tables(text):
     output = pin_group(cell_group(parse_liberty(text), MUX2_1), "X")
-    return [{table: timing.get_group(table).get_array("values").tolist() for table in cells.TABLES}
+    return [{table: timing.get_group(table).get_array("values").tolist() for table in cell_table.TABLES}
             for timing in output.get_groups("timing")]
 
 
@@ -223,38 +225,38 @@ def test_mux2_1_select_is_two_groups_and_tables_take_the_slower_state():
 
 
 def test_leakage_of_the_wrong_count_fails():
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
     run = filled(INV_2, kit_cells[INV_2])
     run.leakage = [1e-12]
     with pytest.raises((WriterError, power.PowerError), match="leakage values"):
-        cell_liberty.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
+        groups.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
 
 
 # numbers
 
 def test_number_has_no_exponent():
-    assert cell_liberty.number(5e-05) == "0.00005"
-    assert cell_liberty.number(0.0045) == "0.0045"
-    assert cell_liberty.number(0.331431) == "0.331431"
-    assert cell_liberty.number(1.0) == "1"
-    assert cell_liberty.number(-2.5e-05) == "-0.000025"
+    assert writer.number(5e-05) == "0.00005"
+    assert writer.number(0.0045) == "0.0045"
+    assert writer.number(0.331431) == "0.331431"
+    assert writer.number(1.0) == "1"
+    assert writer.number(-2.5e-05) == "-0.000025"
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, True, "1", None])
 def test_number_refuses_what_is_not_a_finite_number(value):
     with pytest.raises(WriterError):
-        cell_liberty.number(value)
+        writer.number(value)
 
 
 def test_tiny_number_is_not_written_as_zero():
-    assert float(cell_liberty.number(4e-13)) == pytest.approx(4e-13, rel=1e-6, abs=0)
+    assert float(writer.number(4e-13)) == pytest.approx(4e-13, rel=1e-6, abs=0)
 
 
 # planted fault
 
 def test_buf_4_rise_fall_patch_swaps_buf_4_only(tmp_path):
     assert BUF_4_RISE_FALL.read_text().startswith("Deliberate test bug")
-    package = Path(cell_liberty.__file__).resolve().parent
+    package = Path(groups.__file__).resolve().parent.parent
     shutil.copytree(package, tmp_path / "urchin_ring", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(BUF_4_RISE_FALL)], cwd=tmp_path, check=True,
                    capture_output=True, text=True)
@@ -274,7 +276,7 @@ def test_buf_4_rise_fall_patch_swaps_buf_4_only(tmp_path):
 def test_mux2_1_first_side_state_patch_writes_the_faster_state(tmp_path):
     patch = TESTS / "faults" / "mux2_1_first_side_state.patch"
     assert patch.read_text().startswith("Deliberate test bug")
-    package = Path(cell_liberty.__file__).resolve().parent
+    package = Path(groups.__file__).resolve().parent.parent
     shutil.copytree(package, tmp_path / "urchin_ring", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(package.parent / "cells", tmp_path / "cells")
     subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=tmp_path, check=True,

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from urchin_ring import cells
-from urchin_ring.cell_report import ReportError, kit_errors, markdown, signoff_reference
+from urchin_ring.cells import cell_table
+from urchin_ring.cells.report import ReportError, kit_errors, markdown, signoff_reference
 
 CELL = "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
@@ -134,7 +134,7 @@ def summary():
                        "max_refinements": 3}}
 
 
-def reference(tables=cells.TABLES):
+def reference(tables=cell_table.TABLES):
     entries = []
     for name in tables:
         entries += [entry(0.02, name, own=102.0, kit=100.0), entry(-0.07, name, own=46.5, kit=50.0),
@@ -163,7 +163,7 @@ def test_markdown_row():
 
 def test_markdown_without_table():
     with pytest.raises(ReportError, match="fall_transition"):
-        markdown(summary(), reference(cells.TABLES[:-1]), "cells_plain")
+        markdown(summary(), reference(cell_table.TABLES[:-1]), "cells_plain")
 
 
 def rows_under(text, heading):
@@ -238,7 +238,7 @@ def test_markdown_leakage_and_energy():
     (lambda cell, items: cell["side_states"]["A_Y_negative_unate"].update(states=[{"B": 0}, {"B": 1}]),
      "2 side states but no count"),
     (lambda cell, items: cell["side_states"]["A_Y_negative_unate"].update(
-        states=[{"B": 0}, {"B": 1}], won={name: [6, 5] for name in cells.TABLES}), "adding up to the 12 entries"),
+        states=[{"B": 0}, {"B": 1}], won={name: [6, 5] for name in cell_table.TABLES}), "adding up to the 12 entries"),
 ], ids=["no_power", "null_power", "unknown_state", "unknown_output", "unknown_cell", "no_text", "garbled_leakage",
         "short_energy", "no_won", "won_short"])
 def test_markdown_power_refuses(change, message):

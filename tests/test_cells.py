@@ -1,7 +1,7 @@
 import pytest
 
-from urchin_ring import cells
-from urchin_ring.cells import Arc, CellTableError
+from urchin_ring.cells import cell_table
+from urchin_ring.cells.cell_table import Arc, CellTableError
 
 NAND = """
 [[cell]]
@@ -28,7 +28,7 @@ arcs = [
 # committed table
 
 def test_committed_table_holds_the_six_cells():
-    table = cells.load()
+    table = cell_table.load()
     assert list(table) == ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8",
                            "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__mux2_1"]
     senses = {name: [arc.timing_sense for arc in cell.arcs] for name, cell in table.items()}
@@ -44,7 +44,7 @@ def test_committed_table_holds_the_six_cells():
 
 
 def test_mux2_1_side_states_and_select_groups():
-    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    mux = cell_table.load()["sky130_fd_sc_hd__mux2_1"]
     found = [(arc.related_pin, arc.timing_sense, [dict(state) for state in arc.side_states]) for arc in mux.arcs]
     assert found == [("A0", "positive_unate", [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}]),
                      ("A1", "positive_unate", [{"S": 1, "A0": 0}, {"S": 1, "A0": 1}]),
@@ -54,7 +54,7 @@ def test_mux2_1_side_states_and_select_groups():
     # the select is two groups of one side state each, never one merged group
     select = [arc for arc in mux.arcs if arc.related_pin == "S"]
     assert len(select) == 2 and all(len(arc.side_states) == 1 for arc in select)
-    assert all(arc.timing_sense in cells.SENSES for arc in mux.arcs) and "non_unate" not in cells.SENSES
+    assert all(arc.timing_sense in cell_table.SENSES for arc in mux.arcs) and "non_unate" not in cell_table.SENSES
 
 
 def test_output_edge_of_each_sense():
@@ -67,7 +67,7 @@ def test_output_edge_of_each_sense():
 # parsing
 
 def test_two_input_cell_parses_with_its_side_levels():
-    cell = cells.parse(NAND)["nokit__nand2_1"]
+    cell = cell_table.parse(NAND)["nokit__nand2_1"]
     assert cell.inputs == ("A", "B")
     assert [arc.side_states for arc in cell.arcs] == [((("B", 1),),), ((("A", 1),),)]
 
@@ -96,26 +96,26 @@ def test_two_input_cell_parses_with_its_side_levels():
 def test_a_garbled_cell_fails(old, new, message):
     assert old in NAND
     with pytest.raises(CellTableError, match=message):
-        cells.parse(NAND.replace(old, new, 1))
+        cell_table.parse(NAND.replace(old, new, 1))
 
 
 def test_a_cell_listed_twice_fails():
     with pytest.raises(CellTableError, match="listed twice"):
-        cells.parse(INVERTER + INVERTER)
+        cell_table.parse(INVERTER + INVERTER)
 
 
 def test_an_arc_listed_twice_fails():
     arc = '    {related_pin = "A", pin = "Y", timing_sense = "negative_unate", timing_type = "combinational", side_states = [{}]},\n'
     with pytest.raises(CellTableError, match="arc twice"):
-        cells.parse(INVERTER.replace(arc, arc + arc))
+        cell_table.parse(INVERTER.replace(arc, arc + arc))
 
 
 @pytest.mark.parametrize("text", [INVERTER.replace("]\n", "\n", 1), 'name = "nokit__inv_1"\n' + INVERTER, "", "[cell]\nname = 'x'\n"])
 def test_a_garbled_table_fails(text):
     with pytest.raises(CellTableError):
-        cells.parse(text)
+        cell_table.parse(text)
 
 
 def test_a_side_state_that_is_not_a_table_fails():
     with pytest.raises(CellTableError, match="not a list of tables"):
-        cells.parse(NAND.replace("side_states = [{B = 1}]", "side_states = [1]", 1))
+        cell_table.parse(NAND.replace("side_states = [{B = 1}]", "side_states = [1]", 1))

@@ -5,8 +5,10 @@ import re
 import pytest
 from conftest import Reader
 
-from urchin_ring import arcs, cells, characterise, corners, grid, liberty
-from urchin_ring.engine import Result
+from urchin_ring.cells import arcs, cell_table, characterise, grid
+from urchin_ring.liberty import reader
+from urchin_ring.simulation import corners
+from urchin_ring.simulation.engine import Result
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
@@ -32,7 +34,7 @@ def bends_too_far(slew, load):
 
 
 def expected(function, table, slew, load):
-    return function(slew, load) * (1 + 0.1 * cells.TABLES.index(table))
+    return function(slew, load) * (1 + 0.1 * cell_table.TABLES.index(table))
 
 
 def one_state(function, sides, slew, load):
@@ -57,17 +59,17 @@ class Engine:
     def result(self, job):
         if any(job.name.startswith(prefix) for prefix in self.fails):
             return Result(job, False, None, f"job {job.name} failed: made up", False, 0.5, None)
-        if job.reduction == "urchin_ring.characterise:reduce_capacitance":
+        if job.reduction == "urchin_ring.cells.characterise:reduce_capacitance":
             return Result(job, True, dict(CAPACITANCE), None, False, 0.5, None)
-        if job.reduction == "urchin_ring.leakage:reduce_leakage":
+        if job.reduction == "urchin_ring.cells.leakage:reduce_leakage":
             count = dict(job.options)["states"]
             return Result(job, True, {"power_w": [1e-12 * (1 + index) for index in range(count)]}, None, False, 0.5, None)
-        assert job.reduction == "urchin_ring.arcs:reduce_arc"
+        assert job.reduction == "urchin_ring.cells.arcs:reduce_arc"
         points = [(float(slew), float(load)) for slew, load in POINT.findall(job.deck)]
         sides = dict(SIDE.findall(job.deck))
         assert len(points) == len(dict(job.options)["steps"])
         value = {name: [self.states(lambda x, y: expected(self.function, name, x, y), sides, *point) for point in points]
-                 for name in cells.TABLES}
+                 for name in cell_table.TABLES}
         hold = int(job.name.rsplit("/hold", 1)[1]) if "/hold" in job.name else 1
         value |= {"rise_charge": [40e-15] * len(points), "fall_charge": [3e-15] * len(points),
                   "settled": [int(self.settles(*point, hold)) for point in points]}
@@ -76,12 +78,12 @@ class Engine:
 
 @pytest.fixture(scope="module")
 def kit():
-    return liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4, MUX2_1])
+    return reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4, MUX2_1])
 
 
 def run(kit, engine, names=(INV_2,)):
     header, kit_cells = kit
-    return characterise.characterise(engine, header, kit_cells, cells.load(), corners.KIT_REFERENCE, list(names))
+    return characterise.characterise(engine, header, kit_cells, cell_table.load(), corners.KIT_REFERENCE, list(names))
 
 
 def points_run(engine, name):
@@ -131,7 +133,7 @@ def test_every_point_has_its_value_after_the_rounds(kit):
     found = run(kit, engine)[INV_2]
     arc = found.cell.arcs[0]
 
-    for name in cells.TABLES:
+    for name in cell_table.TABLES:
         table = found.table(arc, name)
         assert len(table) == len(found.index_1) and all(len(row) == len(found.index_2) for row in table)
         for x, row in zip(found.index_1, table):
@@ -226,22 +228,22 @@ def test_slowest_side_state_in_either_order(values, chosen):
 
 @pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf], [None, 1.0], [True, 1.0]])
 def test_slowest_of_no_value_or_a_value_that_is_not_finite_fails(values):
-    with pytest.raises(cells.CellTableError):
+    with pytest.raises(cell_table.CellTableError):
         characterise.slowest(values)
 
 
 def test_every_side_state_of_the_table_switches_its_arc_with_its_sense():
-    for cell in cells.load().values():
+    for cell in cell_table.load().values():
         characterise.check_senses(cell)
 
 
 @pytest.mark.parametrize("arc, state", [(2, {"A0": 1, "A1": 0}), (3, {"A0": 0, "A1": 1}), (2, {"A0": 1, "A1": 1}),
                                         (0, {"S": 1, "A1": 0})])
 def test_a_side_state_that_does_not_give_the_sense_fails(arc, state):
-    mux = cells.load()[MUX2_1]
+    mux = cell_table.load()[MUX2_1]
     changed = list(mux.arcs)
     changed[arc] = dataclasses.replace(changed[arc], side_states=(tuple(sorted(state.items())),))
-    with pytest.raises(cells.CellTableError, match="not (positive|negative)_unate"):
+    with pytest.raises(cell_table.CellTableError, match="not (positive|negative)_unate"):
         characterise.check_senses(dataclasses.replace(mux, arcs=tuple(changed)))
 
 
@@ -250,7 +252,7 @@ def test_mux2_1_tables_hold_the_slowest_state_of_each_entry(kit):
     a0, a1, select, select_negative = found.cell.arcs
 
     assert found.written and not found.failures
-    for name in cells.TABLES:
+    for name in cell_table.TABLES:
         table = found.table(a0, name)
         for x, row in zip(found.index_1, table):
             for y, value in zip(found.index_2, row):
@@ -299,7 +301,7 @@ def test_a_failed_side_state_fails_the_cell_and_is_never_filled(kit):
     assert len(found.failures) == 1 and not found.written and not found.rounds
     assert any(key[:2] == (a0.name, 0) for key in found.values)
     assert not any(key[:2] == (a0.name, 1) for key in found.values)
-    with pytest.raises(cells.CellTableError, match="side state"):
+    with pytest.raises(cell_table.CellTableError, match="side state"):
         found.table(a0, "cell_rise")
 
 
@@ -326,7 +328,7 @@ def test_missing_charge_fails():
 
 def test_steps_follow_the_largest_load_of_the_kit_grid(kit):
     header, kit_cells = kit
-    started = characterise.start(cells.load()[INV_2], kit_cells[INV_2])
+    started = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
     assert started.largest_load == kit_cells[INV_2].index_2[-1] == max(kit_cells[INV_2].index_2)
     job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0][-1]
     point = arcs.Point(kit_cells[INV_2].index_1[0], kit_cells[INV_2].index_2[-1])
@@ -338,5 +340,5 @@ def test_capacitance_ramp_is_the_middle_of_the_kit_grid(kit):
     header, kit_cells = kit
     index_1 = kit_cells[INV_2].index_1
     assert characterise.capacitance_slew(kit_cells[INV_2]) == index_1[3] == sorted(index_1)[len(index_1) // 2]
-    job = characterise.capacitance_job(cells.load()[INV_2], "A", header, corners.KIT_REFERENCE, index_1[3])
+    job = characterise.capacitance_job(cell_table.load()[INV_2], "A", header, corners.KIT_REFERENCE, index_1[3])
     assert f" {arcs.printed(index_1[3] * 1e-9 / 0.6)} " in job.deck

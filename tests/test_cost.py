@@ -1,7 +1,7 @@
 import pytest
 
-from urchin_ring import cost
-from urchin_ring.cost import CostError
+from urchin_ring.cells import cost
+from urchin_ring.cells.cost import CostError
 
 LOG = """
 No. of Data Rows : 3101

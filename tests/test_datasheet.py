@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from urchin_ring import corners, datasheet, fit, measure, peer, vco
-from urchin_ring.engine import Engine
+from urchin_ring.simulation import corners, measurements
+from urchin_ring.vco import datasheet, fit, peer, sweep
+from urchin_ring.simulation.engine import Engine
 
 NOMINAL = corners.NOMINAL
 
@@ -19,7 +20,7 @@ def current(vctrl, vdd=1.8):
 
 
 def made_up_point(corner, vctrl, error=None):
-    point = vco.Point(corner, vctrl, 1e-9, 20e-9, 4e-12, -18, runs=1, seconds=1.0, peak_rss_mb=90.0)
+    point = sweep.Point(corner, vctrl, 1e-9, 20e-9, 4e-12, -18, runs=1, seconds=1.0, peak_rss_mb=90.0)
     if error:
         point.error = error
         return point
@@ -27,7 +28,7 @@ def made_up_point(corner, vctrl, error=None):
     times = 1e-9 + period * np.arange(14)
     point.wave = {"rise_times": list(times), "swing": corner.vdd, "supply_charge": [current(vctrl, corner.vdd) * period] * 13,
                   "bias_charge": [1e-2 * current(vctrl, corner.vdd) * period] * 13, "samples": 1000}
-    point.settling = measure.judge(point.wave["rise_times"], point.wave["swing"], corner.vdd)
+    point.settling = measurements.judge(point.wave["rise_times"], point.wave["swing"], corner.vdd)
     return point
 
 
@@ -36,11 +37,11 @@ def swept(monkeypatch, tmp_path):
     failing = {}
     monkeypatch.setattr(datasheet, "model_path", lambda corner: tmp_path / "models" / f"vco_fit__{corner.name}.json")
 
-    def sweep(engine, settings, netlist_path=None, reference=NOMINAL):
+    def made_up_sweep(engine, settings, netlist_path=None, reference=NOMINAL):
         points = [made_up_point(corner, vctrl, failing.get((corner.vdd, vctrl))) for corner, vctrl in settings]
         return {"bias": {}, "reference_period_s": 1.1e-9, "points": points, "proofs": []}
 
-    monkeypatch.setattr(vco, "sweep", sweep)
+    monkeypatch.setattr(sweep, "sweep", made_up_sweep)
 
     # the peer sees the same made-up waves unless a test sets one of its own
     def peer_run(simulator, runs):
@@ -139,10 +140,10 @@ def test_failed_sweep_point_is_not_compared_by_the_peer(swept):
 def test_committed_kvco_agrees_with_a_difference_of_direct_runs(tmp_path):
     """Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V. PCHIP's slope at a knot is a weighted
     harmonic mean, so the two differ by a few percent, well inside a factor of two."""
-    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, vco.LOAD)
-    points = [vco.Point(NOMINAL, vctrl, 1.1e-9, 25e-9, 4e-12, -18) for vctrl in (0.875, 0.925)]
+    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, sweep.LOAD)
+    points = [sweep.Point(NOMINAL, vctrl, 1.1e-9, 25e-9, 4e-12, -18) for vctrl in (0.875, 0.925)]
     with Engine(jobs=2, cache=False, run_root=tmp_path) as simulator:
-        vco.settle(simulator, points, vco.flat_netlist(tmp_path))
+        sweep.settle(simulator, points, sweep.flat_netlist(tmp_path))
     assert all(point.ok for point in points), [point.error for point in points]
     low, high = (point.settling.frequency for point in points)
     assert model.kvco(0.9) == pytest.approx((high - low) / 0.05, rel=0.05)

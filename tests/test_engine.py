@@ -2,15 +2,15 @@ import numpy
 import pytest
 
 from conftest import CASES, rc_job
-from urchin_ring import corners, decks, engine, kit, measure, netlist
+from urchin_ring.simulation import corners, decks, engine, kit, measurements, netlist
 
 
 def delays(reader, options):
     time, source, output = reader.get("time"), reader.get("v(a)"), reader.get("v(y)")
     half = options["vdd"] / 2
     return {
-        "fall": measure.crossings(time, output, half, "fall")[0] - measure.crossings(time, source, half, "rise")[0],
-        "rise": measure.crossings(time, output, half, "rise")[0] - measure.crossings(time, source, half, "fall")[0],
+        "fall": measurements.crossings(time, output, half, "fall")[0] - measurements.crossings(time, source, half, "rise")[0],
+        "rise": measurements.crossings(time, output, half, "rise")[0] - measurements.crossings(time, source, half, "fall")[0],
     }
 
 
@@ -121,7 +121,7 @@ def test_missing_model_file_is_named(rc_engine, tmp_path):
 
 
 def test_undefined_subcircuit_is_named(rc_engine):
-    [result] = rc_engine.run([rc_job("raw_macro", includes=[netlist.SOURCE])])
+    [result] = rc_engine.run([rc_job("raw_macro", includes=[netlist.source_path()])])
     assert not result.ok and "job raw_macro" in result.error
     assert ("no model or subcircuit defines sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, "
             "sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1") in result.error

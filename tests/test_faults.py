@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from urchin_ring import corners, datasheet, fit, netlist, paths, vco
+from urchin_ring import paths
+from urchin_ring.simulation import corners, netlist
+from urchin_ring.vco import datasheet, fit, sweep
 
 NOMINAL = corners.NOMINAL
 FAULTS = Path(__file__).resolve().parent / "faults"
@@ -40,12 +42,12 @@ def moved(simulator, tmp_path_factory):
     folder = tmp_path_factory.mktemp("fault")
     flat = {"clean": netlist.write_flat(folder / "clean.spice"),
             "patched": netlist.write_flat(folder / "patched.spice", source=apply(BIAS_NMOS_LENGTH, folder))}
-    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, vco.LOAD)
+    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, sweep.LOAD)
     settings = [(NOMINAL, vctrl) for vctrl in MOVED_AT]
     predicted = {setting: 1 / model.frequency(setting[1]) for setting in settings}
-    points = {kind: vco.plan(settings, predicted) for kind in flat}
+    points = {kind: sweep.plan(settings, predicted) for kind in flat}
     for kind, path in flat.items():
-        vco.settle(simulator, points[kind], path)
+        sweep.settle(simulator, points[kind], path)
     for kind in flat:
         for point in points[kind]:
             assert point.ok, f"{kind} netlist at {point.vctrl:g} V: {point.error}"

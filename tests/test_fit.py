@@ -4,7 +4,7 @@ import math
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from urchin_ring import fit
+from urchin_ring.vco import fit
 
 EVERY_POINT = sorted(fit.GRID + fit.PROBES + fit.UNSEEN)
 META = {"corner": "tt_027C_1v80", "vdd": 1.8, "temp": 27.0, "load_f": 2e-14, "run": {"command": "test"}}

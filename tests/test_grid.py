@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from urchin_ring import grid
-from urchin_ring.grid import GridError, Miss
+from urchin_ring.cells import grid
+from urchin_ring.cells.grid import GridError, Miss
 
 INDEX_1 = (1.0, 2.0, 4.0)
 INDEX_2 = (10.0, 20.0, 50.0)

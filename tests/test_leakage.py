@@ -6,8 +6,9 @@ import types
 import pytest
 from conftest import Reader, batch
 
-from urchin_ring import cells, corners, decks, kit, leakage
-from urchin_ring.leakage import LeakageError
+from urchin_ring.cells import cell_table, leakage
+from urchin_ring.simulation import corners, decks, kit
+from urchin_ring.cells.leakage import LeakageError
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 NAND2_1 = "sky130_fd_sc_hd__nand2_1"
@@ -26,7 +27,7 @@ TRUTH = {
 
 @pytest.fixture(scope="module")
 def table():
-    return cells.load()
+    return cell_table.load()
 
 
 def pins(*inputs, **outputs):
@@ -154,7 +155,7 @@ def test_nand2_1_job(table):
     deck = job.deck
 
     assert job.name == f"{NAND2_1}/tt_025C_1v80/leakage"
-    assert job.reduction == "urchin_ring.leakage:reduce_leakage"
+    assert job.reduction == "urchin_ring.cells.leakage:reduce_leakage"
     assert (job.temp, job.vdd) == (25.0, 1.8)
     assert dict(job.options) == {"vdd": 1.8, "states": 4, "outputs": (("Y", (1, 1, 1, 0)),)}
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from urchin_ring import liberty
-from urchin_ring.liberty import Header, KitCell, LibertyError
+from urchin_ring.liberty import reader
+from urchin_ring.liberty.reader import Header, KitCell, LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 TYPICAL = CASES / "case_tt.lib"
@@ -24,7 +24,7 @@ def line_of(text, snippet, occurrence=0):
 
 
 def test_case_library_reads_header_and_cells():
-    header, cells = liberty.read(TYPICAL, ["case_inv", "case_nand"])
+    header, cells = reader.read(TYPICAL, ["case_inv", "case_nand"])
     text = TYPICAL.read_text()
 
     assert header == Header(
@@ -51,8 +51,8 @@ def test_case_library_reads_header_and_cells():
 
 
 def test_thresholds_and_derate_set_the_ramp():
-    typical, _ = liberty.read(TYPICAL, [])
-    wide, cells = liberty.read(WIDE, [])
+    typical, _ = reader.read(TYPICAL, [])
+    wide, cells = reader.read(WIDE, [])
     assert cells == {}
 
     assert typical.ramp_s(1.0, "rise") == pytest.approx(1e-9 / 0.6)
@@ -115,22 +115,22 @@ def test_broken_library_fails_at_its_line(tmp_path, old, new, occurrence, cells,
     path.write_text(text)
 
     with pytest.raises(LibertyError) as failure:
-        liberty.read(path, cells or ["case_inv", "case_nand"])
+        reader.read(path, cells or ["case_inv", "case_nand"])
     assert str(failure.value).startswith(f"{path}:{line_of(text, anchor or new)}: ")
     assert message in str(failure.value)
 
 
 def test_unknown_kit_corner_and_file_fail():
     with pytest.raises(LibertyError, match="nokit"):
-        liberty.kit_liberty(kit="nokit")
+        reader.kit_liberty(kit="nokit")
     with pytest.raises(LibertyError, match="sky130_fd_sc_hd__xx_999C_9v99.lib: no Liberty file"):
-        liberty.kit_liberty("xx_999C_9v99")
+        reader.kit_liberty("xx_999C_9v99")
     with pytest.raises(LibertyError, match="nosuch.lib: cannot be read"):
-        liberty.read(CASES / "nosuch.lib", [])
+        reader.read(CASES / "nosuch.lib", [])
 
 
 def test_kit_typical_corner():
-    header, cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), KIT_CELLS)
+    header, cells = reader.read(reader.kit_liberty("tt_025C_1v80"), KIT_CELLS)
     inverter = cells["sky130_fd_sc_hd__inv_2"]
 
     assert (header.time_s, header.capacitance_f, header.slew_derate_from_library) == (1e-9, 1e-12, 1.0)

@@ -1,7 +1,8 @@
 import pytest
 
-from urchin_ring import corners, liberty
-from urchin_ring.library import LibraryError, check_corner, unlisted
+from urchin_ring.liberty import reader
+from urchin_ring.simulation import corners
+from urchin_ring.cells.library import LibraryError, check_corner, unlisted
 
 INVERTER = "sky130_fd_sc_hd__inv_2"
 BUFFER = "sky130_fd_sc_hd__buf_4"
@@ -37,7 +38,7 @@ def test_row_of_other_netlist():
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INVERTER])[0]
+    return reader.read(reader.kit_liberty("tt_025C_1v80"), [INVERTER])[0]
 
 
 def test_kit_header_matches(header):

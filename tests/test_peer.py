@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from urchin_ring import corners, engine, kit, measure, peer, vco
+from urchin_ring.simulation import corners, engine, kit, measurements
+from urchin_ring.vco import peer, sweep
 
 NOMINAL = corners.NOMINAL
 
@@ -29,12 +30,12 @@ def peer_sample(**scale):
 
 
 def made_up_point(vctrl, error=None, period=1e-9, current=100e-6):
-    point = vco.Point(NOMINAL, vctrl, period, 20 * period, period / 250, -18, runs=1, seconds=1.0)
+    point = sweep.Point(NOMINAL, vctrl, period, 20 * period, period / 250, -18, runs=1, seconds=1.0)
     if error:
         point.error = error
         return point
     point.wave = wave(period, current)
-    point.settling = measure.judge(point.wave["rise_times"], point.wave["swing"], NOMINAL.vdd)
+    point.settling = measurements.judge(point.wave["rise_times"], point.wave["swing"], NOMINAL.vdd)
     return point
 
 
@@ -214,7 +215,7 @@ def test_check_runs_only_the_sample_at_each_point_own_window_and_step(monkeypatc
     monkeypatch.setattr(peer, "run", lambda simulator, runs: asked.extend(runs) or [
         {"ok": True, "wave": wave(1e-9, 100e-6), "seconds": 1.0} for _ in runs])
     points = [made_up_point(vctrl, period=period) for vctrl, period in ((0.4, 1e-5), (0.5, 1e-6), (0.9, 1e-9), (1.5, 0.5e-9))]
-    points.append(vco.Point(corners.parse("tt_027C_1v50"), 0.9, 1e-9, 20e-9, 4e-12, -18))
+    points.append(sweep.Point(corners.parse("tt_027C_1v50"), 0.9, 1e-9, 20e-9, 4e-12, -18))
     peer.check(None, NOMINAL, points, "netlist.spice")
     assert [(item.vctrl, item.window, item.max_step, item.corner) for item in asked] == [
         (0.5, 2e-5, 4e-9, NOMINAL), (0.9, 2e-8, 4e-12, NOMINAL), (1.5, 1e-8, 2e-12, NOMINAL)]
@@ -287,7 +288,7 @@ def test_circuit_is_built_from_the_engine_includes(tmp_path):
     for line in ("Vpwr vpwr 0 1.6", "Vctrl vctrl 0 0.7", "Ven en 0 PWL(0s 0V 2e-11s 0V 7e-11s 1.6V)",
                  "Xdut vpwr 0 vctrl en out urchin_vco", "Cload out 0 2e-14", ".options TEMP = -40.0C", ".options num_threads = 1"):
         assert line in lines
-    assert any(line.startswith(".save ") and vco.BIAS_DEVICE in line and "i(vpwr)" in line and "v(out)" in line for line in lines)
+    assert any(line.startswith(".save ") and sweep.BIAS_DEVICE in line and "i(vpwr)" in line and "v(out)" in line for line in lines)
 
 
 # the InSpice fallback
@@ -387,7 +388,7 @@ def test_inspice_agrees_with_the_engine_at_0v9(simulator, netlist_path, settled)
     result = peer.check(simulator, NOMINAL, [point], netlist_path, sample=(0.9,))
     assert result["ok"], result["failures"]
     [row] = result["points"]
-    assert row["window_s"] == float(vco.printed(point.window)) and row["max_step_s"] == float(vco.printed(point.max_step))
+    assert row["window_s"] == float(sweep.printed(point.window)) and row["max_step_s"] == float(sweep.printed(point.max_step))
     assert row["frequency_engine_hz"] == point.settling.frequency
     assert 850e6 < row["frequency_peer_hz"] < 950e6 and 100e-6 < row["current_peer_a"] < 200e-6
     assert abs(row["frequency_difference_pct"]) < 0.01 and abs(row["current_difference_pct"]) < 0.01

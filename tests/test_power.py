@@ -1,7 +1,9 @@
 import pytest
 
-from urchin_ring import arcs, cells, characterise, corners, kit, leakage, liberty, power
-from urchin_ring.power import PowerError
+from urchin_ring.cells import arcs, cell_table, characterise, leakage, power
+from urchin_ring.liberty import reader
+from urchin_ring.simulation import corners, kit
+from urchin_ring.cells.power import PowerError
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 MADE_UP = "nokit__inv"
@@ -35,8 +37,8 @@ def test_energy_of_a_made_up_triangle_by_hand():
 
 
 def test_input_edge_and_final_state_of_each_sense():
-    nand = cells.load()["sky130_fd_sc_hd__nand2_1"]
-    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    nand = cell_table.load()["sky130_fd_sc_hd__nand2_1"]
+    mux = cell_table.load()["sky130_fd_sc_hd__mux2_1"]
     a = nand.arcs[0]
     assert (power.input_edge(a, "rise"), power.input_edge(a, "fall")) == ("fall", "rise")
     assert power.final_state(nand, a, a.side_states[0], "fall") == (("A", 0), ("B", 1))
@@ -52,8 +54,8 @@ def test_input_edge_and_final_state_of_each_sense():
 
 
 def test_largest_energy_over_side_states_in_either_order():
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__mux2_1"])
-    mux = cells.load()["sky130_fd_sc_hd__mux2_1"]
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__mux2_1"])
+    mux = cell_table.load()["sky130_fd_sc_hd__mux2_1"]
     for charges in ((10e-15, 20e-15), (20e-15, 10e-15)):
         run = characterise.start(mux, kit_cells[mux.name])
         run.index_1, run.index_2 = run.index_1[:2], run.index_2[:2]
@@ -74,8 +76,8 @@ def test_largest_energy_over_side_states_in_either_order():
 
 
 def test_missing_charge_or_leakage_fails():
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
-    run = characterise.start(cells.load()[INV_2], kit_cells[INV_2])
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
+    run = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
     run.leakage = [1e-12, 2e-12]
     with pytest.raises(PowerError, match="no charge"):
         power.tables(run, header, VDD, "Y")
@@ -87,8 +89,8 @@ def test_missing_charge_or_leakage_fails():
 # the whole chain on a made-up waveform
 
 def test_internal_power_of_a_made_up_waveform_through_the_decks(simulator, monkeypatch):
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [INV_2])
-    cell = cells.Cell(MADE_UP, ("A",), {"Y": "(!A)"}, (cells.Arc("A", "Y", "negative_unate", "combinational"),))
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
+    cell = cell_table.Cell(MADE_UP, ("A",), {"Y": "(!A)"}, (cell_table.Arc("A", "Y", "negative_unate", "combinational"),))
     run = characterise.start(cell, kit_cells[INV_2])
     point = arcs.Point(run.index_1[2], run.index_2[3])
     run.index_1, run.index_2 = [point.slew], [point.load]

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from urchin_ring import report
+from urchin_ring.vco import report
 
 
 def run(vctrl, frequency, bias, supply, vdd=1.8, band=-18, runs=1, peak=90.0):

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from conftest import Reader
 
-from urchin_ring import corners, datasheet, fit, kit, vco
+from urchin_ring.simulation import corners, kit
+from urchin_ring.vco import datasheet, fit, sweep
 
 NOMINAL = corners.NOMINAL
 DECK = Path(__file__).resolve().parent / "cases" / "second" / "vco_0v9.sp"
@@ -71,7 +72,7 @@ def test_frequency_agrees_with_the_second_run(settled, second):
 
 
 def test_committed_model_frequency_agrees_with_the_second_run(second):
-    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, vco.LOAD)
+    model = fit.load(datasheet.model_path(NOMINAL), NOMINAL.name, NOMINAL.vdd, NOMINAL.temp, sweep.LOAD)
     assert model.frequency(0.9) == pytest.approx(PERIODS / second["eight_periods"], rel=FREQUENCY_TOLERANCE)
 
 
@@ -94,9 +95,9 @@ def test_figures_are_amperes_and_watts_at_the_supply_given():
     vdd = 1.5
     time = np.linspace(0, 16e-9, 16001)
     vectors = {"time": time, "v(out)": vdd / 2 - vdd / 2 * np.cos(2 * np.pi * 1e9 * time), "i(vpwr)": np.full_like(time, -120e-6),
-               vco.BIAS_DEVICE: np.full_like(time, 40e-6)}
-    wave = vco.reduce_wave(Reader(vectors), {"vdd": vdd})
-    point = vco.Point(corners.parse("tt_027C_1v50"), 0.9, 1e-9, 16e-9, 1e-12, -18, settling=vco.judge_wave(wave, vdd), wave=wave)
+               sweep.BIAS_DEVICE: np.full_like(time, 40e-6)}
+    wave = sweep.reduce_wave(Reader(vectors), {"vdd": vdd})
+    point = sweep.Point(corners.parse("tt_027C_1v50"), 0.9, 1e-9, 16e-9, 1e-12, -18, settling=sweep.judge_wave(wave, vdd), wave=wave)
     figures = point.figures(vdd)
     assert figures["supply_current_a"] == pytest.approx(120e-6, rel=1e-6)
     assert figures["bias_current_a"] == pytest.approx(40e-6, rel=1e-6)

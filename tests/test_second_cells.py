@@ -3,7 +3,9 @@ import re
 import pytest
 from conftest import batch
 
-from urchin_ring import arcs, cells, characterise, corners, kit, leakage, liberty, power
+from urchin_ring.cells import arcs, cell_table, characterise, leakage, power
+from urchin_ring.liberty import reader
+from urchin_ring.simulation import corners, kit
 
 CELL = "sky130_fd_sc_hd__inv_2"
 SLEW_NS = 0.0531329
@@ -68,8 +70,8 @@ def agrees(value, reference, tolerance=TOLERANCE):
 
 @pytest.fixture(scope="module")
 def engine_point(simulator):
-    cell = cells.load()[CELL]
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [CELL])
+    cell = cell_table.load()[CELL]
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [CELL])
     job = arcs.arc_job(CELL, cell, cell.arcs[0], (), header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
                        corners.KIT_REFERENCE)
     result = simulator.run([job])[0]
@@ -199,8 +201,8 @@ def capacitance_agrees(value, reference):
 
 @pytest.fixture(scope="module")
 def engine_capacitance(simulator):
-    cell = cells.load()[CELL]
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [CELL])
+    cell = cell_table.load()[CELL]
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [CELL])
     job = characterise.capacitance_job(cell, "A", header, corners.KIT_REFERENCE,
                                        characterise.capacitance_slew(kit_cells[CELL]))
     result = simulator.run([job])[0]
@@ -299,8 +301,8 @@ def hand_energy(returncode, text):
 
 @pytest.fixture(scope="module")
 def engine_energy(simulator):
-    cell = cells.load()[BUFFER]
-    header, kit_cells = liberty.read(liberty.kit_liberty("tt_025C_1v80"), [BUFFER])
+    cell = cell_table.load()[BUFFER]
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [BUFFER])
     run = characterise.start(cell, kit_cells[BUFFER])
     point = arcs.Point(ENERGY_SLEW_NS, ENERGY_LOAD_PF)
     run.index_1, run.index_2 = [point.slew], [point.load]

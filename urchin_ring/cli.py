@@ -2,17 +2,22 @@ import argparse
 import shlex
 import sys
 
-from . import cell_liberty, cell_report, cells, corners, decks, engine, fit, kit, library, liberty, netlist, paths, pending, report, vco
-from .datasheet import build
+from . import paths, pending
+from .cells import cell_table, library
+from .cells import report as cell_report
+from .liberty import reader, writer
+from .simulation import corners, decks, engine, kit, netlist, provenance
+from .vco import fit, report, sweep
+from .vco.datasheet import build
 
 
 def datasheet(arguments):
     corner = corners.parse(arguments.corner)
     folder = paths.BUILD / "datasheet" / corner.name
-    netlist_path = vco.flat_netlist()
+    netlist_path = sweep.flat_netlist()
     netlist.write_flat(paths.BUILD / "signoff" / f"{netlist.MACRO}.spice")
     with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
-        record = report.run_record(" ".join(["urchin", *map(shlex.quote, sys.argv[1:])]), simulator.ngspice_version(), corner.process)
+        record = provenance.run_record(" ".join(["urchin", *map(shlex.quote, sys.argv[1:])]), simulator.ngspice_version(), corner.process)
         data = build(simulator, corner, record, netlist_path, arguments.write_model)
     committed = paths.REPORTS / f"datasheet_{corner.name}.md" if arguments.report else None
     print(report.write_datasheet(data, folder, committed))
@@ -25,7 +30,7 @@ def cell_library(arguments):
     corner = corners.parse(arguments.corner)
     command = " ".join(["urchin", *map(shlex.quote, sys.argv[1:])])
     with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
-        record = report.run_record(command, simulator.ngspice_version(), corner.process)
+        record = provenance.run_record(command, simulator.ngspice_version(), corner.process)
         data = library.build(simulator, arguments.netlist, corner, record, arguments.cell or None, arguments.out)
     print(data["liberty"])
     code = 0
@@ -39,7 +44,7 @@ def cell_library(arguments):
             worst = max((miss for tables in entry["worst"].values() for miss in tables.values()), key=lambda miss: abs(miss["share"]))
             print(f"urchin: {entry['name']} is left out, a table misses its midpoint by {worst['share']:+.2%} "
                   f"({worst['error_s'] * 1e12:+.2f} ps)", file=sys.stderr)
-    missing = library.unlisted(arguments.netlist, data["cells"], pending.PENDING.read_text())
+    missing = library.unlisted(arguments.netlist, data["cells"], pending.path().read_text())
     if missing:
         print(f"urchin: {', '.join(missing)} left out of the Liberty but not on signoff/pending", file=sys.stderr)
         code = 1
@@ -50,6 +55,23 @@ def cells_report(arguments):
     corner = corners.parse(arguments.corner)
     print(cell_report.write(arguments.netlist, corner.name, f"cells_{arguments.netlist}", committed=arguments.report))
     return 0
+
+
+def pending_check(arguments):
+    listed = pending.path()
+    try:
+        text = listed.read_text()
+    except OSError as error:
+        raise pending.PendingError(f"{listed} cannot be read ({error.strerror})") from None
+    try:
+        rows = pending.accuracy_rows(text, pending.configurations(listed.parent))
+    except pending.PendingError as error:
+        raise pending.PendingError(f"{listed}: {error}") from None
+    for row in rows:
+        print(f"urchin: {row} holds an accuracy check, which must pass and never stand in {listed.name}", file=sys.stderr)
+    if not rows:
+        print(f"no row of {listed} holds an accuracy check")
+    return 1 if rows else 0
 
 
 def write_netlist(arguments):
@@ -88,11 +110,14 @@ def main(argv=None):
     flat.add_argument("path")
     flat.set_defaults(handler=write_netlist)
 
+    listed = commands.add_parser("pending", help="fail when signoff/pending holds a reference, arcs or spec row of a configuration")
+    listed.set_defaults(handler=pending_check)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (vco.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, liberty.LibertyError,
-            cells.CellTableError, library.LibraryError, cell_report.ReportError, cell_liberty.WriterError,
+    except (paths.RootError, sweep.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, reader.LibertyError,
+            cell_table.CellTableError, library.LibraryError, pending.PendingError, cell_report.ReportError, writer.WriterError,
             ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1

@@ -2,14 +2,16 @@ import fnmatch
 
 from . import paths
 
-PENDING = paths.ROOT / "signoff" / "pending"
-
-# accuracy gates fail CI when missed, so none may stand on the pending list
-GATES = ("vco:spec:frequency_unseen", "vco:spec:supply_current_unseen")
+# a missed delay, slew, kit median or spec row fails CI, so none of these checks may stand on the list
+ACCURACY_CHECKS = ("reference", "arcs", "spec")
 
 
 class PendingError(Exception):
     pass
+
+
+def path():
+    return paths.ROOT / "signoff" / "pending"
 
 
 def keys(text):
@@ -25,13 +27,24 @@ def keys(text):
     return rows
 
 
-def covers(row, gate):
-    """A row covers a gate when its name (or a variant of it), check and item match, * allowed in name and item.
-    A row without an item covers every item of its check."""
-    name, check, *item = row.split(":")
-    gate_name, gate_check, gate_item = gate.split(":")
-    return fnmatch.fnmatchcase(gate_name, name.split("-")[0]) and check == gate_check and (not item or fnmatch.fnmatchcase(gate_item, item[0]))
+def configurations(folder):
+    """Names of the sign-off configurations in a folder, without their locked limits."""
+    names = sorted(found.stem for found in folder.glob("*.toml") if not found.name.endswith(".limits.toml"))
+    if not names:
+        raise PendingError(f"{folder} holds no sign-off configuration")
+    return names
 
 
-def standing(text, gates=GATES):
-    return [(row, gate) for row in keys(text) for gate in gates if covers(row, gate)]
+def names_configuration(name, configuration):
+    """A row's NAME covers a configuration by its file name, a variant of it (NAME-VARIANT) or a * pattern."""
+    return fnmatch.fnmatchcase(configuration, name.split("-")[0])
+
+
+def accuracy_rows(text, names):
+    """Rows that hold an accuracy check of a configuration: its reference, arcs or any spec row."""
+    found = []
+    for row in keys(text):
+        name, check, *_ = row.split(":")
+        if check in ACCURACY_CHECKS and any(names_configuration(name, configuration) for configuration in names):
+            found.append(row)
+    return found

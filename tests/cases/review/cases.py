@@ -12,7 +12,7 @@ import scipy.optimize
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from urchin_ring import corners, kit  # noqa: E402
+from urchin_ring.simulation import corners, kit  # noqa: E402
 
 NETLIST = "../../../netlist/urchin_vco.spice"
 INVERTER = "sky130_fd_sc_hd__inv_2"

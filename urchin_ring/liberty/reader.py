@@ -6,8 +6,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
-from urchin_ring.kit import CELL_LIBRARY, KitError, kit_path
-from urchin_ring.liberty_scan import LibertyError, layout, name_of, outline
+from ..simulation.kit import CELL_LIBRARY, KitError, kit_path
+from .scan import LibertyError, layout, name_of, outline
 
 
 def kit_liberty(corner="tt_025C_1v80", kit=None):

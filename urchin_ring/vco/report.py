@@ -1,6 +1,4 @@
-import hashlib
 import json
-import subprocess
 from pathlib import Path
 
 import matplotlib
@@ -10,39 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from . import kit, paths  # noqa: E402
+from .. import paths  # noqa: E402
+from ..simulation import provenance  # noqa: E402
 from .fit import CURRENT_FLOOR_A, CURRENT_SHARE, FREQUENCY_LIMIT_PCT, REFINE_SHARE  # noqa: E402
 
 CURRENT_LIMIT_PCT = CURRENT_SHARE * 100
 PLOTS = {"frequency.png": "Frequency and Kvco against VCTRL", "currents.png": "Bias and supply current against VCTRL",
          "supply.png": "Frequency against VPWR", "errors.png": "Errors of the fit at the unseen points"}
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=paths.ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=paths.ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git checkout)"
-    return head + (" with uncommitted changes" if dirty else "")
-
-
-def pdk_digest(process="tt"):
-    models = kit.models(process)
-    files = [models.library, *models.includes, kit.cell_spice()]
-    total = hashlib.sha256()
-    for path in files:
-        total.update(f"{path}\n{kit.digest(path)}\n".encode())
-    return total.hexdigest()[:16]
-
-
-def run_record(command, ngspice, process="tt"):
-    return {"commit": commit(), "command": command, "ngspice": ngspice, "pdk_digest": pdk_digest(process)}
-
-
-def run_line(record):
-    return (f"Made by `{record['command']}` at commit {record['commit']}, with {record['ngspice']} "
-            f"and PDK files of digest {record['pdk_digest']}.")
 
 
 def _engineering(value, unit):
@@ -115,7 +87,7 @@ def _figure(name, data):
 def _header(data, full):
     lines = [f"# urchin_vco datasheet at {data['corner']}", "",
              f"VPWR {data['vdd']:g} V, {data['temp']:g} C, process {data['process']}, {data['load_f'] * 1e15:g} fF on OUT. "
-             + run_line(data["run"]), "",
+             + provenance.run_line(data["run"]), "",
              "urchin_vco is a five-stage current-starved ring oscillator on sky130A. VCTRL sets the current of every stage "
              "and with it the frequency. Every figure here comes from ngspice runs of the schematic netlist."]
     if not full:

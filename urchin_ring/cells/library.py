@@ -1,6 +1,8 @@
 import json
 
-from . import cell_liberty, cells, characterise, grid, leakage, liberty, paths, pending, power
+from . import cell_table, characterise, grid, groups, leakage, power
+from .. import paths, pending
+from ..liberty import reader, writer
 
 NETLISTS = ("plain",)
 PENDING_ROW = "urchin:cells_{netlist}:{cell}"
@@ -25,7 +27,7 @@ def side_entry(run):
     for arc in run.cell.arcs:
         entry[arc.name] = {"states": [dict(state) for state in arc.side_states]}
         if run.written and len(arc.side_states) > 1:
-            entry[arc.name]["won"] = {name: run.winners(arc, name) for name in cells.TABLES}
+            entry[arc.name]["won"] = {name: run.winners(arc, name) for name in cell_table.TABLES}
     return entry
 
 
@@ -72,15 +74,15 @@ def build(engine, netlist, corner, record, names=None, folder=None):
     """Characterise the cells at one kit corner, write their Liberty and a summary, and list what failed."""
     if netlist not in NETLISTS:
         raise LibraryError(f"netlist kind {netlist!r} is not one of {', '.join(NETLISTS)}")
-    table = cells.load()
+    table = cell_table.load()
     names = list(names or table)
-    header, kit_cells = liberty.read(liberty.kit_liberty(corner.name), names)
+    header, kit_cells = reader.read(reader.kit_liberty(corner.name), names)
     check_corner(header, corner)
     runs = characterise.characterise(engine, header, kit_cells, table, corner, names)
 
     written = [runs[name] for name in names if runs[name].written]
-    text = cell_liberty.render(header, written, netlist, corner, f"urchin cells --netlist {netlist} --corner {corner.name}")
-    target = cell_liberty.write(text, netlist, corner, folder)
+    text = groups.render(header, written, netlist, corner, f"urchin cells --netlist {netlist} --corner {corner.name}")
+    target = groups.write(text, netlist, corner, folder)
     entries = [cell_entry(runs[name], header, corner.vdd) for name in names]
     data = {"netlist": netlist, "corner": corner.name, "run": record, "liberty": str(target), "cells": entries,
             "limits": {"refine_share": grid.REFINE_SHARE, "refine_s": grid.REFINE_S, "leave_out_share": grid.LEAVE_OUT_SHARE,

@@ -2,8 +2,9 @@ import itertools
 import math
 import re
 
-from . import arcs, decks, kit
-from .engine import Job
+from . import arcs
+from ..simulation import decks, kit
+from ..simulation.engine import Job
 
 # output within this share of the supply of the rail that the function gives
 SETTLED_SHARE = 0.01
@@ -108,7 +109,7 @@ def leakage_job(cell, corner):
                         inputs=[pin.lower() for pin in cell.inputs], outputs=[pin.lower() for pin in cell.outputs],
                         nodes=[arcs.node(port) for port in ports], states=rendered)
     options = (("vdd", vdd), ("states", len(every)), ("outputs", expected))
-    return Job(f"{cell.name}/{corner.name}/leakage", deck, "urchin_ring.leakage:reduce_leakage", corner.temp, vdd, options)
+    return Job(f"{cell.name}/{corner.name}/leakage", deck, "urchin_ring.cells.leakage:reduce_leakage", corner.temp, vdd, options)
 
 
 def vector(reader, name, length):

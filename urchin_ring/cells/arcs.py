@@ -1,8 +1,8 @@
 import dataclasses
 import math
 
-from . import decks, kit
-from .engine import Job
+from ..simulation import decks, kit
+from ..simulation.engine import Job
 
 # steps across the faster of the input ramp and the expected output edge
 STEPS_PER_EDGE = 25
@@ -129,7 +129,7 @@ def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlis
                         measured=MEASURED, not_measured=f"{NOT_MEASURED:g}",
                         after_rise=arc.output_edge("rise"), after_fall=arc.output_edge("fall"))
     options = (("vdd", vdd), ("sense", arc.timing_sense), ("steps", tuple(item["step"] for item in rendered)))
-    return Job(name, deck, "urchin_ring.arcs:reduce_arc", corner.temp, vdd, options)
+    return Job(name, deck, "urchin_ring.cells.arcs:reduce_arc", corner.temp, vdd, options)
 
 
 def reduce_arc(reader, options):

@@ -1,9 +1,10 @@
 import dataclasses
 import tomllib
+from pathlib import Path
 
-from . import paths
+from .. import paths
 
-TABLE = paths.ROOT / "cells" / "sky130_fd_sc_hd.toml"
+TABLE = Path("cells") / "sky130_fd_sc_hd.toml"
 
 SENSES = ("positive_unate", "negative_unate")
 TIMING_TYPES = ("combinational",)
@@ -98,7 +99,8 @@ def parse(text, where="cell table"):
     return found
 
 
-def load(path=TABLE):
+def load(path=None):
+    path = path or paths.ROOT / TABLE
     return parse(path.read_text(), str(path))
 
 

@@ -3,8 +3,9 @@ import math
 
 import numpy as np
 
-from . import corners, decks, kit, measure, netlist, paths
-from .engine import Job
+from .. import paths
+from ..simulation import corners, decks, kit, measurements, netlist
+from ..simulation.engine import Job
 
 BIAS_DEVICE = "@m.xdut.xbias_n.msky130_fd_pr__nfet_01v8[id]"
 LOAD = 20e-15
@@ -70,13 +71,13 @@ def reduce_wave(reader, options):
     supply = -reader.get("i(vpwr)")
     bias = reader.get(BIAS_DEVICE)
     vdd = float(options["vdd"])
-    rises = measure.crossings(time, out, vdd / 2, "rise")
-    settled_from = rises[-2 * measure.GROUP - 1] if len(rises) > 2 * measure.GROUP else time[len(time) // 2]
+    rises = measurements.crossings(time, out, vdd / 2, "rise")
+    settled_from = rises[-2 * measurements.GROUP - 1] if len(rises) > 2 * measurements.GROUP else time[len(time) // 2]
     window = time >= settled_from
     charges, bias_charges = [], []
     for start, stop in zip(rises[:-1], rises[1:]):
-        charges.append(measure.integral(time, supply, start, stop))
-        bias_charges.append(measure.integral(time, bias, start, stop))
+        charges.append(measurements.integral(time, supply, start, stop))
+        bias_charges.append(measurements.integral(time, bias, start, stop))
     return {"rise_times": [float(value) for value in rises], "swing": float(np.ptp(out[window])),
             "supply_charge": charges, "bias_charge": bias_charges, "samples": int(len(time))}
 
@@ -102,7 +103,7 @@ class Point:
     band: int
     window_doublings: int = 0
     step_halvings: int = 0
-    settling: measure.Settling | None = None
+    settling: measurements.Settling | None = None
     wave: dict | None = None
     error: str | None = None
     seconds: float = 0.0
@@ -124,12 +125,12 @@ class Point:
 def wave_job(point, netlist_path, max_step=None):
     corner, step = point.corner, max_step or point.max_step
     return Job(name=f"{corner.name} vctrl={point.vctrl:g} window={point.window:.3g} step={step:.3g}",
-               deck=tran_deck(corner, point.vctrl, point.window, step, netlist_path), reduction="urchin_ring.vco:reduce_wave",
+               deck=tran_deck(corner, point.vctrl, point.window, step, netlist_path), reduction="urchin_ring.vco.sweep:reduce_wave",
                temp=corner.temp, vdd=corner.vdd, options=(("vdd", corner.vdd),))
 
 
 def judge_wave(wave, vdd):
-    return measure.judge(wave["rise_times"], wave["swing"], vdd)
+    return measurements.judge(wave["rise_times"], wave["swing"], vdd)
 
 
 def settle(engine, points, netlist_path, step_halvings=MAX_STEP_HALVINGS):
@@ -149,7 +150,7 @@ def settle(engine, points, netlist_path, step_halvings=MAX_STEP_HALVINGS):
                 continue
             try:
                 point.wave, point.settling = result.value, judge_wave(result.value, point.corner.vdd)
-            except measure.MeasureError as error:
+            except measurements.MeasureError as error:
                 point.error = f"{result.job.name}: {error}"
                 continue
             if point.settling.settled:
@@ -174,14 +175,14 @@ def plan(settings, predicted):
     for corner, vctrl in settings:
         period = predicted[corner, vctrl]
         index, step = band(period)
-        window = max(readme_window(vctrl), ENABLE_AT + ENABLE_RAMP + (measure.MIN_PERIODS + 2 * measure.GROUP) * period)
+        window = max(readme_window(vctrl), ENABLE_AT + ENABLE_RAMP + (measurements.MIN_PERIODS + 2 * measurements.GROUP) * period)
         points.append(Point(corner, vctrl, period, window, step, index))
     return points
 
 
 def bias_currents(engine, corner, netlist_path):
     result = engine.run([Job(name=f"{corner.name} bias branch", deck=bias_deck(corner, netlist_path),
-                             reduction="urchin_ring.vco:reduce_bias", temp=corner.temp, vdd=corner.vdd)])[0]
+                             reduction="urchin_ring.vco.sweep:reduce_bias", temp=corner.temp, vdd=corner.vdd)])[0]
     if not result.ok:
         raise SweepError(result.error)
     return result.value

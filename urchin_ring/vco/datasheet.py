@@ -2,7 +2,9 @@ import dataclasses
 import json
 import math
 
-from . import corners, fit, paths, peer, vco
+from . import fit, peer, sweep
+from .. import paths
+from ..simulation import corners
 
 SUPPLY_SWEEP = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0)
 SUPPLY_VCTRL = 0.9
@@ -50,9 +52,9 @@ def measured(entries):
 
 def build(engine, corner, record, netlist_path=None, write_model=False):
     """Sweep the macro at one corner, run the peer sample through InSpice, fit and prove, and return the datasheet's data."""
-    netlist_path = netlist_path or vco.flat_netlist()
-    result = vco.sweep(engine, settings(corner), netlist_path, reference=corner)
-    data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process, "load_f": vco.LOAD,
+    netlist_path = netlist_path or sweep.flat_netlist()
+    result = sweep.sweep(engine, settings(corner), netlist_path, reference=corner)
+    data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process, "load_f": sweep.LOAD,
             "run": record, "reference_period_s": result["reference_period_s"], "proofs": result["proofs"]}
     data |= grouped(corner, result["points"])
     failures = [f"{item['vctrl']:.3f} V at VPWR {item['vdd']:g} V: {item['error']}"
@@ -87,11 +89,11 @@ def build(engine, corner, record, netlist_path=None, write_model=False):
     # the committed model is proved against the same direct runs
     if write_model:
         path.parent.mkdir(parents=True, exist_ok=True)
-        meta = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "load_f": vco.LOAD, "run": record}
+        meta = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "load_f": sweep.LOAD, "run": record}
         path.write_text(json.dumps(model.to_dict(meta), indent=1) + "\n")
         data["committed_model"]["written"] = True
     try:
-        committed = fit.load(path, corner.name, corner.vdd, corner.temp, vco.LOAD)
+        committed = fit.load(path, corner.name, corner.vdd, corner.temp, sweep.LOAD)
     except fit.FitError as error:
         data["committed_model"]["error"] = str(error)
         failures.append(f"committed model: {error}")

@@ -11,7 +11,9 @@ import time
 import types
 from pathlib import Path
 
-from . import arcs, cells, corners, engine, kit, liberty
+from . import arcs, cell_table
+from ..liberty import reader
+from ..simulation import corners, engine, kit
 
 MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 COMPARED = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -94,10 +96,10 @@ def run_deck(deck, folder, options):
 
 
 def measure(name, jobs, out):
-    table = cells.load()
+    table = cell_table.load()
     if name not in table:
         raise CostError(f"{name} is not in the cell table")
-    header, kit_cells = liberty.read(liberty.kit_liberty(corners.KIT_REFERENCE.name), [name])
+    header, kit_cells = reader.read(reader.kit_liberty(corners.KIT_REFERENCE.name), [name])
     cell, grid = table[name], kit_cells[name]
     arc, largest = cell.arcs[0], grid.index_2[-1]
     points = [arcs.Point(x, y) for x in grid.index_1 for y in grid.index_2]
@@ -150,7 +152,7 @@ def main(argv=None):
     (out / "cost.json").unlink(missing_ok=True)
     try:
         figures = measure(arguments.cell, arguments.jobs, out)
-    except (CostError, engine.EngineError, kit.KitError, liberty.LibertyError, cells.CellTableError,
+    except (CostError, engine.EngineError, kit.KitError, reader.LibertyError, cell_table.CellTableError,
             arcs.ArcError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1

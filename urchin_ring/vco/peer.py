@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, engine, kit, measure, netlist, vco
+from . import sweep
+from ..simulation import corners, engine, kit, measurements, netlist
 
 SAMPLE = (0.5, 0.9, 1.5)
 FREQUENCY_LIMIT_PCT = 1.0
@@ -107,10 +108,10 @@ def circuit(run):
 
     deck.V("pwr", "vpwr", deck.gnd, corner.vdd)
     deck.V("ctrl", "vctrl", deck.gnd, run.vctrl)
-    deck.PieceWiseLinearVoltageSource("en", "en", deck.gnd, values=[(0, 0), (vco.ENABLE_AT, 0),
-                                                                     (vco.ENABLE_AT + vco.ENABLE_RAMP, corner.vdd)])
+    deck.PieceWiseLinearVoltageSource("en", "en", deck.gnd, values=[(0, 0), (sweep.ENABLE_AT, 0),
+                                                                     (sweep.ENABLE_AT + sweep.ENABLE_RAMP, corner.vdd)])
     deck.X("dut", netlist.MACRO, "vpwr", deck.gnd, "vctrl", "en", "out")
-    deck.C("load", "out", deck.gnd, vco.LOAD)
+    deck.C("load", "out", deck.gnd, sweep.LOAD)
     return deck
 
 
@@ -119,7 +120,7 @@ def simulation(simulator, run):
     prepared.options(num_threads=1)
 
     # save takes one iterable
-    prepared.save(["time", "v(out)", "i(vpwr)", vco.BIAS_DEVICE])
+    prepared.save(["time", "v(out)", "i(vpwr)", sweep.BIAS_DEVICE])
     return prepared
 
 
@@ -193,9 +194,9 @@ def simulate(run, library, folder):
         engine.check_output(lines)
         printed = session.exec_command("print @vpwr[dc]")
         supply = re.search(r"=\s*(\S+)", printed)
-        job = engine.Job(run.name, str(prepared), "urchin_ring.vco:reduce_wave", run.corner.temp, run.corner.vdd)
+        job = engine.Job(run.name, str(prepared), "urchin_ring.vco.sweep:reduce_wave", run.corner.temp, run.corner.vdd)
         engine.check_conditions(job, engine.analysis_temps(lines), float(supply[1]) if supply else None)
-        outcome["wave"] = engine.clean(vco.reduce_wave(Waves(analysis), {"vdd": run.corner.vdd}))
+        outcome["wave"] = engine.clean(sweep.reduce_wave(Waves(analysis), {"vdd": run.corner.vdd}))
         outcome["ok"] = True
     except Exception as error:
         lines = session.lines if session is not None else []
@@ -249,14 +250,14 @@ def figures(point, outcome):
         return {"error": outcome.get("error") or "InSpice run failed and gave no reason"}
     try:
         wave = outcome["wave"]
-        settling = vco.judge_wave(wave, point.corner.vdd)
+        settling = sweep.judge_wave(wave, point.corner.vdd)
         periods = len(wave["rise_times"]) - 1
         if len(wave["supply_charge"]) != periods or len(wave["bias_charge"]) != periods:
             raise ValueError(f"{len(wave['supply_charge'])} supply and {len(wave['bias_charge'])} bias charges for {periods} periods")
         if not settling.settled:
             return {"error": f"InSpice waveform is not settled: {settling.reason}"}
         measured = dataclasses.replace(point, wave=wave, settling=settling).figures(point.corner.vdd)
-    except (measure.MeasureError, KeyError, TypeError, ValueError, IndexError, ZeroDivisionError) as error:
+    except (measurements.MeasureError, KeyError, TypeError, ValueError, IndexError, ZeroDivisionError) as error:
         return {"error": f"InSpice waveform can't be measured: {type(error).__name__}: {error}"}
     return {"frequency_hz": measured["frequency_hz"], "supply_current_a": measured["supply_current_a"]}
 
@@ -332,7 +333,7 @@ def check(simulator, corner, points, netlist_path, sample=SAMPLE):
 
     # the window and step as the engine's deck printed them, so that only the simulation path differs
     runs = [Run(f"{corner.name} vctrl={point.vctrl:g} window={point.window:.3g} step={point.max_step:.3g}", corner, point.vctrl,
-                float(vco.printed(point.window)), float(vco.printed(point.max_step)), str(netlist_path)) for point in settled]
+                float(sweep.printed(point.window)), float(sweep.printed(point.max_step)), str(netlist_path)) for point in settled]
     outcomes = run(simulator, runs)
     peer_points = []
     for point, outcome in zip(settled, outcomes):

@@ -6,9 +6,10 @@ import sqlite3
 import time
 from pathlib import Path
 
-from . import paths
+from .. import paths
 
-DEFAULT = paths.BUILD / "cache" / "results.sqlite"
+def default_path():
+    return paths.BUILD / "cache" / "results.sqlite"
 
 # an older layout is dropped, not migrated, because every row can be run again
 LAYOUT = 2
@@ -77,7 +78,8 @@ class Entry:
 
 
 class Cache:
-    def __init__(self, path=DEFAULT):
+    def __init__(self, path=None):
+        path = path or default_path()
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
 

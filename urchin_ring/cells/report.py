@@ -10,9 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import cells, paths, report  # noqa: E402
+from . import cell_table  # noqa: E402
+from .. import paths  # noqa: E402
+from ..simulation import provenance  # noqa: E402
 
-SIGNOFF_FOLDER = paths.BUILD / "signoff"
 REFERENCE_COLUMNS = {"cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"}
 
 
@@ -29,7 +30,8 @@ def read_json(path, what):
         raise ReportError(f"{what} {path} is not JSON: {error}") from None
 
 
-def signoff_reference(configuration, corner, folder=SIGNOFF_FOLDER):
+def signoff_reference(configuration, corner, folder=None):
+    folder = folder or paths.BUILD / "signoff"
     """signoff's verdict, its kit median, every kit comparison entry of one corner and its arcs items."""
     root = Path(folder) / configuration
     data = read_json(root / "report.json", "signoff report")
@@ -161,10 +163,10 @@ def side_rows(entry):
                 raise ReportError(f"{where} {arc}: {len(levels)} side states but no count of the entries each gave")
             continue
         won = side["won"]
-        if not isinstance(won, dict) or set(won) != set(cells.TABLES):
+        if not isinstance(won, dict) or set(won) != set(cell_table.TABLES):
             raise ReportError(f"{where} {arc}: won holds {sorted(won) if isinstance(won, dict) else won!r}, "
-                              f"not {', '.join(cells.TABLES)}")
-        for name in cells.TABLES:
+                              f"not {', '.join(cell_table.TABLES)}")
+        for name in cell_table.TABLES:
             counts = won[name]
             if (not isinstance(counts, list) or len(counts) != len(levels)
                     or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 0 for count in counts)
@@ -174,7 +176,7 @@ def side_rows(entry):
         for number, state in enumerate(levels):
             text = ", ".join(f"{pin}={level}" for pin, level in state.items()) or "none"
             rows.append(f"| {where} | {arc_label(entry, arc)} | {text} | "
-                        + " | ".join(f"{won[name][number]} of {grid}" for name in cells.TABLES) + " |")
+                        + " | ".join(f"{won[name][number]} of {grid}" for name in cell_table.TABLES) + " |")
     return rows
 
 
@@ -267,7 +269,7 @@ def markdown(summary, reference, configuration):
     written = [entry for entry in summary["cells"] if entry["written"]]
     left = [entry for entry in summary["cells"] if not entry["written"]]
     limits = summary["limits"]
-    lines = [f"# Cell Liberty from the {netlist} netlists at {corner}", "", report.run_line(summary["run"]),
+    lines = [f"# Cell Liberty from the {netlist} netlists at {corner}", "", provenance.run_line(summary["run"]),
              f"The kit comparison is from `signoff run signoff/{configuration}.toml` ({reference['version']}, "
              f"{reference['verdict']}) on the Liberty of that run.", "",
              f"`{Path(summary['liberty']).name}` holds {len(written)} cells. "
@@ -299,7 +301,7 @@ def markdown(summary, reference, configuration):
     errors = kit_errors(reference["entries"])
     for entry in written:
         for arc, tables in entry["worst"].items():
-            for name in cells.TABLES:
+            for name in cell_table.TABLES:
                 miss = tables[name]
                 pins = entry["arcs"][arc]
                 kit = errors.get((entry["name"], pins, name))
@@ -320,7 +322,7 @@ def markdown(summary, reference, configuration):
               "that each state gave.", ""]
     rows = [row for entry in summary["cells"] for row in side_rows(entry)]
     if rows:
-        lines += ["| Cell | Arc | Side state | " + " | ".join(cells.TABLES) + " |", "|---|---|---|---|---|---|---|", *rows]
+        lines += ["| Cell | Arc | Side state | " + " | ".join(cell_table.TABLES) + " |", "|---|---|---|---|---|---|---|", *rows]
     else:
         lines.append("No arc has more than one side state.")
     lines += ["", "## Leakage and internal power", "",
@@ -332,7 +334,7 @@ def markdown(summary, reference, configuration):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def write(netlist, corner, configuration, committed=True, signoff_folder=SIGNOFF_FOLDER):
+def write(netlist, corner, configuration, committed=True, signoff_folder=None):
     folder = paths.BUILD / "cells" / netlist / corner
     summary = read_json(folder / "cells.json", "cell summary")
     reference = signoff_reference(configuration, corner, signoff_folder)

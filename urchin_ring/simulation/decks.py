@@ -1,6 +1,6 @@
 import jinja2
 
-from . import paths
+from .. import paths
 
 
 class DeckError(Exception):
@@ -13,12 +13,13 @@ def _finalize(value):
     return value
 
 
-def environment(folder=paths.DECKS):
+def environment(folder=None):
+    folder = folder or paths.DECKS
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined,
                               finalize=_finalize, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(template, folder=paths.DECKS, **values):
+def render(template, folder=None, **values):
     try:
         return environment(folder).get_template(template).render(**values)
     except jinja2.UndefinedError as error:

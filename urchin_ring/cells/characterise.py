@@ -1,8 +1,9 @@
 import dataclasses
 import math
 
-from . import arcs, cells, decks, grid, kit, leakage, power
-from .engine import Job
+from . import arcs, cell_table, grid, leakage, power
+from ..simulation import decks, kit
+from ..simulation.engine import Job
 
 CAPACITANCE_STEPS = 100
 CAPACITANCE_SETTLE_S = 500e-12
@@ -10,7 +11,7 @@ CAPACITANCE_SETTLE_S = 500e-12
 
 @dataclasses.dataclass
 class CellRun:
-    cell: cells.Cell
+    cell: cell_table.Cell
     kit_cell: object
     index_1: list
     index_2: list
@@ -35,8 +36,8 @@ class CellRun:
         for number, state in enumerate(arc.side_states):
             key = (arc.name, number, x, y)
             if key not in self.values:
-                raise cells.CellTableError(f"{self.cell.name} {arc.name}: no {name} at ({x:g}, {y:g}) "
-                                           f"with side state {dict(state)}")
+                raise cell_table.CellTableError(f"{self.cell.name} {arc.name}: no {name} at ({x:g}, {y:g}) "
+                                                f"with side state {dict(state)}")
             found.append(self.values[key][name])
         return found
 
@@ -71,7 +72,7 @@ def slowest(values):
     """The largest of the side states' values; the first state wins a tie."""
     if not values or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                              for value in values):
-        raise cells.CellTableError(f"side state values {values} are not all finite")
+        raise cell_table.CellTableError(f"side state values {values} are not all finite")
     return max(values)
 
 
@@ -91,7 +92,7 @@ def capacitance_job(cell, pin, header, corner, slew):
                         start=arcs.printed(start), ramp=arcs.printed(ramp), width=arcs.printed(width),
                         period=arcs.printed(4 * stop), stop=arcs.printed(stop), step=arcs.printed(ramp / CAPACITANCE_STEPS),
                         fall_at=arcs.printed(fall_at), end_at=arcs.printed(stop - width / 100))
-    return Job(f"{cell.name}/{corner.name}/capacitance/{pin}", deck, "urchin_ring.characterise:reduce_capacitance",
+    return Job(f"{cell.name}/{corner.name}/capacitance/{pin}", deck, "urchin_ring.cells.characterise:reduce_capacitance",
                corner.temp, corner.vdd, (("vdd", corner.vdd),))
 
 
@@ -119,12 +120,12 @@ def check_senses(cell):
             low, high = (leakage.evaluate(cell.outputs[arc.pin], dict(state) | {arc.related_pin: level}) for level in (0, 1))
             wanted = (0, 1) if arc.timing_sense == "positive_unate" else (1, 0)
             if (low, high) != wanted:
-                raise cells.CellTableError(f"{cell.name} {arc.name}: with {dict(state)} the function gives {low} and "
-                                           f"{high} for {arc.related_pin} low and high, not {arc.timing_sense}")
+                raise cell_table.CellTableError(f"{cell.name} {arc.name}: with {dict(state)} the function gives {low} and "
+                                                f"{high} for {arc.related_pin} low and high, not {arc.timing_sense}")
 
 
 def start(cell, kit_cell):
-    cells.check_kit(cell, kit_cell)
+    cell_table.check_kit(cell, kit_cell)
     check_senses(cell)
     return CellRun(cell, kit_cell, [grid.rounded(x) for x in kit_cell.index_1], [grid.rounded(y) for y in kit_cell.index_2])
 
@@ -162,7 +163,7 @@ def take(run, key, points, holds, result):
         if not result.value["settled"][index]:
             unsettled.append((point, hold))
             continue
-        figures = {name: result.value[name][index] for name in cells.TABLES + power.CHARGES}
+        figures = {name: result.value[name][index] for name in cell_table.TABLES + power.CHARGES}
         run.values[arc.name, state_number, point.slew, point.load] = figures | {"hold": hold}
     return unsettled
 
@@ -210,7 +211,7 @@ def judge(run):
     misses = {}
     for arc in run.cell.arcs:
         misses[arc.name] = {}
-        for name in cells.TABLES:
+        for name in cell_table.TABLES:
             simulated = {point: slowest(run.states(arc, name, *point)) for point in midpoints}
             misses[arc.name][name] = grid.compare(run.index_1, run.index_2, run.table(arc, name), simulated)
     everything = [miss for tables in misses.values() for table in tables.values() for miss in table]
@@ -222,7 +223,7 @@ def characterise(engine, header, kit_cells, table, corner, names):
     runs = {}
     for name in names:
         if name not in table:
-            raise cells.CellTableError(f"{name} is not in the cell table")
+            raise cell_table.CellTableError(f"{name} is not in the cell table")
         runs[name] = start(table[name], kit_cells[name])
 
     # pin capacitance and leakage

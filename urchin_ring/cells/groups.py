@@ -1,42 +1,8 @@
-import decimal
-import math
 from pathlib import Path
 
-import jinja2
-
-from . import cells, leakage, paths, power
-
-TEMPLATES = Path(__file__).resolve().parent / "templates"
-
-
-class WriterError(Exception):
-    pass
-
-
-def number(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise WriterError(f"{value!r} is not a finite number")
-    # seven significant digits, never in exponent form
-    text = format(decimal.Decimal(f"{value:.7g}"), "f")
-    return "0" if text in ("-0", "0") else text
-
-
-def numbers(values):
-    return ", ".join(number(value) for value in values)
-
-
-def rows(table):
-    """Quoted rows of a values attribute, one a line under the first."""
-    return (", \\\n" + " " * 24).join(f'"{numbers(row)}"' for row in table)
-
-
-def environment():
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    env.filters["number"] = number
-    env.filters["numbers"] = numbers
-    env.filters["rows"] = rows
-    return env
+from . import cell_table, leakage, power
+from .. import paths
+from ..liberty import writer
 
 
 def library_name(netlist, corner):
@@ -51,7 +17,7 @@ def rail(pg_pins, kind):
     """The cell's primary power or ground pin."""
     found = [name for name, pg_type in pg_pins.items() if pg_type == f"primary_{kind}"]
     if len(found) != 1:
-        raise WriterError(f"the kit gives {len(found)} primary_{kind} pins, not one")
+        raise writer.WriterError(f"the kit gives {len(found)} primary_{kind} pins, not one")
     return found[0]
 
 
@@ -60,14 +26,14 @@ def timing_tables(run, arc, header):
     convert = {"cell_rise": header.time, "cell_fall": header.time,
                "rise_transition": header.table_slew, "fall_transition": header.table_slew}
     return [{"name": name, "rows": [[convert[name](value) for value in row] for row in run.table(arc, name)]}
-            for name in cells.TABLES]
+            for name in cell_table.TABLES]
 
 
 def leakage_data(run, header):
     """Leakage of every input state with its when, and the mean of all states as the cell's default."""
     states = leakage.states(run.cell)
     if len(run.leakage) != len(states):
-        raise WriterError(f"{run.cell.name}: {len(run.leakage)} leakage values for {len(states)} input states")
+        raise writer.WriterError(f"{run.cell.name}: {len(run.leakage)} leakage values for {len(states)} input states")
     groups = [{"when": leakage.when(state), "value": header.leakage(watts)} for state, watts in zip(states, run.leakage)]
     return groups, sum(group["value"] for group in groups) / len(groups)
 
@@ -106,15 +72,12 @@ def render(header, runs, netlist, corner, command):
     used = {pg["name"] for cell in data for pg in cell["pg_pins"]}
     missing = used - set(header.voltage_map)
     if missing:
-        raise WriterError(f"the kit's voltage_map has no {', '.join(sorted(missing))}")
+        raise writer.WriterError(f"the kit's voltage_map has no {', '.join(sorted(missing))}")
     voltage_map = [(name, volts / header.voltage_v) for name, volts in header.voltage_map.items() if name in used]
-    return environment().get_template("cells.lib.j2").render(
-        library=library_name(netlist, corner.name), command=command, netlist=netlist, header=header,
-        voltage_map=voltage_map, cells=data)
+    return writer.render("cells.lib.j2", library=library_name(netlist, corner.name), command=command, netlist=netlist,
+                         header=header, voltage_map=voltage_map, cells=data)
 
 
 def write(text, netlist, corner, folder=None):
     target = (Path(folder) / f"{library_name(netlist, corner.name)}.lib") if folder else path(netlist, corner.name)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    return target
+    return writer.write(text, target)

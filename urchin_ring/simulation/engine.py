@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy
 
 from . import cache as result_cache
-from . import kit, netlist, paths
+from . import kit, netlist
+from .. import paths
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so.0")
 
@@ -438,13 +439,13 @@ class Progress:
 
 
 class Engine:
-    def __init__(self, jobs=None, cache=True, run_root=paths.BUILD / "runs", circuits_per_worker=40, log=print):
+    def __init__(self, jobs=None, cache=True, run_root=None, circuits_per_worker=40, log=print):
         self.workers = jobs or len(os.sched_getaffinity(0))
-        self.run_root = Path(run_root).resolve()
+        self.run_root = Path(run_root or paths.BUILD / "runs").resolve()
         self.circuits_per_worker = circuits_per_worker
         self.log = log or (lambda text: None)
         if cache is True:
-            cache = result_cache.DEFAULT
+            cache = result_cache.default_path()
         self.cache = result_cache.Cache(cache) if cache else None
         self.library = LIBRARY
         self._pool = None
