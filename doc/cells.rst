@@ -1,7 +1,7 @@
 Cell Liberty
 ============
 
-``urchin cells --netlist plain --corner tt_025C_1v80`` characterises the kit cells of ``cells/sky130_fd_sc_hd.toml`` from the kit's SPICE netlists (``libs.ref/sky130_fd_sc_hd/spice``) and writes ``liberty/urchin_ring_cells__plain__tt_025C_1v80.lib``. Every figure comes from the project's own ngspice runs through the engine. The kit's Liberty supplies the header, the starting grids, the areas and the pin names, and its table values are never read.
+``urchin cells --netlist plain --corner tt_025C_1v80`` characterises the kit cells of ``cells/sky130_fd_sc_hd.toml`` from the kit's SPICE netlists (``libs.ref/sky130_fd_sc_hd/spice``) and writes ``liberty/urchin_ring_cells__plain__tt_025C_1v80.lib``. Only a run of every cell of the table in which no cell failed replaces that file. A run of some cells (``--cell``), or one in which a cell failed, writes its Liberty under ``build/cells/plain/CORNER/`` and says so, and ``--out DIR`` writes it to DIR. Every figure comes from the project's own ngspice runs through the engine. The kit's Liberty supplies the header, the starting grids, the areas and the pin names, and its table values are never read.
 
 Cell table
 ----------
@@ -65,7 +65,7 @@ Each side state runs as its own circuit. Where an arc has more than one, every e
 Kit header
 ----------
 
-``urchin_ring/liberty/reader.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole 13 MB file. The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
+``urchin_ring/liberty/reader.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole file (12.8 MB for tt_025C_1v80). The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
 
 Stimulus and measurement
 ------------------------
@@ -88,9 +88,9 @@ The step and window of a point follow from its ramp and from the output edges ex
    * - hold time after each ramp
      - the ramp plus the slowest expected edge
 
-A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of either input edge's window draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. mux2_1 needs this at small loads, because its two internal stages take longer than the hold of the rule above. The buffers need it for their supply charge, because the first stage keeps charging the large gate of the second for about 300 ps after the output has crossed (a batch run of the buf_4 energy deck of ``tests/test_second_cells.py``, with the charge also measured over the first 133 ps after the falling input, gave 10.3 fC of the 12.7 fC that the whole window drew).
+A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of the hold after either input edge draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. In the CI run at commit 7f800c3 (``reports/cells_plain_tt_025C_1v80.md``), holds were doubled 247 times for mux2_1, 22 times for buf_4, 17 times for clkbuf_8 and never for nand2_1, inv_2 and inv_8.
 
-All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into a plot of its own and destroys the transient's plot. The models therefore load once a table. ``python -m urchin_ring.cells.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores, and compares every figure (``reports/budget.md``).
+All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into the one plot that holds the whole table and destroys the transient's plot. The models therefore load once a circuit, not once a point. ``python -m urchin_ring.cells.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores. It fails unless every point settled in its first hold in both runs, and unless the delays and transitions agree within 0.5% or 0.1 ps and the supply charges of both output edges within 0.5% or 1 aC (``reports/budget.md``).
 
 Pin capacitance
 ---------------
@@ -100,10 +100,7 @@ The rise and fall capacitance of an input are the charge drawn from its ramp ove
 Grids
 -----
 
-Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated, the midpoint of every interval of each axis is simulated at every grid value of the other axis, and each table's bilinear interpolation is compared with it. A midpoint whose error exceeds both 2.5% of the simulated value and 1 ps becomes a grid value of its axis. The step repeats up to three refinements, and all four tables of a cell share its grid. After the last round, a cell whose table still misses a midpoint by more than both 5% and 2 ps is left out of the Liberty, and ``urchin cells`` exits non-zero unless the cell's row ``urchin:cells_plain:CELL`` stands in ``signoff/pending``. A failed run leaves its cell out and makes the command exit non-zero.
-
-The written file
-----------------
+Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated, the midpoint of every interval of each axis is simulated at every grid value of the other axis, and each table's bilinear interpolation is compared with it. A midpoint whose error exceeds both 2.5% of the simulated value and 1 ps becomes a grid value of its axis. The step repeats up to three refinements, and all four tables of a cell share its grid. After the last round, a cell whose table still misses a midpoint by more than both 5% and 2 ps is left out of the Liberty, and ``urchin cells`` exits non-zero unless the cell's row ``urchin:cells_plain:CELL`` stands in ``signoff/pending``. A failed run leaves its cell out, makes the command exit non-zero and leaves ``liberty/`` as it was.
 
 Leakage and internal power
 --------------------------
@@ -115,14 +112,41 @@ Internal power is taken from the same transients as the timing, as defined in ``
 The written file
 ----------------
 
-The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, leakage_power for every input state with its ``when``, cell_leakage_power, and cell_rise, cell_fall, rise_transition, fall_transition and internal power for every arc on its refined grid. Timing tables use one ``lu_table_template`` a cell and power tables one ``power_lut_template``, both with the cell's grid. ``max_capacitance`` on the output is the largest load of the grid, and ``max_transition`` on every pin is its largest slew, so no timing is read beyond the tables.
+The Liberty copies the kit's header values and names the library by netlist kind and corner. Each cell has its kit area and footprint, the pg_pins VPWR, VGND, VPB and VNB as the kit names them, its function, the three capacitances of every input, leakage_power for every input state with its ``when``, cell_leakage_power, and cell_rise, cell_fall, rise_transition, fall_transition and internal power for every arc on its refined grid. Timing tables use one ``lu_table_template`` a cell and power tables one ``power_lut_template``, both with the cell's grid.
+
+Every pin's ``max_transition`` is the kit header's ``default_max_transition`` (1.5 ns), and a cell whose grid ends at a smaller slew is refused. An output's ``max_capacitance`` is derived from the rise_transition and fall_transition tables of all its timing groups. It is the first load at which any of them, at any input slew up to the input's ``max_transition``, passes the output's ``max_transition`` by the table's own bilinear interpolation. The interpolation is linear in slew between grid slews, so the worst slew at each load is a grid slew or the limit itself, and the crossing is solved exactly, row by row. The load is rounded down to the seven written digits, so that the written value stays inside the crossing. A table that stays under the limit keeps the grid's largest load, and no limit is extrapolated past it. The grid's largest load is not the limit by itself, because the plain netlists drive it at up to 1.82 ns (mux2_1 rise) and a load allowed by ``max_capacitance`` would then fail ``max_transition``, with the next cell's tables read past their last slew. A cell whose transition is past the limit already at the smallest load is left out and reported with that table, slew and transition, and it needs its row ``urchin:cells_plain:CELL`` in ``signoff/pending`` like a cell whose table misses its bound. Zero is never written.
+
+.. list-table:: Output limits that ``groups.max_capacitance`` derives from the tables committed at 7f800c3
+   :header-rows: 1
+
+   * - Cell
+     - max_capacitance (pF)
+     - Set by
+   * - nand2_1
+     - 0.1384293
+     - B to Y rise_transition at 1.5 ns
+   * - inv_2
+     - 0.2813916
+     - A to Y rise_transition at 1.5 ns
+   * - inv_8
+     - 1.03547
+     - largest load (1.384 ns there)
+   * - buf_4
+     - 0.561228
+     - largest load (1.481 ns there)
+   * - clkbuf_8
+     - 0.909128
+     - largest load (1.201 ns there)
+   * - mux2_1
+     - 0.1421001
+     - A0 to X rise_transition at 1.5 ns
 
 ``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. It counts, for each arc with several side states, how many entries of each table each state gave, and it lists the leakage of every state and the energy of every related pin at the grid's first point beside the figures that ``signoff`` printed for them. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
 
 Sign-off and second simulations
 -------------------------------
 
-``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In a run of the buf_4 fixtures of ``tests/test_second_cells.py`` at commit 4f372f0, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ). ``pytest -s tests/test_leakage.py`` prints the nand2_1 leakage of both, which agreed to about 1e-8 of the value. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current and one current triangle in each window.
+``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In a run of the buf_4 fixtures of ``tests/test_second_cells.py`` at commit 4f372f0, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ). ``pytest -s tests/test_leakage.py`` prints the nand2_1 leakage of both, which agreed to about 1e-8 of the value. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current, 5 uA more with its input high, and one current triangle in each window, at the first hold and at a doubled one.
 
 .. list-table::
    :header-rows: 1
@@ -133,11 +157,11 @@ Sign-off and second simulations
    * - cell_fall and rise_transition
      - a hand-written batch deck with the whole tt section, a PWL ramp and a 0.05 ps step
      - 1%
-   * - input capacitance, mean of rise and fall
+   * - input capacitance, rise and fall each
      - the charge of a quasi-static AC sweep of the input from 0 V to 1.8 V in 0.01 V steps at 1 MHz, integrated over the swing
      - 0.1%
    * - rise_power and fall_power of buf_4 at 0.01 ns and 0.5 fF
-     - a hand-written batch deck with the whole tt section whose windows are 1.1 ns long
+     - a hand-written batch deck with the whole tt section whose windows are 1.0 ns (rising input) and 1.1 ns (falling input) long
      - 1%
    * - leakage of nand2_1 with A and B high
      - a hand-written batch deck with the whole tt section, one ``op`` at gmin 1e-18 S

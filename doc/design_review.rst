@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Findings T1 to T4 and U1 to U7 come from two later reviews, of the mapping and timed paths and of the corners. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
+The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Findings T1 to T4 and U1 to U7 come from two later reviews, of the mapping and timed paths and of the corners, and V1 to V5 from a review of the output limits, the package split, the corner sign-off and the CI budget. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
 
 Findings of the architecture review
 -----------------------------------
@@ -190,3 +190,44 @@ Cases for the plan's corners were worked with about 45 transients of the macro a
      - high
      - A proof run settles by the same rules as its point, window doublings included, and keeps its step. Every band is proved at its fastest and its slowest point. The window and step per period grow at cold corners and low VCTRL.
      - ``tests/test_vco.py``: a proof whose run drifts in the first window passes in a doubled one, one that never settles fails after four doublings, and a half-step run that scatters keeps its step and halves its band. ``urchin datasheet --corner tt_n40C_1v80 --jobs 2 --no-report`` at commit decf56e settled all 54 points and proved every band, and its fit passed at the unseen points (worst 2.36% at 0.45 V). Its one failure was the missing committed model of that corner, which belongs to release 3 (``urchin:release3:corners``). There bands -8 to -13 (0.4 V to 0.6 V) ended at 4 to 16 times finer steps than their first, through the points' own halvings and the proofs, and no window or step rule special to cold corners was needed.
+
+Review of the output limits, the package split, the corner sign-off and the CI budget
+-------------------------------------------------------------------------------------
+
+These cases were worked after the plain cell Liberty landed, by parsing the committed Liberty, counting transients against the committed grids, building a copy of the package with setuptools, running ``signoff validate`` and ``signoff run --only reference`` on scratch configurations, and running 120 circuits through the engine. Their figures were not run again here, except where the last column names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Refinement only adds midpoints that were already simulated, so committed grids would not shorten CI's cell rebuild (inv_2 437 transients on its final grid and axis midpoints, 438 run). The planned saving of 40% does not exist, and the plan stood at about 3,530 s of 3,600 s.
+     - high
+     - The budget is restated from measured steps. Each issue enters its CI time in ``reports/budget.md``, and the lever kept for the corners is the cost of a transient (a step proved per cell by halving, mux2_1's holds predicted), never a check's coverage.
+     - ``reports/budget.md``, CI section, from the fresh-clone run named there. The per-cell step proof and the predicted holds belong to the corners (``urchin:release3:corners``).
+   * - V2
+     - ``signoff`` ends OPEN with exit 0 when every failing item is pending, and ``.ci/run`` accepted OPEN, so a spec row such as ``vco:spec:frequency_unseen`` on ``signoff/pending`` would have passed CI.
+     - high
+     - ``.ci/run`` runs ``urchin pending``, which fails and names every row of ``signoff/pending`` that holds the ``reference``, ``arcs`` or a ``spec`` check of a configuration in ``signoff/``.
+     - ``tests/test_pending.py``: a copy of the project with ``vco:spec:frequency_unseen`` added fails, the present list passes, and a garbled or missing list fails. Row patterns with ``*``, variants and items are tested both ways.
+   * - V3
+     - Decks include the macro netlist by absolute path and the cache key takes file digests on the client, so a remote Dask worker with another checkout or kit build would simulate other files under the client's key. A deck that kills a Dask worker arrives as KilledWorker.
+     - medium
+     - Decks carry the project's netlists in their text, jobs carry the kit digests and ngspice version, workers refuse a mismatch, and KilledWorker is run alone to name its deck.
+     - Not built yet (``urchin:release_dask``).
+   * - V4
+     - ``pyproject.toml`` listed ``packages = ["urchin_ring"]``, so a wheel of the split package shipped only the top folder, while CI's editable install hid it. The package also took its root from its own file and looked for ``decks/`` inside site-packages.
+     - medium
+     - ``packages.find`` takes every subpackage and each templates folder ships as package data. The project root is found from the working directory, as git finds its work tree, and a command run elsewhere stops with a message that names the files it looked for.
+     - ``tests/test_package.py``: a wheel built into an empty folder holds every module and template, every module imports from it in an empty folder, the command refuses a folder outside a checkout and finds the root from a subfolder.
+   * - V5
+     - inv_8, buf_4 and clkbuf_8 stay under the 1.5 ns transition limit at their largest load, and solving the last segment for 1.5 ns gives 1% to 25% more than the characterised load. Writing the largest load elsewhere lets nand2_1, inv_2 and mux2_1 reach 1.76 ns to 1.82 ns within their capacitance limit.
+     - medium
+     - An output's max_capacitance is the largest load at which every transition table of the output stays within its max_transition at every slew, or the grid's largest load, whichever is smaller. A table over the limit at its smallest load leaves its cell out, and the cell is listed.
+     - V5_COVERED
+

@@ -201,4 +201,4 @@ The internal energy of an output edge is the charge drawn from VPWR over the edg
 
    E = V_{PWR} \int_{window} i_{VPWR}\,dt \; - \; P_{leak} \, t_{window} \; - \; [\text{output rises}] \; C_{load} V_{PWR}^2
 
-The window of an input edge runs from the start of its ramp to the start of the next input edge, or to the end of the transient. A window counts only when the output has settled within 1% of its rail by its end and its last tenth draws at most 0.2% of its charge, and otherwise the point runs again with a longer hold (``doc/cells.rst``). The well ties VPB draw from the same source as VPWR and are counted with it. Leakage is the VPWR current at DC times VPWR, from an operating point with gmin at 1e-18 S. Both are written in the units of the kit's header: internal power in its capacitive load unit times the voltage unit squared (pJ for the kit), leakage in ``leakage_power_unit`` (nW).
+The window of an input edge runs from the start of its ramp to the start of the next input edge, or for the falling edge to a hundredth of the hold before the end of the transient. A window counts only when the output has settled within 1% of its rail by its end and its last tenth draws at most 0.2% of its charge, and otherwise the point runs again with a longer hold (``doc/cells.rst``). The well ties VPB draw from the same source as VPWR and are counted with it. Leakage is the VPWR current at DC times VPWR, from an operating point with gmin at 1e-18 S. Both are written in the units of the kit's header: internal power in its capacitive load unit times the voltage unit squared (pJ for the kit), leakage in ``leakage_power_unit`` (nW).

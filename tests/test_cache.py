@@ -1,8 +1,10 @@
+import contextlib
 import sqlite3
 
 import pytest
 
 from conftest import rc_job
+from urchin_ring import cli
 from urchin_ring.simulation import cache, engine
 
 BASE = dict(deck="* deck\n.end\n", digests={"/models/a.spice": "1" * 64}, ngspice="ngspice-45",
@@ -184,3 +186,142 @@ def test_unreadable_conditions_are_run_again(tmp_path, temps, supply):
     assert not hot_result.ok and not hot_result.cached and "TEMP = 27 C" in hot_result.error
     assert good_result.ok and not good_result.cached and good_result.value == filled.value
     assert repaired.temps == (27.0,) and repaired.supply == 1.8
+
+
+# damaged files
+
+def filled(path, count=4):
+    with cache.Cache(path) as store:
+        for number in range(count):
+            store.store(f"key{number}", f"job{number}", True, {"vout": float(number)}, None, 0.5, [27.0], 1.8)
+    return path
+
+
+def page_offset(path, name):
+    """Byte offset of the root page of a table or index."""
+    with contextlib.closing(sqlite3.connect(path)) as connection:
+        page = connection.execute("select rootpage from sqlite_schema where name = ?", (name,)).fetchone()[0]
+        size = connection.execute("pragma page_size").fetchone()[0]
+    return (page - 1) * size, size
+
+
+def overwrite(path, offset, count=8):
+    data = bytearray(path.read_bytes())
+    data[offset:offset + count] = b"\xff" * count
+    path.write_bytes(bytes(data))
+    return path.read_bytes()
+
+
+# the SQLite header, the b-tree headers of the table and its key index, and the last rows of the table
+SPOTS = {
+    "header": lambda path: (0, 16),
+    "table page": lambda path: (page_offset(path, "results")[0], 8),
+    "index page": lambda path: (page_offset(path, "sqlite_autoindex_results_1")[0], 8),
+    "rows": lambda path: (sum(page_offset(path, "results")) - 16, 16),
+}
+
+
+def unusable(message, path):
+    assert str(path) in message and "--no-cache" in message and "move the file aside" in message
+
+
+@pytest.mark.parametrize("spot", SPOTS)
+def test_damaged_cache_is_named_and_kept(tmp_path, spot):
+    path = filled(tmp_path / "results.sqlite")
+    assert path.stat().st_size > 2 * 4096
+    before = overwrite(path, *SPOTS[spot](path))
+
+    with pytest.raises(cache.CacheError) as raised:
+        cache.Cache(path)
+    unusable(str(raised.value), path)
+    assert path.read_bytes() == before
+    assert list(tmp_path.iterdir()) == [path]
+
+
+def test_damage_after_opening_fails_lookup_and_store(tmp_path):
+    path = filled(tmp_path / "results.sqlite")
+    store = cache.Cache(path)
+    before = overwrite(path, *SPOTS["index page"](path))
+
+    with pytest.raises(cache.CacheError) as looked_up:
+        store.lookup("key1")
+    with pytest.raises(cache.CacheError) as stored:
+        store.store("key9", "job9", True, {"vout": 9.0}, None, 0.5, [27.0], 1.8)
+    store.close()
+    unusable(str(looked_up.value), path)
+    unusable(str(stored.value), path)
+    assert path.read_bytes() == before
+
+
+def test_value_that_is_not_json_is_named(tmp_path):
+    path = filled(tmp_path / "results.sqlite")
+    with contextlib.closing(sqlite3.connect(path)) as connection, connection:
+        connection.execute("update results set value = '{\"vout\": 1.' where key = 'key1'")
+    before = path.read_bytes()
+
+    with cache.Cache(path) as store:
+        assert store.value("key2") == {"vout": 2.0}
+        with pytest.raises(cache.CacheError) as raised:
+            store.lookup("key1")
+    unusable(str(raised.value), path)
+    assert "job1" in str(raised.value)
+    assert path.read_bytes() == before
+
+
+def test_file_that_is_not_sqlite_is_kept(tmp_path):
+    path = tmp_path / "results.sqlite"
+    path.write_text("key,value\nkey1,1.0\n" * 40)
+    before = path.read_bytes()
+    with pytest.raises(cache.CacheError, match="file is not a database") as raised:
+        cache.Cache(path)
+    unusable(str(raised.value), path)
+    assert path.read_bytes() == before
+
+
+def test_empty_file_starts_an_empty_cache(tmp_path):
+    # SQLite reads a file of no bytes as a new database, and there is nothing in it to lose
+    path = tmp_path / "results.sqlite"
+    path.touch()
+    with cache.Cache(path) as store:
+        assert store.lookup("key1") is None
+        store.store("key1", "job1", True, {"vout": 1.0}, None, 0.5, [27.0], 1.8)
+    with cache.Cache(path) as store:
+        assert store.value("key1") == {"vout": 1.0}
+
+
+def test_newer_layout_is_kept(tmp_path):
+    path = filled(tmp_path / "results.sqlite")
+    with contextlib.closing(sqlite3.connect(path)) as connection:
+        connection.execute(f"pragma user_version = {cache.LAYOUT + 1}")
+    before = path.read_bytes()
+    with pytest.raises(cache.CacheError, match=f"layout {cache.LAYOUT + 1}, newer than layout {cache.LAYOUT}") as raised:
+        cache.Cache(path)
+    unusable(str(raised.value), path)
+    assert path.read_bytes() == before
+    with contextlib.closing(sqlite3.connect(path)) as connection:
+        assert connection.execute("select count(*) from results").fetchone()[0] == 4
+
+
+@pytest.mark.parametrize("spot", ["header", "table page", "rows", "not sqlite"])
+def test_cells_command_names_a_damaged_cache(tmp_path, monkeypatch, capsys, spot):
+    path = tmp_path / "cache" / "results.sqlite"
+    path.parent.mkdir()
+    if spot == "not sqlite":
+        path.write_text("not a database\n" * 100)
+        before = path.read_bytes()
+    else:
+        before = overwrite(filled(path), *SPOTS[spot](path))
+    monkeypatch.setattr(cache, "default_path", lambda: path)
+
+    # nothing may reach ngspice, whatever the cache does
+    monkeypatch.setattr(engine.Engine, "ngspice_version", lambda self: "ngspice-test")
+    monkeypatch.setattr(engine.Engine, "_supervise", lambda self, jobs: pytest.fail("a job was sent to ngspice"))
+
+    code = cli.main(["cells", "--cell", "sky130_fd_sc_hd__inv_2", "--jobs", "1", "--out", str(tmp_path / "liberty")])
+    printed = capsys.readouterr()
+    assert code == 1
+    assert printed.err.startswith(f"urchin: {path} cannot be used as the result cache (")
+    unusable(printed.err, path)
+    assert "Traceback" not in printed.err + printed.out
+    assert path.read_bytes() == before
+    assert sorted(path.parent.iterdir()) == [path]

@@ -11,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from urchin_ring.cells import cell_table, characterise, groups, power
+from urchin_ring.cells import cell_table, characterise, grid, groups, power
 from urchin_ring.liberty import reader, writer
 from urchin_ring.simulation import corners
 from urchin_ring.liberty.writer import WriterError
@@ -21,6 +21,8 @@ BUF_4_RISE_FALL = TESTS / "faults" / "buf_4_rise_fall.patch"
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
 MUX2_1 = "sky130_fd_sc_hd__mux2_1"
+NAND2_1 = "sky130_fd_sc_hd__nand2_1"
+CLKBUF_8 = "sky130_fd_sc_hd__clkbuf_8"
 CELLS = {INV_2: cell_table.Cell(INV_2, ("A",), {"Y": "(!A)"}, (cell_table.Arc("A", "Y", "negative_unate", "combinational"),)),
          BUF_4: cell_table.Cell(BUF_4, ("A",), {"X": "(A)"}, (cell_table.Arc("A", "X", "positive_unate", "combinational"),))}
 LEAKAGE_W = {INV_2: [2e-12, 5e-12], BUF_4: [3e-12, 7e-12]}
@@ -34,14 +36,24 @@ def seconds(table, i, j):
             "rise_transition": 30e-12 + 4e-12 * i + 0.2e-12 * j, "fall_transition": 20e-12 + 3e-12 * i + 0.1e-12 * j}[table]
 
 
-def filled(name, kit_cell, cell=None, state_share=0.0):
-    """A finished run whose later side states are slower by a share of the first one's values."""
+def filled(name, kit_cell, cell=None, state_share=0.0, transition=None, refined=False):
+    """A finished run whose later side states are slower by a share of the first one's values.
+
+    transition(arc, table, slew, load) gives the transitions in seconds where it is set, and a refined run has every
+    axis midpoint of the kit grid added, as one refinement adds them.
+    """
     run = characterise.start(cell or CELLS[name], kit_cell)
+    if refined:
+        run.index_1 = sorted(run.index_1 + grid.midpoints(run.index_1))
+        run.index_2 = sorted(run.index_2 + grid.midpoints(run.index_2))
     for arc in run.cell.arcs:
         for number in range(len(arc.side_states)):
             for i, x in enumerate(run.index_1):
                 for j, y in enumerate(run.index_2):
                     times = {table: seconds(table, i, j) * (1 + state_share * number) for table in cell_table.TABLES}
+                    if transition:
+                        times |= {table: transition(arc, table, x, y) * (1 + state_share * number)
+                                  for table in groups.TRANSITIONS}
                     run.values[arc.name, number, x, y] = times | {"rise_charge": RISE_CHARGE, "fall_charge": FALL_CHARGE, "hold": 1}
     run.capacitance = {pin: {"rise": 4.5e-15, "fall": 4.1e-15} for pin in run.cell.inputs}
     run.leakage = LEAKAGE_W.get(name) or [1e-12 * (1 + index) for index in range(2 ** len(run.cell.inputs))]
@@ -229,6 +241,122 @@ def test_leakage_of_the_wrong_count_fails():
     run = filled(INV_2, kit_cells[INV_2])
     run.leakage = [1e-12]
     with pytest.raises((WriterError, power.PowerError), match="leakage values"):
+        groups.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
+
+
+# output limits and pin limits read back
+
+def steep(table, pin, slope):
+    """One transition table of one related pin that reaches 1.5 ns at 1.03 / (slope + 3) pF at 1.5 ns, the others under."""
+    def transition(arc, name, x, y):
+        if name == table and arc.related_pin == pin:
+            return (0.02 + 0.3 * x + slope * y + 2 * x * y) * 1e-9
+        return (0.02 + 0.1 * x + 0.5 * y) * 1e-9
+    return transition
+
+
+# the table that sets each output's limit, and the crossing at 1.5 ns; clkbuf_8 keeps its largest load
+LIMITED = {INV_2: ("rise_transition", "A", 2.0, 1.03 / 5), BUF_4: ("fall_transition", "A", 3.0, 1.03 / 6),
+           NAND2_1: ("rise_transition", "B", 5.0, 1.03 / 8), CLKBUF_8: (None, None, 0.0, None)}
+
+
+@pytest.fixture(scope="module")
+def limited():
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), list(LIMITED))
+    table = cell_table.load()
+    runs = [filled(name, kit_cells[name], table[name], transition=steep(*LIMITED[name][:3]), refined=True)
+            for name in LIMITED]
+    text = groups.render(header, runs, "plain", corners.KIT_REFERENCE, "urchin cells")
+    return header, runs, parse_liberty(text)
+
+
+def test_output_limit_of_each_table(limited):
+    header, runs, _ = limited
+    found = {run.cell.name: groups.output_limits(run, header) for run in runs}
+    assert found[INV_2] == {"Y": (pytest.approx(1.03 / 5, rel=1e-6), ("A to Y rise_transition", 1.5))}
+    assert found[BUF_4] == {"X": (pytest.approx(1.03 / 6, rel=1e-6), ("A to X fall_transition", 1.5))}
+    assert found[NAND2_1] == {"Y": (pytest.approx(1.03 / 8, rel=1e-6), ("B to Y rise_transition", 1.5))}
+    assert found[CLKBUF_8] == {"X": (runs[-1].index_2[-1], None)}
+    assert runs[-1].index_2[-1] == 0.909128
+
+
+def test_templates_read_back(limited):
+    _, runs, library = limited
+    variables = {"lu_table_template": "input_net_transition", "power_lut_template": "input_transition_time"}
+    for kind, first in variables.items():
+        templates = {plain(group.args)[0]: group for group in library.get_groups(kind)}
+        assert len(templates) == len(runs)
+        for run in runs:
+            short = run.cell.name.removeprefix("sky130_fd_sc_hd__")
+            group = templates["urchin_" + short if kind == "lu_table_template" else "urchin_power_" + short]
+            assert (plain(group["variable_1"]), plain(group["variable_2"])) == (first, "total_output_net_capacitance")
+
+
+def test_every_index_is_a_simulated_grid_point(limited):
+    _, runs, library = limited
+
+    # a midpoint such as 0.08780345 needs all seven digits
+    assert any(float(f"{value:.6g}") != value for run in runs for value in run.index_1 + run.index_2)
+    groups_found = 0
+    for run in runs:
+        simulated = {(x, y) for _, _, x, y in run.values}
+        short = run.cell.name.removeprefix("sky130_fd_sc_hd__")
+        found = [group for group in library.get_groups("lu_table_template") + library.get_groups("power_lut_template")
+                 if plain(group.args)[0] in (f"urchin_{short}", f"urchin_power_{short}")]
+        cell = cell_group(library, run.cell.name)
+        for pin in cell.get_groups("pin"):
+            for kind in ("timing", "internal_power"):
+                for group in pin.get_groups(kind):
+                    found += [table for table in group.groups if table.group_name in cell_table.TABLES + ("rise_power", "fall_power")]
+        for group in found:
+            index_1 = group.get_array("index_1").ravel().tolist()
+            index_2 = group.get_array("index_2").ravel().tolist()
+            assert (index_1, index_2) == (run.index_1, run.index_2)
+            assert {(x, y) for x in index_1 for y in index_2} <= simulated
+        groups_found += len(found)
+    assert groups_found == 2 * len(runs) + sum(4 * len(run.cell.arcs) + 2 * len(run.cell.inputs) for run in runs)
+
+
+def test_pin_limits_read_back(limited):
+    header, runs, library = limited
+    assert header.default_max_transition == 1.5
+    for run in runs:
+        cell = cell_group(library, run.cell.name)
+        for name in run.cell.inputs:
+            assert pin_group(cell, name)["max_transition"] == 1.5
+        derived = groups.output_limits(run, header)
+        for name, (load, _) in derived.items():
+            pin = pin_group(cell, name)
+            assert pin["max_transition"] == 1.5
+            assert pin["max_capacitance"] == load
+            crossing = LIMITED[run.cell.name][3]
+            assert load == (run.index_2[-1] if crossing is None else pytest.approx(crossing, rel=1e-6))
+
+
+def test_slew_limit_between_grid_slews():
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
+    header = dataclasses.replace(header, default_max_transition=1.2)
+    run = filled(INV_2, kit_cells[INV_2], transition=steep("rise_transition", "A", 2.0), refined=True)
+    assert 1.2 not in run.index_1
+    cell = cell_group(parse_liberty(groups.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")), INV_2)
+
+    # 0.38 + 4.4 y = 1.2, from the row between the grid's slews
+    assert pin_group(cell, "A")["max_transition"] == 1.2
+    assert pin_group(cell, "Y")["max_transition"] == 1.2
+    assert pin_group(cell, "Y")["max_capacitance"] == pytest.approx(0.82 / 4.4, rel=1e-6)
+
+
+def test_grid_below_the_default_max_transition_fails():
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
+    header = dataclasses.replace(header, default_max_transition=1.6)
+    with pytest.raises(WriterError, match="largest slew 1.5 is below max_transition 1.6"):
+        groups.render(header, [filled(INV_2, kit_cells[INV_2])], "plain", corners.KIT_REFERENCE, "urchin cells")
+
+
+def test_cell_over_the_limit_is_never_written():
+    header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
+    run = filled(INV_2, kit_cells[INV_2], transition=lambda arc, table, x, y: (1.6 if table == "rise_transition" else 1.7) * 1e-9)
+    with pytest.raises(groups.OverLimit, match="A to Y fall_transition is 1.7 at slew 1.5 and the smallest load 0.0005"):
         groups.render(header, [run], "plain", corners.KIT_REFERENCE, "urchin cells")
 
 

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from urchin_ring.cells import cell_table
-from urchin_ring.cells.report import ReportError, kit_errors, markdown, signoff_reference
+from urchin_ring.cells.report import ReportError, kit_errors, limit_rows, markdown, signoff_reference
 
 CELL = "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
@@ -125,6 +125,7 @@ def summary():
             "rounds": [{"grid": [2, 2], "add_1": [0.1], "add_2": [0.01, 0.05]}, {"grid": [3, 4], "add_1": [], "add_2": []}],
             "worst": {"A_Y_negative_unate": {name: miss(share) for name, share in shares.items()}}, "midpoints": {},
             "side_states": {"A_Y_negative_unate": {"states": [{}]}},
+            "output_limits": {"Y": {"max_capacitance": 0.2813916, "table": "A to Y rise_transition", "slew": 1.5}},
             "power": {"leakage_w": [{"when": "!A", "power_w": 0.5e-12}, {"when": "A", "power_w": 5.5e-12}],
                       "internal_j": {"Y": {"A": {"rise_power": energy_rows(2e-15), "fall_power": energy_rows(3e-15)}}}}}
     return {"netlist": "plain", "corner": CORNER, "liberty": "/work/liberty/cells.lib", "cells": [cell],
@@ -246,3 +247,21 @@ def test_markdown_power_refuses(change, message):
     change(data["cells"][0], found["arcs"])
     with pytest.raises(ReportError, match=message):
         markdown(data, found, "cells_plain")
+
+
+def test_output_limits_name_the_table_or_the_largest_load():
+    data = summary()
+    kept = dict(data["cells"][0], name="sky130_fd_sc_hd__inv_8",
+                output_limits={"Y": {"max_capacitance": 1.03547, "table": None, "slew": None}})
+    rows = limit_rows([data["cells"][0], kept])
+    assert rows == [f"| {CELL} | Y | 0.2813916 pF | A to Y rise_transition at 1.5 ns |",
+                    "| sky130_fd_sc_hd__inv_8 | Y | 1.03547 pF | the grid's largest load |"]
+    assert "## Output limits" in markdown(data, reference(), "cells_plain")
+
+
+@pytest.mark.parametrize("limits", [None, {}, {"Y": {"table": None, "slew": None}}, {"Y": {"max_capacitance": "x", "table": "t",
+                                                                                              "slew": 1.5}}])
+def test_missing_or_garbled_output_limits_fail(limits):
+    cell = dict(summary()["cells"][0], output_limits=limits)
+    with pytest.raises(ReportError, match="output limit"):
+        limit_rows([cell])

@@ -8,15 +8,28 @@ from conftest import Reader
 from urchin_ring.cells import arcs, cell_table, characterise, grid
 from urchin_ring.liberty import reader
 from urchin_ring.simulation import corners
+from urchin_ring.simulation import kit as kit_module
 from urchin_ring.simulation.engine import Result
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 BUF_4 = "sky130_fd_sc_hd__buf_4"
 MUX2_1 = "sky130_fd_sc_hd__mux2_1"
+NAND2_1 = "sky130_fd_sc_hd__nand2_1"
+MADE_UP = "nokit__inv"
 POINT = re.compile(r"(?m)^\* slew (\S+), load (\S+)$")
 STOPS = re.compile(r"(?m)^tran \S+ (\S+) ")
 SIDE = re.compile(r"(?m)^v(a0|a1|s|b) \1 0 (\S+)$")
+SOURCES = re.compile(r"(?m)^v(\w+) \1 0 (\S+)$")
 CAPACITANCE = {"rise": 4.5e-15, "fall": 4.1e-15}
+
+# an inverter whose input is 2 fF behind 40 kOhm
+RC_INPUT = """\
+.subckt nokit__inv A VGND VNB VPB VPWR Y
+ra a gate 40k
+cgate gate vgnd 2f
+by y vgnd v = 1.8 - v(a)
+.ends
+"""
 
 
 # delays in seconds at a slew in ns and a load in pF, each table a different multiple
@@ -78,7 +91,7 @@ class Engine:
 
 @pytest.fixture(scope="module")
 def kit():
-    return reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4, MUX2_1])
+    return reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2, BUF_4, MUX2_1, NAND2_1])
 
 
 def run(kit, engine, names=(INV_2,)):
@@ -309,7 +322,7 @@ def test_a_failed_side_state_fails_the_cell_and_is_never_filled(kit):
 
 def test_rising_charge_is_negative_source_current():
     value = characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15], "charge_fall": [7.2e-15]}), {"vdd": 1.8})
-    assert value == pytest.approx({"rise": 5e-15, "fall": 4e-15})
+    assert value == pytest.approx({"rise": 5e-15, "fall": 4e-15}, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rise, fall", [(9e-15, 7.2e-15), (-9e-15, -7.2e-15), (0.0, 7.2e-15), (-9e-15, 0.0),
@@ -322,6 +335,35 @@ def test_capacitance_that_is_not_positive_fails(rise, fall):
 def test_missing_charge_fails():
     with pytest.raises(LookupError):
         characterise.reduce_capacitance(Reader({"charge_rise": [-9e-15]}), {"vdd": 1.8})
+
+
+@pytest.mark.parametrize("name, pin, expected", [
+    (MUX2_1, "A0", {"a1": "0", "s": "0"}),
+    (MUX2_1, "A1", {"a0": "0", "s": "1.8"}),
+    (MUX2_1, "S", {"a0": "0", "a1": "1.8"}),
+    (NAND2_1, "A", {"b": "1.8"}),
+    (NAND2_1, "B", {"a": "1.8"}),
+])
+def test_capacitance_holds_the_first_side_state_of_the_first_arc(kit, name, pin, expected):
+    header, kit_cells = kit
+    job = characterise.capacitance_job(cell_table.load()[name], pin, header, corners.KIT_REFERENCE,
+                                       characterise.capacitance_slew(kit_cells[name]))
+    assert dict(SOURCES.findall(job.deck)) == expected
+
+
+@pytest.mark.slow
+def test_capacitance_of_a_made_up_input_by_hand(kit, simulator, monkeypatch):
+    header, kit_cells = kit
+    cell = cell_table.Cell(MADE_UP, ("A",), {"Y": "(!A)"}, (cell_table.Arc("A", "Y", "negative_unate", "combinational"),))
+    monkeypatch.setattr(kit_module, "cell_subckt", lambda name: RC_INPUT)
+    job = characterise.capacitance_job(cell, "A", header, corners.KIT_REFERENCE,
+                                       characterise.capacitance_slew(kit_cells[INV_2]))
+    result = simulator.run([job])[0]
+    assert result.ok, result.error
+
+    # the 80 ps lag leaves under 1e-4 of the charge outside either window, and 0.45% past half the fall window
+    assert result.value["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert result.value["fall"] == pytest.approx(2e-15, rel=1e-3, abs=0)
 
 
 # stimulus choices

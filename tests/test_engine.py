@@ -1,8 +1,10 @@
+import sqlite3
+
 import numpy
 import pytest
 
 from conftest import CASES, rc_job
-from urchin_ring.simulation import corners, decks, engine, kit, measurements, netlist
+from urchin_ring.simulation import cache, corners, decks, engine, kit, measurements, netlist
 
 
 def delays(reader, options):
@@ -180,3 +182,32 @@ def test_alter_loop_gives_one_plot_per_point(rc_engine):
     assert result.ok, result.error
     expected = [1.8 * (1 - numpy.exp(-1e-9 / (resistance * 1e-12))) for resistance in (1e3, 2e3, 500)]
     assert result.value["vout"] == pytest.approx(expected, rel=1e-3)
+
+
+# damaged cache
+
+def test_cache_damaged_while_open_stops_the_run(tmp_path, monkeypatch):
+    def supervise(self, jobs):
+        assert not jobs, "a job was sent to ngspice"
+        return iter(())
+
+    monkeypatch.setattr(engine.Engine, "ngspice_version", lambda self: "ngspice-test")
+    monkeypatch.setattr(engine.Engine, "_supervise", supervise)
+    path, job = tmp_path / "results.sqlite", rc_job("rc")
+    settings = dict(jobs=1, cache=path, run_root=tmp_path / "runs", log=None)
+    with engine.Engine(**settings) as running:
+        running.cache.store(running.key(job), "rc", True, {"vout": 1.0}, None, 0.5, [27.0], 1.8)
+
+    with engine.Engine(**settings) as running:
+        with sqlite3.connect(path) as connection:
+            [page] = connection.execute("select rootpage from sqlite_schema where type = 'index'").fetchone()
+            size = connection.execute("pragma page_size").fetchone()[0]
+        connection.close()
+        data = bytearray(path.read_bytes())
+        data[(page - 1) * size:(page - 1) * size + 8] = b"\xff" * 8
+        path.write_bytes(bytes(data))
+
+        with pytest.raises(cache.CacheError, match="--no-cache") as raised:
+            running.run([job])
+    assert str(path) in str(raised.value)
+    assert path.read_bytes() == data

@@ -4,6 +4,7 @@ import pytest
 
 from urchin_ring.cells import grid
 from urchin_ring.cells.grid import GridError, Miss
+from urchin_ring.liberty import writer
 
 INDEX_1 = (1.0, 2.0, 4.0)
 INDEX_2 = (10.0, 20.0, 50.0)
@@ -102,6 +103,13 @@ def test_midpoints_are_rounded_to_seven_digits():
     assert (0.1 + 0.2) / 2 != 0.15
     assert grid.midpoints([0.1, 0.2]) == [0.15]
     assert grid.midpoints([1e-12, 2.2345678e-12]) == [1.617284e-12]
+
+
+@pytest.mark.parametrize("axis", [[0.0531329, 0.122474], [0.000908275, 0.00131655], [0.650743, 1.075371, 1.5],
+                                  [1.0 / 3, 2.0 / 3], [123.4567, 123.4568]])
+def test_written_midpoint_is_the_simulated_one(axis):
+    for point in grid.midpoints(axis):
+        assert float(writer.number(point)) == point
 
 
 # refinement, at 2.5 % and 1 ps

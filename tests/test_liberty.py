@@ -1,9 +1,14 @@
+import dataclasses
 from pathlib import Path
 
+import numpy
 import pytest
+from liberty.parser import parse_liberty
 
+from urchin_ring.cells import cell_table, characterise, groups
 from urchin_ring.liberty import reader
 from urchin_ring.liberty.reader import Header, KitCell, LibertyError
+from urchin_ring.simulation import corners
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 TYPICAL = CASES / "case_tt.lib"
@@ -73,6 +78,65 @@ def test_thresholds_and_derate_set_the_ramp():
     assert (wide.operating_conditions, wide.voltage, wide.temperature, wide.tree_type) == ("case_slow", 1600, -40, "worst_case_tree")
     with pytest.raises(ValueError):
         wide.slew_levels("up")
+
+
+# a library in mV, 10 fF and pW
+
+def test_conversions_into_the_units_of_the_wide_header():
+    wide, _ = reader.read(WIDE, [])
+
+    # energy in 10 fF times (1 mV)^2, which is 1e-20 J
+    assert wide.energy(3.2e-15) == pytest.approx(320000, rel=1e-9, abs=0)
+    assert wide.leakage(2.5e-9) == pytest.approx(2500, rel=1e-9, abs=0)
+    assert wide.capacitance(4.1e-15) == pytest.approx(0.41, rel=1e-9, abs=0)
+    assert wide.time(35e-12) == pytest.approx(0.035, rel=1e-9, abs=0)
+    assert wide.table_slew(35e-12) == pytest.approx(0.07, rel=1e-9, abs=0)
+
+
+def values(group, name):
+    return group.get_group(name).get_array("values")
+
+
+def test_written_energy_and_leakage_in_the_units_of_the_wide_header():
+    wide, _ = reader.read(WIDE, [])
+    inv_2 = "sky130_fd_sc_hd__inv_2"
+    _, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [inv_2])
+
+    # the kit's inv_2 has four pg_pins, and the arc deck needs equal slew levels on both edges
+    header = dataclasses.replace(wide, voltage_map={"VPWR": 1.6, "VGND": 0.0, "VPB": 1.6, "VNB": 0.0},
+                                 slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
+    cell = cell_table.load()[inv_2]
+    run = characterise.start(cell, kit_cells[inv_2])
+    run.index_1, run.index_2 = [0.1, 0.8], [0.1, 0.3]
+    for x in run.index_1:
+        for y in run.index_2:
+            run.values[cell.arcs[0].name, 0, x, y] = {"cell_rise": 50e-12, "cell_fall": 40e-12, "rise_transition": 30e-12,
+                                                      "fall_transition": 20e-12, "rise_charge": 40e-15,
+                                                      "fall_charge": 30e-15, "hold": 1}
+    run.capacitance = {"A": {"rise": 4.5e-15, "fall": 4.1e-15}}
+    run.leakage = [3e-12, 7e-12]
+    run.done = True
+    library = parse_liberty(groups.render(header, [run], "plain", corners.parse("ss_n40C_1v60"), "urchin cells"))
+    written = library.get_groups("cell")[0]
+
+    # 3 pW and 7 pW
+    leaks = {group["when"].value: group["value"] for group in written.get_groups("leakage_power")}
+    assert leaks == {"!A": pytest.approx(3, rel=1e-6, abs=0), "A": pytest.approx(7, rel=1e-6, abs=0)}
+    assert written["cell_leakage_power"] == pytest.approx(5, rel=1e-6, abs=0)
+
+    # 40 fC times 1.6 V less 1 fF or 3 fF times 1.6 V squared rising, 30 fC times 1.6 V falling, each in 1e-20 J.
+    # Leakage over a window is below 1e-6 of each.
+    output = [pin for pin in written.get_groups("pin") if pin.args[0].value == "Y"][0]
+    power = output.get_groups("internal_power")[0]
+    assert values(power, "rise_power") == pytest.approx(numpy.array([[6144000, 5632000]] * 2), rel=1e-5, abs=0)
+    assert values(power, "fall_power") == pytest.approx(numpy.full((2, 2), 4800000), rel=1e-5, abs=0)
+
+    # 4.5 fF and 4.1 fF in 10 fF, 50 ps in ns, 30 ps through the derate of 0.5
+    pin = [pin for pin in written.get_groups("pin") if pin.args[0].value == "A"][0]
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((0.45, 0.41), rel=1e-6, abs=0)
+    timing = output.get_groups("timing")[0]
+    assert values(timing, "cell_rise") == pytest.approx(numpy.full((2, 2), 0.05), rel=1e-6, abs=0)
+    assert values(timing, "rise_transition") == pytest.approx(numpy.full((2, 2), 0.06), rel=1e-6, abs=0)
 
 
 # old text, new text, occurrence of the old text, cells read, expected message, text on the reported line

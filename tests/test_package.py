@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 import zipfile
@@ -18,10 +19,17 @@ def source_modules():
 
 @pytest.fixture(scope="module")
 def wheel(tmp_path_factory):
+    # a copy, so that setuptools' build/lib of an earlier layout cannot leak into the wheel
+    source = tmp_path_factory.mktemp("source")
+    shutil.copy(PROJECT / "pyproject.toml", source)
+    shutil.copytree(PACKAGE, source / "urchin_ring", ignore=shutil.ignore_patterns("__pycache__"))
     out = tmp_path_factory.mktemp("wheel")
     built = subprocess.run([sys.executable, "-m", "pip", "wheel", "--no-deps", "--no-build-isolation", "--quiet",
-                            "--wheel-dir", str(out), str(PROJECT)], capture_output=True, text=True, timeout=300)
+                            "--wheel-dir", str(out), str(source)], capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stdout + built.stderr
+
+    # newer setuptools still ships a package missing from the configuration, with this warning
+    assert "absent from the `packages` configuration" not in built.stdout + built.stderr
     [found] = out.glob("urchin_ring-*.whl")
     unpacked = tmp_path_factory.mktemp("site")
     with zipfile.ZipFile(found) as archive:

@@ -160,6 +160,17 @@ def test_relative_error_past_2_percent_is_listed(share, listed):
     assert ("No relative current error exceeds 2%." in text) != listed
 
 
+@pytest.mark.parametrize("share, printed", [(2.004, "+2.004%"), (-2.004, "-2.004%"), (2.0000004, "+2.0000004%"),
+                                            (1.996, None), (-1.996, None)])
+def test_error_just_past_2_percent_prints_its_excess(share, printed):
+    text = proof_text([unseen(0.75, 260e6, 256e6, 42.64e-6, 42.64e-6 * (1 + share / 100))])
+    if printed is None:
+        assert "No relative current error exceeds 2%." in text and "exceeds 2% at" not in text
+    else:
+        assert (f"The relative current error exceeds 2% at 0.75 V ({printed}), which passes only because of the "
+                "floor.") in text
+
+
 def test_points_not_run_are_left_out_of_the_floor():
     points = floor_run()
     points[1] = {"vctrl": 0.55, "ok": False, "error": "not settled after 4 window doublings"}

@@ -124,7 +124,7 @@ def test_failed_or_garbled_measure_fails_the_hand_run():
 VDD = 1.8
 LEVEL_STEP_V = 0.01
 LEVELS = 181
-# the methods were 0.035% apart (4.1114 fF from the engine, 4.1128 fF here) when this was set
+# the engine gave 4.1133 fF rising and 4.1096 fF falling, 0.011% above and 0.080% below the 4.1129 fF found here
 CAPACITANCE_TOLERANCE = 0.001
 
 QUASI_STATIC_DECK = """\
@@ -217,15 +217,21 @@ def quasi_static(tmp_path_factory):
 
 
 @pytest.mark.slow
-def test_input_capacitance_agrees_with_the_quasi_static_deck(engine_capacitance, quasi_static):
-    mean = (engine_capacitance["rise"] + engine_capacitance["fall"]) / 2
-    assert capacitance_agrees(mean, quasi_static), (engine_capacitance, quasi_static)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_capacitance_agrees_with_the_quasi_static_deck(engine_capacitance, quasi_static, edge):
+    assert capacitance_agrees(engine_capacitance[edge], quasi_static), (engine_capacitance, quasi_static)
 
 
 @pytest.mark.slow
 def test_doubled_or_halved_capacitance_is_outside_the_tolerance(quasi_static):
     assert not capacitance_agrees(2 * quasi_static, quasi_static)
     assert not capacitance_agrees(quasi_static / 2, quasi_static)
+
+
+@pytest.mark.slow
+def test_either_edge_two_tenths_of_a_percent_high_is_outside_the_tolerance(engine_capacitance, quasi_static):
+    assert not capacitance_agrees(1.002 * engine_capacitance["rise"], quasi_static)
+    assert not capacitance_agrees(1.002 * engine_capacitance["fall"], quasi_static)
 
 
 def test_capacitance_tolerance_edges():
@@ -325,6 +331,7 @@ def hand_buffer_energy(tmp_path_factory):
 @pytest.mark.slow
 @pytest.mark.parametrize("name", ["rise_power", "fall_power"])
 def test_buffer_energy_agrees_with_the_hand_deck(engine_energy, hand_buffer_energy, name):
+    print(f"buf_4 {name}: engine {engine_energy[name] * 1e15:.5g} fJ, hand deck {hand_buffer_energy[name] * 1e15:.5g} fJ")
     assert agrees(engine_energy[name], hand_buffer_energy[name], ENERGY_TOLERANCE), (engine_energy, hand_buffer_energy)
 
 

@@ -3,7 +3,7 @@ import shlex
 import sys
 
 from . import paths, pending
-from .cells import cell_table, library
+from .cells import cell_table, grid, library
 from .cells import report as cell_report
 from .liberty import reader, writer
 from .simulation import corners, decks, engine, kit, netlist, provenance
@@ -33,6 +33,9 @@ def cell_library(arguments):
         record = provenance.run_record(command, simulator.ngspice_version(), corner.process)
         data = library.build(simulator, arguments.netlist, corner, record, arguments.cell or None, arguments.out)
     print(data["liberty"])
+    if data["refused"]:
+        print(f"urchin: {'; '.join(data['refused'])}, so the Liberty is written under build/ and liberty/ is kept",
+              file=sys.stderr)
     code = 0
     for entry in data["cells"]:
         if entry["written"]:
@@ -44,6 +47,11 @@ def cell_library(arguments):
             worst = max((miss for tables in entry["worst"].values() for miss in tables.values()), key=lambda miss: abs(miss["share"]))
             print(f"urchin: {entry['name']} is left out, a table misses its midpoint by {worst['share']:+.2%} "
                   f"({worst['error_s'] * 1e12:+.2f} ps)", file=sys.stderr)
+        if entry["over_limit"]:
+            over = entry["over_limit"]
+            print(f"urchin: {entry['name']} is left out, {over['table']} is {over['transition']:g} ns at slew "
+                  f"{over['slew']:g} ns and the smallest load {over['load']:g} pF, past max_transition "
+                  f"{over['max_transition']:g} ns", file=sys.stderr)
     missing = library.unlisted(arguments.netlist, data["cells"], pending.path().read_text())
     if missing:
         print(f"urchin: {', '.join(missing)} left out of the Liberty but not on signoff/pending", file=sys.stderr)
@@ -97,7 +105,7 @@ def main(argv=None):
     lib.add_argument("--cell", action="append", help="one cell of the cell table (default: all)")
     lib.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
     lib.add_argument("--no-cache", action="store_true")
-    lib.add_argument("--out", default=None, help="folder for the Liberty file (default: liberty/)")
+    lib.add_argument("--out", default=None, help="folder for the Liberty file (default: liberty/ after a whole run, else build/)")
     lib.set_defaults(handler=cell_library)
 
     summary = commands.add_parser("cells-report", help="report the cell Liberty with signoff's kit comparison")
@@ -116,9 +124,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (paths.RootError, sweep.SweepError, fit.FitError, engine.EngineError, kit.KitError, decks.DeckError, reader.LibertyError,
-            cell_table.CellTableError, library.LibraryError, pending.PendingError, cell_report.ReportError, writer.WriterError,
-            ValueError) as error:
+    except (paths.RootError, engine.EngineError, engine.result_cache.CacheError, kit.KitError, decks.DeckError,
+            sweep.SweepError, fit.FitError, reader.LibertyError, writer.WriterError, cell_table.CellTableError, grid.GridError,
+            library.LibraryError, cell_report.ReportError, pending.PendingError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

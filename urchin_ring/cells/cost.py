@@ -16,11 +16,19 @@ from ..liberty import reader
 from ..simulation import corners, engine, kit
 
 MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-COMPARED = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHARGES = ("rise_charge", "fall_charge")
+COMPARED = TIMING + CHARGES
 
-# the two runs agree at a point when every figure is within either limit
+# the two runs agree at a point when every figure is within either limit of its kind
 RELATIVE = 0.005
 ABSOLUTE_S = 0.1e-12
+
+# supply charges get the same share, half the 1% of the hand deck's energy check, and the settle rule's floor
+CHARGE_RELATIVE = 0.005
+ABSOLUTE_C = arcs.TAIL_FLOOR_C
+LIMITS = {**{name: (RELATIVE, ABSOLUTE_S, "s") for name in TIMING},
+          **{name: (CHARGE_RELATIVE, ABSOLUTE_C, "C") for name in CHARGES}}
 
 
 class CostError(Exception):
@@ -47,19 +55,45 @@ def read_meas(text, names=arcs.FIGURES):
     return found
 
 
-def agreement(table, points):
+def agreement(table, points, names=COMPARED):
     """Worst figure over every point as (share of its allowance, figure, index, table value, point value)."""
     worst = None
     for index, values in enumerate(points):
-        for name in COMPARED:
+        for name in names:
+            relative, absolute, _ = LIMITS[name]
             reference, value = table[name][index], values[name]
-            share = abs(reference - value) / max(RELATIVE * abs(reference), ABSOLUTE_S)
+            share = abs(reference - value) / max(relative * abs(reference), absolute)
             if not math.isfinite(share):
                 raise CostError(f"point {index}: {name} cannot be compared ({reference!r} and {value!r})")
             if worst is None or share > worst[0]:
                 worst = (share, name, index, reference, value)
     if worst is None:
         raise CostError("no points to compare")
+    return worst
+
+
+def unsettled(engine_flags, alone_flags, points):
+    """Fail on a point that did not settle in its first hold in either run, because its figures are not final."""
+    for index, point in enumerate(points):
+        if engine_flags[index] != 1 or alone_flags[index] != 1:
+            raise CostError(f"the point at slew {point.slew:g} ns, load {point.load:g} pF did not settle in its hold "
+                            f"(engine {engine_flags[index]}, alone {alone_flags[index]})")
+
+
+def compare(table, alone, points):
+    """Worst timing figure and worst supply charge of the two runs, each within its limits."""
+    unsettled(table["settled"], [values["settled"] for values in alone], points)
+    worst = {}
+    for kind, names in (("timing", TIMING), ("charge", CHARGES)):
+        share, figure, index, reference, value = agreement(table, alone, names)
+        relative, absolute, unit = LIMITS[figure]
+        if not share <= 1:
+            raise CostError(f"{figure} at slew {points[index].slew:g} ns, load {points[index].load:g} pF is "
+                            f"{reference:.6g} {unit} in the engine and {value:.6g} {unit} alone, past {relative:.1%} "
+                            f"or {absolute:g} {unit}")
+        worst[kind] = {"figure": figure, "slew": points[index].slew, "load": points[index].load, "engine": reference,
+                       "alone": value, "unit": unit, "relative_difference": abs(reference - value) / abs(reference),
+                       "share_of_limit": share}
     return worst
 
 
@@ -92,7 +126,7 @@ def run_deck(deck, folder, options):
         values = arcs.reduce_arc(types.SimpleNamespace(get=lambda name: [measured[name]]), options)
     except (CostError, engine.EngineError, arcs.ArcError) as error:
         raise CostError(f"{folder}: {error}") from None
-    return {name: values[name][0] for name in COMPARED}, seconds
+    return {name: values[name][0] for name in (*COMPARED, "settled")}, seconds
 
 
 def measure(name, jobs, out):
@@ -128,13 +162,7 @@ def measure(name, jobs, out):
         pool.shutdown(cancel_futures=True)
     point_seconds = time.monotonic() - start
 
-    share, figure, index, reference, value = agreement(result.value, [values for values, _ in outcomes])
-    if not share <= 1:
-        raise CostError(f"{figure} at slew {points[index].slew:g} ns, load {points[index].load:g} pF is "
-                        f"{reference:.6g} s in the engine and {value:.6g} s alone, past {RELATIVE:.1%} or "
-                        f"{ABSOLUTE_S * 1e12:g} ps")
-    worst = {"figure": figure, "slew": points[index].slew, "load": points[index].load, "engine_s": reference,
-             "point_s": value, "share_of_limit": share}
+    worst = compare(result.value, [values for values, _ in outcomes], points)
     return {"cell": name, "points": len(points), "jobs": jobs, "cpus": len(os.sched_getaffinity(0)),
             "load_average": os.getloadavg(), "engine_seconds": engine_seconds, "per_point_seconds": point_seconds,
             "per_point_deck_seconds_sum": sum(seconds for _, seconds in outcomes),
@@ -142,7 +170,7 @@ def measure(name, jobs, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m urchin_ring.cost")
+    parser = argparse.ArgumentParser(prog="python -m urchin_ring.cells.cost")
     parser.add_argument("--cell", default="sky130_fd_sc_hd__inv_2")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=Path("build/cost"))

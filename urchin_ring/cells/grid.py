@@ -2,6 +2,8 @@ import bisect
 import dataclasses
 import math
 
+from ..liberty.writer import DIGITS
+
 # a midpoint missed by more than both of these becomes a grid point
 REFINE_SHARE = 0.025
 REFINE_S = 1e-12
@@ -11,9 +13,6 @@ LEAVE_OUT_SHARE = 0.05
 LEAVE_OUT_S = 2e-12
 
 MAX_REFINEMENTS = 3
-
-# index values as written, so that the file gives exactly the simulated points
-DIGITS = 7
 
 
 class GridError(Exception):

@@ -39,9 +39,10 @@ def power_entry(run, header, vdd):
             "internal_j": {output: power.tables(run, header, vdd, output) for output in run.cell.outputs}}
 
 
-def cell_entry(run, header, vdd):
+def cell_entry(run, header, vdd, limits, over):
     final = run.rounds[-1] if run.rounds else None
-    return {"name": run.cell.name, "written": run.written, "left_out": run.done and run.left_out,
+    return {"name": run.cell.name, "written": run.written and not over, "left_out": run.done and run.left_out,
+            "over_limit": over, "output_limits": limits,
             "failures": run.failures, "transients": run.transients, "doublings": run.doublings,
             "seconds": round(run.seconds, 2),
             "index_1": run.index_1, "index_2": run.index_2,
@@ -70,6 +71,35 @@ def unlisted(netlist, entries, text):
             if not entry["written"] and PENDING_ROW.format(netlist=netlist, cell=entry["name"]) not in rows]
 
 
+def output_limits(run, header):
+    """Each output's max_capacitance and the table that sets it, or else the figures of a table that leaves the cell out."""
+    if not run.written:
+        return None, None
+    try:
+        found = groups.output_limits(run, header)
+    except groups.OverLimit as error:
+        return None, error.figures
+    limits = {}
+    for pin, (load, setter) in found.items():
+        table, slew = setter or (None, None)
+        limits[pin] = {"max_capacitance": load, "table": table, "slew": slew}
+    return limits, None
+
+
+def refusals(names, table, runs, entries, netlist, listed):
+    """Why a run may not replace the committed Liberty, none for a run of every cell in which none failed."""
+    reasons = []
+    if sorted(set(names)) != sorted(table):
+        reasons.append(f"the run covers {len(set(names))} of the {len(table)} cells of the cell table")
+    failed = [name for name in names if runs[name].failures or not runs[name].done]
+    if failed:
+        reasons.append(f"{', '.join(failed)} failed")
+    missing = unlisted(netlist, entries, listed)
+    if missing:
+        reasons.append(f"{', '.join(missing)} left out without a pending row")
+    return reasons
+
+
 def build(engine, netlist, corner, record, names=None, folder=None):
     """Characterise the cells at one kit corner, write their Liberty and a summary, and list what failed."""
     if netlist not in NETLISTS:
@@ -78,13 +108,20 @@ def build(engine, netlist, corner, record, names=None, folder=None):
     names = list(names or table)
     header, kit_cells = reader.read(reader.kit_liberty(corner.name), names)
     check_corner(header, corner)
+    listed = pending.path().read_text()
     runs = characterise.characterise(engine, header, kit_cells, table, corner, names)
+    limits = {name: output_limits(runs[name], header) for name in names}
+    entries = [cell_entry(runs[name], header, corner.vdd, *limits[name]) for name in names]
 
-    written = [runs[name] for name in names if runs[name].written]
+    # only a whole run in which no cell failed replaces the committed file
+    refused = [] if folder else refusals(names, table, runs, entries, netlist, listed)
+    if refused:
+        folder = summary_path(netlist, corner).parent
+    written = [runs[name] for name, entry in zip(names, entries) if entry["written"]]
     text = groups.render(header, written, netlist, corner, f"urchin cells --netlist {netlist} --corner {corner.name}")
     target = groups.write(text, netlist, corner, folder)
-    entries = [cell_entry(runs[name], header, corner.vdd) for name in names]
-    data = {"netlist": netlist, "corner": corner.name, "run": record, "liberty": str(target), "cells": entries,
+    data = {"netlist": netlist, "corner": corner.name, "run": record, "liberty": str(target), "refused": refused,
+            "cells": entries,
             "limits": {"refine_share": grid.REFINE_SHARE, "refine_s": grid.REFINE_S, "leave_out_share": grid.LEAVE_OUT_SHARE,
                        "leave_out_s": grid.LEAVE_OUT_S, "max_refinements": grid.MAX_REFINEMENTS}}
     summary = summary_path(netlist, corner)

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import cell_table  # noqa: E402
 from .. import paths  # noqa: E402
+from ..liberty import writer  # noqa: E402
 from ..simulation import provenance  # noqa: E402
 
 REFERENCE_COLUMNS = {"cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"}
@@ -264,6 +265,22 @@ def power_lines(written, items, corner):
     return lines
 
 
+def limit_rows(written):
+    rows = []
+    for entry in written:
+        limits = entry.get("output_limits")
+        if not isinstance(limits, dict) or not limits:
+            raise ReportError(f"the cell summary gives no output limits for {entry['name']}")
+        for pin, limit in sorted(limits.items()):
+            try:
+                load, table, slew = limit["max_capacitance"], limit["table"], limit["slew"]
+                setter = "the grid's largest load" if table is None else f"{table} at {slew:g} ns"
+                rows.append(f"| {entry['name']} | {pin} | {writer.number(load)} pF | {setter} |")
+            except (KeyError, TypeError, ValueError, writer.WriterError) as error:
+                raise ReportError(f"the output limit of {entry['name']} {pin} is garbled: {limit!r}") from error
+    return rows
+
+
 def markdown(summary, reference, configuration):
     corner, netlist = summary["corner"], summary["netlist"]
     written = [entry for entry in summary["cells"] if entry["written"]]
@@ -287,6 +304,11 @@ def markdown(summary, reference, configuration):
         lines.append(f"| {entry['name']} | {len(kit_1)} by {len(kit_2)} | {len(entry['index_1'])} by {len(entry['index_2'])} | "
                      f"{len(entry['rounds'])} | {entry['transients']} | {entry['doublings']} | {entry['seconds']:.1f} | "
                      f"{rise} | {fall} |")
+    lines += ["", "## Output limits", "",
+              "Every pin's max_transition is the kit header's default_max_transition. An output's max_capacitance is "
+              "the largest load at which every transition table of the output stays within it at every slew up to it, "
+              "by the table's own interpolation, and at most the grid's largest load.", "",
+              "| Cell | Output | max_capacitance | Set by |", "|---|---|---|---|", *limit_rows(written), ""]
     transients = sum(entry["transients"] for entry in summary["cells"])
     seconds = sum(entry["seconds"] for entry in summary["cells"])
     lines += ["", f"In all {transients} transients in {seconds:.1f} core-seconds. A transient is one point of one side state "

@@ -11,12 +11,26 @@ class WriterError(Exception):
     pass
 
 
-def number(value):
+# significant digits of every written number; the cell grids are rounded to them, so that an index is a simulated point
+DIGITS = 7
+
+
+def check(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise WriterError(f"{value!r} is not a finite number")
-    # seven significant digits, never in exponent form
-    text = format(decimal.Decimal(f"{value:.7g}"), "f")
+
+
+def number(value):
+    check(value)
+    # never in exponent form
+    text = format(decimal.Decimal(f"{value:.{DIGITS}g}"), "f")
     return "0" if text in ("-0", "0") else text
+
+
+def rounded_down(value):
+    """The largest value of DIGITS significant digits that is not above value."""
+    check(value)
+    return float(decimal.Context(prec=DIGITS, rounding=decimal.ROUND_FLOOR).create_decimal(repr(value)))
 
 
 def numbers(values):

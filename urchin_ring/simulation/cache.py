@@ -1,3 +1,4 @@
+import contextlib
 import dataclasses
 import hashlib
 import json
@@ -7,6 +8,11 @@ import time
 from pathlib import Path
 
 from .. import paths
+
+
+class CacheError(Exception):
+    pass
+
 
 def default_path():
     return paths.BUILD / "cache" / "results.sqlite"
@@ -82,27 +88,60 @@ class Cache:
         path = path or default_path()
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.connection = None
+
+        # check every page before anything writes to the file, on a connection that is closed again so that
+        # the pages it read are not held
+        try:
+            with contextlib.closing(sqlite3.connect(self.path, timeout=60)) as connection:
+                faults = [row[0] for row in connection.execute("pragma quick_check") if row[0] != "ok"]
+        except sqlite3.Error as error:
+            raise self.unusable(error) from None
+        if faults:
+            raise self.unusable(f"SQLite's quick_check reports {faults[0].splitlines()[-1]}")
 
         # other engines (a sweep and a test run) can share the file, so wait for their writes
-        self.connection = sqlite3.connect(self.path, timeout=60)
-        self.connection.execute("pragma journal_mode=wal")
-        with self.connection:
-            self.connection.execute("begin immediate")
-            if self.connection.execute("pragma user_version").fetchone()[0] != LAYOUT:
-                self.connection.execute("drop table if exists results")
-                self.connection.execute(f"pragma user_version = {LAYOUT}")
-            self.connection.execute(SCHEMA)
+        try:
+            self.connection = sqlite3.connect(self.path, timeout=60)
+            self.connection.execute("pragma journal_mode=wal")
+            with self.connection:
+                self.connection.execute("begin immediate")
+                layout = self.connection.execute("pragma user_version").fetchone()[0]
+                if layout < LAYOUT:
+                    self.connection.execute("drop table if exists results")
+                    self.connection.execute(f"pragma user_version = {LAYOUT}")
+                if layout <= LAYOUT:
+                    self.connection.execute(SCHEMA)
+        except sqlite3.Error as error:
+            self.close()
+            raise self.unusable(error) from None
+
+        # a newer layout is left as it is, because the checkout that wrote it may still use it
+        if layout > LAYOUT:
+            self.close()
+            raise self.unusable(f"it holds layout {layout}, newer than layout {LAYOUT} of this checkout")
+
+    def unusable(self, cause):
+        return CacheError(f"{self.path} cannot be used as the result cache ({cause}). "
+                          "Run with --no-cache, or move the file aside to start an empty cache.")
 
     def lookup(self, key):
         """The stored run of a key, with temps and supply None when they cannot be read."""
-        row = self.connection.execute(
-            "select name, ok, value, error, temps, supply, seconds, stored from results where key = ?",
-            (key,)).fetchone()
+        try:
+            row = self.connection.execute(
+                "select name, ok, value, error, temps, supply, seconds, stored from results where key = ?",
+                (key,)).fetchone()
+        except sqlite3.Error as error:
+            raise self.unusable(error) from None
         if row is None:
             return None
         name, ok, value, error, temps, supply, seconds, stored = row
         temps, supply = parse_conditions(temps, supply) or (None, None)
-        return Entry(name, bool(ok), json.loads(value) if ok else None, error, temps, supply, seconds, stored)
+        try:
+            value = json.loads(value) if ok else None
+        except (TypeError, ValueError) as error:
+            raise self.unusable(f"the value of {name} is not JSON: {error}") from None
+        return Entry(name, bool(ok), value, error, temps, supply, seconds, stored)
 
     def value(self, key):
         """A stored value, or None when the key is unknown or its last run failed."""
@@ -124,18 +163,23 @@ class Cache:
 
         # a failure never replaces a pass, because under an equal key it comes from the job's temperature and
         # supply or from a lost worker, and the pass still holds for the jobs that match it
-        with self.connection:
-            self.connection.execute(
-                "insert into results (key, name, ok, value, error, temps, supply, seconds, stored) "
-                "values (?, ?, ?, ?, ?, ?, ?, ?, ?) "
-                "on conflict (key) do update set name = excluded.name, ok = excluded.ok, value = excluded.value, "
-                "error = excluded.error, temps = excluded.temps, supply = excluded.supply, "
-                "seconds = excluded.seconds, stored = excluded.stored "
-                "where excluded.ok or not results.ok",
-                (key, name, int(bool(ok)), text, error, temps, supply, float(seconds), time.time()))
+        try:
+            with self.connection:
+                self.connection.execute(
+                    "insert into results (key, name, ok, value, error, temps, supply, seconds, stored) "
+                    "values (?, ?, ?, ?, ?, ?, ?, ?, ?) "
+                    "on conflict (key) do update set name = excluded.name, ok = excluded.ok, value = excluded.value, "
+                    "error = excluded.error, temps = excluded.temps, supply = excluded.supply, "
+                    "seconds = excluded.seconds, stored = excluded.stored "
+                    "where excluded.ok or not results.ok",
+                    (key, name, int(bool(ok)), text, error, temps, supply, float(seconds), time.time()))
+        except sqlite3.Error as error:
+            raise self.unusable(error) from None
 
     def close(self):
-        self.connection.close()
+        if self.connection is not None:
+            self.connection.close()
+            self.connection = None
 
     def __enter__(self):
         return self

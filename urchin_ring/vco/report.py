@@ -245,12 +245,22 @@ def _floor_governs(point):
     return CURRENT_SHARE * abs(point["current_run_a"]) < CURRENT_FLOOR_A
 
 
+def _past_limit(percent, limit):
+    """A percentage past the limit, printed to as many decimals as it takes to differ from it."""
+    for decimals in range(2, 16):
+        text = f"{percent:+.{decimals}f}"
+        if abs(float(text)) != limit:
+            return f"{text}%"
+    return f"{percent:+}%"
+
+
 def _beyond_share(points):
     over = [point for point in points if abs(point["current_error_pct"]) > CURRENT_LIMIT_PCT]
     if not over:
         return f"No relative current error exceeds {CURRENT_LIMIT_PCT:g}%."
 
-    listed = _series([f"{_vctrl(point['vctrl'])} V ({point['current_error_pct']:+.2f}%)" for point in over])
+    listed = _series([f"{_vctrl(point['vctrl'])} V ({_past_limit(point['current_error_pct'], CURRENT_LIMIT_PCT)})"
+                      for point in over])
     rescued = [point for point in over if point["current_error_ratio"] <= 1]
     missed = [point for point in over if point not in rescued]
     if not missed:

@@ -74,7 +74,7 @@ library ("{{ library }}") {
             capacitance : {{ pin.capacitance | number }};
             rise_capacitance : {{ pin.rise_capacitance | number }};
             fall_capacitance : {{ pin.fall_capacitance | number }};
-            max_transition : {{ cell.index_1[-1] | number }};
+            max_transition : {{ header.default_max_transition | number }};
         }
 {% endfor %}
 {% for pin in cell.outputs %}
@@ -83,8 +83,8 @@ library ("{{ library }}") {
             function : "{{ pin.function }}";
             related_power_pin : "{{ cell.power }}";
             related_ground_pin : "{{ cell.ground }}";
-            max_capacitance : {{ cell.index_2[-1] | number }};
-            max_transition : {{ cell.index_1[-1] | number }};
+            max_capacitance : {{ pin.max_capacitance | number }};
+            max_transition : {{ header.default_max_transition | number }};
 {% for group in pin.internal_power %}
             internal_power () {
                 related_pin : "{{ group.related_pin }}";

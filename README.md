@@ -11,7 +11,7 @@ make datasheet    # the datasheet at tt_027C_1v80, into build/datasheet/ and rep
 make test         # the test suite
 ```
 
-`make datasheet JOBS=2` limits the worker processes. The command exits non-zero when a point fails, or when the fit or the committed model `models/vco_fit__tt_027C_1v80.json` misses a direct run at an unseen control voltage by more than 5% in frequency or the larger of 2% and 2 uA in supply current. Only `.venv/bin/urchin datasheet --write-model` rewrites the committed model, so a change to the netlist shows up as a miss until the model is written again. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed. Every hit is compared with the job's temperature and supply, as a fresh run is.
+`make datasheet JOBS=2` limits the worker processes. Every `urchin` command finds the project root from the working directory, as git finds its work tree, so it runs from the checkout or any folder below it, and stops with a message elsewhere. The command exits non-zero when a point fails, or when the fit or the committed model `models/vco_fit__tt_027C_1v80.json` misses a direct run at an unseen control voltage by more than 5% in frequency or the larger of 2% and 2 uA in supply current. Only `.venv/bin/urchin datasheet --write-model` rewrites the committed model, so a change to the netlist shows up as a miss until the model is written again. Results are cached in `build/cache/results.sqlite`, keyed by the deck text, the digests of the files it includes, the ngspice version and the reduction, so a second run only simulates what changed. Every hit is compared with the job's temperature and supply, as a fresh run is.
 
 The cell Liberty is written by
 
@@ -20,7 +20,7 @@ The cell Liberty is written by
 .venv/bin/urchin cells-report --netlist plain --corner tt_025C_1v80
 ```
 
-The first characterises every cell of `cells/sky130_fd_sc_hd.toml` on a grid refined from the kit's, with the same cache, and rewrites the Liberty under `liberty/` (`--out DIR` writes it elsewhere). It exits non-zero when a run fails, or when a cell left out for a table that misses its bound has no row in `signoff/pending`. The second writes `reports/cells_plain_tt_025C_1v80.md` from the characterisation and from the kit comparison of the last `signoff run signoff/cells_plain.toml`.
+The first characterises every cell of `cells/sky130_fd_sc_hd.toml` on a grid refined from the kit's, with the same cache, and rewrites the Liberty under `liberty/` (`--out DIR` writes it elsewhere). A run of some cells (`--cell`), or one in which a cell failed, never replaces the committed file and writes under `build/cells/` instead. It exits non-zero when a run fails, or when a cell left out for a table that misses its bound has no row in `signoff/pending`. The second writes `reports/cells_plain_tt_025C_1v80.md` from the characterisation and from the kit comparison of the last `signoff run signoff/cells_plain.toml`.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The first characterises every cell of `cells/sky130_fd_sc_hd.toml` on a grid ref
 | InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
-`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built.
+`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row.
 
 The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError in that module's own file, and the expression `kwargs['after']` occurs exactly once in it, `urchin_ring/vco/peer.py` compiles the module from its source with those inner quotes changed and every other line as it is. Any other syntax error is raised as it is. The same peer for the kit cells is not built yet.
 

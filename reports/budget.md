@@ -44,13 +44,15 @@ The InSpice peer of the same CI run took 33.3 core-seconds for its three points 
 
 ## Cell Liberty at tt_025C_1v80
 
-One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through the engine, as one circuit in one worker, and once as 49 batch `ngspice -b` decks with the whole `.lib ... tt` section, two at a time, in one run of `taskset -c 2,3 .venv/bin/python -m urchin_ring.cost --cell sky130_fd_sc_hd__inv_2 --jobs 2 --out build/cost` at commit 43299f3. Both gave the same delays and transitions at every point to the seven digits that batch ngspice prints. The characterisation below ran on cores 0 and 1 at the same time (load average 3.6).
+One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through the engine, as one circuit in one worker, and once as 49 batch `ngspice -b` decks with the whole `.lib ... tt` section, two at a time, by `taskset -c 4,5 .venv/bin/python -m urchin_ring.cells.cost --cell sky130_fd_sc_hd__inv_2 --jobs 2 --out build/cost` at commit d194ef7. The tree held uncommitted changes from several helpers when it started. Under `urchin_ring/` and `decks/` these were `urchin_ring/cells/cost.py` (the supply charges added to the comparison, and a point that did not settle refused), `urchin_ring/cells/grid.py`, `urchin_ring/cells/groups.py`, `urchin_ring/cells/library.py`, `urchin_ring/cli.py`, `urchin_ring/liberty/templates/cells.lib.j2`, `urchin_ring/liberty/writer.py`, `urchin_ring/simulation/cache.py`, `urchin_ring/simulation/provenance.py` and `urchin_ring/vco/report.py`, and `decks/` had none. Other work used the remaining cores (load average 4.9 at the end). The figures are those of `build/cost/cost.json`. A run a few minutes earlier, whose `cost.py` differed only in doing the same comparison inside `measure` and whose tree had no other change under `urchin_ring/`, gave 13.4 s, 226.5 s and a ratio of 16.9, with the same agreement.
+
+Every point settled in its first hold in both runs. The delays and transitions were equal at every point to the seven digits that batch ngspice prints. The supply charges differed by at most 3.4e-6 of their value, in the last printed digit (fall_charge at 0.01 ns and 0.0380118 pF, -1.472385 fC in the engine and -1.47239 fC alone), which is 0.00068 of the 0.5% allowed.
 
 | Method | Wall time | Time per point |
 |---|---|---|
-| engine, one circuit, continuous includes | 10.9 s | 0.22 s |
-| 49 batch decks, whole tt section, two at a time | 221.7 s (442.0 deck-seconds) | 9.0 s a deck |
-| ratio | 20.4 | |
+| engine, one circuit, continuous includes | 13.6 s | 0.28 s |
+| 49 batch decks, whole tt section, two at a time | 237.2 s (469.3 deck-seconds) | 9.6 s a deck |
+| ratio | 17.4 | |
 
 `taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 4f372f0 took 735 s for the six cells, while tests ran on four other cores. A transient is one point of one side state with both input edges, and its reruns with a doubled hold are counted again.
 
