@@ -116,37 +116,14 @@ The Liberty copies the kit's header values and names the library by netlist kind
 
 Every pin's ``max_transition`` is the kit header's ``default_max_transition`` (1.5 ns), and a cell whose grid ends at a smaller slew is refused. An output's ``max_capacitance`` is derived from the rise_transition and fall_transition tables of all its timing groups. It is the first load at which any of them, at any input slew up to the input's ``max_transition``, passes the output's ``max_transition`` by the table's own bilinear interpolation. The interpolation is linear in slew between grid slews, so the worst slew at each load is a grid slew or the limit itself, and the crossing is solved exactly, row by row. The load is rounded down to the seven written digits, so that the written value stays inside the crossing. A table that stays under the limit keeps the grid's largest load, and no limit is extrapolated past it. The grid's largest load is not the limit by itself, because the plain netlists drive it at up to 1.82 ns (mux2_1 rise) and a load allowed by ``max_capacitance`` would then fail ``max_transition``, with the next cell's tables read past their last slew. A cell whose transition is past the limit already at the smallest load is left out and reported with that table, slew and transition, and it needs its row ``urchin:cells_plain:CELL`` in ``signoff/pending`` like a cell whose table misses its bound. Zero is never written.
 
-.. list-table:: Output limits that ``groups.max_capacitance`` derives from the tables committed at 7f800c3
-   :header-rows: 1
+The limits of the written cells, and the table and slew that set each, are listed in ``reports/cells_plain_tt_025C_1v80.md``. In the run at commit 2aa17a5, nand2_1, inv_2 and mux2_1 were set by a rise_transition table at 1.5 ns, and inv_8, buf_4 and clkbuf_8 kept the grid's largest load.
 
-   * - Cell
-     - max_capacitance (pF)
-     - Set by
-   * - nand2_1
-     - 0.1384293
-     - B to Y rise_transition at 1.5 ns
-   * - inv_2
-     - 0.2813916
-     - A to Y rise_transition at 1.5 ns
-   * - inv_8
-     - 1.03547
-     - largest load (1.384 ns there)
-   * - buf_4
-     - 0.561228
-     - largest load (1.481 ns there)
-   * - clkbuf_8
-     - 0.909128
-     - largest load (1.201 ns there)
-   * - mux2_1
-     - 0.1421001
-     - A0 to X rise_transition at 1.5 ns
-
-``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients and capacitances, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. It counts, for each arc with several side states, how many entries of each table each state gave, and it lists the leakage of every state and the energy of every related pin at the grid's first point beside the figures that ``signoff`` printed for them. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
+``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients, capacitances and output limits, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. It counts, for each arc with several side states, how many entries of each table each state gave, and it lists the leakage of every state and the energy of every related pin at the grid's first point beside the figures that ``signoff`` printed for them. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
 
 Sign-off and second simulations
 -------------------------------
 
-``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. In a run of the buf_4 fixtures of ``tests/test_second_cells.py`` at commit 4f372f0, the engine's rise and fall energies were within 0.006% of the hand deck's (16.666 fJ and 22.915 fJ). ``pytest -s tests/test_leakage.py`` prints the nand2_1 leakage of both, which agreed to about 1e-8 of the value. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current, 5 uA more with its input high, and one current triangle in each window, at the first hold and at a doubled one.
+``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. ``pytest -s -m slow tests/test_second_cells.py tests/test_leakage.py`` prints the buf_4 energies and the nand2_1 leakage of both. At commit 2aa17a5 the engine gave 16.666 fJ rising and 22.915 fJ falling against the hand deck's 16.666 fJ and 22.914 fJ, and a nand2_1 leakage with A and B high of 5.449241058 pW against 5.449241 pW, the hand deck's printed digits. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current, 5 uA more with its input high, and one current triangle in each window, at the first hold and at a doubled one.
 
 .. list-table::
    :header-rows: 1

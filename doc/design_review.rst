@@ -229,5 +229,5 @@ These cases were worked after the plain cell Liberty landed, by parsing the comm
      - inv_8, buf_4 and clkbuf_8 stay under the 1.5 ns transition limit at their largest load, and solving the last segment for 1.5 ns gives 1% to 25% more than the characterised load. Writing the largest load elsewhere lets nand2_1, inv_2 and mux2_1 reach 1.76 ns to 1.82 ns within their capacitance limit.
      - medium
      - An output's max_capacitance is the largest load at which every transition table of the output stays within its max_transition at every slew, or the grid's largest load, whichever is smaller. A table over the limit at its smallest load leaves its cell out, and the cell is listed.
-     - V5_COVERED
+     - ``tests/test_output_limits.py``: the crossing just inside and just past the limit, rise and fall each setting it, a table under the limit keeping the largest load exactly, one over it at its smallest load, the crossing off the grid in both axes and in the last interval on tables whose corners all differ. ``tests/test_cell_liberty.py``: every pin's limits and both variables of every template read back from the written file. ``tests/test_library.py``: a cell over the limit is left out and needs its pending row. The limits written by the run named in ``reports/cells_plain_tt_025C_1v80.md`` are listed there.
 

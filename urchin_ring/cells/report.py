@@ -308,7 +308,7 @@ def markdown(summary, reference, configuration):
               "Every pin's max_transition is the kit header's default_max_transition. An output's max_capacitance is "
               "the largest load at which every transition table of the output stays within it at every slew up to it, "
               "by the table's own interpolation, and at most the grid's largest load.", "",
-              "| Cell | Output | max_capacitance | Set by |", "|---|---|---|---|", *limit_rows(written), ""]
+              "| Cell | Output | max_capacitance | Set by |", "|---|---|---|---|", *limit_rows(written)]
     transients = sum(entry["transients"] for entry in summary["cells"])
     seconds = sum(entry["seconds"] for entry in summary["cells"])
     lines += ["", f"In all {transients} transients in {seconds:.1f} core-seconds. A transient is one point of one side state "

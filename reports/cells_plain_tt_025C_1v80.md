@@ -1,6 +1,6 @@
 # Cell Liberty from the plain netlists at tt_025C_1v80
 
-Made by `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty` at commit 7f800c3e1356 with uncommitted changes, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+Made by `urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2` at commit 2aa17a5542fa, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 The kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, PASS) on the Liberty of that run.
 
 `urchin_ring_cells__plain__tt_025C_1v80.lib` holds 6 cells. No cell is left out.
@@ -9,14 +9,27 @@ The kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, PASS) o
 
 | Cell | Kit grid | Written grid | Rounds | Transients | Holds doubled | Core-seconds | Rise capacitance | Fall capacitance |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 12 by 13 | 3 | 888 | 0 | 138.0 | A 2.056 fF, B 2.022 fF | A 2.056 fF, B 1.996 fF |
-| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 14 | 3 | 438 | 0 | 58.2 | A 4.113 fF | A 4.110 fF |
-| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 16 | 4 | 502 | 0 | 250.6 | A 16.453 fF | A 16.438 fF |
-| sky130_fd_sc_hd__buf_4 | 7 by 7 | 10 by 7 | 2 | 216 | 22 | 74.6 | A 2.057 fF | A 2.055 fF |
-| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 10 by 7 | 2 | 211 | 17 | 153.3 | A 3.417 fF | A 3.415 fF |
-| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1288 | 247 | 604.3 | A0 1.091 fF, A1 1.091 fF, S 2.142 fF | A0 1.089 fF, A1 1.089 fF, S 2.125 fF |
+| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 12 by 13 | 3 | 888 | 0 | 158.2 | A 2.056 fF, B 2.022 fF | A 2.056 fF, B 1.996 fF |
+| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 14 | 3 | 438 | 0 | 80.1 | A 4.113 fF | A 4.110 fF |
+| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 16 | 4 | 502 | 0 | 308.0 | A 16.453 fF | A 16.438 fF |
+| sky130_fd_sc_hd__buf_4 | 7 by 7 | 10 by 7 | 2 | 216 | 22 | 93.2 | A 2.057 fF | A 2.055 fF |
+| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 10 by 7 | 2 | 211 | 17 | 204.4 | A 3.417 fF | A 3.415 fF |
+| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1288 | 247 | 808.8 | A0 1.091 fF, A1 1.091 fF, S 2.142 fF | A0 1.089 fF, A1 1.089 fF, S 2.125 fF |
 
-In all 3543 transients in 1279.0 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
+## Output limits
+
+Every pin's max_transition is the kit header's default_max_transition. An output's max_capacitance is the largest load at which every transition table of the output stays within it at every slew up to it, by the table's own interpolation, and at most the grid's largest load.
+
+| Cell | Output | max_capacitance | Set by |
+|---|---|---|---|
+| sky130_fd_sc_hd__nand2_1 | Y | 0.1384293 pF | B to Y rise_transition at 1.5 ns |
+| sky130_fd_sc_hd__inv_2 | Y | 0.2813916 pF | A to Y rise_transition at 1.5 ns |
+| sky130_fd_sc_hd__inv_8 | Y | 1.03547 pF | the grid's largest load |
+| sky130_fd_sc_hd__buf_4 | X | 0.561228 pF | the grid's largest load |
+| sky130_fd_sc_hd__clkbuf_8 | X | 0.909128 pF | the grid's largest load |
+| sky130_fd_sc_hd__mux2_1 | X | 0.1421001 pF | A0 to X rise_transition at 1.5 ns |
+
+In all 3543 transients in 1652.9 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
 
 ## Tables
 
