@@ -44,15 +44,15 @@ The InSpice peer of the same CI run took 33.3 core-seconds for its three points 
 
 ## Cell Liberty at tt_025C_1v80
 
-One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through the engine, as one circuit in one worker, and once as 49 batch `ngspice -b` decks with the whole `.lib ... tt` section, two at a time, by `taskset -c 4,5 .venv/bin/python -m urchin_ring.cells.cost --cell sky130_fd_sc_hd__inv_2 --jobs 2 --out build/cost` at commit d194ef7. The tree held uncommitted changes from several helpers when it started. Under `urchin_ring/` and `decks/` these were `urchin_ring/cells/cost.py` (the supply charges added to the comparison, and a point that did not settle refused), `urchin_ring/cells/grid.py`, `urchin_ring/cells/groups.py`, `urchin_ring/cells/library.py`, `urchin_ring/cli.py`, `urchin_ring/liberty/templates/cells.lib.j2`, `urchin_ring/liberty/writer.py`, `urchin_ring/simulation/cache.py`, `urchin_ring/simulation/provenance.py` and `urchin_ring/vco/report.py`, and `decks/` had none. Other work used the remaining cores (load average 4.9 at the end). The figures are those of `build/cost/cost.json`. A run a few minutes earlier, whose `cost.py` differed only in doing the same comparison inside `measure` and whose tree had no other change under `urchin_ring/`, gave 13.4 s, 226.5 s and a ratio of 16.9, with the same agreement.
+One 7 by 7 table of inv_2 (49 points, both edges a point) was run once through the engine, as one circuit in one worker, and once as 49 batch `ngspice -b` decks with the whole `.lib ... tt` section, two at a time, by `taskset -c 4,5 .venv/bin/python -m urchin_ring.cells.cost --cell sky130_fd_sc_hd__inv_2 --jobs 2 --out build/cost` at commit 399587b, while CI ran on cores 0 and 1 (load average 2.9 at the end). The figures are those of `build/cost/cost.json`.
 
 Every point settled in its first hold in both runs. The delays and transitions were equal at every point to the seven digits that batch ngspice prints. The supply charges differed by at most 3.4e-6 of their value, in the last printed digit (fall_charge at 0.01 ns and 0.0380118 pF, -1.472385 fC in the engine and -1.47239 fC alone), which is 0.00068 of the 0.5% allowed.
 
 | Method | Wall time | Time per point |
 |---|---|---|
-| engine, one circuit, continuous includes | 13.6 s | 0.28 s |
-| 49 batch decks, whole tt section, two at a time | 237.2 s (469.3 deck-seconds) | 9.6 s a deck |
-| ratio | 17.4 | |
+| engine, one circuit, continuous includes | 13.1 s | 0.27 s |
+| 49 batch decks, whole tt section, two at a time | 249.1 s (489.8 deck-seconds) | 10.0 s a deck |
+| ratio | 19.1 | |
 
 `taskset -c 0,1 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 4f372f0 took 735 s for the six cells, while tests ran on four other cores. A transient is one point of one side state with both input edges, and its reruns with a doubled hold are counted again.
 
@@ -70,18 +70,22 @@ mux2_1 costs most, because its six circuits a round (A0 and A1 in two side state
 
 ## CI
 
-A fresh clone of commit 7f800c3 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
+A fresh clone of commit 399587b with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, while a cost run used cores 4 and 5 during `make test`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (729 tests) | 254 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 654 s |
-| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells, 3543 transients in 1279.0 core-seconds | 675 s |
-| `signoff run signoff/cells_plain.toml`, whole | 39 s |
-| of which the fault copies `buf_4_rise_fall` and `mux2_1_first_side_state` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 31 s |
-| `signoff run signoff/vco.toml`, whole | 50 s |
-| of which the three spec rows | 26 s |
-| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 24 s |
-| total | 1675 s |
+| `make test`, with the virtual environment made from nothing (873 tests, 338 s in pytest) | 410 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 678 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells, 3543 transients in 1680.7 core-seconds | 890 s |
+| `urchin netlist` | 4 s |
+| `signoff run signoff/cells_plain.toml`, whole | 54 s |
+| of which the fault copies `buf_4_rise_fall` and `mux2_1_first_side_state` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 41 s |
+| `signoff run signoff/vco.toml`, whole | 61 s |
+| of which the three spec rows | 31 s |
+| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 29 s |
+| `urchin pending`, the accuracy rows of `signoff/pending` | 3 s |
+| total | 2100 s |
 
-The cell Liberty that CI built equals the committed one, and both faults were caught by `arcs` items: `buf_4_rise_fall` by `sky130_fd_sc_hd__buf_4/tt_025C_1v80/delay/A-X/fall` and `mux2_1_first_side_state` by `sky130_fd_sc_hd__mux2_1/tt_025C_1v80/delay/A0-X/fall/between`. `reports/cells_plain_tt_025C_1v80.md` comes from this run, whose record says "with uncommitted changes" because `make datasheet` rewrites `reports/datasheet_tt_027C_1v80.md` in the clone (only its run line and the sentence on the model file differ). CI must end within 60 minutes on two cores, so about 32 minutes are left for the parts still pending.
+The cell Liberty that CI built equals the committed one, and both cell faults and the VCO fault were caught. The run record of the clone's cell summary names commit 399587b without changes, although `make datasheet` had rewritten `reports/datasheet_tt_027C_1v80.md`, because outputs under `reports/`, `models/` and `liberty/` are not counted as changes to a run's sources.
+
+The same six cells took 1279.0 core-seconds in the CI run at 7f800c3 and 1680.7 here, with the same 3543 transients. The first round of inv_8, one circuit, was then run at 02598ba and at 399587b side by side on cores 2,3 and 4,5, by `urchin cells --cell sky130_fd_sc_hd__inv_8 --no-cache --jobs 2`, and took 103.3 s and 105.6 s, so the difference lies in the machine on the day of the run and not in the code. The test step grew by the tests of this work, among them a wheel build (about 8 s) and slow second simulations of the capacitance and energy. CI must end within 60 minutes on two cores, so about 25 minutes are left for the parts still pending.
