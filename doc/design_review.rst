@@ -89,7 +89,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - The macro's own Liberty delay and transition tables are never compared with ngspice. ``signoff`` runs a stand-in bench for the macro, and the timed paths read the macro SDF, which replaces the Liberty arc. Transposed axes or a wrong time unit would pass.
      - high
      - An own check of macro delay and transition against direct runs on and off the grid, at 5% or 2 ps. The timed paths run once without the macro SDF.
-     - Not built yet (``urchin:macro_liberty_check``).
+     - ``urchin macro-check`` compares both EN to OUT groups of the committed macro Liberty with direct runs at a grid point, off the grid in each axis and in both, and in the last interval, at both corners in CI (:doc:`macro`). Its tests in ``tests/test_macro_check.py`` include a table with swapped axes, one 1000 times too small and cases just past 5% and 2 ps. The timed paths without the macro SDF are not built yet (``urchin:timed_paths``).
    * - S3
      - The Verilog model has one half-period table per VCTRL setting while its SDF changes with the corner, so a cold-corner simulation keeps the nominal period. At 0.4 V the bias current at -40 C is 19.9 times lower than at 27 C.
      - high
@@ -99,7 +99,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - OUT rests high, so the only Liberty arc is EN rising to OUT falling. No table gives OUT's rise transition against load, so in OpenSTA the load on OUT has no effect on its rising edge.
      - medium
      - A second EN to OUT timing group for the rising edge of OUT, with its delay and rise_transition against load, and a timed path launched by that edge.
-     - Not built yet (``urchin:macro_rise_arc``). OUT at 1.800 V with EN low in ``tests/cases/review/vco_bias_*.sp``.
+     - The second EN to OUT group (cell_rise and rise_transition) in both macro Liberty files, its sense checked against a fresh run by ``urchin macro-check --part pins`` and by the planted fault ``en_out_sense`` (:doc:`macro`). The groups of a first fall and a first rise are tested in ``tests/test_enable.py``, and a sense written the wrong way in either order in ``tests/test_macro_check.py``. OUT at 1.800 V with EN low in ``tests/cases/review/vco_bias_*.sp``. The timed path launched by the rising OUT edge is not built yet (``urchin:timed_paths``).
    * - S5
      - A linear k_volt misses between 1.5 V and 2.0 V. For inv_2 at 50 ps and 5 fF, the rise delay at 2.0 V is missed by 12.4% (5.5 ps) when fitted on 1.5 V and 1.8 V, and by 8.6% (3.8 ps) with the best three-point factor.
      - medium
@@ -124,7 +124,7 @@ The plan's mapping and timed-path rules were changed after trial runs of Yosys a
      - The cells are characterised at tt_025C_1v80 and the macro at tt_027C_1v80, so no landing times a path through the macro, and neither the macro's arcs nor the rising OUT edge through mux2_1 and clkbuf_8 meets the 10% path bound in CI.
      - high
      - The macro's two EN to OUT groups and pin capacitances are also characterised at tt_025C_1v80 (VCTRL 0.9 V), in CI too, and the macro paths are timed there. The locked ``vco.limits.toml`` holds that corner, and its unseen-point rows hold at tt_027C_1v80.
-     - The locked limits with both corners and the own ``frequency_swept`` row held at tt_027C_1v80 in ``signoff/vco.toml``. The macro Liberty at the kit corner is not built yet (``urchin:macro_liberty_kit_corner``).
+     - The locked limits with both corners and the own ``frequency_swept`` row held at tt_027C_1v80 in ``signoff/vco.toml``. The macro Liberty at the kit corner, ``liberty/urchin_vco__tt_025C_1v80.lib``, built and checked in CI (:doc:`macro`). The macro paths are not timed yet (``urchin:timed_paths``).
    * - T2
      - abc places nand2_1 and inv_2 only in front of ``u_vco/EN``. Without the macro Liberty OpenSTA prints Warning 198, makes ``u_vco`` a black box and ends the path at ``u_vco/EN`` with no load.
      - high

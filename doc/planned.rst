@@ -24,31 +24,6 @@ The tables of a corner serve as the reference of the scaling check only after th
 
 The window and step of a cold-corner VCO run come from the period predicted by a DC run of the bias branch (R8). At 0.4 V the bias NMOS draws 19.9 times less at -40 C than at 27 C (see the table under Verilog model).
 
-Macro Liberty
--------------
-
-With EN low, the NAND holds the ring and OUT rests high. OUT was at 1.800 V at VPWR 1.8 V, at VCTRL 0.4 V and 0.9 V and at -40 C, 27 C and 85 C (decks ``vco_bias_tt_n40C_1v80.sp``, ``vco_bias_tt_027C_1v80.sp`` and ``vco_bias_tt_085C_1v80.sp``). The first OUT edge after EN rises is therefore a fall and the second a rise. The macro Liberty holds one EN to OUT timing group for each (S4).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Edge of OUT
-     - Sense
-     - Tables
-   * - first
-     - first fall after EN rises
-     - negative_unate
-     - cell_fall, fall_transition
-   * - second
-     - first rise after EN rises
-     - positive_unate
-     - cell_rise, rise_transition
-
-Both groups are indexed by EN transition and OUT load at VCTRL 0.9 V, and their senses are written as measured. The own macro pin check compares the sense of both groups.
-
-An own check compares the delay and transition tables of both groups with direct ngspice runs of the macro netlist, at one grid point and off the grid in each axis and in both, including the last interval, at 5% or 2 ps (S2). It reads the time and capacitance units from the header of the written file. Its tests include a table with the slew and load axes swapped and a table written 1000 times too small, and both must fail. ``signoff`` runs only a stand-in bench for the macro, so this check is the only comparison of these tables with ngspice.
-
 Verilog model
 -------------
 

@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.types import EscapedString
 
 from urchin_ring.simulation import corners, decks, engine
 from urchin_ring.vco import sweep
@@ -37,6 +38,15 @@ def batch(folder, name, deck):
     run = subprocess.run(["ngspice", "-b", name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
                          capture_output=True, text=True, timeout=300)
     return run.returncode, run.stdout + run.stderr
+
+
+def plain(value):
+    """A parsed Liberty value as plain Python text and lists."""
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, list):
+        return [plain(item) for item in value]
+    return value
 
 
 # reductions, imported by name in the workers

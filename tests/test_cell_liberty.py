@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy
 import pytest
+from conftest import plain
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
 from urchin_ring.cells import cell_table, characterise, grid, groups, power
 from urchin_ring.liberty import reader, writer
@@ -67,14 +67,6 @@ def library_text(derate=None):
         header = dataclasses.replace(header, slew_derate_from_library=derate)
     runs = [filled(name, kit_cells[name]) for name in CELLS]
     return groups.render(header, runs, "plain", corners.KIT_REFERENCE, "urchin cells --netlist plain")
-
-
-def plain(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    if isinstance(value, list):
-        return [plain(item) for item in value]
-    return value
 
 
 def cell_group(library, name):

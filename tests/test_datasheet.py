@@ -49,6 +49,11 @@ def swept(monkeypatch, tmp_path):
                                                      "inspice": "1.6.3.3", "ngspice": "ngspice-45"} for run in runs]
 
     monkeypatch.setattr(peer, "run", peer_run)
+
+    def made_up_enable(engine, corner, netlist_path):
+        return failing.get("enable") or {"error": None, "first_edge": "fall", "edges": []}
+
+    monkeypatch.setattr(datasheet, "enable_edges", made_up_enable)
     return failing
 
 
@@ -78,6 +83,12 @@ def test_written_model_is_proved_against_the_unseen_runs(swept):
     assert data["committed_model"]["written"] and data["committed_model"]["holdout"]["ok"]
     assert set(data["fit"]["knots_v"]).isdisjoint(fit.UNSEEN)
     assert data["linearity"]["points"] == 13
+
+
+def test_failed_enable_run_fails_the_datasheet(swept):
+    swept["enable"] = {"error": "job EN failed"}
+    data = datasheet.build(None, NOMINAL, RECORD, "netlist.spice", write_model=True)
+    assert data["failures"] == ["EN to OUT: job EN failed"]
 
 
 def test_missing_committed_model_fails(swept):

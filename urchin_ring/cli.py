@@ -7,7 +7,7 @@ from .cells import cell_table, grid, library
 from .cells import report as cell_report
 from .liberty import reader, writer
 from .simulation import corners, decks, engine, kit, netlist, provenance
-from .vco import fit, report, sweep
+from .vco import enable, fit, macro, macro_check, pins, report, sweep
 from .vco.datasheet import build
 
 
@@ -57,6 +57,35 @@ def cell_library(arguments):
         print(f"urchin: {', '.join(missing)} left out of the Liberty but not on signoff/pending", file=sys.stderr)
         code = 1
     return code
+
+
+def macro_liberty(arguments):
+    corner = corners.parse(arguments.corner)
+    command = " ".join(["urchin", *map(shlex.quote, sys.argv[1:])])
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        record = provenance.run_record(command, simulator.ngspice_version(), corner.process)
+        summary = macro.build(simulator, corner, record, arguments.out)
+    if summary["liberty"]:
+        print(summary["liberty"])
+    for failure in summary["failures"]:
+        print(f"urchin: {failure}", file=sys.stderr)
+    if summary["failures"] and summary["liberty"]:
+        print(f"urchin: the Liberty is written under {macro.summary_path(corner.name).parent} and liberty/ is kept",
+              file=sys.stderr)
+    return 1 if summary["failures"] else 0
+
+
+def check_macro(arguments):
+    corner = corners.parse(arguments.corner)
+    path = arguments.liberty or macro.path(corner.name)
+    parts = ("tables", "pins") if arguments.part == "all" else (arguments.part,)
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        result = macro_check.check(simulator, corner, path, pending.path().read_text(), parts)
+    macro_check.write(result, macro.summary_path(corner.name).parent)
+    print(macro_check.summary(result))
+    for line in macro_check.failures(result):
+        print(f"urchin: {line}", file=sys.stderr)
+    return 0 if result["ok"] else 1
 
 
 def cells_report(arguments):
@@ -114,6 +143,21 @@ def main(argv=None):
     summary.add_argument("--no-report", dest="report", action="store_false", help="leave reports/ untouched")
     summary.set_defaults(handler=cells_report)
 
+    block = commands.add_parser("macro", help="characterise the macro's EN to OUT groups and pins and write its Liberty")
+    block.add_argument("--corner", default=corners.NOMINAL.name)
+    block.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    block.add_argument("--no-cache", action="store_true")
+    block.add_argument("--out", default=None, help="folder for the Liberty file (default: liberty/)")
+    block.set_defaults(handler=macro_liberty)
+
+    own = commands.add_parser("macro-check", help="check the macro Liberty's tables, senses and pin capacitances against fresh runs")
+    own.add_argument("--corner", default=corners.NOMINAL.name)
+    own.add_argument("--liberty", default=None, help="the file to check (default: liberty/urchin_vco__CORNER.lib)")
+    own.add_argument("--part", choices=("all", "tables", "pins"), default="all")
+    own.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    own.add_argument("--no-cache", action="store_true")
+    own.set_defaults(handler=check_macro)
+
     flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
     flat.add_argument("path")
     flat.set_defaults(handler=write_netlist)
@@ -126,7 +170,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (paths.RootError, engine.EngineError, engine.result_cache.CacheError, kit.KitError, decks.DeckError,
             sweep.SweepError, fit.FitError, reader.LibertyError, writer.WriterError, cell_table.CellTableError, grid.GridError,
-            library.LibraryError, cell_report.ReportError, pending.PendingError, ValueError) as error:
+            library.LibraryError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, pending.PendingError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

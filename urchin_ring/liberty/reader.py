@@ -222,7 +222,8 @@ def index_values(scope, key):
 
 # header
 
-def read_header(path, found):
+def read_header(path, found, driver=True):
+    """The header's units, thresholds and conditions; driver=False for a written file, which names no driver_model."""
     try:
         group = parse_liberty(found.header)
     except Exception as error:
@@ -282,8 +283,8 @@ def read_header(path, found):
         library.fail(library.node.line, "voltage_map missing")
 
     # the decks drive straight ramps, so any other driver model would not match the tables
-    fields["driver_waveform"] = library.text("driver_model")
-    if fields["driver_waveform"] != "ramp":
+    fields["driver_waveform"] = library.text("driver_model") if driver else None
+    if driver and fields["driver_waveform"] != "ramp":
         library.fail(library.one("driver_model")[1], f"driver_model {fields['driver_waveform']!r} is not ramp")
 
     templates = {}

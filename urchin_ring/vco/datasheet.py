@@ -2,8 +2,11 @@ import dataclasses
 import json
 import math
 
-from . import fit, peer, sweep
+from pathlib import Path
+
+from . import enable, fit, macro, peer, sweep
 from .. import paths
+from ..liberty import reader
 from ..simulation import corners
 
 SUPPLY_SWEEP = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0)
@@ -50,6 +53,26 @@ def measured(entries):
     return {round(item["vctrl"], 3): item for item in entries if item["ok"]}
 
 
+def enable_edges(engine, corner, netlist_path):
+    """Both OUT edges after EN rises, with the sweep's EN ramp and load, by the thresholds of the kit's Liberty."""
+    known = macro.kit_corner(corner)
+    header = macro.corner_header(reader.read(reader.kit_liberty(known.name), [])[0], corner)
+    lower, upper = header.slew_levels("rise")
+    slew = header.table_slew(sweep.ENABLE_RAMP * (upper - lower))
+    load = header.capacitance(sweep.LOAD)
+    run = enable.EnableRun(corner, header, Path(netlist_path).read_text(), ((), ()))
+    found = enable.run_points(engine, run, [(slew, load)], "datasheet")
+    entry = {"vctrl": enable.VCTRL, "ramp_s": sweep.ENABLE_RAMP, "slew_s": sweep.ENABLE_RAMP * (upper - lower),
+             "load_f": sweep.LOAD, "thresholds": enable.shares(header), "error": "; ".join(run.failures) or None}
+    if entry["error"] is None:
+        figures = found[slew, load]
+        entry |= {"first_edge": figures["first_edge"], "edges": []}
+        for order, edge in zip(enable.ORDER, (figures["first_edge"], enable.other(figures["first_edge"]))):
+            entry["edges"].append({"order": order, "edge": edge, "delay_s": figures[f"delay_{order}"],
+                                   "transition_s": figures[f"transition_{order}"]})
+    return entry
+
+
 def build(engine, corner, record, netlist_path=None, write_model=False):
     """Sweep the macro at one corner, run the peer sample through InSpice, fit and prove, and return the datasheet's data."""
     netlist_path = netlist_path or sweep.flat_netlist()
@@ -59,6 +82,9 @@ def build(engine, corner, record, netlist_path=None, write_model=False):
     data |= grouped(corner, result["points"])
     failures = [f"{item['vctrl']:.3f} V at VPWR {item['vdd']:g} V: {item['error']}"
                 for group in ("points", "unseen", "probes", "supply") for item in data[group] if not item["ok"]]
+    data["enable"] = enable_edges(engine, corner, netlist_path)
+    if data["enable"]["error"]:
+        failures.append(f"EN to OUT: {data['enable']['error']}")
     data["peer"] = peer.check(engine, corner, result["points"], netlist_path)
     failures += [f"peer: {failure}" for failure in data["peer"]["failures"]]
     data |= {"fit": None, "holdout": None, "linearity": None, "failures": failures}

@@ -431,6 +431,26 @@ def _reference(data):
     return lines + _table(["README figure", "Its conditions", "Own figure", "Own conditions", "Own over README"], rows)
 
 
+def _enable(data):
+    lines = ["## EN to OUT", ""]
+    entry = data.get("enable")
+    if entry is None:
+        return lines + ["This run did not measure EN to OUT."]
+    lines.append(f"EN rises in a straight ramp of {_engineering(entry['ramp_s'], 's')} "
+                 f"({_engineering(entry['slew_s'], 's')} between {entry['thresholds']['rise_lower']:.0%} and "
+                 f"{entry['thresholds']['rise_upper']:.0%}) with VCTRL at {entry['vctrl']:g} V and "
+                 f"{entry['load_f'] * 1e15:g} fF on OUT. Each delay runs from EN's {entry['thresholds']['in_rise']:.0%} "
+                 f"crossing to OUT's, and each transition between {entry['thresholds']['rise_lower']:.0%} and "
+                 f"{entry['thresholds']['rise_upper']:.0%} of VPWR.")
+    if entry["error"]:
+        return lines + ["", f"The run failed: {entry['error']}"]
+    rest = "high" if entry["first_edge"] == "fall" else "low"
+    lines += ["", f"OUT rests {rest} while EN is low, so its first edge after EN rises is a {entry['first_edge']}.", ""]
+    rows = [[edge["order"], edge["edge"], _engineering(edge["delay_s"], "s"), _engineering(edge["transition_s"], "s")]
+            for edge in entry["edges"]]
+    return lines + _table(["OUT edge", "Direction", "Delay from EN", "Transition"], rows)
+
+
 def _simulation(data):
     lines = ["## Settling and step proofs", "",
              "A point is settled when the mean of its last four periods differs from the four before by less than 0.5% and "
@@ -473,7 +493,7 @@ def _runs(data):
 
 
 def datasheet_markdown(data, full=True):
-    sections = [_header(data, full), _control(data, full), _supply(data, full), _fit(data, full), _linearity(data),
+    sections = [_header(data, full), _control(data, full), _supply(data, full), _enable(data), _fit(data, full), _linearity(data),
                 _proof(data, full), _peer(data, full), _reference(data)]
     if full:
         sections += [_simulation(data), _runs(data)]

@@ -20,3 +20,27 @@ The device models are the continuous includes of the tt section of the kit's `sk
 | `bias` | average drain current of the bias NMOS (`xbias_n`) between the two crossings |
 
 The measures are `meas` commands in the control block, because the averages start and stop at crossing times found in the same run, and a netlist `.meas` line cannot take an earlier result as its window.
+
+## Macro Liberty decks
+
+`vco_enable_point.sp` and `vco_vctrl_ac.sp` check the figures of the macro Liberty at tt_027C_1v80 with VCTRL 0.9 V. `tests/test_second_macro.py` fills their fields and runs them in batch ngspice. Unlike `vco_0v9.sp`, they include the whole tt section of `sky130.lib.spice` by `.lib`, the kit's `sky130_fd_sc_hd.spice` and the source netlist `netlist/urchin_vco.spice`, so that neither the engine's list of model files nor its flat netlist is shared with the engine's run.
+
+| Field | Filled with |
+|---|---|
+| `library` | the kit's `libs.tech/combined/sky130.lib.spice` |
+| `cells` | the kit's `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
+| `netlist` | `netlist/urchin_vco.spice` |
+| `rise_at`, `rise_end` | start and end of the EN ramp, 0.122474 ns / 0.6 long because the kit's slews are 20% to 80% times |
+| `load` | the OUT load, 0.00520193 pF |
+| `step`, `stop` | the maximum step (0.5 ps) and the end of the transient |
+
+`vco_enable_point.sp` raises EN once. OUT rests high while EN is low, so its first edge is a fall and its second a rise.
+
+| Measure | Definition |
+|---|---|
+| `fall_delay` | EN rising through 0.9 V to the first falling crossing of OUT at 0.9 V |
+| `fall_transition` | that fall from 1.44 V to 0.36 V |
+| `rise_delay` | EN rising through 0.9 V to the first rising crossing of OUT at 0.9 V |
+| `rise_transition` | that rise from 0.36 V to 1.44 V |
+
+`vco_vctrl_ac.sp` holds EN low and VCTRL at 0.9 V with an AC magnitude of 1 V, and runs one AC point at 1 MHz. It echoes `vctrl_capacitance`, which is -Im(i(vctrl)) / (2 pi f) because ngspice gives the current into the positive node of the source.
