@@ -51,7 +51,7 @@ EN is a straight ramp whose 20% to 80% time is the index value, as for the cells
 
 The grid starts from the kit's sky130_fd_sc_hd__inv_4 axes at the kit corner. Its output stage (nfet 2.6 um, pfet_01v8_hvt 4 um) is near the macro's last buffer (nfet 2 um, pfet 4 um). The transitions run to 1.5 ns, EN's max_transition. The loads stop where OUT stops swinging: above some load OUT cannot reach a rail within half a period at 0.9 V, and the next edge starts from wherever it stopped. The limit is the largest load at which both edges come within 10% of VPWR of their rails before the next edge, at the smallest transition. The kit loads are run first, and the interval between the last one that swings and the first that does not is halved geometrically five times. Every grid point must swing too. The grid then gains points where bilinear interpolation misses an axis midpoint by more than 2.5% and 1 ps, at most three times, and a group whose table still misses by more than 5% and 2 ps is left out of the file and needs its row ``urchin:macro:EN-OUT-EDGE/CORNER`` in ``signoff/pending``. OUT's max_capacitance is the grid's last load, or the load at which a transition table reaches max_transition if that is smaller, rounded down.
 
-.. list-table:: Grids and limits, from ``urchin macro --corner CORNER --jobs 2`` at commit COMMIT (``build/macro/CORNER/macro.json``)
+.. list-table:: Grids and limits, from ``urchin macro --corner CORNER --jobs 2`` at commit 126dfad (``build/macro/CORNER/macro.json``)
    :header-rows: 1
 
    * - Corner
@@ -111,7 +111,7 @@ Own check
 
 The table check runs the macro directly (``decks/vco_enable_check.sp.j2``, one circuit a point, ngspice's own ``meas`` and half the characterisation step) at five points of the written grid: a grid point, off the grid in transition, in load and in both, at a third of the middle interval, and two thirds into the last interval of both axes. Each of the four tables must agree with the run by bilinear interpolation within 5% or 2 ps. The pin check compares each group's timing_sense with the sense of its edge after EN rises in a fresh run, VCTRL's capacitance with an AC analysis at 0.9 V with EN low (1 MHz), and EN's with a second measurement in which a constant 5 uA current drives EN each way, timed between 10% and 90% of VPWR and taken at the same four phases. Every capacitance must lie within a factor of 1.35 of its second measurement.
 
-.. list-table:: ``urchin macro-check --corner CORNER --jobs 2`` on the committed files at commit COMMIT
+.. list-table:: ``urchin macro-check --corner CORNER --jobs 2`` on the committed files at commit 126dfad
    :header-rows: 1
 
    * - Corner
