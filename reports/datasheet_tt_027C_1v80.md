@@ -1,6 +1,6 @@
 # urchin_vco datasheet at tt_027C_1v80
 
-VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6 --no-cache --write-model` at commit decf56e67ec1, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6` at commit 74164e44610e, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 
 urchin_vco is a five-stage current-starved ring oscillator on sky130A. VCTRL sets the current of every stage and with it the frequency. Every figure here comes from ngspice runs of the schematic netlist.
 
@@ -43,6 +43,17 @@ VPWR is stepped from 1.50 V to 2.00 V at VCTRL 0.90 V, with figures measured as 
 
 6 of 6 points settled.
 
+## EN to OUT
+
+EN rises in a straight ramp of 50 ps (30 ps between 20% and 80%) with VCTRL at 0.9 V and 20 fF on OUT. Each delay runs from EN's 50% crossing to OUT's, and each transition between 20% and 80% of VPWR.
+
+OUT rests high while EN is low, so its first edge after EN rises is a fall.
+
+| OUT edge | Direction | Delay from EN | Transition |
+|---|---|---|---|
+| first | fall | 636.1 ps | 37.67 ps |
+| second | rise | 1.198 ns | 48.89 ps |
+
 ## Fit
 
 Frequency and supply current are each fitted against VCTRL as a PCHIP interpolation of their natural logarithm through the knots. Kvco is the derivative of the fitted frequency.
@@ -51,7 +62,7 @@ Knots (V): 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.5
 
 No probe became a knot, so every knot is a point of the control sweep.
 
-The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run wrote it.
+The committed model is `models/vco_fit__tt_027C_1v80.json`, and this run did not write it.
 
 ## Linearity
 
