@@ -41,7 +41,7 @@ The first characterises both OUT edges after EN rises against EN transition and 
 | InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
-`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row.
+`signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row. `signoff` runs a stand-in bench for the macro, so CI rebuilds the macro Liberty at both corners and runs `urchin macro-check` on the committed files, and a miss fails CI.
 
 The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError in that module's own file, and the expression `kwargs['after']` occurs exactly once in it, `urchin_ring/vco/peer.py` compiles the module from its source with those inner quotes changed and every other line as it is. Any other syntax error is raised as it is. The same peer for the kit cells is not built yet.
 
@@ -79,4 +79,4 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
 | frequency moves of the planted fault in `doc/method.rst` | the engine's runs of the clean and the patched netlist in `tests/test_faults.py` |
 | Peer simulation in `reports/datasheet_*.md` | InSpice's `NgSpiceShared` binding, one circuit per process, beside the engine's run of the same point |
-| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
+| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice of `tests/cases/second/vco_enable_point.sp` and `vco_vctrl_ac.sp` (`tests/test_second_macro.py`, the macro's EN to OUT delays and transitions at one grid point, its period and VCTRL's AC capacitance), the engine (`tests/test_second_macro.py`, VCTRL charge over swing against the AC analysis, EN charge over swing against a constant-current drive), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |

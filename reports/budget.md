@@ -68,24 +68,33 @@ Every point settled in its first hold in both runs. The delays and transitions w
 
 mux2_1 costs most, because its six circuits a round (A0 and A1 in two side states each, and the two select groups) each hold twelve devices. Each batch starts its circuits longest first, by steps at the maximum step times devices, so the two workers end a round close together. An earlier run of the same six cells before commit 4f372f0 (`--jobs 6`), whose windows did not yet require the supply charge to settle, refined mux2_1 to 15 by 11 in 1552 core-seconds. Why the shorter windows needed more refinement was not examined.
 
+## Macro Liberty
+
+From `build/macro/CORNER/macro.json` of the CI run at commit 8777998 (2 cores, empty cache). A transient is one EN to OUT point, and its rerun with a doubled window is counted again. Core-seconds count the EN to OUT circuits alone; the VCTRL step and EN charge runs are listed apart.
+
+| Corner | Grid | Transients | Window doublings | EN to OUT core-seconds | VCTRL step | EN charge |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 7 by 6 | 120 | 1 | 136.7 | 18.5 s | 9.4 s |
+| tt_025C_1v80 | 7 by 6 | 120 | 1 | 169.3 | 22.3 s | 7.6 s |
+
+The six runs of the swing limit (the kit loads at the smallest transition and five halvings) are among the transients. Each corner's `urchin macro-check` adds five direct runs at half the step, the AC analysis and the constant-current EN run.
+
 ## CI
 
-A fresh clone of commit 399587b with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, while a cost run used cores 4 and 5 during `make test`:
+A fresh clone of commit 8777998 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, while tests of other work ran on cores 2 to 7:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (873 tests, 338 s in pytest) | 410 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the InSpice peer, fit and proof | 678 s |
-| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells, 3543 transients in 1680.7 core-seconds | 890 s |
+| `make test`, with the virtual environment made from nothing (1040 tests, 408 s in pytest) | 470 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the EN to OUT point, the InSpice peer, fit and proof | 673 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells | 941 s |
+| `urchin macro --corner tt_027C_1v80 --out build/liberty` | 118 s |
+| `urchin macro --corner tt_025C_1v80 --out build/liberty` | 142 s |
+| `urchin macro-check`, tt_027C_1v80 and tt_025C_1v80 | 33 s and 36 s |
 | `urchin netlist` | 4 s |
-| `signoff run signoff/cells_plain.toml`, whole | 54 s |
-| of which the fault copies `buf_4_rise_fall` and `mux2_1_first_side_state` (check `arcs` in a patched copy, Liberty rewritten from the cache) | 41 s |
-| `signoff run signoff/vco.toml`, whole | 61 s |
-| of which the three spec rows | 31 s |
-| of which the fault copy `bias_nmos_length` (spec row `frequency_unseen` in a patched copy) | 29 s |
-| `urchin pending`, the accuracy rows of `signoff/pending` | 3 s |
-| total | 2100 s |
+| `signoff run signoff/cells_plain.toml`, whole, of which the two fault copies 40 s | 54 s |
+| `signoff run signoff/vco.toml`, whole, of which the three fault copies 64 s | 97 s |
+| `urchin pending` | 4 s |
+| total | 2572 s |
 
-The cell Liberty that CI built equals the committed one, and both cell faults and the VCO fault were caught. The run record of the clone's cell summary names commit 399587b without changes, although `make datasheet` had rewritten `reports/datasheet_tt_027C_1v80.md`, because outputs under `reports/`, `models/` and `liberty/` are not counted as changes to a run's sources.
-
-The same six cells took 1279.0 core-seconds in the CI run at 7f800c3 and 1680.7 here, with the same 3543 transients. The first round of inv_8, one circuit, was then run at 02598ba and at 399587b side by side on cores 2,3 and 4,5, by `urchin cells --cell sky130_fd_sc_hd__inv_8 --no-cache --jobs 2`, and took 103.3 s and 105.6 s, so the difference lies in the machine on the day of the run and not in the code. The test step grew by the tests of this work, among them a wheel build (about 8 s) and slow second simulations of the capacitance and energy. CI must end within 60 minutes on two cores, so about 25 minutes are left for the parts still pending.
+The macro Liberty that CI built equals the committed files, and the cell faults, the VCO fault and both macro faults were caught. Against the run at 399587b (2100 s), the tests grew by 60 s with the tests of the macro Liberty (among them about 65 s of second simulations of the macro), the two macro corners and their checks added 329 s, and the two macro fault copies added about 35 s to the `vco` sign-off. CI must end within 60 minutes on two cores, so about 17 minutes are left for the parts still pending.
