@@ -97,4 +97,4 @@ A fresh clone of commit 8777998 with an empty HOME, `bash .ci/run` with CI=true 
 | `urchin pending` | 4 s |
 | total | 2572 s |
 
-The macro Liberty that CI built equals the committed files, and the cell faults, the VCO fault and both macro faults were caught. Against the run at 399587b (2100 s), the tests grew by 60 s with the tests of the macro Liberty (among them about 65 s of second simulations of the macro), the two macro corners and their checks added 329 s, and the two macro fault copies added about 35 s to the `vco` sign-off. CI must end within 60 minutes on two cores, so about 17 minutes are left for the parts still pending.
+The macro Liberty that CI built equals the committed files, and the cell faults, the VCO fault and both macro faults were caught. Against the run at 399587b (2100 s), the tests grew by 60 s with the tests of the macro Liberty (the second simulations of the macro took 65.7 s in a run of their file alone on two workers), the two macro corners and their checks added 329 s, and the two macro fault copies added about 35 s to the `vco` sign-off. CI must end within 60 minutes on two cores, so about 17 minutes are left for the parts still pending.
