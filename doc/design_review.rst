@@ -19,7 +19,7 @@ Findings of the architecture review
      - The first OUT edge comes later than half a period after EN (1782 ps against 1733 ps on a trial ring at 0.9 V). An EN to OUT path delay over a toggle every half period makes Icarus merge the first two edges or shift every later edge by the latency.
      - high
      - Only the first edge carries the EN to OUT path delay. Every later half period is timed from the previous OUT edge. Playback compares the first three edges at 1.6 V and at a setting where the latency exceeds half a period.
-     - Not built yet (``urchin:verilog_model``).
+     - The model times every edge after the first from the previous OUT edge (:doc:`verilog`). ``urchin playback`` compares the first three edges with ngspice within 5% or 2 ps in CI at all 13 settings, 0.4 V to 1.6 V, and the latency exceeds half a period at every one of them. ``tests/test_verilog.py`` plays a made-up table with a latency longer than half a period against hand times, and ``tests/test_second_verilog.py`` compares one latency with a hand-written ``ngspice -b`` deck.
    * - R2
      - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
      - high
@@ -44,7 +44,7 @@ Findings of the architecture review
      - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
      - medium
      - One instance name, ``u_vco``, in the SDF, the enable-and-select design and the testbench, annotated from the parent scope. The read script fails unless every IOPATH is annotated.
-     - Not built yet (``urchin:sta_reads_sdf_spef``).
+     - ``u_vco`` in every SDF and in the playback testbench, annotated from its scope (:doc:`verilog`). ``urchin sdf-read`` fails unless OpenSTA annotates both arcs of every SDF with its delays and prints no warning, and ``tests/test_sdf_read.py`` shows an SDF with another instance name failing it. ``tests/test_playback.py`` shows the same SDF failing playback in Icarus. The enable-and-select design is not built yet (``urchin:yosys_mapping``).
    * - R7
      - A worker killed by a segfault breaks a plain process pool, which fails every pending job and names no deck.
      - medium
@@ -94,7 +94,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - The Verilog model has one half-period table per VCTRL setting while its SDF changes with the corner, so a cold-corner simulation keeps the nominal period. At 0.4 V the bias current at -40 C is 19.9 times lower than at 27 C.
      - high
      - The half-period table is indexed by corner and VCTRL. Playback adds the slowest and fastest corners.
-     - Not built yet (``urchin:verilog_corner_table``). Bias currents from ``tests/cases/review/vco_bias_*.sp``.
+     - The table is indexed by ``CORNER`` and ``VCTRL_MV``, and a pair without an entry stops elaboration (``tests/test_verilog.py``, :doc:`verilog`). It holds tt_027C_1v80 alone until release 3 (``urchin:verilog_corner_table``). Bias currents from ``tests/cases/review/vco_bias_*.sp``.
    * - S4
      - OUT rests high, so the only Liberty arc is EN rising to OUT falling. No table gives OUT's rise transition against load, so in OpenSTA the load on OUT has no effect on its rising edge.
      - medium

@@ -24,12 +24,10 @@ The tables of a corner serve as the reference of the scaling check only after th
 
 The window and step of a cold-corner VCO run come from the period predicted by a DC run of the bias branch (R8). At 0.4 V the bias NMOS draws 19.9 times less at -40 C than at 27 C (see the table under Verilog model).
 
-Verilog model
--------------
+Verilog model at the release 3 corners
+--------------------------------------
 
-Only the first OUT edge carries the EN to OUT path delay. Every later half period is timed from the previous OUT edge (R1).
-
-The half-period table is indexed by corner and VCTRL setting (S3). A parameter ``CORNER`` selects the corner and takes the corner name used in the SDF file name (``tt_n40C_1v50`` in ``urchin_vco__tt_n40C_1v50__VCTRL.sdf``). A corner or setting with no entry stops elaboration with an error, and the nominal period is never used in its place.
+The model's table is indexed by corner and VCTRL setting (S3, :doc:`verilog`) and holds tt_027C_1v80 alone. Release 3 adds an entry for every corner, with its SDF files (``urchin_vco__tt_n40C_1v50__VCTRL.sdf``).
 
 Playback covers the slowest and the fastest corner beside the nominal one. They are chosen from the measured periods at each setting, not from the corner names, because the bias current rises with temperature at both settings below.
 
@@ -59,12 +57,10 @@ Playback covers the slowest and the fastest corner beside the nominal one. They 
 
 The decks are ``vco_bias_tt_n40C_1v80.sp``, ``vco_bias_tt_027C_1v80.sp`` and ``vco_bias_tt_085C_1v80.sp``. The stage current sources take the same VCTRL and the mirrored bias current, so the half period scales about inversely with this current. A table generated at 27 C would make the clock at -40 C and 0.4 V roughly 20 times too fast, and about 5 times too slow at 85 C. The ring period itself was not simulated at -40 C or 85 C.
 
-SDF and timed paths
--------------------
+Timed paths
+-----------
 
-The SDF, the enable-and-select design and the Icarus testbench use one instance name, ``u_vco``, annotated from the parent scope. The read script fails unless every IOPATH of the SDF is annotated (R6).
-
-Every timed path is run twice in OpenSTA, once with the macro SDF and once without it, so that the macro's Liberty arcs are timed on their own (S2). The paths include one launched by a rising OUT edge through sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__clkbuf_8, which uses the second EN to OUT group (S4). Each path must agree with the transistor-level run within 10%.
+The enable-and-select design uses the instance name of the SDF and the Icarus testbench, ``u_vco`` (R6, :doc:`verilog`). Every timed path is run twice in OpenSTA, once with the macro SDF and once without it, so that the macro's Liberty arcs are timed on their own (S2). The paths include one launched by a rising OUT edge through sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__clkbuf_8, which uses the second EN to OUT group (S4). Each path must agree with the transistor-level run within 10%.
 
 Scaling factors
 ---------------

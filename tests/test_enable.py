@@ -49,6 +49,36 @@ def test_first_fall_delays_and_transitions():
     assert figures["swing_second"] == pytest.approx(0.0, abs=1e-12)
 
 
+def test_third_edge_time():
+    # the third crossing at 925 ps
+    assert measured(FALL_RISE_FALL)["delay_third"] == pytest.approx(855 * PS, abs=1e-3 * PS)
+
+
+def test_first_edges_alone_skip_the_transitions_and_their_step_rule():
+    time, en = wave(EN)
+    _, out = wave(FALL_RISE_FALL)
+    figures = enable.measure(time, en, out, VDD, START, 10 * PS, LEVELS, transitions=False)
+    assert figures["complete"] == 1 and figures["delay_first"] == pytest.approx(155 * PS, abs=1e-3 * PS)
+    assert figures["transition_first"] == enable.NOT_MEASURED and figures["transition_second"] == enable.NOT_MEASURED
+    with pytest.raises(EnableError, match="fewer than"):
+        enable.measure(time, en, out, VDD, START, 10 * PS, LEVELS)
+
+
+def test_stated_point_is_the_datasheet_ramp_and_load():
+    class Header:
+        def slew_levels(self, edge):
+            return 0.2, 0.8
+
+        def table_slew(self, seconds):
+            return seconds / 1e-9
+
+        def capacitance(self, farads):
+            return farads / 1e-12
+
+    slew, load = enable.stated_point(Header())
+    assert slew == pytest.approx(0.6 * 50e-12 / 1e-9) and load == pytest.approx(0.02)
+
+
 def test_out_resting_low_gives_a_first_rise():
     figures = measured(mirrored(FALL_RISE_FALL))
     assert figures["first_edge"] == "rise" and figures["complete"] == 1
@@ -183,7 +213,8 @@ def test_swung_at_the_swing_share(first, second, expected):
 LOADS = [0.0005, 0.001, 0.032, 0.1]
 
 
-def made_up_job(name, corner, header, points, netlist_text, doublings=None, vctrl=enable.VCTRL):
+def made_up_job(name, corner, header, points, netlist_text, doublings=None, vctrl=enable.VCTRL, step=enable.MAX_STEP_S,
+                window=enable.WINDOW_S, transitions=True):
     return Job(name, "", "urchin_ring.vco.enable:reduce_enable", corner.temp, corner.vdd,
                (("points", tuple(points)), ("doublings", tuple(doublings or [0] * len(points)))))
 
@@ -329,3 +360,17 @@ def test_table_with_a_missing_point_fails():
 
 def test_sense_of_each_edge():
     assert (enable.sense("fall"), enable.sense("rise")) == ("negative_unate", "positive_unate")
+
+
+def test_run_points_passes_the_runs_setting_step_window_and_transitions(monkeypatch):
+    seen = []
+
+    def capture(name, corner, header, points, netlist_text, doublings=None, vctrl=enable.VCTRL, step=enable.MAX_STEP_S,
+                window=enable.WINDOW_S, transitions=True):
+        seen.append((vctrl, step, window, transitions))
+        return made_up_job(name, corner, header, points, netlist_text, doublings)
+
+    monkeypatch.setattr(enable, "enable_job", capture)
+    first = enable.EnableRun(corners.NOMINAL, None, "", ((), ()), vctrl=1.6, step=3 * PS, window=7e-9, transitions=False)
+    enable.run_points(Engine(lambda load: (0.01, 0.02)), first, [(0.03, 0.02)], "first")
+    assert seen == [(1.6, 3 * PS, 7e-9, False)]

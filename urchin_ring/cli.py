@@ -7,7 +7,7 @@ from .cells import cell_table, grid, library
 from .cells import report as cell_report
 from .liberty import reader, writer
 from .simulation import corners, decks, engine, kit, netlist, provenance
-from .vco import enable, fit, macro, macro_check, pins, report, sweep
+from .vco import enable, fit, macro, macro_check, pins, playback, report, sdf_read, sweep, verilog
 from .vco.datasheet import build
 
 
@@ -88,6 +88,56 @@ def check_macro(arguments):
     return 0 if result["ok"] else 1
 
 
+def verilog_model(arguments):
+    corner = corners.parse(arguments.corner)
+    command = " ".join(["urchin", *map(shlex.quote, sys.argv[1:])])
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        record = provenance.run_record(command, simulator.ngspice_version(), corner.process)
+        summary = verilog.build(simulator, corner, record, arguments.out, arguments.leave_out or ())
+    for path in summary["written"]:
+        print(path)
+    for failure in summary["failures"]:
+        print(f"urchin: {failure}", file=sys.stderr)
+    return 1 if summary["failures"] else 0
+
+
+def play_back(arguments):
+    corner = corners.parse(arguments.corner)
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        result = playback.check(simulator, corner)
+    playback.write(result, corner.name)
+    for setting in result["settings"]:
+        for entry in setting.get("entries", []):
+            if "share" in entry:
+                print(f"{setting['vctrl']:4.2f} V  {entry['figure']:12} Icarus {entry['played_s'] * 1e12:12.3f} ps  "
+                      f"ngspice {entry['run_s'] * 1e12:12.3f} ps  {entry['share']:+7.3%}  {'ok' if entry['ok'] else 'MISS'}")
+        if setting.get("left_out"):
+            print(f"{setting['vctrl']:4.2f} V  left out, on the pending list")
+    for failure in result["failures"]:
+        print(f"urchin: playback: {failure}", file=sys.stderr)
+    return 0 if result["ok"] else 1
+
+
+def read_sdf(arguments):
+    corner = corners.parse(arguments.corner)
+    liberty = macro.path(corner.name)
+    failed = 0
+    for vctrl in verilog.SETTINGS:
+        sdf = verilog.sdf_path(corner.name, vctrl)
+        if not sdf.is_file():
+            print(f"urchin: {sdf} is missing", file=sys.stderr)
+            failed += 1
+            continue
+        try:
+            values = sdf_read.read(liberty, sdf)
+        except sdf_read.ReadError as error:
+            print(f"urchin: {sdf.name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{sdf.name}: both EN to OUT arcs annotated, rise {values['rise']:.3f} ps, fall {values['fall']:.3f} ps")
+    return 1 if failed else 0
+
+
 def cells_report(arguments):
     corner = corners.parse(arguments.corner)
     print(cell_report.write(arguments.netlist, corner.name, f"cells_{arguments.netlist}", committed=arguments.report))
@@ -158,6 +208,24 @@ def main(argv=None):
     own.add_argument("--no-cache", action="store_true")
     own.set_defaults(handler=check_macro)
 
+    model = commands.add_parser("verilog", help="run the first OUT edges at every setting and write the Verilog model and SDF")
+    model.add_argument("--corner", default=corners.NOMINAL.name)
+    model.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    model.add_argument("--no-cache", action="store_true")
+    model.add_argument("--out", default=None, help="folder for the model and SDF (default: models/)")
+    model.add_argument("--leave-out", type=float, action="append", help="a VCTRL setting to leave out of the table")
+    model.set_defaults(handler=verilog_model)
+
+    played = commands.add_parser("playback", help="play the committed model and SDF back in Icarus against ngspice")
+    played.add_argument("--corner", default=corners.NOMINAL.name)
+    played.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    played.add_argument("--no-cache", action="store_true")
+    played.set_defaults(handler=play_back)
+
+    annotated = commands.add_parser("sdf-read", help="have OpenSTA read every committed SDF with the macro Liberty")
+    annotated.add_argument("--corner", default=corners.NOMINAL.name)
+    annotated.set_defaults(handler=read_sdf)
+
     flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
     flat.add_argument("path")
     flat.set_defaults(handler=write_netlist)
@@ -170,7 +238,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (paths.RootError, engine.EngineError, engine.result_cache.CacheError, kit.KitError, decks.DeckError,
             sweep.SweepError, fit.FitError, reader.LibertyError, writer.WriterError, cell_table.CellTableError, grid.GridError,
-            library.LibraryError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, pending.PendingError, ValueError) as error:
+            library.LibraryError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, verilog.VerilogError, playback.PlaybackError, sdf_read.ReadError, pending.PendingError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,6 @@ from pathlib import Path
 
 from . import enable, fit, macro, peer, sweep
 from .. import paths
-from ..liberty import reader
 from ..simulation import corners
 
 SUPPLY_SWEEP = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0)
@@ -55,11 +54,9 @@ def measured(entries):
 
 def enable_edges(engine, corner, netlist_path):
     """Both OUT edges after EN rises, with the sweep's EN ramp and load, by the thresholds of the kit's Liberty."""
-    known = macro.kit_corner(corner)
-    header = macro.corner_header(reader.read(reader.kit_liberty(known.name), [])[0], corner)
+    header = macro.macro_header(corner)
+    slew, load = enable.stated_point(header)
     lower, upper = header.slew_levels("rise")
-    slew = header.table_slew(sweep.ENABLE_RAMP * (upper - lower))
-    load = header.capacitance(sweep.LOAD)
     run = enable.EnableRun(corner, header, Path(netlist_path).read_text(), ((), ()))
     found = enable.run_points(engine, run, [(slew, load)], "datasheet")
     entry = {"vctrl": enable.VCTRL, "ramp_s": sweep.ENABLE_RAMP, "slew_s": sweep.ENABLE_RAMP * (upper - lower),

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 
+from . import sweep
 from ..cells import grid
 from ..simulation import decks, kit, measurements
 from ..simulation.engine import Job
@@ -60,23 +61,32 @@ def shares(header):
             "rise_upper": rise_upper, "fall_lower": fall_lower, "fall_upper": fall_upper}
 
 
-def stop_time(ramp, doublings=0):
-    return START_S + ramp + WINDOW_S * 2 ** doublings
+def stated_point(header):
+    """The datasheet's EN ramp and OUT load, in library units."""
+    lower, upper = header.slew_levels("rise")
+    return header.table_slew(sweep.ENABLE_RAMP * (upper - lower)), header.capacitance(sweep.LOAD)
 
 
-def enable_job(name, corner, header, points, netlist_text, doublings=None, vctrl=VCTRL):
+def stop_time(ramp, doublings=0, window=WINDOW_S):
+    return START_S + ramp + window * 2 ** doublings
+
+
+def enable_job(name, corner, header, points, netlist_text, doublings=None, vctrl=VCTRL, step=MAX_STEP_S, window=WINDOW_S,
+               transitions=True):
     """One circuit that runs every (slew, load) point of the list by alter, EN rising once in each."""
     doublings = doublings or [0] * len(points)
     rendered, steps = [], []
     for (slew, load), doubling in zip(points, doublings):
         ramp = header.ramp_s(slew, "rise")
         rendered.append({"slew": f"{slew:g}", "load": f"{load:g}", "load_f": printed(header.capacitance_f * load),
-                         "ramp": printed(ramp), "step": printed(MAX_STEP_S), "stop": printed(stop_time(ramp, doubling))})
-        steps.append(MAX_STEP_S)
+                         "ramp": printed(ramp), "step": printed(step), "stop": printed(stop_time(ramp, doubling, window))})
+        steps.append(step)
     deck = decks.render("vco_enable.sp.j2", corner=corner.name, vctrl=f"{vctrl:g}", models=kit.models(corner.process).lines(),
                         netlist=netlist_text, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", start=printed(START_S),
                         points=rendered)
     options = (("vdd", corner.vdd), ("start", START_S), ("steps", tuple(steps)), ("shares", tuple(sorted(shares(header).items()))))
+    if not transitions:
+        options += (("transitions", False),)
     return Job(name, deck, "urchin_ring.vco.enable:reduce_enable", corner.temp, corner.vdd, options)
 
 
@@ -108,8 +118,8 @@ def distance(out, edge, vdd):
     return float(np.min(out)) / vdd if edge == "fall" else (vdd - float(np.max(out))) / vdd
 
 
-def measure(time, en, out, vdd, start, step, levels):
-    """First and second OUT edge after EN rises, from one waveform."""
+def measure(time, en, out, vdd, start, step, levels, transitions=True):
+    """First and second OUT edge after EN rises, and the time of the third, from one waveform."""
     t_en = crossing_after(time, en, levels["in_rise"] * vdd, "rise", -math.inf)
     if t_en is None:
         raise EnableError("EN never crosses its delay threshold")
@@ -123,7 +133,7 @@ def measure(time, en, out, vdd, start, step, levels):
     second = other(first)
     level = {edge: levels[f"out_{edge}"] * vdd for edge in ("rise", "fall")}
     figures = {"first_edge": first, "rest_v": rest, "complete": 0, "swing_first": NOT_MEASURED, "swing_second": NOT_MEASURED}
-    figures |= {name: NOT_MEASURED for name in FIGURES}
+    figures |= {name: NOT_MEASURED for name in FIGURES + ("delay_third",)}
 
     crossings = [crossing_after(time, out, level[first], first, t_en)]
     for edge in (second, first):
@@ -136,10 +146,13 @@ def measure(time, en, out, vdd, start, step, levels):
     if early is not None and early < crossings[0]:
         raise EnableError(f"OUT crosses on a {second} at {early:.6g} s, before its first {first} edge")
     c1, c2, c3 = crossings
+    figures["delay_third"] = c3 - t_en
     for order, edge, begin, end in (("first", first, c1, c2), ("second", second, c2, c3)):
         span = (time >= begin) & (time <= end)
         figures[f"swing_{order}"] = distance(out[span], edge, vdd)
         figures[f"delay_{order}"] = (begin - t_en)
+        if not transitions:
+            continue
         edge_time = transition(time, out, edge, begin, levels, vdd)
         if edge_time != NOT_MEASURED and edge_time < MIN_STEPS_PER_EDGE * step:
             raise EnableError(f"the {order} OUT edge spans {edge_time:.4g} s, fewer than {MIN_STEPS_PER_EDGE} steps of {step:.4g} s")
@@ -158,11 +171,11 @@ def reduce_enable(reader, options):
     points = []
     for plot, step in zip(plots, steps):
         time, en, out = (np.asarray(reader.get(name, plot), dtype=float) for name in ("time", "v(en)", "v(out)"))
-        points.append(measure(time, en, out, vdd, start, step, levels))
+        points.append(measure(time, en, out, vdd, start, step, levels, options.get("transitions", True)))
     return {"points": points}
 
 
-reduce_enable.version = 1
+reduce_enable.version = 2
 
 
 @dataclasses.dataclass
@@ -171,6 +184,10 @@ class EnableRun:
     header: object
     netlist_text: str
     kit_index: tuple
+    vctrl: float = VCTRL
+    step: float = MAX_STEP_S
+    window: float = WINDOW_S
+    transitions: bool = True
     index_1: list = dataclasses.field(default_factory=list)
     index_2: list = dataclasses.field(default_factory=list)
     values: dict = dataclasses.field(default_factory=dict)
@@ -223,7 +240,8 @@ def run_points(engine, run, points, label):
         for slew, items in sorted(by_slew.items()):
             name = f"urchin_vco/{run.corner.name}/EN/{label}/slew{slew:g}"
             jobs.append((items, enable_job(name, run.corner, run.header, [point for point, _ in items], run.netlist_text,
-                                           [doubling for _, doubling in items])))
+                                           [doubling for _, doubling in items], run.vctrl, run.step, run.window,
+                                           run.transitions)))
         again = {}
         for (items, job), result in zip(jobs, engine.run([job for _, job in jobs])):
             run.transients += len(items)

@@ -58,6 +58,11 @@ def corner_header(header, corner):
                                voltage=volts, nom_voltage=volts, voltage_map={"VPWR": corner.vdd, "VGND": 0.0})
 
 
+def macro_header(corner):
+    """The header of the macro's Liberty at a corner."""
+    return corner_header(reader.read(reader.kit_liberty(kit_corner(corner).name), [])[0], corner)
+
+
 # area
 
 def joined(text):

@@ -44,3 +44,12 @@ The measures are `meas` commands in the control block, because the averages star
 | `rise_transition` | that rise from 0.36 V to 1.44 V |
 
 `vco_vctrl_ac.sp` holds EN low and VCTRL at 0.9 V with an AC magnitude of 1 V, and runs one AC point at 1 MHz. It echoes `vctrl_capacitance`, which is -Im(i(vctrl)) / (2 pi f) because ngspice gives the current into the positive node of the source.
+
+## Verilog model deck
+
+`vco_first_edges.sp` checks one row of the Verilog model's table, the first two OUT edges after EN rises at tt_027C_1v80 with VCTRL 1.6 V. `tests/test_second_verilog.py` fills its fields as for the macro Liberty decks (`library`, `cells` and `netlist`), runs it in batch ngspice and compares it with `verilog.first_edges` at the same setting, within 1%. The setting, the EN ramp and the load are written in the deck itself. EN rises from 100 ps to 150 ps, which is the datasheet's 50 ps ramp (a 0.03 ns slew from 20% to 80%), OUT carries 20 fF, and the transient runs to 2 ns with a maximum step of 0.5 ps.
+
+| Measure | Definition |
+|---|---|
+| `first_edge` | EN rising through 0.9 V to the first falling crossing of OUT at 0.9 V |
+| `second_edge` | EN rising through 0.9 V to the first rising crossing of OUT at 0.9 V |
