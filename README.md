@@ -1,6 +1,6 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised from the kit's SPICE netlists at tt_025C_1v80 into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. The extracted cells, the Verilog model and SDF are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised from the kit's SPICE netlists at tt_025C_1v80 into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. A behavioural Verilog model with its SDF at every VCTRL setting of the sweep plays back in Icarus against ngspice. The extracted cells, the mapping and the timed paths are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -31,6 +31,16 @@ The macro Liberty is written and checked by
 
 The first characterises both OUT edges after EN rises against EN transition and OUT load, and the capacitance of EN and VCTRL, and rewrites `liberty/urchin_vco__tt_027C_1v80.lib` (`--out DIR` writes elsewhere, and a run in which anything failed writes under `build/macro/`). The second compares the committed file's tables with direct runs on and off its grid at 5% or 2 ps, its senses with a fresh run, and its pin capacitances with a second measurement within a factor of 1.35, and exits non-zero on any miss (`doc/macro.rst`).
 
+The Verilog model and its SDF are written and checked by
+
+```
+.venv/bin/urchin verilog --corner tt_027C_1v80
+.venv/bin/urchin playback --corner tt_027C_1v80
+.venv/bin/urchin sdf-read --corner tt_027C_1v80
+```
+
+The first runs the first three OUT edges after EN rises at every VCTRL setting of the sweep and rewrites `models/urchin_vco.v` and `models/urchin_vco__tt_027C_1v80__VCTRL.sdf`. The second plays the committed model and each SDF back in Icarus against fresh ngspice runs within 5% or 2 ps, and the third has OpenSTA read every SDF with the macro Liberty and fails unless both arcs are annotated (`doc/verilog.rst`).
+
 ## Tools
 
 | Tool | Use |
@@ -39,6 +49,8 @@ The first characterises both OUT edges after EN rises against EN transition and 
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`) and kit cell netlists |
 | Python 3.11 with numpy, scipy, jinja2, matplotlib, liberty-parser 0.0.29 | the package, from PyPI; liberty-parser reads the kit's Liberty header and cell groups |
 | InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | playback of the Verilog model with its SDF; `.ci/run` installs the Debian package when it is missing |
+| OpenSTA (`sta`) | the read check of every SDF |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
 `signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row. `signoff` runs a stand-in bench for the macro, so CI rebuilds the macro Liberty at both corners and runs `urchin macro-check` on the committed files, and a miss fails CI.
@@ -51,18 +63,19 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 |---|---|
 | `urchin_ring/` | the command line (`cli.py`), the project root (`paths.py`) and the pending list (`pending.py`) |
 | `urchin_ring/simulation/` | engine, result cache, deck rendering, kit paths and model sets, corners, measurements, the macro netlist, run records |
-| `urchin_ring/vco/` | the sweep, the fit and its proof, the datasheet, the InSpice peer, the datasheet report, the macro's EN to OUT runs (`enable.py`), pin capacitances (`pins.py`), Liberty (`macro.py`) and own check (`macro_check.py`) |
+| `urchin_ring/vco/` | the sweep, the fit and its proof, the datasheet, the InSpice peer, the datasheet report, the macro's EN to OUT runs (`enable.py`), pin capacitances (`pins.py`), Liberty (`macro.py`) and own check (`macro_check.py`), the Verilog model and SDF (`verilog.py`, templates in `templates/`), their playback (`playback.py`) and the OpenSTA read check (`sdf_read.py`) |
 | `urchin_ring/cells/` | the cell table, arc and capacitance decks, grid refinement, the characterisation run, leakage and internal power, the cell groups of the Liberty, the library command, its report and the cost comparison |
 | `urchin_ring/liberty/` | the kit Liberty reader and its scanner, the Liberty writer and its templates |
 | `cells/sky130_fd_sc_hd.toml` | the cell table: pins, functions and arcs of every characterised kit cell |
 | `liberty/` | the written Liberty, generated by `urchin cells` and `urchin macro` |
-| `models/` | the fitted model of frequency and supply current (`vco_fit__CORNER.json`), written by `urchin datasheet --write-model` |
+| `models/` | the fitted model of frequency and supply current (`vco_fit__CORNER.json`), written by `urchin datasheet --write-model`, and the Verilog model and SDF, written by `urchin verilog` |
+| `sta/` | the OpenSTA read script of the SDF and its one-instance netlist |
 | `decks/` | SPICE deck templates (jinja2) |
 | `netlist/urchin_vco.spice` | the macro netlist, device sizes as `.param` values |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `benches/` | `signoff` benches and their post scripts |
 | `reports/` | short committed reports, each naming the run that made it |
-| `doc/` | the method, the cell Liberty (`doc/cells.rst`), the macro Liberty (`doc/macro.rst`) and the design review table |
+| `doc/` | the method, the cell Liberty (`doc/cells.rst`), the macro Liberty (`doc/macro.rst`), the Verilog model and SDF (`doc/verilog.rst`) and the design review table |
 | `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) and `faults/` (planted faults, each a patch that a `[[fault]]` entry applies to a copy) |
 
 ## Sources of figures
@@ -72,6 +85,7 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `reports/datasheet_*.md`, `models/` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
 | `liberty/urchin_ring_cells__plain__*.lib` and the grids, capacitances, side states, leakage and energies of `reports/cells_plain_*.md` | `urchin cells`, libngspice in the project's engine, one circuit an arc |
 | `liberty/urchin_vco__*.lib` and the figures of `doc/macro.rst` | `urchin macro` and `urchin macro-check`, libngspice in the project's engine |
+| `models/urchin_vco.v`, `models/*.sdf` and the figures of `doc/verilog.rst` | `urchin verilog`, `urchin playback` and `urchin sdf-read`, libngspice in the project's engine, Icarus and OpenSTA |
 | kit errors in `reports/cells_plain_*.md` | `signoff`'s kit comparison (`build/signoff/cells_plain/models/reference.CORNER.csv`), read by `urchin cells-report` |
 | `reports/budget.md` | the command or CI run named in each section |
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
@@ -79,4 +93,4 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
 | frequency moves of the planted fault in `doc/method.rst` | the engine's runs of the clean and the patched netlist in `tests/test_faults.py` |
 | Peer simulation in `reports/datasheet_*.md` | InSpice's `NgSpiceShared` binding, one circuit per process, beside the engine's run of the same point |
-| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice of `tests/cases/second/vco_enable_point.sp` and `vco_vctrl_ac.sp` (`tests/test_second_macro.py`, the macro's EN to OUT delays and transitions at one grid point, its period and VCTRL's AC capacitance), the engine (`tests/test_second_macro.py`, VCTRL charge over swing against the AC analysis, EN charge over swing against a constant-current drive), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
+| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice of `tests/cases/second/vco_enable_point.sp` and `vco_vctrl_ac.sp` (`tests/test_second_macro.py`, the macro's EN to OUT delays and transitions at one grid point, its period and VCTRL's AC capacitance), batch ngspice of `tests/cases/second/vco_first_edges.sp` (`tests/test_second_verilog.py`, the first two OUT edges after EN at VCTRL 1.6 V), the engine (`tests/test_second_macro.py`, VCTRL charge over swing against the AC analysis, EN charge over swing against a constant-current drive), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
