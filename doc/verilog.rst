@@ -42,6 +42,96 @@ First-edge runs
 
 Each setting is one circuit of ``decks/vco_enable.sp.j2`` at VCTRL, with EN ramped in 50 ps and 20 fF on OUT, at the step of the datasheet band of its settled period. The window is 2.5 ns plus three settled periods after the ramp, doubled at most four times until OUT shows three edges. The settled period is read from the committed model ``models/vco_fit__tt_027C_1v80.json``, whose knots are the sweep points, so the datasheet's period stays the period. At 0.9 V the latency and the second edge are the Liberty's, and the half periods after them come from the run.
 
+.. list-table:: The table at tt_027C_1v80, from ``urchin verilog --jobs 4`` at commit b3a02b4 (``build/verilog/tt_027C_1v80/verilog.json``), and the largest playback error of each setting, from ``urchin playback --jobs 4`` at the same commit
+   :header-rows: 1
+
+   * - VCTRL
+     - Latency
+     - First half
+     - Second half
+     - Settled half
+     - Largest playback error
+   * - 0.4 V
+     - 4.451 us
+     - 4.387 us
+     - 4.193 us
+     - 4.336 us
+     - first half, -0.61%
+   * - 0.5 V
+     - 343.6 ns
+     - 342.9 ns
+     - 336.8 ns
+     - 338.7 ns
+     - second half, +1.79%
+   * - 0.6 V
+     - 31.61 ns
+     - 32.29 ns
+     - 30.26 ns
+     - 31.43 ns
+     - second half, -0.47%
+   * - 0.7 V
+     - 4175.3 ps
+     - 4205.0 ps
+     - 4007.6 ps
+     - 4113.4 ps
+     - first half, +0.03%
+   * - 0.8 V
+     - 1181.5 ps
+     - 1120.7 ps
+     - 1077.9 ps
+     - 1100.0 ps
+     - first half, +0.02%
+   * - 0.9 V
+     - 635.6 ps
+     - 562.3 ps
+     - 541.0 ps
+     - 552.0 ps
+     - latency, -0.08% (-0.51 ps)
+   * - 1.0 V
+     - 468.9 ps
+     - 394.1 ps
+     - 375.9 ps
+     - 385.2 ps
+     - below 0.01%
+   * - 1.1 V
+     - 405.7 ps
+     - 334.0 ps
+     - 313.3 ps
+     - 323.7 ps
+     - below 0.01%
+   * - 1.2 V
+     - 380.1 ps
+     - 310.5 ps
+     - 288.0 ps
+     - 299.3 ps
+     - below 0.01%
+   * - 1.3 V
+     - 367.5 ps
+     - 299.1 ps
+     - 275.5 ps
+     - 287.3 ps
+     - below 0.01%
+   * - 1.4 V
+     - 359.8 ps
+     - 292.2 ps
+     - 267.9 ps
+     - 280.0 ps
+     - below 0.01%
+   * - 1.5 V
+     - 354.7 ps
+     - 287.5 ps
+     - 262.8 ps
+     - 275.2 ps
+     - below 0.01%
+   * - 1.6 V
+     - 351.0 ps
+     - 284.2 ps
+     - 259.2 ps
+     - 271.7 ps
+     - below 0.01%
+
+The latency exceeds the settled half period at every setting, so every setting plays back the case of design review R1. At 0.9 V the latency and second edge are the Liberty's 635.600 ps and 1197.918 ps, bilinear in the entries at 0.0230506 ns and 0.0531329 ns and at 0.0167788 pF and 0.0541202 pF, against 636.108 ps and 1198.196 ps in the playback's own run. Below 0.7 V the half periods of the playback's runs at half the step move by up to 1.8%, because the band steps there are tens of nanoseconds. OpenSTA annotated both arcs of all 13 SDF files with their delays (``urchin sdf-read`` at the same commit).
+
 Checks
 ------
 
