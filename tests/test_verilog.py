@@ -428,3 +428,14 @@ def test_first_edges_run_every_setting_at_the_stated_point(header, monkeypatch):
         assert points == [enable.stated_point(header)] and label == f"first/{run.vctrl:g}"
         assert run.window == pytest.approx(2.5e-9 + 3 * period) and not run.transitions
         assert run.step == pytest.approx(sweep.band(period)[1] / 2) and run.netlist_text == "netlist"
+
+
+def test_committed_specify_and_sdf_at_0v9_are_the_liberty_entries(header):
+    delays = verilog.liberty_delays(CORNER, *enable.stated_point(header))
+    model = verilog.model_path().read_text()
+    specify = re.search(r"\(EN => OUT\) = \(([\d.]+), ([\d.]+)\);", model)
+    sdf = re.search(r"\(IOPATH EN OUT \(([\d.]+)\) \(([\d.]+)\)\)", verilog.sdf_path(CORNER.name, 0.9).read_text())
+    wanted = (delays["rise"]["delay_s"] * 1e12, delays["fall"]["delay_s"] * 1e12)
+    for found in (specify, sdf):
+        assert found and tuple(float(value) for value in found.groups()) == pytest.approx(wanted, abs=5e-4), (
+            f"cell_rise and cell_fall at index_1 {delays['fall']['slews']} and index_2 {delays['fall']['loads']}")
