@@ -74,6 +74,17 @@ def test_deleted_and_staged_files_are_named(checkout):
     assert provenance.commit(checkout) == f"{head(checkout)} with uncommitted changes to decks/inv.sp and decks/ring.sp"
 
 
+def test_new_source_is_named_and_an_ignored_one_is_not(checkout):
+    (checkout / ".gitignore").write_text("build/\n")
+    git(checkout, "add", ".gitignore")
+    git(checkout, "-c", "user.name=urchin", "-c", "user.email=urchin@example.invalid", "commit", "--quiet", "-m", "ignore")
+    (checkout / "decks" / "new.sp").write_text("new\n")
+    (checkout / "build").mkdir()
+    (checkout / "build" / "run.json").write_text("{}\n")
+    (checkout / "models" / "new.json").write_text("{}\n")
+    assert provenance.commit(checkout) == f"{head(checkout)} with uncommitted changes to decks/new.sp"
+
+
 def test_many_changes_are_counted(checkout):
     edit(checkout, "decks/ring.sp", "decks/inv.sp", "decks/nand.sp", "decks/buf.sp", "decks/mux.sp", "reports/datasheet.md")
     assert provenance.commit(checkout) == (f"{head(checkout)} with uncommitted changes to 5 files "

@@ -35,13 +35,15 @@ def changes(names):
 
 
 def commit(root=None):
-    """The short head of the checkout at root, naming the tracked sources that differ from it."""
+    """The short head of the checkout at root, naming the sources that differ from it, new files that git does not
+    ignore among them."""
     root = Path(root or paths.ROOT)
     if shutil.which("git") is None:
         return "unknown (git is not on PATH)"
     try:
         head = git(root, "rev-parse", "--short=12", "HEAD").strip()
         listed = git(root, "diff", "--name-only", "-z", "--no-renames", "HEAD", "--")
+        listed += git(root, "ls-files", "--others", "--exclude-standard", "-z", "--")
     except OSError as error:
         return f"unknown (git cannot be run in {root.name}: {error.strerror})"
     except subprocess.CalledProcessError as error:
