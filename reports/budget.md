@@ -79,22 +79,29 @@ From `build/macro/CORNER/macro.json` of the CI run at commit 8777998 (2 cores, e
 
 The six runs of the swing limit (the kit loads at the smallest transition and five halvings) are among the transients. Each corner's `urchin macro-check` adds five direct runs at half the step, the AC analysis and the constant-current EN run.
 
+## Verilog model and SDF
+
+`urchin verilog` runs 13 first-edge circuits, one a setting, at the band steps of the sweep, and `urchin playback` runs 13 more at half those steps before it compiles and plays 13 Icarus runs. `urchin sdf-read` runs OpenSTA once for each of the 13 SDF files. In the CI run below they took 30 s, 43 s and 5 s.
+
 ## CI
 
-A fresh clone of commit 8777998 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`, while tests of other work ran on cores 2 to 7:
+A fresh clone of commit dd27a96 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (1040 tests, 408 s in pytest) | 470 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the EN to OUT point, the InSpice peer, fit and proof | 673 s |
-| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells | 941 s |
-| `urchin macro --corner tt_027C_1v80 --out build/liberty` | 118 s |
-| `urchin macro --corner tt_025C_1v80 --out build/liberty` | 142 s |
-| `urchin macro-check`, tt_027C_1v80 and tt_025C_1v80 | 33 s and 36 s |
+| `make test`, with the virtual environment made from nothing (1202 tests, 400 s in pytest) | 466 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the EN to OUT point, the InSpice peer, fit and proof | 702 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells | 959 s |
+| `urchin macro --corner tt_027C_1v80 --out build/liberty` | 148 s |
+| `urchin macro --corner tt_025C_1v80 --out build/liberty` | 146 s |
+| `urchin macro-check`, tt_027C_1v80 and tt_025C_1v80 | 38 s and 38 s |
+| `urchin verilog --corner tt_027C_1v80 --out build/models` | 30 s |
+| `urchin playback --corner tt_027C_1v80` | 43 s |
+| `urchin sdf-read --corner tt_027C_1v80` | 5 s |
 | `urchin netlist` | 4 s |
-| `signoff run signoff/cells_plain.toml`, whole, of which the two fault copies 40 s | 54 s |
-| `signoff run signoff/vco.toml`, whole, of which the three fault copies 64 s | 97 s |
+| `signoff run signoff/cells_plain.toml`, whole, of which the two fault copies 47 s | 61 s |
+| `signoff run signoff/vco.toml`, whole, of which the three fault copies 78 s | 118 s |
 | `urchin pending` | 4 s |
-| total | 2572 s |
+| total | 2763 s |
 
-The macro Liberty that CI built equals the committed files, and the cell faults, the VCO fault and both macro faults were caught. Against the run at 399587b (2100 s), the tests grew by 60 s with the tests of the macro Liberty (the second simulations of the macro took 65.7 s in a run of their file alone on two workers), the two macro corners and their checks added 329 s, and the two macro fault copies added about 35 s to the `vco` sign-off. CI must end within 60 minutes on two cores, so about 17 minutes are left for the parts still pending.
+The macro Liberty, the model and the 13 SDF files that CI built equal the committed ones, and the cell faults, the VCO fault and both macro faults were caught. The run at 8777998, before the Verilog model, took 2572 s with the same steps up to the macro check; against the run at 399587b (2100 s), the macro corners and their checks added about 370 s, the model and its checks 78 s and the tests about 60 s. CI must end within 60 minutes on two cores, so about 14 minutes are left for the parts still pending. A second cell characterisation for the extracted netlists would cost about as much as the plain one (959 s), so the extracted cells need cheaper cell transients before they fit.
