@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from urchin_ring.cells import grid
 from urchin_ring.simulation import corners
 from urchin_ring.simulation.engine import Job, Result
 from urchin_ring.vco import enable
@@ -374,3 +375,19 @@ def test_run_points_passes_the_runs_setting_step_window_and_transitions(monkeypa
     first = enable.EnableRun(corners.NOMINAL, None, "", ((), ()), vctrl=1.6, step=3 * PS, window=7e-9, transitions=False)
     enable.run_points(Engine(lambda load: (0.01, 0.02)), first, [(0.03, 0.02)], "first")
     assert seen == [(1.6, 3 * PS, 7e-9, False)]
+
+
+def test_a_midpoint_that_does_not_swing_fails_the_run(monkeypatch):
+    class KitCell:
+        index_1 = (0.01, 1.5)
+        index_2 = tuple(LOADS)
+
+    class Header:
+        default_max_transition = 1.5
+
+    monkeypatch.setattr(enable, "enable_job", made_up_job)
+    midpoint = grid.rounded((LOADS[1] + LOADS[2]) / 2)
+    engine = Engine(lambda load: (0.5, 0.5) if abs(load - midpoint) < 1e-12 else (0.01, 0.02))
+    run = enable.characterise(engine, Header, KitCell, corners.NOMINAL, "")
+    assert run.index_2 == LOADS and not run.done
+    assert len(run.failures) == 1 and "does not swing" in run.failures[0] and f"{midpoint:g}" in run.failures[0]

@@ -221,3 +221,26 @@ def test_listed_edge_is_not_unlisted():
 def test_unlisted_with_a_garbled_pending_list_fails():
     with pytest.raises(pending.PendingError):
         macro.unlisted("tt_025C_1v80", ["rise"], "urchin:macro\n")
+
+
+def test_capacitance_slew_is_the_middle_of_the_kit_grid():
+    run = enable.EnableRun(corners.NOMINAL, None, "", ((0.01, 0.02, 0.05, 0.12, 0.28, 0.65, 1.5), (0.001, 0.01)))
+    assert macro.capacitance_slew(run) == 0.12
+
+
+def test_both_groups_left_out_write_no_liberty(monkeypatch, tmp_path):
+    far = Miss(0.2, 0.003, 100 * PS, 110 * PS)
+    run = made_up_run()
+    run.misses = {name: [far] for name in enable.FIGURES}
+    listed = tmp_path / "pending"
+    listed.write_text("".join(macro.PENDING_ROW.format(corner="tt_027C_1v80", edge=edge) + "  misses\n"
+                              for edge in ("fall", "rise")))
+    monkeypatch.setattr(enable, "characterise", lambda *arguments: run)
+    monkeypatch.setattr(macro.pins, "vctrl_step", lambda *arguments: {"rise_f": 3e-14, "fall_f": 3e-14})
+    monkeypatch.setattr(macro.pins, "en_capacitance", lambda *arguments: {"rise_f": 2e-15, "fall_f": 2e-15})
+    monkeypatch.setattr(macro.pins, "vctrl_ac", lambda *arguments: 3e-14)
+    monkeypatch.setattr(macro.pending, "path", lambda: listed)
+    monkeypatch.setattr(macro, "summary_path", lambda corner: tmp_path / corner / "macro.json")
+    summary = macro.build(None, corners.NOMINAL, {}, tmp_path / "liberty")
+    assert summary["liberty"] is None and not (tmp_path / "liberty").exists()
+    assert any("both EN to OUT groups" in failure for failure in summary["failures"])

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 from conftest import Reader
 
+from urchin_ring.simulation.corners import NOMINAL
 from urchin_ring.simulation.engine import Job, Result
 from urchin_ring.vco import pins
 from urchin_ring.vco.pins import PinError
@@ -69,6 +70,62 @@ def test_vctrl_step_with_a_drifting_period_is_not_settled():
     found = pins.reduce_vctrl_step(Reader(step_vectors(rises)), step_options())
     assert found["settled"] == 0 and len(found["drifts"]) == 2
     assert found["drifts"][0] == pytest.approx(0.0, abs=1e-9) and found["drifts"][1] > 0.05
+
+
+def group_periods(early, late):
+    """Rising crossings of eight periods in two groups of four, each group of one period in ps."""
+    rises = [0.0]
+    for period in [early] * 4 + [late] * 4:
+        rises.append(rises[-1] + period)
+    return np.array(rises) * PS
+
+
+def test_settling_is_judged_on_the_last_two_groups_of_the_segment():
+    # a first level that drifts 10% over its early periods and then holds
+    rises = np.concatenate(([0.0], np.cumsum([180.0] * 4 + [200.0] * 8))) * PS
+    _, drift = pins.settled_rises(rises, -PS, rises[-1] + PS)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("late, settled", [(200.0 * 1.0049, True), (200.0 * 1.0051, False), (200.0 / 1.0051, False)])
+def test_settling_limit_is_half_a_percent(late, settled):
+    _, drift = pins.settled_rises(group_periods(200.0, late), -PS, 3000 * PS)
+    assert (drift < pins.measurements.DRIFT_LIMIT) is settled
+
+
+def test_vctrl_step_segments_are_sixteen_periods():
+    job = pins.vctrl_step_job(NOMINAL, "", 1e-9)
+    segments = dict(job.options)["segments"]
+    assert [end - begin for begin, end in segments] == pytest.approx([16e-9] * 3, rel=1e-12, abs=0)
+
+
+class StepEngine:
+    """Unsettled levels until the segments have been doubled enough times."""
+
+    def __init__(self, needed):
+        self.needed, self.jobs = needed, []
+
+    def run(self, jobs):
+        self.jobs += jobs
+        doublings = len(self.jobs) - 1
+        value = ({"settled": 1, "drifts": [0.0] * 3, "rise_f": 3e-14, "fall_f": 3e-14, "bounds_s": [1.0, 2.0, 3.0]}
+                 if doublings >= self.needed else {"settled": 0, "drifts": [0.01]})
+        return [Result(jobs[0], True, value, None, False, 1.0, None)]
+
+
+def test_vctrl_step_doubles_the_segments_until_settled(monkeypatch):
+    monkeypatch.setattr(pins, "vctrl_step_job", lambda corner, text, period, doublings=0: f"job{doublings}")
+    engine = StepEngine(2)
+    assert pins.vctrl_step(engine, NOMINAL, "", 1e-9)["segment_doublings"] == 2
+    assert engine.jobs == ["job0", "job1", "job2"]
+
+
+def test_vctrl_step_fails_after_its_last_doubling(monkeypatch):
+    monkeypatch.setattr(pins, "vctrl_step_job", lambda corner, text, period, doublings=0: f"job{doublings}")
+    engine = StepEngine(3)
+    with pytest.raises(PinError, match="after 2 segment doublings"):
+        pins.vctrl_step(engine, NOMINAL, "", 1e-9)
+    assert len(engine.jobs) == 3
 
 
 def test_vctrl_step_with_too_few_periods_is_not_settled():
@@ -219,3 +276,11 @@ def test_en_current_that_never_falls_to_the_lower_share_fails():
     knots = [(0, 0.0), (20, 0.0), (1500, VDD), (3000, VDD), (4300, 0.2)]
     with pytest.raises(PinError, match="never crosses 90% and 10% of the supply on its fall after 3e-09 s"):
         pins.reduce_en(Reader(current_vectors(knots)), current_options())
+
+
+def test_vctrl_step_with_a_level_one_percent_off_is_not_settled():
+    # the second level's last four periods are 202 ps against 200 ps before them
+    rises = list(range(100, 3300, PERIOD)) + [3300 + PERIOD * index for index in range(12)]
+    rises += [rises[-1] + 202 * index for index in range(1, 5)] + list(range(6600, STOP - PERIOD, PERIOD))
+    found = pins.reduce_vctrl_step(Reader(step_vectors(rises)), step_options())
+    assert found["settled"] == 0 and found["drifts"][1] == pytest.approx(0.01, rel=1e-6)

@@ -180,3 +180,24 @@ def test_run_figures_are_the_edges_of_a_first_edge_run():
     run = {"first_edge": "fall", "delay_first": 300e-12, "delay_second": 520e-12, "delay_third": 730e-12}
     assert playback.measured(run) == {"first_edge": "fall", "latency": 300e-12, "first_half": pytest.approx(220e-12),
                                       "second_half": pytest.approx(210e-12)}
+
+
+def test_settle_and_limit_follow_the_sdf_and_the_run(monkeypatch):
+    run = {"first_edge": "fall", "delay_first": 300e-12, "delay_second": 520e-12, "delay_third": 730e-12}
+    seen = {}
+
+    def first_edges(engine, corner, header, text, periods, step_share=1.0):
+        return {vctrl: dict(run) for vctrl in verilog.SETTINGS}, []
+
+    def play(model, sdf, corner, vctrl_mv, settle_ps, limit_ps, folder):
+        seen[vctrl_mv] = (settle_ps, limit_ps, verilog.sdf_path(corner, vctrl_mv / 1000))
+        return 0, "REST 1\nEDGE 1 0 300.0\nEDGE 2 1 520.0\nEDGE 3 0 730.0\n"
+
+    monkeypatch.setattr(playback.verilog, "first_edges", first_edges)
+    monkeypatch.setattr(playback, "play", play)
+    report = playback.check(None, corners.NOMINAL, listed="")
+    assert report["ok"], report["failures"]
+    for vctrl_mv, (settle, limit, sdf) in seen.items():
+        delays = playback.sdf_read.sdf_delays(sdf.read_text())
+        assert settle == pytest.approx(2 * max(delays.values())) and limit == pytest.approx(3 * 730.0)
+    assert len(seen) == len(verilog.SETTINGS)
