@@ -1,7 +1,7 @@
 Cell Liberty
 ============
 
-``urchin cells --netlist plain --corner tt_025C_1v80`` characterises the kit cells of ``cells/sky130_fd_sc_hd.toml`` from the kit's SPICE netlists (``libs.ref/sky130_fd_sc_hd/spice``) and writes ``liberty/urchin_ring_cells__plain__tt_025C_1v80.lib``. Only a run of every cell of the table in which no cell failed replaces that file. A run of some cells (``--cell``), or one in which a cell failed, writes its Liberty under ``build/cells/plain/CORNER/`` and says so, and ``--out DIR`` writes it to DIR. Every figure comes from the project's own ngspice runs through the engine. The kit's Liberty supplies the header, the starting grids, the areas and the pin names, and its table values are never read.
+``urchin cells --netlist plain --corner tt_025C_1v80`` characterises the kit cells of ``cells/sky130_fd_sc_hd.toml`` from the kit's SPICE netlists (``libs.ref/sky130_fd_sc_hd/spice``) and writes ``liberty/urchin_ring_cells__plain__tt_025C_1v80.lib``. ``--netlist extracted`` characterises the same cells, by the same rules, from the netlists that ``urchin extract`` writes from the kit's layouts, and writes ``liberty/urchin_ring_cells__extracted__tt_025C_1v80.lib``. Only a run of every cell of the table in which no cell failed replaces that file. A run of some cells (``--cell``), or one in which a cell failed, writes its Liberty under ``build/cells/plain/CORNER/`` and says so, and ``--out DIR`` writes it to DIR. Every figure comes from the project's own ngspice runs through the engine. The kit's Liberty supplies the header, the starting grids, the areas and the pin names, and its table values are never read.
 
 Cell table
 ----------
@@ -67,6 +67,47 @@ Kit header
 
 ``urchin_ring/liberty/reader.py`` reads the kit's ``sky130_fd_sc_hd__CORNER.lib`` with liberty-parser. The header is parsed up to the first ``cell`` group, and each requested cell's group is parsed alone, so a run does not parse the whole file (12.8 MB for tt_025C_1v80). The header gives the time, voltage, current, leakage power and capacitance units, the delay and slew thresholds of both edges, ``slew_derate_from_library``, ``default_max_transition``, the nominal process, voltage and temperature, the operating conditions, the voltage map and the driver model, which must be ``ramp``. A cell's group gives its area, footprint, pins, pg_pins and the index_1 and index_2 of its timing tables, which must all be equal. A missing key, a value that does not parse, a cell absent from the file and a kit that does not exist each fail with the file, the key and the line.
 
+Extracted netlists
+------------------
+
+``urchin extract`` runs Magic 8.3 in batch mode (``magic -dnull -noconsole`` with the kit's ``sky130A.magicrc``) on ``extract/extract_cells.tcl``, one process a cell in its own folder under ``build/extracted/runs/``. The script loads the cell's ``.mag`` view from ``libs.ref/sky130_fd_sc_hd/mag``, extracts it with the default style and writes the subcircuit with ``ext2spice cthresh 0`` and ``subcircuit top on``. The default threshold of 2 fF would drop every capacitor of these cells. No resistance is extracted. The device lines keep the drain and source areas and perimeters that Magic writes, so the extracted netlists carry junction capacitance as well as wiring, and the kit's SPICE carries neither.
+
+The ports are put in the kit subcircuit's order, and a port missing from either list, or an extra one, fails the cell with both lists. A substrate node VSUBS would be joined to VNB. The device count must equal the kit netlist's. Netgen then compares the extracted netlist, without its C lines, with the kit's subcircuit, using the kit's ``sky130A_setup.tcl``, because it counts parasitic capacitors as devices. Only a report whose one final result is "Circuits match uniquely." and whose device classes are equivalent passes. ``build/extracted/CELL.spice`` is what ``--netlist extracted`` and ``signoff/cells_extracted.toml`` simulate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Capacitors
+     - Netgen
+   * - nand2_1
+     - 4
+     - 24
+     - match uniquely
+   * - inv_2
+     - 4
+     - 15
+     - match uniquely
+   * - inv_8
+     - 16
+     - 15
+     - match uniquely
+   * - buf_4
+     - 10
+     - 21
+     - match uniquely
+   * - clkbuf_8
+     - 20
+     - 21
+     - match uniquely
+   * - mux2_1
+     - 12
+     - 57
+     - match uniquely
+
+The figures are those of the ``urchin extract --jobs 2`` run whose netlists the committed extracted Liberty comes from. Magic wrote the kit's port order for all six cells, and took 0.8 s to 0.9 s a cell. ``reports/cells_extracted_tt_025C_1v80.md`` gives the total capacitance of every net.
+
 Stimulus and measurement
 ------------------------
 
@@ -84,13 +125,119 @@ The step and window of a point follow from its ramp and from the output edges ex
    * - slowest expected output edge
      - 100 ps + 8 T C / Cmax
    * - maximum step
-     - the faster of the ramp and the fastest expected edge, over 25
+     - the faster of the ramp and the fastest expected edge, over 12.5, halved by the cell's step proof
    * - hold time after each ramp
-     - the ramp plus the slowest expected edge
+     - the ramp plus the slowest expected edge or the cell's least hold, whichever is longer
 
-A point fails when its output is more than 1% of VPWR from its rail before the rising input, or when a measured transition spans fewer than 10 steps. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of the hold after either input edge draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled, at most four times, and a point that has still not settled fails its cell. In the CI run at commit 7f800c3 (``reports/cells_plain_tt_025C_1v80.md``), holds were doubled 247 times for mux2_1, 22 times for buf_4, 17 times for clkbuf_8 and never for nand2_1, inv_2 and inv_8.
+A point fails when its output is more than 1% of VPWR from its rail before the rising input. A point whose measured transition spans fewer than 10 steps runs again at half its step, at most three halvings past the cell's step. A point has not settled when its output is more than 1% from its rail before the falling input or at the end, when its delay or transition finds no crossing, or when the last tenth of the hold after either input edge draws more than 0.2% of that window's supply charge (or 1 aC, where a window draws less than 0.5 fC). It is run again with the hold after each ramp doubled. A point is run again at most four times in all, for its hold or its step, and a point that has still not settled or resolved its edges fails its cell.
 
 All points of an arc that a round needs run in one circuit in one worker: each point alters the load capacitor and the input pulse, runs its transient, copies its measurements into the one plot that holds the whole table and destroys the transient's plot. The models therefore load once a circuit, not once a point. ``python -m urchin_ring.cells.cost`` runs the same 49 points of the kit grid once through the engine and once as 49 batch decks with the whole ``.lib ... tt`` section, on the same cores. It fails unless every point settled in its first hold in both runs, and unless the delays and transitions agree within 0.5% or 0.1 ps and the supply charges of both output edges within 0.5% or 1 aC (``reports/budget.md``).
+
+Step proof and least hold
+-------------------------
+
+Before its first round, each cell runs its proof points at its step and at half of it: the first, second and last slew of the kit's grid at its first, middle and last load, in every arc and side state. The step holds when no delay or transition moves by more than 0.5% or 0.1 ps and no supply charge by more than 0.5% or 1 aC, the limits of the cost comparison below. Otherwise the cell's step is halved and proved again against half of it, at most twice, and a cell whose step is never proved fails. A proof point whose transition spans fewer than 10 steps runs again at half its step, as a table point does. The proof points at the proven step are grid points of the first round and are not run again.
+
+The proof points at the smallest slew also set the cell's least hold. Where one of them settled only after its hold was doubled, the time after the ramp that it needed becomes the least time after every ramp of the cell, so that a cell whose internal node settles slowly at small loads does not run most of its small points twice. The fastest edges of mux2_1, buf_4 and clkbuf_8 are at the output stage, while their supply charge still flows into the first stage.
+
+The proofs of the runs at tt_025C_1v80 that made the committed files gave the steps below. A share is the largest movement on halving over its limit, so a proof holds at 1.00 or less, and each share is that of one step, coarsest first. The figure that moved most in the first proof is given with its point. Every proof that failed was failed by a falling output's supply charge, which is small against the rising one (-0.40 fC against 303 fC for nand2_1 at 0.0230506 ns and 0.166636 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - Steps an edge
+     - Proof shares
+     - Largest in the first proof
+     - Least hold
+     - Holds doubled
+   * - nand2_1
+     - plain
+     - 25
+     - 1.93, 0.43
+     - fall_charge at 0.0230506 ns, 0.166636 pF
+     - none
+     - 0
+   * - inv_2
+     - plain
+     - 12.5
+     - 1.00
+     - fall_charge at 0.0230506 ns, 0.331431 pF
+     - none
+     - 0
+   * - inv_8
+     - plain
+     - 25
+     - 1.00, 0.13
+     - fall_charge at 0.0230506 ns, 1.03547 pF
+     - none
+     - 0
+   * - buf_4
+     - plain
+     - 12.5
+     - 0.10
+     - fall_charge at 0.0230506 ns, 0.561228 pF
+     - 493 ps
+     - 6
+   * - clkbuf_8
+     - plain
+     - 12.5
+     - 0.13
+     - rise_transition at 0.0230506 ns, 0.0005 pF
+     - 230 ps
+     - 4
+   * - mux2_1
+     - plain
+     - 12.5
+     - 0.79
+     - fall_charge at 1.5 ns, 0.173045 pF
+     - 589 ps
+     - 49
+   * - nand2_1
+     - extracted
+     - 50
+     - 4.46, 1.24, 0.80
+     - fall_charge at 0.0230506 ns, 0.166636 pF
+     - none
+     - 2
+   * - inv_2
+     - extracted
+     - 25
+     - 1.63, 0.24
+     - fall_charge at 0.0230506 ns, 0.331431 pF
+     - none
+     - 0
+   * - inv_8
+     - extracted
+     - 25
+     - 4.33, 0.37
+     - fall_charge at 1.5 ns, 0.0227538 pF
+     - none
+     - 0
+   * - buf_4
+     - extracted
+     - 12.5
+     - 0.10
+     - rise_transition at 1.5 ns, 0.0005 pF
+     - 493 ps
+     - 8
+   * - clkbuf_8
+     - extracted
+     - 12.5
+     - 0.10
+     - fall_transition at 1.5 ns, 0.0005 pF
+     - 476 ps
+     - 6
+   * - mux2_1
+     - extracted
+     - 12.5
+     - 0.26
+     - fall_charge at 0.01 ns, 0.00930174 pF
+     - 1507 ps
+     - 96
+
+Before the proof and the least hold, every cell ran at 25 steps an edge, and the CI run at commit 39048d8 doubled 247 holds of mux2_1, 22 of buf_4 and 17 of clkbuf_8 for the plain netlists.
 
 Pin capacitance
 ---------------
@@ -100,7 +247,7 @@ The rise and fall capacitance of an input are the charge drawn from its ramp ove
 Grids
 -----
 
-Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated, the midpoint of every interval of each axis is simulated at every grid value of the other axis, and each table's bilinear interpolation is compared with it. A midpoint whose error exceeds both 2.5% of the simulated value and 1 ps becomes a grid value of its axis. The step repeats up to three refinements, and all four tables of a cell share its grid. After the last round, a cell whose table still misses a midpoint by more than both 5% and 2 ps is left out of the Liberty, and ``urchin cells`` exits non-zero unless the cell's row ``urchin:cells_plain:CELL`` stands in ``signoff/pending``. A failed run leaves its cell out, makes the command exit non-zero and leaves ``liberty/`` as it was.
+Each cell starts from the kit's 7 by 7 grid. After the grid points are simulated, the midpoint of every interval of each axis is simulated at every grid value of the other axis, and each table's bilinear interpolation is compared with it. A midpoint whose error exceeds both 2.5% of the simulated value and 1 ps becomes a grid value of its axis. The step repeats up to three refinements, and all four tables of a cell share its grid. After the last round, a cell whose table still misses a midpoint by more than both 5% and 2 ps is left out of the Liberty, and ``urchin cells`` exits non-zero unless the cell's row ``urchin:cells_NETLIST:CELL`` (``cells_plain`` or ``cells_extracted``) stands in ``signoff/pending``. A failed run leaves its cell out, makes the command exit non-zero and leaves ``liberty/`` as it was.
 
 Leakage and internal power
 --------------------------
@@ -123,7 +270,7 @@ The limits of the written cells, and the table and slew that set each, are liste
 Sign-off and second simulations
 -------------------------------
 
-``signoff/cells_plain.toml`` gives the corner its Liberty and lists the written cells. ``signoff`` reads the file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. ``pytest -s -m slow tests/test_second_cells.py tests/test_leakage.py`` prints the buf_4 energies and the nand2_1 leakage of both. At commit 2aa17a5 the engine gave 16.666 fJ rising and 22.915 fJ falling against the hand deck's 16.666 fJ and 22.914 fJ, and a nand2_1 leakage with A and B high of 5.449241058 pW against 5.449241 pW, the hand deck's printed digits. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current, 5 uA more with its input high, and one current triangle in each window, at the first hold and at a doubled one.
+``signoff/cells_plain.toml`` and ``signoff/cells_extracted.toml`` give the corner its Liberty and list the written cells, and the second simulates the extracted netlists under ``build/extracted/`` (``netlist`` under ``[library]``), so ``urchin extract`` must run first. ``signoff`` reads each file with OpenSTA and Yosys, simulates each table again at one grid point and one point between grid points, compares pin capacitance, three leakage states and each output's energy within a factor of 1.35 and the median error against the kit's tables (at most 25% for plain netlists and 10% for extracted ones), and requires the committed file to equal the one that CI builds with an empty cache. The tighter checks of the figures are second simulations in ``tests/test_second_cells.py`` and ``tests/test_leakage.py``. ``pytest -s -m slow tests/test_second_cells.py tests/test_leakage.py`` prints the buf_4 energies and the nand2_1 leakage of both. At commit 2aa17a5 the engine gave 16.666 fJ rising and 22.915 fJ falling against the hand deck's 16.666 fJ and 22.914 fJ, and a nand2_1 leakage with A and B high of 5.449241058 pW against 5.449241 pW, the hand deck's printed digits. Internal power is also checked against a hand calculation on a made-up cell in ``tests/test_power.py``, whose supply draws a resistor's current, 5 uA more with its input high, and one current triangle in each window, at the first hold and at a doubled one.
 
 .. list-table::
    :header-rows: 1

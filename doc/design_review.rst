@@ -24,7 +24,7 @@ Findings of the architecture review
      - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
      - high
      - S to X is written as two groups like the kit's, positive_unate with A0=0 A1=1 and negative_unate with A0=1 A1=0.
-     - ``tests/test_cells.py``: the committed mux2_1 row has two S groups of one side state each, and no sense is non_unate. ``tests/test_characterise.py``: every side state switches its arc with its sense, and a state with the wrong levels is refused. ``tests/test_cell_liberty.py``: the written mux2_1 has the two S groups with their senses, without ``when``, each from its own state. The ``signoff`` arcs items ``S-X~pos`` and ``S-X~neg`` of ``signoff/cells_plain.toml``. The extracted library is not built yet (``urchin:cells_extracted:sky130_fd_sc_hd__mux2_1``), and the timed path through the select belongs to ``urchin:timed_paths``.
+     - ``tests/test_cells.py``: the committed mux2_1 row has two S groups of one side state each, and no sense is non_unate. ``tests/test_characterise.py``: every side state switches its arc with its sense, and a state with the wrong levels is refused. ``tests/test_cell_liberty.py``: the written mux2_1 has the two S groups with their senses, without ``when``, each from its own state. The ``signoff`` arcs items ``S-X~pos`` and ``S-X~neg`` of ``signoff/cells_plain.toml``. The same arcs items of ``signoff/cells_extracted.toml`` for the extracted library, and the timed path through the select belongs to ``urchin:timed_paths``.
    * - R3
      - A corner without a temperature renders an empty ``.temp`` card, and ngspice then runs at 0 C without a warning. The inv_2 delays move by less than the arc bound, so the wrong corner would pass.
      - high
@@ -64,7 +64,7 @@ Findings of the architecture review
      - The CI budget left out sign-off runs, fault copies, the peer and half of the cell runs, which together reach 34 to 66 minutes.
      - medium
      - The budget lists these rows, and every configuration's ``signoff run`` is timed on two cores. Each fault names the single item it must fail, and the peer runs one circuit per process.
-     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (25 s), the InSpice peer (33.3 core-seconds) and the step proofs (677.8 core-seconds) in the CI run at b3d876d on two cores. The rows for the plain cells (the engine's table against per-point batch decks, the transients and time of the four cells, and ``signoff run signoff/cells_plain.toml`` with its fault copy on two cores) are in the same file, from the runs it names. nand2_1, mux2_1 and the extracted netlists are not built yet (``urchin:cells_plain:*`` and ``urchin:cells_extracted:*``).
+     - The measured times in ``reports/budget.md``, which include the fault copy ``bias_nmos_length`` (25 s), the InSpice peer (33.3 core-seconds) and the step proofs (677.8 core-seconds) in the CI run at b3d876d on two cores. The rows for the plain cells (the engine's table against per-point batch decks, the transients and time of the four cells, and ``signoff run signoff/cells_plain.toml`` with its fault copy on two cores) are in the same file, from the runs it names. The extracted cells and their sign-off have their rows there too.
 
 Cases of the second reading
 ---------------------------
@@ -84,7 +84,7 @@ All five cases hold for the plan. None could be fixed in place, because each con
      - The locked limits list only tt_025C_1v80 for the cells and tt_027C_1v80 for the macro. A release 3 corner whose refinement stops above its bound is still written, ``signoff`` never simulates it again, and the scaling check compares with those same tables. The kit comparison at tt_100C_1v80 is not configured either.
      - high
      - Every corner that gets a Liberty must be a corner of a sign-off configuration. A table that still misses the arc bound after the last refinement is not written, and the cell is listed.
-     - For the plain cells at tt_025C_1v80: ``grid.left_out`` (5% and 2 ps after the last refinement, tested just past each limit in ``tests/test_grid.py``) leaves the cell out, ``urchin cells`` exits non-zero when such a cell has no ``urchin:cells_plain:CELL`` row, and ``signoff/cells_plain.toml`` gives that corner its Liberty and lists the written cells (:doc:`cells`). The release 3 corners, tt_100C_1v80 and the extracted netlists are not built yet (``urchin:release3:corner_signoff``).
+     - For the plain cells at tt_025C_1v80: ``grid.left_out`` (5% and 2 ps after the last refinement, tested just past each limit in ``tests/test_grid.py``) leaves the cell out, ``urchin cells`` exits non-zero when such a cell has no ``urchin:cells_plain:CELL`` row, and ``signoff/cells_plain.toml`` gives that corner its Liberty and lists the written cells (:doc:`cells`). The extracted netlists at tt_025C_1v80 take the same rules with ``urchin:cells_extracted:CELL`` and ``signoff/cells_extracted.toml``. The release 3 corners and tt_100C_1v80 are not built yet (``urchin:release3:corner_signoff``).
    * - S2
      - The macro's own Liberty delay and transition tables are never compared with ngspice. ``signoff`` runs a stand-in bench for the macro, and the timed paths read the macro SDF, which replaces the Liberty arc. Transposed axes or a wrong time unit would pass.
      - high
@@ -209,7 +209,7 @@ These cases were worked after the plain cell Liberty landed, by parsing the comm
      - Refinement only adds midpoints that were already simulated, so committed grids would not shorten CI's cell rebuild (inv_2 437 transients on its final grid and axis midpoints, 438 run). The planned saving of 40% does not exist, and the plan stood at about 3,530 s of 3,600 s.
      - high
      - The budget is restated from measured steps. Each issue enters its CI time in ``reports/budget.md``, and the lever kept for the corners is the cost of a transient (a step proved per cell by halving, mux2_1's holds predicted), never a check's coverage.
-     - ``reports/budget.md``, CI section, from the fresh-clone run named there. The per-cell step proof and the predicted holds belong to the corners (``urchin:release3:corners``).
+     - ``reports/budget.md``, CI section, from the fresh-clone run named there. The step is proved per cell by halving, from 12.5 steps an edge, and a cell's least hold is taken from its proof (:doc:`cells`). ``tests/test_characterise.py`` covers a figure just inside and just past each limit, the worst point in either order, a step never proved, and a least hold learned from the smallest slew only. The plain cells at tt_025C_1v80 took 1242 core-seconds in 666 s on two cores with the proof, against 942 s in CI at 39048d8 without it, and mux2_1 doubled 49 holds instead of 247.
    * - V2
      - ``signoff`` ends OPEN with exit 0 when every failing item is pending, and ``.ci/run`` accepted OPEN, so a spec row such as ``vco:spec:frequency_unseen`` on ``signoff/pending`` would have passed CI.
      - high

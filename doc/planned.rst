@@ -13,7 +13,7 @@ The fit keeps the 0.1 V knots of the sweep. Refinement is decided on probe point
 Cell Liberty
 ------------
 
-The grid refinement, the side states of R2 and the leave-out rule are built for the plain netlists at tt_025C_1v80 (:doc:`cells`). The extracted netlists take the same rules. At the release 3 corners a cell left out of a corner's Liberty is listed by name with its error (for example ``cells_plain:liberty:sky130_fd_sc_hd__inv_2/tt_n40C_1v50/present``), and no release is cut while such a row stands (S1).
+The grid refinement, the side states of R2, the step proof and the leave-out rule are built for the plain and extracted netlists at tt_025C_1v80 (:doc:`cells`). At the release 3 corners a cell left out of a corner's Liberty is listed by name with its error (for example ``cells_plain:liberty:sky130_fd_sc_hd__inv_2/tt_n40C_1v50/present``), and no release is cut while such a row stands (S1).
 
 Release 3 corners
 -----------------

@@ -50,14 +50,16 @@ def test_negative_unate_rises_after_the_falling_input():
     tables = reduce("negative_unate")
     assert tables == {"cell_rise": [17e-12, 21e-12], "cell_fall": [12e-12, 15e-12],
                       "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12],
-                      "rise_charge": [3e-15, 4e-15], "fall_charge": [40e-15, 45e-15], "settled": [1, 1]}
+                      "rise_charge": [3e-15, 4e-15], "fall_charge": [40e-15, 45e-15], "settled": [1, 1],
+                      "resolved": [1, 1]}
 
 
 def test_positive_unate_rises_after_the_rising_input():
     tables = reduce("positive_unate")
     assert tables == {"cell_rise": [12e-12, 15e-12], "cell_fall": [17e-12, 21e-12],
                       "rise_transition": [30e-12, 34e-12], "fall_transition": [20e-12, 26e-12],
-                      "rise_charge": [40e-15, 45e-15], "fall_charge": [3e-15, 4e-15], "settled": [1, 1]}
+                      "rise_charge": [40e-15, 45e-15], "fall_charge": [3e-15, 4e-15], "settled": [1, 1],
+                      "resolved": [1, 1]}
 
 
 # settling
@@ -116,12 +118,27 @@ def test_edge_spans_ten_steps(name):
     coarse = 1.5e-12
     assert reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 10.01 * coarse]})
     assert reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 10 * coarse]})
-    with pytest.raises(ArcError, match=f"point 1: {name} .* fewer than 10 steps"):
-        reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 9.99 * coarse]})
-    with pytest.raises(ArcError, match=f"point 0: {name}"):
-        reduce("positive_unate", steps=(coarse, STEP), **{name: [9.99 * coarse, 30e-12]})
-    with pytest.raises(ArcError):
+    assert reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 10 * coarse]})["resolved"] == [1, 1]
+
+    # too few steps keeps the point settled but not resolved, in either position
+    found = reduce("negative_unate", steps=(STEP, coarse), **{name: [30e-12, 9.99 * coarse]})
+    assert found["settled"] == [1, 1] and found["resolved"] == [1, 0]
+    found = reduce("positive_unate", steps=(coarse, STEP), **{name: [9.99 * coarse, 30e-12]})
+    assert found["settled"] == [1, 1] and found["resolved"] == [0, 1]
+    with pytest.raises(ArcError, match=f"point 0: {name} not finite"):
         reduce("positive_unate", **{name: [math.nan, 30e-12]})
+
+
+@pytest.mark.parametrize("name", arcs.MEASURED)
+def test_a_settled_point_with_a_figure_that_is_not_finite_fails(name):
+    values = vectors("negative_unate")[name]
+    with pytest.raises(ArcError, match=f"point 1: {name} not finite"):
+        reduce("negative_unate", **{name: [values[0], math.inf]})
+
+
+def test_an_unsettled_point_is_not_resolved():
+    found = reduce("negative_unate", out_end=[0.5, VDD])
+    assert found["settled"] == [0, 1] and found["resolved"] == [0, 1]
 
 
 # garbled runs
@@ -150,9 +167,44 @@ def test_ramp_and_step_of_every_kit_point(kit):
             times = arcs.timing(header, Point(slew, load), largest)
             assert times["ramp"] == pytest.approx(slew / 0.6 * 1e-9)
             fastest, _ = arcs.expected_edges(times["ramp"], load, largest, header.default_max_transition * 1e-9)
-            assert times["step"] <= times["ramp"] / 25 * (1 + 1e-12)
-            assert times["step"] <= fastest / 25 * (1 + 1e-12)
+            assert times["step"] == pytest.approx(min(times["ramp"], fastest) / 12.5, rel=1e-12)
             assert arcs.START_S + times["ramp"] < times["fall_at"] < times["end_at"] < times["stop"]
+
+            # each halving halves the step and nothing else
+            halved = arcs.timing(header, Point(slew, load), largest, halvings=2)
+            assert halved["step"] == pytest.approx(times["step"] / 4, rel=1e-12)
+            assert {key: value for key, value in halved.items() if key != "step"} == \
+                {key: value for key, value in times.items() if key != "step"}
+
+
+def test_least_hold_lengthens_only_a_shorter_hold(kit):
+    header, kit_cell = kit
+    point = Point(0.0531329, 0.0005)
+    first = arcs.timing(header, point, kit_cell.index_2[-1])
+    slowest = first["width"] - first["ramp"]
+    assert arcs.timing(header, point, kit_cell.index_2[-1], least_s=0.99 * slowest) == first
+    longer = arcs.timing(header, point, kit_cell.index_2[-1], hold=2, least_s=1.01 * slowest)
+    assert longer["width"] == pytest.approx(2 * (first["ramp"] + 1.01 * slowest), rel=1e-12)
+    assert longer["step"] == first["step"]
+
+
+@pytest.mark.parametrize("halvings", [-1, arcs.MAX_STEP_HALVINGS + 2])
+def test_halvings_outside_the_proof_fail(kit, halvings):
+    header, kit_cell = kit
+    cell = cell_table.load()[INV_2]
+    with pytest.raises(arcs.ArcError, match="step halvings"):
+        arcs.arc_job("inv_2", cell, cell.arcs[0], (), header, [Point(0.01, 0.0005)], kit_cell.index_2[-1],
+                     corners.KIT_REFERENCE, halvings=halvings)
+
+
+def test_proof_runs_one_halving_past_the_last(kit):
+    header, kit_cell = kit
+    cell = cell_table.load()[INV_2]
+    last = arcs.arc_job("inv_2", cell, cell.arcs[0], (), header, [Point(0.01, 0.0005)], kit_cell.index_2[-1],
+                        corners.KIT_REFERENCE, halvings=arcs.MAX_STEP_HALVINGS + 1)
+    first = arcs.arc_job("inv_2", cell, cell.arcs[0], (), header, [Point(0.01, 0.0005)], kit_cell.index_2[-1],
+                         corners.KIT_REFERENCE)
+    assert float(dict(last.options)["steps"][0]) == pytest.approx(float(dict(first.options)["steps"][0]) / 8, rel=1e-5)
 
 
 def test_hold_scales_the_time_after_each_ramp(kit):

@@ -20,6 +20,8 @@ POINT = re.compile(r"(?m)^\* slew (\S+), load (\S+)$")
 STOPS = re.compile(r"(?m)^tran \S+ (\S+) ")
 SIDE = re.compile(r"(?m)^v(a0|a1|s|b) \1 0 (\S+)$")
 SOURCES = re.compile(r"(?m)^v(\w+) \1 0 (\S+)$")
+PROOF = re.compile(r"/proof(\d+)")
+WIDTH = re.compile(r"(?m)^alter @vin\[pulse\] = \[ \S+ \S+ \S+ \S+ \S+ (\S+) \S+ \]$")
 CAPACITANCE = {"rise": 4.5e-15, "fall": 4.1e-15}
 
 # an inverter whose input is 2 fF behind 40 kOhm
@@ -62,8 +64,11 @@ def crossing_states(function, sides, slew, load):
 class Engine:
     """Answers capacitance and leakage jobs with fixed values and arc jobs with a function of each point's slew and load."""
 
-    def __init__(self, function, fails=(), states=one_state, settles=lambda slew, load, hold: True):
+    def __init__(self, function, fails=(), states=one_state, settles=lambda slew, load, hold: True, moves=None,
+                 resolves=lambda slew, load, step: True, lasts=lambda slew, load, width: True):
         self.function, self.fails, self.states, self.settles, self.calls = function, fails, states, settles, []
+        self.resolves, self.lasts = resolves, lasts
+        self.moves = moves or (lambda name, level, slew, load: 1.0)
 
     def run(self, jobs):
         self.calls.append(list(jobs))
@@ -85,7 +90,17 @@ class Engine:
                  for name in cell_table.TABLES}
         hold = int(job.name.rsplit("/hold", 1)[1]) if "/hold" in job.name else 1
         value |= {"rise_charge": [40e-15] * len(points), "fall_charge": [3e-15] * len(points),
-                  "settled": [int(self.settles(*point, hold)) for point in points]}
+                  "settled": [int(self.settles(*point, hold) and self.lasts(*point, float(width)))
+                              for point, width in zip(points, WIDTH.findall(job.deck))]}
+        steps = [float(step) for step in dict(job.options)["steps"]]
+        value["resolved"] = [settled and int(self.resolves(*point, step))
+                             for settled, point, step in zip(value["settled"], points, steps)]
+
+        # proof runs move by the factor that their step level gives
+        level = PROOF.search(job.name)
+        if level:
+            value = {name: [entry * self.moves(name, int(level[1]), *point) for entry, point in zip(values, points)]
+                     if name != "settled" else values for name, values in value.items()}
         return Result(job, True, value, None, False, 0.5, None)
 
 
@@ -99,9 +114,13 @@ def run(kit, engine, names=(INV_2,)):
     return characterise.characterise(engine, header, kit_cells, cell_table.load(), corners.KIT_REFERENCE, list(names))
 
 
-def points_run(engine, name):
+def points_run(engine, name, kind="/round"):
     return sum(len(POINT.findall(job.deck)) for jobs in engine.calls for job in jobs
-               if job.name.startswith(name) and "/round" in job.name)
+               if job.name.startswith(name) and kind in job.name)
+
+
+# the step proof's 3 slews by 3 loads, at the step and at half of it
+PROOF_POINTS = 9
 
 
 def test_bilinear_table_needs_one_round(kit):
@@ -109,7 +128,7 @@ def test_bilinear_table_needs_one_round(kit):
     found = run(kit, engine)[INV_2]
     _, kit_cells = kit
 
-    assert len(engine.calls) == 2
+    assert len(engine.calls) == 3
     assert len(found.rounds) == 1
     assert (found.rounds[0]["add_1"], found.rounds[0]["add_2"]) == ([], [])
     assert found.index_1 == [grid.rounded(x) for x in kit_cells[INV_2].index_1]
@@ -118,8 +137,8 @@ def test_bilinear_table_needs_one_round(kit):
     assert found.capacitance == {"A": CAPACITANCE}
     assert found.leakage == [1e-12, 2e-12]
 
-    # 7 by 7 grid points, 6 by 7 and 7 by 6 midpoints, one capacitance transient
-    assert found.transients == 49 + 84 + 1
+    # 7 by 7 grid points, 6 by 7 and 7 by 6 midpoints, one capacitance transient, and the proof at half the step
+    assert found.transients == 49 + 84 + 1 + PROOF_POINTS
 
 
 def test_bend_in_slew_refines_index_1_up_to_the_limit(kit):
@@ -129,7 +148,7 @@ def test_bend_in_slew_refines_index_1_up_to_the_limit(kit):
     kit_index_2 = [grid.rounded(y) for y in kit_cells[INV_2].index_2]
 
     assert len(found.rounds) == grid.MAX_REFINEMENTS + 1
-    assert len(engine.calls) == 1 + grid.MAX_REFINEMENTS + 1
+    assert len(engine.calls) == 1 + 1 + grid.MAX_REFINEMENTS + 1
     assert all(item["add_1"] and not item["add_2"] for item in found.rounds)
     assert found.index_2 == kit_index_2
     for before, after in zip(found.rounds, found.rounds[1:]):
@@ -156,8 +175,9 @@ def test_every_point_has_its_value_after_the_rounds(kit):
     midpoints = grid.axis_midpoints(found.index_1, found.index_2)
     assert all((arc.name, 0, *point) in found.values for point in midpoints)
     simulated = len(found.index_1) * len(found.index_2) + len(midpoints)
-    assert points_run(engine, INV_2) == simulated
-    assert found.transients == simulated + 1
+    assert points_run(engine, INV_2) == simulated - PROOF_POINTS
+    assert points_run(engine, INV_2, "/proof") == 2 * PROOF_POINTS
+    assert found.transients == simulated + PROOF_POINTS + 1
 
 
 def test_misses_past_the_leave_out_limits_leave_the_cell_out(kit):
@@ -177,7 +197,7 @@ def test_failed_job_stops_its_cell_only(kit):
     assert len(failed.failures) == 1 and "made up" in failed.failures[0]
     assert len(failed.rounds) == 1
     assert not failed.done and not failed.written
-    assert not any(job.name.startswith(BUF_4) for jobs in engine.calls[3:] for job in jobs)
+    assert not any(job.name.startswith(BUF_4) for jobs in engine.calls[4:] for job in jobs)
 
     assert len(other.rounds) == grid.MAX_REFINEMENTS + 1
     assert other.written and not other.failures
@@ -210,14 +230,19 @@ def test_a_point_that_did_not_settle_runs_again_with_a_doubled_hold(kit):
     assert found.written and not found.failures
     holds = {key[2:]: value["hold"] for key, value in found.values.items()}
     assert all(hold == (4 if load == smallest else 1) for (slew, load), hold in holds.items())
+    assert all(value["halvings"] == 0 for value in found.values.values()) and found.step_reruns == 0
 
-    # round 0 at hold 1, its smallest loads at 2 and at 4
+    # round 0 and both proof steps at hold 1, their smallest loads at 2 and at 4
     names = [job.name.removeprefix(f"{INV_2}/tt_025C_1v80/{arc.name}/state0/") for jobs in engine.calls for job in jobs
              if "/state0/" in job.name]
-    assert names == ["round0", "round0/hold2", "round0/hold4"]
+    assert sorted(names) == sorted(f"{kind}{suffix}" for kind in ("proof0", "proof1", "round0")
+                                   for suffix in ("", "/hold2", "/hold4"))
+    assert names.index("round0") > max(names.index(f"proof{level}/hold4") for level in (0, 1))
+
+    # the proof's smallest load, three slews at two steps
     smallest_points = sum(load == smallest for _, load in holds)
-    assert found.doublings == 2 * smallest_points
-    assert found.transients == 49 + 84 + 2 * smallest_points + 1
+    assert found.doublings == 2 * (smallest_points - 3) + 2 * 6
+    assert found.transients == 49 + 84 + 2 * smallest_points + 1 + PROOF_POINTS + 2 * 3
 
 
 def test_a_point_that_never_settles_fails_its_cell_after_the_last_doubling(kit):
@@ -286,11 +311,11 @@ def test_mux2_1_tables_hold_the_slowest_state_of_each_entry(kit):
 def test_mux2_1_runs_one_circuit_for_each_arc_and_side_state(kit):
     engine = Engine(bilinear)
     run(kit, engine, [MUX2_1])
-    names = [job.name.removeprefix(f"{MUX2_1}/tt_025C_1v80/") for job in engine.calls[1]]
+    names = [job.name.removeprefix(f"{MUX2_1}/tt_025C_1v80/") for job in engine.calls[2]]
     assert names == ["A0_X_positive_unate/state0/round0", "A0_X_positive_unate/state1/round0",
                      "A1_X_positive_unate/state0/round0", "A1_X_positive_unate/state1/round0",
                      "S_X_positive_unate/state0/round0", "S_X_negative_unate/state0/round0"]
-    sides = [dict(SIDE.findall(job.deck)) for job in engine.calls[1]]
+    sides = [dict(SIDE.findall(job.deck)) for job in engine.calls[2]]
     assert sides == [{"a1": "0", "s": "0"}, {"a1": "1.8", "s": "0"}, {"a0": "0", "s": "1.8"}, {"a0": "1.8", "s": "1.8"},
                      {"a0": "0", "a1": "1.8"}, {"a0": "1.8", "a1": "0"}]
 
@@ -313,9 +338,209 @@ def test_a_failed_side_state_fails_the_cell_and_is_never_filled(kit):
 
     assert len(found.failures) == 1 and not found.written and not found.rounds
     assert any(key[:2] == (a0.name, 0) for key in found.values)
-    assert not any(key[:2] == (a0.name, 1) for key in found.values)
+
+    # state 1 holds only the proof's points, none of its failed circuit
+    proof = {(point.slew, point.load) for point in characterise.proof_points(found)}
+    assert {key[2:] for key in found.values if key[:2] == (a0.name, 1)} == proof
     with pytest.raises(cell_table.CellTableError, match="side state"):
         found.table(a0, "cell_rise")
+
+
+# least hold
+
+def test_a_cell_that_settles_slowly_at_small_slews_starts_every_point_at_the_hold_its_proof_needed(kit):
+    header, kit_cells = kit
+    engine = Engine(bilinear, lasts=lambda slew, load, width: width >= 400e-12)
+    found = run(kit, engine)[INV_2]
+
+    # the proof's smallest slew needed four times its first hold
+    first = arcs.timing(header, arcs.Point(found.index_1[0], found.index_2[0]), found.largest_load)
+    assert found.least_s == pytest.approx(4 * first["width"] - first["ramp"], rel=1e-12)
+    assert found.written and not any("/round" in job.name and "/hold" in job.name
+                                     for jobs in engine.calls for job in jobs)
+    proofs = [job.name.rsplit("/", 1)[1] for jobs in engine.calls for job in jobs if "/proof" in job.name]
+    assert "hold4" in proofs and "hold8" not in proofs
+
+
+def test_a_cell_whose_proof_settles_at_once_keeps_the_first_rule(kit):
+    found = run(kit, Engine(bilinear))[INV_2]
+    assert found.least_s == 0.0
+
+
+def test_the_least_hold_is_the_longest_of_the_smallest_slew_in_either_order(kit):
+    header, kit_cells = kit
+    found = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
+    low, middle, high = characterise.proof_points(found)[:3]
+    times = {point: arcs.timing(header, point, found.largest_load) for point in (low, middle, high)}
+    for holds in ((2, 4, 1), (4, 2, 1)):
+        for point, hold in zip((low, middle, high), holds):
+            found.proof_values["A_Y_negative_unate", 0, 0, point.slew, point.load] = {"hold": hold}
+
+        # a larger slew that needed more does not count
+        slow = characterise.proof_points(found)[-1]
+        found.proof_values["A_Y_negative_unate", 0, 0, slow.slew, slow.load] = {"hold": 16}
+        longest = max(hold * times[point]["width"] - times[point]["ramp"] for point, hold in zip((low, middle, high), holds)
+                      if hold > 1)
+        assert characterise.least_hold(found, header) == pytest.approx(longest, rel=1e-12)
+        found.proof_values.clear()
+
+
+# step proof
+
+def base_step(kit, slew, load, halvings=0):
+    header, kit_cells = kit
+    return arcs.timing(header, arcs.Point(slew, load), kit_cells[INV_2].index_2[-1], halvings=halvings)["step"]
+
+
+def coarser_than(kit, at, halvings):
+    """Resolves every point but one, which needs its step halved the given times past the cell's."""
+    limit = base_step(kit, *at, halvings) * 1.01
+    return lambda slew, load, step: (slew, load) != at or step <= limit
+
+
+def off_the_proof(kit):
+    _, kit_cells = kit
+    return grid.rounded(kit_cells[INV_2].index_1[2]), grid.rounded(kit_cells[INV_2].index_2[2])
+
+
+def test_a_table_point_whose_edge_spans_too_few_steps_runs_again_at_half_its_step(kit):
+    at = off_the_proof(kit)
+    engine = Engine(bilinear, resolves=coarser_than(kit, at, 2))
+    found = run(kit, engine)[INV_2]
+
+    assert found.written and found.halvings == 0 and found.step_reruns == 2 and found.doublings == 0
+    halvings = {key[2:]: value["halvings"] for key, value in found.values.items()}
+    assert halvings[at] == 2 and all(value == 0 for point, value in halvings.items() if point != at)
+    assert all(value["hold"] == 1 for value in found.values.values())
+    names = [job.name.rsplit("/", 2)[-2:] for jobs in engine.calls for job in jobs if "/round0/" in job.name]
+    assert names == [["round0", "steps1"], ["round0", "steps2"]]
+
+
+def test_a_point_that_never_resolves_fails_its_cell_past_the_last_halving(kit):
+    at = off_the_proof(kit)
+    found = run(kit, Engine(bilinear, resolves=lambda slew, load, step: (slew, load) != at))[INV_2]
+    assert not found.written and len(found.failures) == 1
+    assert f"did not settle or resolve their edges, the first at ({at[0]:g}, {at[1]:g})" in found.failures[0]
+    assert "with its hold 1 times the first and its step halved 3 times" in found.failures[0]
+
+
+def test_a_proof_point_that_spans_too_few_steps_runs_again_at_half_its_step_and_keeps_the_cell_step(kit):
+    at = (0.01, 0.0005)
+    engine = Engine(bilinear, resolves=coarser_than(kit, at, 1))
+    found = run(kit, engine)[INV_2]
+
+    # once at the cell's step, where the halved proof run already resolves it
+    assert found.written and found.halvings == 0 and found.step_reruns == 1 and found.proofs[0]["held"]
+    assert found.proof_values["A_Y_negative_unate", 0, 0, *at]["halvings"] == 1
+    assert found.proof_values["A_Y_negative_unate", 0, 1, *at]["halvings"] == 1
+    assert found.values["A_Y_negative_unate", 0, *at]["halvings"] == 1
+
+
+def test_a_proof_point_that_never_resolves_fails_its_cell(kit):
+    at = (0.01, 0.0005)
+    found = run(kit, Engine(bilinear, resolves=lambda slew, load, step: (slew, load) != at))[INV_2]
+    assert not found.written and len(found.failures) == 1 and not found.rounds and not found.proofs
+    assert "/proof1/steps2: 1 points did not settle or resolve their edges, the first at (0.01, 0.0005)" in found.failures[0]
+
+def moving(figure, share, levels=(0,), at=None):
+    """figure at the step levels named is share above its value at every finer step, at one point or all."""
+    def moves(name, level, slew, load):
+        here = at is None or (slew, load) == at
+        return 1 + share if name == figure and level in levels and here else 1.0
+    return moves
+
+
+def test_proof_points_are_three_slews_by_three_loads_of_the_kit_grid(kit):
+    _, kit_cells = kit
+    found = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
+    slews, loads = [grid.rounded(x) for x in kit_cells[INV_2].index_1], [grid.rounded(y) for y in kit_cells[INV_2].index_2]
+    assert [(point.slew, point.load) for point in characterise.proof_points(found)] == \
+        [(x, y) for x in (slews[0], slews[1], slews[6]) for y in (loads[0], loads[3], loads[6])]
+
+
+def test_a_step_that_holds_is_kept_and_its_proof_points_are_not_run_again(kit):
+    engine = Engine(bilinear, moves=moving("cell_rise", 0.0049))
+    found = run(kit, engine)[INV_2]
+
+    assert found.written and found.halvings == 0 and len(found.proofs) == 1
+    proof = found.proofs[0]
+    assert proof["held"] and proof["figure"] == "cell_rise" and proof["share_of_limit"] == pytest.approx(0.0049 / 1.0049 / 0.005)
+    assert [job.name.rsplit("/", 1)[1] for job in engine.calls[1]] == ["proof1", "proof0"] or \
+        sorted(job.name.rsplit("/", 1)[1] for job in engine.calls[1]) == ["proof0", "proof1"]
+    assert points_run(engine, INV_2, "/proof") == 2 * PROOF_POINTS
+
+
+@pytest.mark.parametrize("figure, share", [("cell_rise", 0.0051), ("fall_transition", -0.0051),
+                                           ("rise_charge", 0.0051), ("fall_charge", -0.0051)])
+def test_a_figure_just_past_the_limit_halves_the_step(kit, figure, share):
+    engine = Engine(bilinear, moves=moving(figure, share))
+    found = run(kit, engine)[INV_2]
+
+    assert found.written and found.halvings == 1 and [proof["held"] for proof in found.proofs] == [False, True]
+    assert found.proofs[0]["figure"] == figure and found.proofs[0]["share_of_limit"] == pytest.approx(abs(share) / (1 + share) / 0.005)
+
+    # the second proof runs only the step halved twice, and the rounds run at half the step
+    assert sorted(job.name.rsplit("/", 1)[1] for job in engine.calls[2]) == ["proof2"]
+    first = min(float(step) for job in engine.calls[3] for step in dict(job.options)["steps"])
+    assert all(float(step) >= first for jobs in engine.calls[1:] for job in jobs if "/proof0" in job.name
+               for step in dict(job.options)["steps"])
+
+
+def small(slew, load):
+    return 5e-12 + 1e-12 * slew + 1e-9 * load
+
+
+@pytest.mark.parametrize("share, halvings", [(0.0181, 0), (0.0183, 1)])
+def test_a_small_delay_is_held_to_the_absolute_limit(kit, share, halvings):
+    # cell_rise is 5.5105 ps at the smallest point, where 0.1 ps is 1.815%
+    engine = Engine(small, moves=moving("cell_rise", share, at=(0.01, 0.0005)))
+    found = run(kit, engine)[INV_2]
+    assert found.halvings == halvings and found.proofs[0]["held"] == (halvings == 0)
+
+
+@pytest.mark.parametrize("order", [(0.007, 0.009), (0.009, 0.007)])
+def test_the_proof_names_the_point_that_moves_most_in_either_order(kit, order):
+    _, kit_cells = kit
+    found = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
+    points = characterise.proof_points(found)
+    first, second = points[2], points[7]
+    shares = {(first.slew, first.load): order[0], (second.slew, second.load): order[1]}
+    for point in points:
+        for level in (0, 1):
+            moved = 1 + shares.get((point.slew, point.load), 0) if level == 0 else 1.0
+            found.proof_values["A_Y_negative_unate", 0, level, point.slew, point.load] = {
+                name: expected(bilinear, name, point.slew, point.load) * (moved if name == "cell_fall" else 1)
+                for name in cell_table.TABLES} | {"rise_charge": 40e-15, "fall_charge": 3e-15, "hold": 1}
+    proof = characterise.judge_step(found)
+
+    worst = first if order[0] > order[1] else second
+    assert (proof["slew"], proof["load"], proof["figure"]) == (worst.slew, worst.load, "cell_fall")
+    assert not proof["held"] and proof["share_of_limit"] == pytest.approx(max(order) / (1 + max(order)) / 0.005)
+
+
+def test_a_step_that_never_holds_fails_its_cell_after_the_last_halving(kit):
+    # every halving moves cell_fall by 1%
+    engine = Engine(bilinear, moves=lambda name, level, slew, load: 1.01 ** -level if name == "cell_fall" else 1.0)
+    found = run(kit, engine)[INV_2]
+
+    assert not found.written and not found.rounds and len(found.failures) == 1
+    assert "the step is not proved: at 50 steps an edge" in found.failures[0]
+    assert len(found.proofs) == arcs.MAX_STEP_HALVINGS + 1 and not any(proof["held"] for proof in found.proofs)
+    assert not any("/round" in job.name for jobs in engine.calls for job in jobs)
+
+
+def test_a_failed_proof_job_fails_its_cell_and_runs_no_round(kit):
+    engine = Engine(bilinear, fails=[f"{INV_2}/tt_025C_1v80/A_Y_negative_unate/state0/proof1"])
+    found = run(kit, engine)[INV_2]
+    assert len(found.failures) == 1 and "made up" in found.failures[0]
+    assert not found.rounds and not found.proofs and not found.written
+
+
+def test_a_proof_value_that_is_not_finite_fails_its_cell(kit):
+    engine = Engine(bilinear, moves=moving("rise_transition", math.nan, at=(0.01, 0.0005)))
+    found = run(kit, engine)[INV_2]
+    assert len(found.failures) == 1 and "step proof at 12.5 steps an edge" in found.failures[0]
+    assert not found.rounds and not found.written
 
 
 # pin capacitance
@@ -372,7 +597,7 @@ def test_steps_follow_the_largest_load_of_the_kit_grid(kit):
     header, kit_cells = kit
     started = characterise.start(cell_table.load()[INV_2], kit_cells[INV_2])
     assert started.largest_load == kit_cells[INV_2].index_2[-1] == max(kit_cells[INV_2].index_2)
-    job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0][-1]
+    job = characterise.round_jobs(started, header, corners.KIT_REFERENCE, 0)[0].job
     point = arcs.Point(kit_cells[INV_2].index_1[0], kit_cells[INV_2].index_2[-1])
     step = arcs.timing(header, point, kit_cells[INV_2].index_2[-1])["step"]
     assert arcs.printed(step) in dict(job.options)["steps"]

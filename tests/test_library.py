@@ -83,7 +83,7 @@ def slow(arc, table, x, y):
 
 def made_up(monkeypatch, failed=(), over=()):
     """characterise gives filled runs, with a failure for each failed cell and slow transitions for each cell over."""
-    def characterise(engine, header, kit_cells, table, corner, names):
+    def characterise(engine, header, kit_cells, table, corner, names, subckts=None):
         runs = {name: filled(name, kit_cells[name], table[name], transition=slow if name in over else None)
                 for name in names}
         for name in failed:

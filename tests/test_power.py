@@ -95,7 +95,7 @@ def test_missing_charge_or_leakage_fails():
 def test_internal_power_of_a_made_up_waveform_through_the_decks(simulator, monkeypatch, hold):
     header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [INV_2])
     cell = cell_table.Cell(MADE_UP, ("A",), {"Y": "(!A)"}, (cell_table.Arc("A", "Y", "negative_unate", "combinational"),))
-    run = characterise.start(cell, kit_cells[INV_2])
+    run = characterise.start(cell, kit_cells[INV_2], kit.cell_subckt(INV_2))
     point = arcs.Point(run.index_1[2], run.index_2[3])
     run.index_1, run.index_2 = [point.slew], [point.load]
     times = arcs.timing(header, point, run.largest_load, hold)

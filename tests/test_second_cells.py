@@ -3,13 +3,13 @@ import re
 import pytest
 from conftest import batch
 
-from urchin_ring.cells import arcs, cell_table, characterise, leakage, power
+from urchin_ring.cells import arcs, cell_table, characterise, extract, leakage, power, report
 from urchin_ring.liberty import reader
 from urchin_ring.simulation import corners, kit
 
-CELL = "sky130_fd_sc_hd__inv_2"
-SLEW_NS = 0.0531329
-LOAD_PF = 0.00435958
+CELL = report.SECOND_CELL
+SLEW_NS = report.SECOND_SLEW_NS
+LOAD_PF = report.SECOND_LOAD_PF
 TOLERANCE = 0.01
 MEASURES = ("fall_delay", "rise_transition")
 
@@ -19,7 +19,7 @@ STOP_S = 2.2e-9
 STEP_S = 0.05e-12
 
 DECK = """\
-* {cell} A to {output} at tt_025C_1v80, slew {slew} ns, load {load} pF: second simulation of one kit grid point
+* {cell} A to {output} at tt_025C_1v80, slew {slew} ns, load {load} pF: second simulation of one kit grid point, {netlist} netlist
 .lib "{library}" tt
 .include "{cells}"
 .temp 25
@@ -40,15 +40,16 @@ DELAY_MEASURES = """\
 .meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1"""
 
 
-def hand_deck(cell=CELL, output="y", slew_ns=SLEW_NS, load_pf=LOAD_PF, measures=DELAY_MEASURES):
+def hand_deck(cell=CELL, output="y", slew_ns=SLEW_NS, load_pf=LOAD_PF, measures=DELAY_MEASURES, cells=None):
     root = kit.kit_path()
     number = lambda value: f"{value:.8g}"
 
     # the kit's slews are 20%-80% times of a linear ramp, so the whole ramp is the index over 0.6
     ramp = slew_ns * 1e-9 / 0.6
     return DECK.format(cell=cell, output=output, slew=slew_ns, load=load_pf, measures=measures,
+                       netlist="kit" if cells is None else "extracted",
                        library=root / "libs.tech" / "combined" / "sky130.lib.spice",
-                       cells=root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                       cells=cells or root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
                        rise_at=number(RISE_AT_S), rise_end=number(RISE_AT_S + ramp),
                        fall_at=number(FALL_AT_S), fall_end=number(FALL_AT_S + ramp),
                        load_f=number(load_pf * 1e-12), step=number(STEP_S), stop=number(STOP_S))
@@ -68,15 +69,19 @@ def agrees(value, reference, tolerance=TOLERANCE):
     return abs(value - reference) <= tolerance * abs(reference)
 
 
-@pytest.fixture(scope="module")
-def engine_point(simulator):
+def engine_figures(simulator, name=CELL, subckt=None):
     cell = cell_table.load()[CELL]
     header, kit_cells = reader.read(reader.kit_liberty("tt_025C_1v80"), [CELL])
-    job = arcs.arc_job(CELL, cell, cell.arcs[0], (), header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
-                       corners.KIT_REFERENCE)
+    job = arcs.arc_job(name, cell, cell.arcs[0], (), header, [arcs.Point(SLEW_NS, LOAD_PF)], kit_cells[CELL].index_2[-1],
+                       corners.KIT_REFERENCE, subckt=subckt)
     result = simulator.run([job])[0]
     assert result.ok, result.error
     return {name: values[0] for name, values in result.value.items()}
+
+
+@pytest.fixture(scope="module")
+def engine_point(simulator):
+    return engine_figures(simulator)
 
 
 @pytest.fixture(scope="module")
@@ -104,6 +109,57 @@ def test_swapped_edge_is_outside_the_tolerance(engine_point, hand):
 def test_doubled_value_is_outside_the_tolerance(hand):
     assert not agrees(2 * hand["fall_delay"], hand["fall_delay"])
     assert not agrees(2 * hand["rise_transition"], hand["rise_transition"])
+
+
+# the same point from the extracted netlist
+
+@pytest.fixture(scope="module")
+def extracted_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    found = extract.extract([CELL], jobs=1, folder=folder)[CELL]
+    assert not isinstance(found, str), found
+    return folder
+
+
+@pytest.fixture(scope="module")
+def extracted_engine_point(simulator, extracted_folder):
+    return engine_figures(simulator, f"{CELL}/extracted", extract.subckt(CELL, extracted_folder))
+
+
+@pytest.fixture(scope="module")
+def extracted_hand(tmp_path_factory, extracted_folder):
+    deck = hand_deck(cells=extracted_folder / f"{CELL}.spice")
+    return hand_measures(*batch(tmp_path_factory.mktemp("second_extracted"), "inv_2_extracted.sp", deck))
+
+
+def test_extracted_hand_deck_includes_the_extraction_in_place_of_the_kit_cells(tmp_path):
+    deck = hand_deck(cells=tmp_path / f"{CELL}.spice")
+    assert f'.include "{tmp_path / CELL}.spice"' in deck
+    assert "sky130_fd_sc_hd.spice" not in deck and "extracted netlist" in deck.splitlines()[0]
+
+
+@pytest.mark.slow
+def test_extracted_cell_fall_agrees_with_the_hand_deck(extracted_engine_point, extracted_hand, engine_point, hand):
+    engine, by_hand = extracted_engine_point["cell_fall"], extracted_hand["fall_delay"]
+    print(f"inv_2 cell_fall at {SLEW_NS} ns, {LOAD_PF} pF: extracted engine {engine * 1e12:.4f} ps, hand deck "
+          f"{by_hand * 1e12:.4f} ps; plain engine {engine_point['cell_fall'] * 1e12:.4f} ps, hand deck "
+          f"{hand['fall_delay'] * 1e12:.4f} ps")
+    assert agrees(engine, by_hand), (engine, by_hand)
+
+
+@pytest.mark.slow
+def test_extracted_rise_transition_agrees_with_the_hand_deck(extracted_engine_point, extracted_hand, engine_point, hand):
+    engine, by_hand = extracted_engine_point["rise_transition"], extracted_hand["rise_transition"]
+    print(f"inv_2 rise_transition at {SLEW_NS} ns, {LOAD_PF} pF: extracted engine {engine * 1e12:.4f} ps, hand deck "
+          f"{by_hand * 1e12:.4f} ps; plain engine {engine_point['rise_transition'] * 1e12:.4f} ps, hand deck "
+          f"{hand['rise_transition'] * 1e12:.4f} ps")
+    assert agrees(engine, by_hand), (engine, by_hand)
+
+
+@pytest.mark.slow
+def test_plain_point_is_outside_the_extracted_tolerance(engine_point, extracted_hand):
+    assert not agrees(engine_point["cell_fall"], extracted_hand["fall_delay"])
+    assert not agrees(engine_point["rise_transition"], extracted_hand["rise_transition"])
 
 
 def test_failed_or_garbled_measure_fails_the_hand_run():

@@ -3,7 +3,7 @@ import shlex
 import sys
 
 from . import paths, pending
-from .cells import cell_table, grid, library
+from .cells import cell_table, extract, grid, library
 from .cells import report as cell_report
 from .liberty import reader, writer
 from .simulation import corners, decks, engine, kit, netlist, provenance
@@ -161,6 +161,10 @@ def pending_check(arguments):
     return 1 if rows else 0
 
 
+def extract_cells(arguments):
+    return extract.main(arguments.cell or None, arguments.jobs)
+
+
 def write_netlist(arguments):
     print(netlist.write_flat(arguments.path))
     return 0
@@ -186,6 +190,11 @@ def main(argv=None):
     lib.add_argument("--no-cache", action="store_true")
     lib.add_argument("--out", default=None, help="folder for the Liberty file (default: liberty/ after a whole run, else build/)")
     lib.set_defaults(handler=cell_library)
+
+    layout = commands.add_parser("extract", help="extract the kit cells from their layouts with Magic and compare them with Netgen")
+    layout.add_argument("--cell", action="append", help="one cell of the cell table (default: all)")
+    layout.add_argument("--jobs", type=int, default=None, help="Magic processes at once (default: all cores)")
+    layout.set_defaults(handler=extract_cells)
 
     summary = commands.add_parser("cells-report", help="report the cell Liberty with signoff's kit comparison")
     summary.add_argument("--netlist", choices=library.NETLISTS, default="plain")
@@ -238,7 +247,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (paths.RootError, engine.EngineError, engine.result_cache.CacheError, kit.KitError, decks.DeckError,
             sweep.SweepError, fit.FitError, reader.LibertyError, writer.WriterError, cell_table.CellTableError, grid.GridError,
-            library.LibraryError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, verilog.VerilogError, playback.PlaybackError, sdf_read.ReadError, pending.PendingError, ValueError) as error:
+            library.LibraryError, extract.ExtractError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, verilog.VerilogError, playback.PlaybackError, sdf_read.ReadError, pending.PendingError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

@@ -4,10 +4,11 @@ import math
 from ..simulation import decks, kit
 from ..simulation.engine import Job
 
-# steps across the faster of the input ramp and the expected output edge
-STEPS_PER_EDGE = 25
+# steps across the faster of the input ramp and the expected output edge, before the cell's proof halves the step
+STEPS_PER_EDGE = 12.5
+MAX_STEP_HALVINGS = 2
 
-# a measured edge must span this many steps, or the point fails
+# a measured edge must span this many steps, or the point runs again at half the step
 MIN_STEPS_PER_EDGE = 10
 
 # output within this share of a rail before each input edge and at the end
@@ -73,16 +74,19 @@ def expected_edges(ramp, load, largest_load, default_max_transition_s):
     return fastest, slowest
 
 
-def timing(header, point, largest_load, hold=1):
-    """Ramp, pulse width, stop time and step of one point, in seconds, its hold after each ramp times hold."""
+def timing(header, point, largest_load, hold=1, halvings=0, least_s=0.0):
+    """Ramp, pulse width, stop time and step of one point, in seconds, its hold after each ramp times hold.
+
+    least_s is the least time after the ramp that the cell has been seen to need, which lengthens short holds.
+    """
     ramp_rise = header.ramp_s(point.slew, "rise")
     ramp_fall = header.ramp_s(point.slew, "fall")
     if not math.isclose(ramp_rise, ramp_fall, rel_tol=1e-12):
         raise ArcError("the kit's rise and fall slew thresholds give unequal ramps, which one pulse can't make")
     ramp = ramp_rise
     fastest, slowest = expected_edges(ramp, point.load, largest_load, header.default_max_transition * header.time_s)
-    step = min(ramp, fastest) / STEPS_PER_EDGE
-    width = hold * (ramp + slowest)
+    step = min(ramp, fastest) / (STEPS_PER_EDGE * 2 ** halvings)
+    width = hold * (ramp + max(slowest, least_s))
     stop = START_S + 2 * ramp + 2 * width
     fall_at = START_S + ramp + width
     end_at = stop - width / 100
@@ -91,21 +95,26 @@ def timing(header, point, largest_load, hold=1):
             "tails": {"rise": fall_at - TAIL * width, "fall": end_at - TAIL * width}}
 
 
-def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlist_kind="plain", holds=None):
-    """One circuit that runs every point of one arc in one side state by alter."""
+def arc_job(name, cell, arc, state, header, points, largest_load, corner, holds=None, halvings=0, subckt=None,
+            least_s=0.0):
+    """One circuit that runs every point of one arc in one side state by alter, with the kit's netlist unless given one.
+
+    holds and halvings are one for every point, or halvings one for all.
+    """
     holds = holds or [1] * len(points)
-    if len(holds) != len(points):
-        raise ArcError(f"{len(holds)} holds for {len(points)} points")
+    halvings = [halvings] * len(points) if isinstance(halvings, int) else list(halvings)
+    if len(holds) != len(points) or len(halvings) != len(points):
+        raise ArcError(f"{len(holds)} holds and {len(halvings)} halvings for {len(points)} points")
     if state not in arc.side_states:
         raise ArcError(f"{cell.name} {arc.name}: {state} is not one of its side states")
-    if netlist_kind != "plain":
-        raise ArcError(f"netlist kind {netlist_kind!r} is not built")
-    subckt = kit.cell_subckt(cell.name)
+    if not all(0 <= halving <= MAX_STEP_HALVINGS + 1 for halving in halvings):
+        raise ArcError(f"step halvings {halvings}, not each 0 to {MAX_STEP_HALVINGS + 1}")
+    subckt = subckt or kit.cell_subckt(cell.name)
     nodes = [node(port) for port in subckt_ports(subckt)]
     vdd = corner.vdd
     rendered = []
-    for point, hold in zip(points, holds):
-        times = timing(header, point, largest_load, hold)
+    for point, hold, halving in zip(points, holds, halvings):
+        times = timing(header, point, largest_load, hold, halving, least_s)
         rendered.append({
             "slew": f"{point.slew:g}", "load": f"{point.load:g}",
             "load_f": printed(header.capacitance_f * point.load),
@@ -133,9 +142,10 @@ def arc_job(name, cell, arc, state, header, points, largest_load, corner, netlis
 
 
 def reduce_arc(reader, options):
-    """Delays, output slews and supply charges of every point, and which points settled in their hold.
+    """Delays, output slews and supply charges of every point, which points settled in their hold, and which of those
+    resolved both output edges in their steps.
 
-    A point whose output was off its rail at the start, or whose edge spans too few steps, fails the run.
+    A point whose output was off its rail at the start fails the run.
     """
     vdd = float(options["vdd"])
     steps = [float(step) for step in options["steps"]]
@@ -145,7 +155,7 @@ def reduce_arc(reader, options):
     negative = options["sense"] == "negative_unate"
     # output rail while the input is low, and while it is high
     input_low, input_high = (vdd, 0.0) if negative else (0.0, vdd)
-    settled = []
+    settled, resolved = [], []
     for index, step in enumerate(steps):
         start = figures["out_start"][index]
         if not abs(start - input_low) <= SETTLED_SHARE * vdd:
@@ -157,13 +167,12 @@ def reduce_arc(reader, options):
                 and all(figures[name][index] != NOT_MEASURED for name in MEASURED)
                 and all(abs(figures[tail][index]) <= max(TAIL_SHARE * abs(figures[charge][index]), TAIL_FLOOR_C)
                         for charge, tail in tails))
+        garbled = [name for name in MEASURED if not math.isfinite(figures[name][index])]
+        if done and garbled:
+            raise ArcError(f"point {index}: {', '.join(garbled)} not finite")
         settled.append(int(done))
-        if not done:
-            continue
-        for name in ("slew_rise", "slew_fall"):
-            if not figures[name][index] >= MIN_STEPS_PER_EDGE * step:
-                raise ArcError(f"point {index}: {name} {figures[name][index]:.4g} s spans fewer than "
-                               f"{MIN_STEPS_PER_EDGE} steps of {step:.4g} s")
+        resolved.append(int(done and all(figures[name][index] >= MIN_STEPS_PER_EDGE * step
+                                         for name in ("slew_rise", "slew_fall"))))
     rise_delay, fall_delay = ("delay_in_fall", "delay_in_rise") if negative else ("delay_in_rise", "delay_in_fall")
 
     # charge drawn from vpwr in the window of each output edge
@@ -171,7 +180,7 @@ def reduce_arc(reader, options):
     return {"cell_rise": figures[rise_delay], "cell_fall": figures[fall_delay],
             "rise_transition": figures["slew_rise"], "fall_transition": figures["slew_fall"],
             "rise_charge": [-value for value in figures[rise_charge]],
-            "fall_charge": [-value for value in figures[fall_charge]], "settled": settled}
+            "fall_charge": [-value for value in figures[fall_charge]], "settled": settled, "resolved": resolved}
 
 
-reduce_arc.version = 4
+reduce_arc.version = 5

@@ -91,9 +91,9 @@ def evaluate(function, levels):
     return value
 
 
-def leakage_job(cell, corner):
+def leakage_job(cell, corner, subckt=None):
     """One circuit that holds every input state in turn and reads the supply current at DC."""
-    subckt = kit.cell_subckt(cell.name)
+    subckt = subckt or kit.cell_subckt(cell.name)
     ports = arcs.subckt_ports(subckt)
     missing = [pin for pin in (*cell.inputs, *cell.outputs) if pin.upper() not in (port.upper() for port in ports)]
     if missing:

@@ -1,10 +1,10 @@
 import json
 
-from . import cell_table, characterise, grid, groups, leakage, power
+from . import arcs, cell_table, characterise, extract, grid, groups, leakage, power
 from .. import paths, pending
 from ..liberty import reader, writer
 
-NETLISTS = ("plain",)
+NETLISTS = ("plain", "extracted")
 PENDING_ROW = "urchin:cells_{netlist}:{cell}"
 
 
@@ -43,8 +43,10 @@ def cell_entry(run, header, vdd, limits, over):
     final = run.rounds[-1] if run.rounds else None
     return {"name": run.cell.name, "written": run.written and not over, "left_out": run.done and run.left_out,
             "over_limit": over, "output_limits": limits,
-            "failures": run.failures, "transients": run.transients, "doublings": run.doublings,
+            "failures": run.failures, "transients": run.transients, "doublings": run.doublings, "step_reruns": run.step_reruns,
             "seconds": round(run.seconds, 2),
+            "step": {"steps_per_edge": arcs.STEPS_PER_EDGE * 2 ** run.halvings, "halvings": run.halvings,
+                     "proven": run.proven, "proofs": run.proofs, "least_hold_s": run.least_s},
             "index_1": run.index_1, "index_2": run.index_2,
             "kit_index": [list(run.kit_cell.index_1), list(run.kit_cell.index_2)],
             "capacitance_f": run.capacitance,
@@ -109,7 +111,8 @@ def build(engine, netlist, corner, record, names=None, folder=None):
     header, kit_cells = reader.read(reader.kit_liberty(corner.name), names)
     check_corner(header, corner)
     listed = pending.path().read_text()
-    runs = characterise.characterise(engine, header, kit_cells, table, corner, names)
+    subckts = {name: extract.subckt(name) for name in names} if netlist == "extracted" else None
+    runs = characterise.characterise(engine, header, kit_cells, table, corner, names, subckts)
     limits = {name: output_limits(runs[name], header) for name in names}
     entries = [cell_entry(runs[name], header, corner.vdd, *limits[name]) for name in names]
 
@@ -122,7 +125,8 @@ def build(engine, netlist, corner, record, names=None, folder=None):
     target = groups.write(text, netlist, corner, folder)
     data = {"netlist": netlist, "corner": corner.name, "run": record, "liberty": str(target), "refused": refused,
             "cells": entries,
-            "limits": {"refine_share": grid.REFINE_SHARE, "refine_s": grid.REFINE_S, "leave_out_share": grid.LEAVE_OUT_SHARE,
+            "limits": {"steps_per_edge": arcs.STEPS_PER_EDGE, "max_step_halvings": arcs.MAX_STEP_HALVINGS,
+                       "refine_share": grid.REFINE_SHARE, "refine_s": grid.REFINE_S, "leave_out_share": grid.LEAVE_OUT_SHARE,
                        "leave_out_s": grid.LEAVE_OUT_S, "max_refinements": grid.MAX_REFINEMENTS}}
     summary = summary_path(netlist, corner)
     summary.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised from the kit's SPICE netlists at tt_025C_1v80 into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. A behavioural Verilog model with its SDF at every VCTRL setting of the sweep plays back in Icarus against ngspice. The extracted cells, the mapping and the timed paths are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised at tt_025C_1v80 twice, from the kit's SPICE netlists into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib` and from netlists that Magic extracts from the kit's layouts into `liberty/urchin_ring_cells__extracted__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. A behavioural Verilog model with its SDF at every VCTRL setting of the sweep plays back in Icarus against ngspice. The mapping and the timed paths are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -18,9 +18,12 @@ The cell Liberty is written by
 ```
 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80
 .venv/bin/urchin cells-report --netlist plain --corner tt_025C_1v80
+.venv/bin/urchin extract
+.venv/bin/urchin cells --netlist extracted --corner tt_025C_1v80
+.venv/bin/urchin cells-report --netlist extracted --corner tt_025C_1v80
 ```
 
-The first characterises every cell of `cells/sky130_fd_sc_hd.toml` on a grid refined from the kit's, with the same cache, and rewrites the Liberty under `liberty/` (`--out DIR` writes it elsewhere). A run of some cells (`--cell`), or one in which a cell failed, never replaces the committed file and writes under `build/cells/` instead. It exits non-zero when a run fails, or when a cell left out for a table that misses its bound has no row in `signoff/pending`. The second writes `reports/cells_plain_tt_025C_1v80.md` from the characterisation and from the kit comparison of the last `signoff run signoff/cells_plain.toml`.
+`urchin cells` characterises every cell of `cells/sky130_fd_sc_hd.toml` on a grid refined from the kit's, with the same cache, and rewrites the Liberty under `liberty/` (`--out DIR` writes it elsewhere). A run of some cells (`--cell`), or one in which a cell failed, never replaces the committed file and writes under `build/cells/` instead. It exits non-zero when a run fails, or when a cell left out for a table that misses its bound has no row in `signoff/pending`. `urchin cells-report` writes `reports/cells_NETLIST_tt_025C_1v80.md` from the characterisation and from the kit comparison of the last `signoff run signoff/cells_NETLIST.toml`. `urchin extract` runs Magic on the kit's layout of each cell with C-only parasitics, puts the ports in the kit subcircuit's order, compares the devices with the kit's netlist in Netgen and writes `build/extracted/CELL.spice`, which `--netlist extracted` and `signoff/cells_extracted.toml` simulate (`doc/cells.rst`).
 
 The macro Liberty is written and checked by
 
@@ -51,6 +54,7 @@ The first runs the first three OUT edges after EN rises at every VCTRL setting o
 | InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | playback of the Verilog model with its SDF; `.ci/run` installs the Debian package when it is missing |
 | OpenSTA (`sta`) | the read check of every SDF |
+| Magic 8.3 with the kit's `sky130A.magicrc`, Netgen | extraction of the kit cells and their comparison with the kit's netlists; `.ci/run` installs the Debian packages when they are missing |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
 `signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row. `signoff` runs a stand-in bench for the macro, so CI rebuilds the macro Liberty at both corners and runs `urchin macro-check` on the committed files, and a miss fails CI.
@@ -64,7 +68,8 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `urchin_ring/` | the command line (`cli.py`), the project root (`paths.py`) and the pending list (`pending.py`) |
 | `urchin_ring/simulation/` | engine, result cache, deck rendering, kit paths and model sets, corners, measurements, the macro netlist, run records |
 | `urchin_ring/vco/` | the sweep, the fit and its proof, the datasheet, the InSpice peer, the datasheet report, the macro's EN to OUT runs (`enable.py`), pin capacitances (`pins.py`), Liberty (`macro.py`) and own check (`macro_check.py`), the Verilog model and SDF (`verilog.py`, templates in `templates/`), their playback (`playback.py`) and the OpenSTA read check (`sdf_read.py`) |
-| `urchin_ring/cells/` | the cell table, arc and capacitance decks, grid refinement, the characterisation run, leakage and internal power, the cell groups of the Liberty, the library command, its report and the cost comparison |
+| `urchin_ring/cells/` | the cell table, arc and capacitance decks, grid refinement, the characterisation run with its step proof, leakage and internal power, the cell groups of the Liberty, the library command, its report, the cost comparison and the extraction (`extract.py`) |
+| `extract/` | the Magic script that extracts one kit cell |
 | `urchin_ring/liberty/` | the kit Liberty reader and its scanner, the Liberty writer and its templates |
 | `cells/sky130_fd_sc_hd.toml` | the cell table: pins, functions and arcs of every characterised kit cell |
 | `liberty/` | the written Liberty, generated by `urchin cells` and `urchin macro` |

@@ -68,6 +68,22 @@ Every point settled in its first hold in both runs. The delays and transitions w
 
 mux2_1 costs most, because its six circuits a round (A0 and A1 in two side states each, and the two select groups) each hold twelve devices. Each batch starts its circuits longest first, by steps at the maximum step times devices, so the two workers end a round close together. An earlier run of the same six cells before commit 4f372f0 (`--jobs 6`), whose windows did not yet require the supply charge to settle, refined mux2_1 to 15 by 11 in 1552 core-seconds. Why the shorter windows needed more refinement was not examined.
 
+## Cell Liberty with the step proof
+
+`taskset -c 2,3 .venv/bin/urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` and the same command with `--netlist extracted` on cores 4 and 5, run at the same time on the tree that became the commit adding the step proof, while tests ran on other cores. Proof transients count as transients, and a point run again for its step counts again. The figures are those of `build/cells/NETLIST/tt_025C_1v80/cells.json`.
+
+| Cell | Plain grid | Steps an edge | Transients | Holds doubled | Steps halved | Core-seconds | Extracted grid | Steps an edge | Transients | Holds doubled | Core-seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nand2_1 | 12 by 13 | 25 | 924 | 0 | 0 | 216.6 | 11 by 11 | 50 | 740 | 2 | 372.7 |
+| inv_2 | 11 by 14 | 12.5 | 447 | 0 | 0 | 58.6 | 11 by 13 | 25 | 424 | 0 | 108.5 |
+| inv_8 | 11 by 16 | 25 | 520 | 0 | 0 | 361.4 | 11 by 15 | 25 | 488 | 0 | 339.1 |
+| buf_4 | 10 by 7 | 12.5 | 209 | 6 | 0 | 63.3 | 9 by 7 | 12.5 | 191 | 8 | 77.5 |
+| clkbuf_8 | 10 by 7 | 12.5 | 207 | 4 | 0 | 107.6 | 9 by 7 | 12.5 | 189 | 6 | 123.4 |
+| mux2_1 | 9 by 7 | 12.5 | 1147 | 49 | 3 | 434.0 | 9 by 7 | 12.5 | 1191 | 96 | 688.1 |
+| all six | | | 3454 | 59 | 3 | 1241.6 | | | 3223 | 112 | 1709.4 |
+
+The plain run took 666 s and the extracted run 900 s. Of the plain run's core-seconds the proofs took 156, the doubled holds 42 and the rounds 1035. Two earlier trials of the plain cells on the same cores show what each part gave. In the first, without the least hold, and with a proof point whose edge spanned fewer than 10 steps failing the proof instead of running again at half its step, they took 1779 core-seconds, of which mux2_1 took 1012 at 25 steps, 266 of them in 295 doubled holds. The second added the least hold and took 1476 core-seconds, of which mux2_1 took 804, still at 25 steps, with 73 doubled holds. No extracted cell was refined further than its plain one, and the extracted nand2_1 costs most, because its falling supply charge needed 50 steps an edge.
+
 ## Macro Liberty
 
 From `build/macro/CORNER/macro.json` of the CI run at commit 8777998 (2 cores, empty cache). A transient is one EN to OUT point, and its rerun with a doubled window is counted again. Core-seconds count the EN to OUT circuits alone; the VCTRL step and EN charge runs are listed apart.
