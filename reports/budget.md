@@ -101,23 +101,26 @@ The six runs of the swing limit (the kit loads at the smallest transition and fi
 
 ## CI
 
-A fresh clone of commit dd27a96 with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
+A fresh clone of commit 452177c with an empty HOME, `bash .ci/run` with CI=true under `taskset -c 0,1`:
 
 | Step | Time on 2 cores |
 |---|---|
-| `make test`, with the virtual environment made from nothing (1202 tests, 400 s in pytest) | 466 s |
-| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the EN to OUT point, the InSpice peer, fit and proof | 702 s |
-| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells | 959 s |
-| `urchin macro --corner tt_027C_1v80 --out build/liberty` | 148 s |
-| `urchin macro --corner tt_025C_1v80 --out build/liberty` | 146 s |
-| `urchin macro-check`, tt_027C_1v80 and tt_025C_1v80 | 38 s and 38 s |
-| `urchin verilog --corner tt_027C_1v80 --out build/models` | 30 s |
-| `urchin playback --corner tt_027C_1v80` | 43 s |
-| `urchin sdf-read --corner tt_027C_1v80` | 5 s |
-| `urchin netlist` | 4 s |
-| `signoff run signoff/cells_plain.toml`, whole, of which the two fault copies 47 s | 61 s |
-| `signoff run signoff/vco.toml`, whole, of which the three fault copies 78 s | 118 s |
+| `make test`, with the virtual environment made from nothing (1377 tests, 490 s in pytest) | 560 s |
+| `make datasheet`, 54 points with the reference point, the bias runs, step proofs, the EN to OUT point, the InSpice peer, fit and proof | 642 s |
+| `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty`, six cells with their step proofs (1003.4 core-seconds) | 548 s |
+| `urchin extract`, six cells with Netgen | 5 s |
+| `urchin cells --netlist extracted --corner tt_025C_1v80 --out build/liberty` (1738.7 core-seconds) | 932 s |
+| `urchin macro --corner tt_027C_1v80 --out build/liberty` | 129 s |
+| `urchin macro --corner tt_025C_1v80 --out build/liberty` | 122 s |
+| `urchin macro-check`, tt_027C_1v80 and tt_025C_1v80 | 34 s and 28 s |
+| `urchin verilog --corner tt_027C_1v80 --out build/models` | 23 s |
+| `urchin playback --corner tt_027C_1v80` | 40 s |
+| `urchin sdf-read --corner tt_027C_1v80` | 4 s |
+| `urchin netlist` | 3 s |
+| `signoff run signoff/cells_extracted.toml`, whole | 12 s |
+| `signoff run signoff/cells_plain.toml`, whole, of which the two fault copies 43 s | 55 s |
+| `signoff run signoff/vco.toml`, whole, of which the three fault copies 76 s | 114 s |
 | `urchin pending` | 4 s |
-| total | 2763 s |
+| total | 3255 s |
 
-The macro Liberty, the model and the 13 SDF files that CI built equal the committed ones, and the cell faults, the VCO fault and both macro faults were caught. The run at 8777998, before the Verilog model, took 2572 s with the same steps up to the macro check; against the run at 399587b (2100 s), the macro corners and their checks added about 370 s, the model and its checks 78 s and the tests about 60 s. CI must end within 60 minutes on two cores, so about 14 minutes are left for the parts still pending. A second cell characterisation for the extracted netlists would cost about as much as the plain one (959 s), so the extracted cells need cheaper cell transients before they fit.
+All three configurations ended SIGNOFF PASS, the committed Liberty, model and SDF files equal the ones that CI built, and every fault was caught. The plain cells took 548 s against 959 s in the run at dd27a96, before the step proof and the least hold, and the extracted cells, which needed finer steps for nand2_1 (50 steps an edge), inv_2 and inv_8 (25), took 932 s. The test suite grew by 175 tests and 90 s, most of it Magic extractions and the report's tests. The same steps, grids and proof results came out of this run as out of the runs in the section above, and the core-seconds of the plain cells were lower (1003.4 against 1241.6), because nothing else ran on its two cores. The landing runs of the project reported 1667 s for commit 39048d8, against 2812 s for the same commit under `taskset -c 0,1` on the development machine, so these figures are an upper bound on the landing run's time. About 5 minutes are left of 60 on the development machine.

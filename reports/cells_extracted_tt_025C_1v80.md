@@ -1,7 +1,7 @@
 # Cell Liberty from the extracted netlists at tt_025C_1v80
 
-Made by `urchin cells --netlist extracted --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 39048d803653 with uncommitted changes to 31 files (.ci/run, README.md, doc/cells.rst and 28 more), with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
-The kit comparison is from `signoff run signoff/cells_extracted.toml` (1.6c, FAIL, rebuilt not passed) on the Liberty of that run.
+Made by `urchin cells --netlist extracted --corner tt_025C_1v80 --out build/liberty` at commit 452177cf9b01, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+The kit comparison is from `signoff run signoff/cells_extracted.toml` (1.6c, PASS) on the Liberty of that run.
 
 `urchin_ring_cells__extracted__tt_025C_1v80.lib` holds 6 cells. No cell is left out.
 
@@ -9,12 +9,12 @@ The kit comparison is from `signoff run signoff/cells_extracted.toml` (1.6c, FAI
 
 | Cell | Kit grid | Written grid | Rounds | Transients | Holds doubled | Core-seconds | Rise capacitance | Fall capacitance |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 11 by 11 | 2 | 740 | 2 | 372.7 | A 2.483 fF, B 2.424 fF | A 2.482 fF, B 2.399 fF |
-| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 13 | 3 | 424 | 0 | 108.5 | A 4.702 fF | A 4.697 fF |
-| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 15 | 3 | 488 | 0 | 339.1 | A 19.152 fF | A 19.137 fF |
-| sky130_fd_sc_hd__buf_4 | 7 by 7 | 9 by 7 | 2 | 191 | 8 | 77.5 | A 2.580 fF | A 2.578 fF |
-| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 9 by 7 | 2 | 189 | 6 | 123.4 | A 4.249 fF | A 4.245 fF |
-| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1191 | 96 | 688.1 | A0 1.801 fF, A1 2.187 fF, S 4.118 fF | A0 1.796 fF, A1 2.181 fF, S 4.097 fF |
+| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 11 by 11 | 2 | 740 | 2 | 382.5 | A 2.483 fF, B 2.424 fF | A 2.482 fF, B 2.399 fF |
+| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 13 | 3 | 424 | 0 | 108.6 | A 4.702 fF | A 4.697 fF |
+| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 15 | 3 | 488 | 0 | 357.1 | A 19.152 fF | A 19.137 fF |
+| sky130_fd_sc_hd__buf_4 | 7 by 7 | 9 by 7 | 2 | 191 | 8 | 70.7 | A 2.580 fF | A 2.578 fF |
+| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 9 by 7 | 2 | 189 | 6 | 125.5 | A 4.249 fF | A 4.245 fF |
+| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1191 | 96 | 694.4 | A0 1.801 fF, A1 2.187 fF, S 4.118 fF | A0 1.796 fF, A1 2.181 fF, S 4.097 fF |
 
 ## Output limits
 
@@ -29,7 +29,7 @@ Every pin's max_transition is the kit header's default_max_transition. An output
 | sky130_fd_sc_hd__clkbuf_8 | X | 0.909128 pF | the grid's largest load |
 | sky130_fd_sc_hd__mux2_1 | X | 0.1411768 pF | A1 to X rise_transition at 1.5 ns |
 
-In all 3223 transients in 1709.4 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
+In all 3223 transients in 1738.7 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
 
 ## Tables
 
@@ -179,7 +179,7 @@ Leakage is that of every input state in ngspice, and the cell's figure is the me
 
 ## Extracted against plain
 
-The plain figures are from a run of their own. Made by `urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache` at commit 39048d803653 with uncommitted changes to 31 files (.ci/run, README.md, doc/cells.rst and 28 more), with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d. Their kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, FAIL, rebuilt not passed).
+The plain figures are from a run of their own. Made by `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty` at commit 452177cf9b01, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d. Their kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, PASS).
 
 The extracted netlists came closer to the kit, with a median error of 6.78% against 10.36% for the plain netlists, 3.58 points less. The extracted netlists are closer in 21 of the 36 tables compared for both, the plain netlists in 15, and none tie. The plain netlists are closer in sky130_fd_sc_hd__buf_4 A-X cell_fall (6.31% extracted, 4.50% plain), sky130_fd_sc_hd__inv_2 A-Y cell_rise (15.79% extracted, 12.92% plain), sky130_fd_sc_hd__inv_2 A-Y rise_transition (9.72% extracted, 6.31% plain), sky130_fd_sc_hd__inv_2 A-Y fall_transition (2.68% extracted, 2.40% plain), sky130_fd_sc_hd__mux2_1 A0-X cell_rise (15.92% extracted, 14.65% plain), sky130_fd_sc_hd__mux2_1 A0-X rise_transition (21.48% extracted, 18.70% plain), sky130_fd_sc_hd__mux2_1 A1-X rise_transition (20.73% extracted, 18.84% plain), sky130_fd_sc_hd__mux2_1 S-X rise_transition (22.47% extracted, 18.83% plain), sky130_fd_sc_hd__nand2_1 A-Y cell_rise (17.58% extracted, 10.25% plain), sky130_fd_sc_hd__nand2_1 A-Y cell_fall (6.18% extracted, 5.35% plain), sky130_fd_sc_hd__nand2_1 A-Y rise_transition (15.23% extracted, 8.57% plain), sky130_fd_sc_hd__nand2_1 A-Y fall_transition (6.84% extracted, 4.33% plain), sky130_fd_sc_hd__nand2_1 B-Y cell_rise (17.30% extracted, 10.09% plain), sky130_fd_sc_hd__nand2_1 B-Y rise_transition (17.77% extracted, 7.67% plain), sky130_fd_sc_hd__nand2_1 B-Y fall_transition (6.20% extracted, 4.53% plain). Taken over all its entries, the plain netlists are closer for sky130_fd_sc_hd__inv_2 (6.36% extracted, 5.84% plain), sky130_fd_sc_hd__nand2_1 (8.52% extracted, 6.74% plain).
 

@@ -1,6 +1,6 @@
 # Cell Liberty from the plain netlists at tt_025C_1v80
 
-Made by `urchin cells --netlist plain --corner tt_025C_1v80 --jobs 2` at commit 2aa17a5542fa, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+Made by `urchin cells --netlist plain --corner tt_025C_1v80 --out build/liberty` at commit 452177cf9b01, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 The kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, PASS) on the Liberty of that run.
 
 `urchin_ring_cells__plain__tt_025C_1v80.lib` holds 6 cells. No cell is left out.
@@ -9,12 +9,12 @@ The kit comparison is from `signoff run signoff/cells_plain.toml` (1.6c, PASS) o
 
 | Cell | Kit grid | Written grid | Rounds | Transients | Holds doubled | Core-seconds | Rise capacitance | Fall capacitance |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 12 by 13 | 3 | 888 | 0 | 158.2 | A 2.056 fF, B 2.022 fF | A 2.056 fF, B 1.996 fF |
-| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 14 | 3 | 438 | 0 | 80.1 | A 4.113 fF | A 4.110 fF |
-| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 16 | 4 | 502 | 0 | 308.0 | A 16.453 fF | A 16.438 fF |
-| sky130_fd_sc_hd__buf_4 | 7 by 7 | 10 by 7 | 2 | 216 | 22 | 93.2 | A 2.057 fF | A 2.055 fF |
-| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 10 by 7 | 2 | 211 | 17 | 204.4 | A 3.417 fF | A 3.415 fF |
-| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1288 | 247 | 808.8 | A0 1.091 fF, A1 1.091 fF, S 2.142 fF | A0 1.089 fF, A1 1.089 fF, S 2.125 fF |
+| sky130_fd_sc_hd__nand2_1 | 7 by 7 | 12 by 13 | 3 | 924 | 0 | 158.6 | A 2.056 fF, B 2.022 fF | A 2.056 fF, B 1.996 fF |
+| sky130_fd_sc_hd__inv_2 | 7 by 7 | 11 by 14 | 3 | 447 | 0 | 44.1 | A 4.113 fF | A 4.110 fF |
+| sky130_fd_sc_hd__inv_8 | 7 by 7 | 11 by 16 | 4 | 520 | 0 | 269.9 | A 16.453 fF | A 16.438 fF |
+| sky130_fd_sc_hd__buf_4 | 7 by 7 | 10 by 7 | 2 | 209 | 6 | 56.3 | A 2.057 fF | A 2.055 fF |
+| sky130_fd_sc_hd__clkbuf_8 | 7 by 7 | 10 by 7 | 2 | 207 | 4 | 89.6 | A 3.417 fF | A 3.415 fF |
+| sky130_fd_sc_hd__mux2_1 | 7 by 7 | 9 by 7 | 2 | 1147 | 49 | 384.9 | A0 1.091 fF, A1 1.091 fF, S 2.142 fF | A0 1.089 fF, A1 1.089 fF, S 2.125 fF |
 
 ## Output limits
 
@@ -23,13 +23,13 @@ Every pin's max_transition is the kit header's default_max_transition. An output
 | Cell | Output | max_capacitance | Set by |
 |---|---|---|---|
 | sky130_fd_sc_hd__nand2_1 | Y | 0.1384293 pF | B to Y rise_transition at 1.5 ns |
-| sky130_fd_sc_hd__inv_2 | Y | 0.2813916 pF | A to Y rise_transition at 1.5 ns |
+| sky130_fd_sc_hd__inv_2 | Y | 0.2813834 pF | A to Y rise_transition at 1.5 ns |
 | sky130_fd_sc_hd__inv_8 | Y | 1.03547 pF | the grid's largest load |
 | sky130_fd_sc_hd__buf_4 | X | 0.561228 pF | the grid's largest load |
 | sky130_fd_sc_hd__clkbuf_8 | X | 0.909128 pF | the grid's largest load |
-| sky130_fd_sc_hd__mux2_1 | X | 0.1421001 pF | A0 to X rise_transition at 1.5 ns |
+| sky130_fd_sc_hd__mux2_1 | X | 0.1420975 pF | A0 to X rise_transition at 1.5 ns |
 
-In all 3543 transients in 1652.9 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
+In all 3454 transients in 1003.4 core-seconds. A transient is one point of one side state with both input edges, and a point run again with its hold doubled counts again.
 
 ## Tables
 
@@ -46,37 +46,37 @@ The midpoint error is that of the written table's bilinear interpolation against
 | sky130_fd_sc_hd__nand2_1 | B-Y | rise_transition | 12 by 13 | +2.03% (+25.49 ps) | 1.5 ns, 0.114961 pF | 7.67% | +20.19% | 1764.00 ps, 1467.71 ps |
 | sky130_fd_sc_hd__nand2_1 | B-Y | fall_transition | 12 by 13 | +1.61% (+14.58 ps) | 1.5 ns, 0.114961 pF | 4.53% | -27.86% | 10.38 ps, 14.38 ps |
 | sky130_fd_sc_hd__inv_2 | A-Y | cell_rise | 11 by 14 | -1.81% (-0.74 ps) | 0.0878035 ns, 0.0005 pF | 12.92% | +20.35% | 373.05 ps, 309.97 ps |
-| sky130_fd_sc_hd__inv_2 | A-Y | cell_fall | 11 by 14 | -2.48% (-1.04 ps) | 0.0878035 ns, 0.00648794 pF | 4.49% | -834.67% | -50.40 ps, -5.39 ps |
-| sky130_fd_sc_hd__inv_2 | A-Y | rise_transition | 11 by 14 | +2.34% (+1.06 ps) | 0.0878035 ns, 0.00648794 pF | 6.31% | +17.89% | 1744.17 ps, 1479.45 ps |
-| sky130_fd_sc_hd__inv_2 | A-Y | fall_transition | 11 by 14 | +2.44% (+1.21 ps) | 0.0878035 ns, 0.0191577 pF | 2.42% | -27.17% | 3.56 ps, 4.89 ps |
+| sky130_fd_sc_hd__inv_2 | A-Y | cell_fall | 11 by 14 | -2.48% (-1.04 ps) | 0.0878035 ns, 0.00648794 pF | 4.50% | -835.06% | -50.42 ps, -5.39 ps |
+| sky130_fd_sc_hd__inv_2 | A-Y | rise_transition | 11 by 14 | +2.34% (+1.06 ps) | 0.0878035 ns, 0.00648794 pF | 6.31% | +17.90% | 1744.22 ps, 1479.45 ps |
+| sky130_fd_sc_hd__inv_2 | A-Y | fall_transition | 11 by 14 | +2.43% (+1.20 ps) | 0.0878035 ns, 0.0191577 pF | 2.40% | -27.10% | 3.57 ps, 4.89 ps |
 | sky130_fd_sc_hd__inv_8 | A-Y | cell_rise | 11 by 16 | -1.87% (-1.15 ps) | 0.0878035 ns, 0.0145635 pF | 7.61% | -34.44% | 13.29 ps, 20.27 ps |
 | sky130_fd_sc_hd__inv_8 | A-Y | cell_fall | 11 by 16 | -2.51% (-0.99 ps) | 0.0878035 ns, 0.0227538 pF | 8.53% | -551.71% | -16.88 ps, -2.59 ps |
 | sky130_fd_sc_hd__inv_8 | A-Y | rise_transition | 11 by 16 | +2.41% (+1.01 ps) | 0.0878035 ns, 0.0227538 pF | 9.70% | -44.10% | 6.69 ps, 11.96 ps |
 | sky130_fd_sc_hd__inv_8 | A-Y | fall_transition | 11 by 16 | +2.39% (+1.22 ps) | 0.0878035 ns, 0.081236 pF | 10.41% | -41.59% | 2.93 ps, 5.02 ps |
-| sky130_fd_sc_hd__buf_4 | A-X | cell_rise | 10 by 7 | -1.19% (-2.15 ps) | 0.863057 ns, 0.0005 pF | 12.33% | -23.00% | 55.18 ps, 71.66 ps |
-| sky130_fd_sc_hd__buf_4 | A-X | cell_fall | 10 by 7 | -1.11% (-1.59 ps) | 0.01 ns, 0.0353772 pF | 4.49% | -11.86% | 91.05 ps, 103.31 ps |
-| sky130_fd_sc_hd__buf_4 | A-X | rise_transition | 10 by 7 | +2.36% (+2.80 ps) | 1.5 ns, 0.0353772 pF | 9.53% | -28.86% | 12.90 ps, 18.13 ps |
-| sky130_fd_sc_hd__buf_4 | A-X | fall_transition | 10 by 7 | +1.81% (+2.81 ps) | 1.5 ns, 0.114047 pF | 9.19% | -18.55% | 17.47 ps, 21.44 ps |
-| sky130_fd_sc_hd__clkbuf_8 | A-X | cell_rise | 10 by 7 | -1.38% (-4.53 ps) | 1.5 ns, 0.0479031 pF | 18.86% | -27.23% | 63.60 ps, 87.40 ps |
-| sky130_fd_sc_hd__clkbuf_8 | A-X | cell_fall | 10 by 7 | -1.09% (-1.45 ps) | 0.01 ns, 0.0479031 pF | 9.46% | -18.98% | 83.63 ps, 103.22 ps |
-| sky130_fd_sc_hd__clkbuf_8 | A-X | rise_transition | 10 by 7 | +2.19% (+5.14 ps) | 1.5 ns, 0.167355 pF | 21.57% | -37.81% | 13.74 ps, 22.09 ps |
-| sky130_fd_sc_hd__clkbuf_8 | A-X | fall_transition | 10 by 7 | +2.41% (+4.01 ps) | 1.5 ns, 0.167355 pF | 17.15% | -31.16% | 14.54 ps, 21.13 ps |
-| sky130_fd_sc_hd__mux2_1 | A0-X | cell_rise | 9 by 7 | -2.00% (-2.34 ps) | 0.202393 ns, 0.0005 pF | 14.64% | -24.81% | 62.05 ps, 82.53 ps |
-| sky130_fd_sc_hd__mux2_1 | A0-X | cell_fall | 9 by 7 | -0.76% (-2.05 ps) | 0.01 ns, 0.0169743 pF | 16.96% | -28.54% | 173.63 ps, 242.96 ps |
-| sky130_fd_sc_hd__mux2_1 | A0-X | rise_transition | 9 by 7 | +1.57% (+3.04 ps) | 1.5 ns, 0.0169743 pF | 18.69% | -28.91% | 18.83 ps, 26.49 ps |
-| sky130_fd_sc_hd__mux2_1 | A0-X | fall_transition | 9 by 7 | -2.14% (-2.08 ps) | 1.5 ns, 0.00640611 pF | 9.48% | -34.02% | 27.14 ps, 41.14 ps |
+| sky130_fd_sc_hd__buf_4 | A-X | cell_rise | 10 by 7 | -1.19% (-2.15 ps) | 0.863057 ns, 0.0005 pF | 12.33% | -22.98% | 55.19 ps, 71.66 ps |
+| sky130_fd_sc_hd__buf_4 | A-X | cell_fall | 10 by 7 | -1.11% (-1.59 ps) | 0.01 ns, 0.0353772 pF | 4.50% | -11.87% | 91.04 ps, 103.31 ps |
+| sky130_fd_sc_hd__buf_4 | A-X | rise_transition | 10 by 7 | +2.35% (+2.64 ps) | 1.07537 ns, 0.0353772 pF | 9.48% | -28.81% | 12.91 ps, 18.13 ps |
+| sky130_fd_sc_hd__buf_4 | A-X | fall_transition | 10 by 7 | +1.80% (+2.64 ps) | 1.07537 ns, 0.114047 pF | 9.16% | -18.55% | 17.47 ps, 21.44 ps |
+| sky130_fd_sc_hd__clkbuf_8 | A-X | cell_rise | 10 by 7 | -1.38% (-4.53 ps) | 1.5 ns, 0.0479031 pF | 18.85% | -27.21% | 63.61 ps, 87.40 ps |
+| sky130_fd_sc_hd__clkbuf_8 | A-X | cell_fall | 10 by 7 | -1.09% (-1.45 ps) | 0.01 ns, 0.0479031 pF | 9.47% | -18.98% | 83.63 ps, 103.22 ps |
+| sky130_fd_sc_hd__clkbuf_8 | A-X | rise_transition | 10 by 7 | +2.20% (+5.15 ps) | 1.5 ns, 0.167355 pF | 21.56% | -37.76% | 13.75 ps, 22.09 ps |
+| sky130_fd_sc_hd__clkbuf_8 | A-X | fall_transition | 10 by 7 | +2.42% (+4.02 ps) | 1.5 ns, 0.167355 pF | 17.12% | -31.13% | 14.55 ps, 21.13 ps |
+| sky130_fd_sc_hd__mux2_1 | A0-X | cell_rise | 9 by 7 | -2.00% (-2.34 ps) | 0.202393 ns, 0.0005 pF | 14.65% | -24.81% | 62.05 ps, 82.53 ps |
+| sky130_fd_sc_hd__mux2_1 | A0-X | cell_fall | 9 by 7 | -0.76% (-2.05 ps) | 0.01 ns, 0.0169743 pF | 16.97% | -28.54% | 173.63 ps, 242.96 ps |
+| sky130_fd_sc_hd__mux2_1 | A0-X | rise_transition | 9 by 7 | +1.57% (+3.05 ps) | 1.5 ns, 0.0169743 pF | 18.70% | -28.88% | 18.84 ps, 26.49 ps |
+| sky130_fd_sc_hd__mux2_1 | A0-X | fall_transition | 9 by 7 | -2.15% (-2.09 ps) | 1.5 ns, 0.00640611 pF | 9.46% | -34.03% | 27.14 ps, 41.14 ps |
 | sky130_fd_sc_hd__mux2_1 | A1-X | cell_rise | 9 by 7 | -1.99% (-2.33 ps) | 0.202393 ns, 0.0005 pF | 15.63% | -27.20% | 62.24 ps, 85.50 ps |
-| sky130_fd_sc_hd__mux2_1 | A1-X | cell_fall | 9 by 7 | -0.76% (-2.05 ps) | 0.01 ns, 0.0169743 pF | 18.02% | -31.97% | 173.54 ps, 255.10 ps |
-| sky130_fd_sc_hd__mux2_1 | A1-X | rise_transition | 9 by 7 | +1.57% (+3.04 ps) | 1.5 ns, 0.0169743 pF | 18.84% | -30.14% | 18.83 ps, 26.96 ps |
-| sky130_fd_sc_hd__mux2_1 | A1-X | fall_transition | 9 by 7 | -2.14% (-2.08 ps) | 1.5 ns, 0.00640611 pF | 10.19% | -35.19% | 27.19 ps, 41.95 ps |
+| sky130_fd_sc_hd__mux2_1 | A1-X | cell_fall | 9 by 7 | -0.76% (-2.05 ps) | 0.01 ns, 0.0169743 pF | 18.02% | -31.97% | 173.55 ps, 255.10 ps |
+| sky130_fd_sc_hd__mux2_1 | A1-X | rise_transition | 9 by 7 | +1.57% (+3.05 ps) | 1.5 ns, 0.0169743 pF | 18.84% | -30.11% | 18.84 ps, 26.96 ps |
+| sky130_fd_sc_hd__mux2_1 | A1-X | fall_transition | 9 by 7 | -2.15% (-2.09 ps) | 1.5 ns, 0.00640611 pF | 10.17% | -35.19% | 27.19 ps, 41.95 ps |
 | sky130_fd_sc_hd__mux2_1 | S-X positive_unate | cell_rise | 9 by 7 | -1.64% (-1.85 ps) | 0.202393 ns, 0.0005 pF | 15.56% | -31.11% | 107.50 ps, 156.05 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | cell_fall | 9 by 7 | -0.76% (-2.08 ps) | 0.01 ns, 0.0169743 pF | 24.00% | -45.34% | 200.35 ps, 366.54 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | rise_transition | 9 by 7 | +1.11% (+0.98 ps) | 1.5 ns, 0.00640611 pF | 18.89% | -30.89% | 16.89 ps, 24.44 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | fall_transition | 9 by 7 | -0.92% (-0.53 ps) | 1.5 ns, 0.00241766 pF | 21.47% | -34.86% | 27.12 ps, 41.63 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | cell_rise | 9 by 7 | -1.21% (-2.27 ps) | 0.202393 ns, 0.0005 pF | 15.56% | -31.11% | 107.50 ps, 156.05 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | cell_fall | 9 by 7 | -0.71% (-2.04 ps) | 0.01 ns, 0.0169743 pF | 24.00% | -45.34% | 200.35 ps, 366.54 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | rise_transition | 9 by 7 | +0.42% (+0.32 ps) | 1.5 ns, 0.00640611 pF | 18.89% | -30.89% | 16.89 ps, 24.44 ps |
-| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | fall_transition | 9 by 7 | -0.85% (-0.33 ps) | 0.282311 ns, 0.00241766 pF | 21.47% | -34.86% | 27.12 ps, 41.63 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | cell_fall | 9 by 7 | -0.76% (-2.08 ps) | 0.01 ns, 0.0169743 pF | 23.96% | -45.34% | 200.35 ps, 366.54 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | rise_transition | 9 by 7 | +1.10% (+0.93 ps) | 1.07537 ns, 0.00640611 pF | 18.83% | -30.87% | 16.90 ps, 24.44 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X positive_unate | fall_transition | 9 by 7 | -0.92% (-0.53 ps) | 1.5 ns, 0.00241766 pF | 21.44% | -34.85% | 27.12 ps, 41.63 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | cell_rise | 9 by 7 | -1.24% (-2.33 ps) | 0.202393 ns, 0.0005 pF | 15.56% | -31.11% | 107.50 ps, 156.05 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | cell_fall | 9 by 7 | -0.71% (-2.04 ps) | 0.01 ns, 0.0169743 pF | 23.96% | -45.34% | 200.35 ps, 366.54 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | rise_transition | 9 by 7 | +0.41% (+0.32 ps) | 1.5 ns, 0.00640611 pF | 18.83% | -30.87% | 16.90 ps, 24.44 ps |
+| sky130_fd_sc_hd__mux2_1 | S-X negative_unate | fall_transition | 9 by 7 | -0.87% (-0.34 ps) | 1.5 ns, 0.00241766 pF | 21.44% | -34.85% | 27.12 ps, 41.63 ps |
 
 The S-X positive_unate and S-X negative_unate rows of sky130_fd_sc_hd__mux2_1 share one kit median and kit worst, because signoff's kit comparison names each of them S-X.
 The kit median over all 4136 entries is 10.36%, against signoff's bound of 25% for plain netlists.
@@ -120,7 +120,7 @@ Leakage is that of every input state in ngspice, and the cell's figure is the me
 
 | Output | rise_power + fall_power at 0.01 ns, 0.0005 pF | signoff | signoff's text |
 |---|---|---|---|
-| Y | A 5.492 fJ | pass | rise_power plus fall_power from A, when 1, is 5.492 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 5.468 fJ beyond leakage and the load's CV2 |
+| Y | A 5.488 fJ | pass | rise_power plus fall_power from A, when 1, is 5.488 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 5.468 fJ beyond leakage and the load's CV2 |
 
 ### sky130_fd_sc_hd__inv_8
 
@@ -156,7 +156,7 @@ Leakage is that of every input state in ngspice, and the cell's figure is the me
 
 | Output | rise_power + fall_power at 0.01 ns, 0.0005 pF | signoff | signoff's text |
 |---|---|---|---|
-| X | A 65.49 fJ | pass | rise_power plus fall_power from A, when 1, is 65.49 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 65.39 fJ beyond leakage and the load's CV2 |
+| X | A 65.5 fJ | pass | rise_power plus fall_power from A, when 1, is 65.5 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 65.39 fJ beyond leakage and the load's CV2 |
 
 ### sky130_fd_sc_hd__mux2_1
 

@@ -1,6 +1,6 @@
 # urchin_vco datasheet at tt_027C_1v80
 
-VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet --jobs 6` at commit 74164e44610e, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
+VPWR 1.8 V, 27 C, process tt, 20 fF on OUT. Made by `urchin datasheet` at commit 452177cf9b01, with ngspice-45 and PDK files of digest 410b8e34b7cbbc7d.
 
 urchin_vco is a five-stage current-starved ring oscillator on sky130A. VCTRL sets the current of every stage and with it the frequency. Every figure here comes from ngspice runs of the schematic netlist.
 
