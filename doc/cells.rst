@@ -267,6 +267,99 @@ The limits of the written cells, and the table and slew that set each, are liste
 
 ``reports/cells_plain_tt_025C_1v80.md`` gives each cell's grid, rounds, transients, capacitances and output limits, and for each table the worst midpoint error of the last round and the median and worst error against the kit's table, as ``signoff``'s kit comparison reads both. It counts, for each arc with several side states, how many entries of each table each state gave, and it lists the leakage of every state and the energy of every related pin at the grid's first point beside the figures that ``signoff`` printed for them. ``urchin cells-report`` writes it from ``build/cells/plain/CORNER/cells.json`` and ``build/signoff/cells_plain/``, and puts the two error histograms under ``build/cells/plain/CORNER/``.
 
+InSpice peer
+------------
+
+``urchin cells-peer --netlist plain --corner tt_025C_1v80`` simulates one delay and one transition of every cell a second time through InSpice, and ``--netlist extracted`` does the same for the netlists under ``build/extracted/``. Each cell runs its first arc in its first side state at index 3 of both axes of its kit grid, the middle of the 7 by 7 grid (a slew of 0.122474 ns, and a load of 12.873 fF for inv_2). The point is kept away from the smallest slews, where buf_4, clkbuf_8 and mux2_1 need a longer hold, and from the largest loads, whose windows are the longest. At that point every cell settled in its first hold at its first step, in both netlists.
+
+The engine runs the point as a one-point arc circuit at its first hold and unhalved step, and a point that does not settle or resolve its edges there fails its cell. The InSpice circuit is built with InSpice's own netlist classes from the same continuous model includes and the same subcircuit text, with the pulse, load, window, maximum step and side input levels that the engine's deck prints. It runs in a fresh spawned process through InSpice's ``NgSpiceShared`` binding on the same libngspice, with the loader, process handling and read-back of temperature and VPWR of the datasheet's peer (``doc/method.rst``). The InSpice waveforms are measured in Python: each figure is taken from the first crossings of the kit's thresholds in the run, linearly interpolated between time points, as ngspice's ``meas`` takes them in the engine's deck.
+
+cell_rise and fall_transition are compared, so that both output edges are covered. Each must agree with the engine's figure within 1%. A failed run on either side, a missing figure and one that is not a finite number other than zero each fail the command, which prints the table and writes it to ``build/cells/NETLIST/CORNER/peer.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - cell_rise (ps)
+     - InSpice difference
+     - fall_transition (ps)
+     - InSpice difference
+   * - nand2_1
+     - plain
+     - 136.4509
+     - +3.1e-5%
+     - 79.6626
+     - -6.6e-7%
+   * - inv_2
+     - plain
+     - 114.0513
+     - -4.2e-7%
+     - 47.8061
+     - +1.1e-6%
+   * - inv_8
+     - plain
+     - 84.8661
+     - -1.9e-6%
+     - 34.1437
+     - -9.7e-7%
+   * - buf_4
+     - plain
+     - 132.5562
+     - -5.7e-6%
+     - 36.8613
+     - +9.7e-6%
+   * - clkbuf_8
+     - plain
+     - 133.4064
+     - +3.2e-5%
+     - 33.4987
+     - -5.4e-6%
+   * - mux2_1
+     - plain
+     - 171.4622
+     - +2.7e-6%
+     - 76.0445
+     - +1.6e-6%
+   * - nand2_1
+     - extracted
+     - 144.4138
+     - -7.2e-6%
+     - 85.2380
+     - -1.4e-6%
+   * - inv_2
+     - extracted
+     - 117.6926
+     - -1.2e-5%
+     - 49.1037
+     - -1.1e-6%
+   * - inv_8
+     - extracted
+     - 90.3643
+     - +3.0e-6%
+     - 36.0761
+     - +3.8e-6%
+   * - buf_4
+     - extracted
+     - 147.8798
+     - -2.4e-5%
+     - 42.9748
+     - +5.4e-6%
+   * - clkbuf_8
+     - extracted
+     - 151.4319
+     - +2.3e-6%
+     - 40.6244
+     - +4.2e-6%
+   * - mux2_1
+     - extracted
+     - 207.6723
+     - -7.0e-6%
+     - 96.5064
+     - -4.5e-6%
+
+The figures are the engine's, from ``urchin cells-peer --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache`` and the same command with ``--netlist extracted``, run on two cores on the parent commit 452177c with the peer added. The engine's figures carry seven significant digits (1.364509e-10 s for nand2_1), and the differences are of the size of that rounding. Each engine run took 0.25 s to 0.59 s and each InSpice simulation 0.39 s to 0.90 s. The whole command took 31.9 s for the plain netlists and 30.0 s for the extracted ones, of which the six InSpice processes, two at a time, took 23.2 s and 21.4 s, most of it in starting each process and importing InSpice.
+
 Sign-off and second simulations
 -------------------------------
 

@@ -44,7 +44,7 @@ Findings of the architecture review
      - OpenSTA annotates nothing from an SDF whose instance it cannot match and says nothing. Icarus cannot find the scope when the model annotates itself.
      - medium
      - One instance name, ``u_vco``, in the SDF, the enable-and-select design and the testbench, annotated from the parent scope. The read script fails unless every IOPATH is annotated.
-     - ``u_vco`` in every SDF and in the playback testbench, annotated from its scope (:doc:`verilog`). ``urchin sdf-read`` fails unless OpenSTA annotates both arcs of every SDF with its delays and prints no warning, and ``tests/test_sdf_read.py`` shows an SDF with another instance name failing it. ``tests/test_playback.py`` shows the same SDF failing playback in Icarus. The enable-and-select design is not built yet (``urchin:yosys_mapping``).
+     - ``u_vco`` in every SDF and in the playback testbench, annotated from its scope (:doc:`verilog`). ``urchin sdf-read`` fails unless OpenSTA annotates both arcs of every SDF with its delays and prints no warning, and ``tests/test_sdf_read.py`` shows an SDF with another instance name failing it. ``tests/test_playback.py`` shows the same SDF failing playback in Icarus. The enable-and-select design names the macro ``u_vco`` (``synth/enable_select.v``), and ``urchin map`` asserts that name in the mapped netlist (:doc:`mapping`).
    * - R7
      - A worker killed by a segfault breaks a plain process pool, which fails every pending job and names no deck.
      - medium
@@ -134,7 +134,7 @@ The plan's mapping and timed-path rules were changed after trial runs of Yosys a
      - With mux2_1 left out of a Liberty, abc builds the select from four nand2_1 and two inv_2, and every mapping and equivalence check still passes.
      - medium
      - The mapping asserts the count of each of the six cells. A corner whose Liberty lacks a cell lists its mapping and paths as misses by that cell's name.
-     - Not built yet (``urchin:yosys_mapping``).
+     - ``urchin map`` asserts every cell count in Yosys, and a Liberty that lacks a cell is listed as the miss ``urchin:mapping_NETLIST:CELL/CORNER`` and fails the command unless that row stands in ``signoff/pending`` (:doc:`mapping`). ``tests/test_map.py``: the mapping on the plain Liberty with mux2_1 cut out fails the nand2_1 count, that Liberty is listed by ``urchin map`` with and without its row, and every count one too high and one too low fails. The paths of such a corner are not built yet (``urchin:timed_paths``).
    * - T4
      - OpenSTA reports ``u_vco/VCTRL`` as an unconstrained endpoint with zero delay, which a relative check divides by.
      - low

@@ -5,8 +5,10 @@ import sys
 from . import paths, pending
 from .cells import cell_table, extract, grid, library
 from .cells import report as cell_report
+from .cells import peer as cell_peer
 from .liberty import reader, writer
 from .simulation import corners, decks, engine, kit, netlist, provenance
+from .synth import mapping
 from .vco import enable, fit, macro, macro_check, pins, playback, report, sdf_read, sweep, verilog
 from .vco.datasheet import build
 
@@ -138,10 +140,43 @@ def read_sdf(arguments):
     return 1 if failed else 0
 
 
+def map_and_prove(arguments):
+    listed = pending.path().read_text()
+    code = 0
+    for liberty in mapping.liberty_files():
+        result = mapping.map_liberty(liberty, listed)
+        for cell, row in zip(result["absent"], result["misses"]):
+            print(f"{liberty.name}: miss {row}, the Liberty holds no {cell}, so the design is not mapped on it")
+        for row in result["unlisted"]:
+            print(f"urchin: {row} is not on signoff/pending", file=sys.stderr)
+            code = 1
+        for failure in result["failures"]:
+            print(f"urchin: {liberty.name}: {failure}", file=sys.stderr)
+            code = 1
+        if result["misses"] or result["failures"]:
+            continue
+        print(f"{liberty.name}: mapped and proven equivalent ({result['equiv_cells']} $equiv cells), "
+              f"{result['seconds']:.2f} s in Yosys")
+        for cell, count in sorted(result["counts"].items()):
+            print(f"  {cell:<28}{count}")
+    return code
+
+
 def cells_report(arguments):
     corner = corners.parse(arguments.corner)
     print(cell_report.write(arguments.netlist, corner.name, f"cells_{arguments.netlist}", committed=arguments.report))
     return 0
+
+
+def cells_peer(arguments):
+    corner = corners.parse(arguments.corner)
+    with engine.Engine(jobs=arguments.jobs, cache=not arguments.no_cache) as simulator:
+        result = cell_peer.check(simulator, arguments.netlist, corner)
+    cell_peer.write(result)
+    print("\n".join(cell_peer.lines(result)))
+    for failure in result["failures"]:
+        print(f"urchin: cells-peer: {failure}", file=sys.stderr)
+    return 0 if result["ok"] else 1
 
 
 def pending_check(arguments):
@@ -202,6 +237,13 @@ def main(argv=None):
     summary.add_argument("--no-report", dest="report", action="store_false", help="leave reports/ untouched")
     summary.set_defaults(handler=cells_report)
 
+    second = commands.add_parser("cells-peer", help="run one delay and one transition of each kit cell through InSpice beside the engine")
+    second.add_argument("--netlist", choices=library.NETLISTS, default="plain")
+    second.add_argument("--corner", default=corners.KIT_REFERENCE.name)
+    second.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    second.add_argument("--no-cache", action="store_true")
+    second.set_defaults(handler=cells_peer)
+
     block = commands.add_parser("macro", help="characterise the macro's EN to OUT groups and pins and write its Liberty")
     block.add_argument("--corner", default=corners.NOMINAL.name)
     block.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
@@ -235,6 +277,9 @@ def main(argv=None):
     annotated.add_argument("--corner", default=corners.NOMINAL.name)
     annotated.set_defaults(handler=read_sdf)
 
+    mapped = commands.add_parser("map", help="map the enable-and-select design on every cell Liberty and prove it equivalent")
+    mapped.set_defaults(handler=map_and_prove)
+
     flat = commands.add_parser("netlist", help="write the macro with its kit cells as one netlist")
     flat.add_argument("path")
     flat.set_defaults(handler=write_netlist)
@@ -247,7 +292,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (paths.RootError, engine.EngineError, engine.result_cache.CacheError, kit.KitError, decks.DeckError,
             sweep.SweepError, fit.FitError, reader.LibertyError, writer.WriterError, cell_table.CellTableError, grid.GridError,
-            library.LibraryError, extract.ExtractError, cell_report.ReportError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, verilog.VerilogError, playback.PlaybackError, sdf_read.ReadError, pending.PendingError, ValueError) as error:
+            library.LibraryError, extract.ExtractError, cell_report.ReportError, cell_peer.PeerError, enable.EnableError, pins.PinError, macro.MacroError, macro_check.CheckError, verilog.VerilogError, playback.PlaybackError, sdf_read.ReadError, mapping.MappingError, pending.PendingError, ValueError) as error:
         print(f"urchin: {error}", file=sys.stderr)
         return 1
 

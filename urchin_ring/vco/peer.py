@@ -159,8 +159,13 @@ def _start(folder):
     os.chdir(folder)
 
 
-def simulate(run, library, folder):
-    """One run through InSpice, reduced by the engine's own reduction of the transient."""
+def reduce_macro(run, analysis):
+    return sweep.reduce_wave(Waves(analysis), {"vdd": run.corner.vdd})
+
+
+def simulate(run, library, folder, prepare=simulation, measure=reduce_macro):
+    """One run through InSpice, built by prepare and measured by measure, by default the macro reduced by the
+    engine's own reduction of the transient."""
     start = time.monotonic()
     folder = Path(folder)
     outcome = {"ok": False, "wave": None, "error": None, "inspice": None, "ngspice": None, "seconds": 0.0}
@@ -185,7 +190,7 @@ def simulate(run, library, folder):
         # the engine runs every deck in this compatibility mode
         session.set("ngbehavior=hsa")
         simulator = Simulator.factory(simulator=SIMULATOR, ngspice_shared=session)
-        prepared = simulation(simulator, run)
+        prepared = prepare(simulator, run)
         (folder / "deck.sp").write_text(str(prepared))
         session.lines.clear()
         analysis = prepared.transient(step_time=run.max_step, end_time=run.window, start_time=0, max_time=run.max_step)
@@ -194,9 +199,9 @@ def simulate(run, library, folder):
         engine.check_output(lines)
         printed = session.exec_command("print @vpwr[dc]")
         supply = re.search(r"=\s*(\S+)", printed)
-        job = engine.Job(run.name, str(prepared), "urchin_ring.vco.sweep:reduce_wave", run.corner.temp, run.corner.vdd)
+        job = engine.Job(run.name, str(prepared), f"{measure.__module__}:{measure.__name__}", run.corner.temp, run.corner.vdd)
         engine.check_conditions(job, engine.analysis_temps(lines), float(supply[1]) if supply else None)
-        outcome["wave"] = engine.clean(sweep.reduce_wave(Waves(analysis), {"vdd": run.corner.vdd}))
+        outcome["wave"] = engine.clean(measure(run, analysis))
         outcome["ok"] = True
     except Exception as error:
         lines = session.lines if session is not None else []
@@ -212,7 +217,7 @@ def simulate(run, library, folder):
 
 # parent side
 
-def isolated(run, library, folder):
+def isolated(run, library, folder, simulate=simulate):
     """The outcome of one run in a fresh spawned process."""
     start = time.monotonic()
     context = multiprocessing.get_context("spawn")
@@ -227,14 +232,14 @@ def isolated(run, library, folder):
             "library": library, "seconds": time.monotonic() - start}
 
 
-def run(simulator, runs):
+def run(simulator, runs, simulate=simulate):
     """Outcomes in the order of runs, with no more processes at once than the engine has workers."""
     runs = list(runs)
     if not runs:
         return []
     folders = [str(simulator.run_root / "peer" / engine.slug(item.name)) for item in runs]
     with concurrent.futures.ThreadPoolExecutor(min(simulator.workers, len(runs))) as threads:
-        outcomes = list(threads.map(isolated, runs, [simulator.library] * len(runs), folders))
+        outcomes = list(threads.map(isolated, runs, [simulator.library] * len(runs), folders, [simulate] * len(runs)))
     for item, outcome in zip(runs, outcomes):
         simulator.log(f"InSpice peer: {item.name} {'ok' if outcome['ok'] else 'failed'} in {outcome['seconds']:.1f} s")
         if not outcome["ok"]:

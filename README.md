@@ -1,6 +1,6 @@
 # urchin-ring
 
-urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised at tt_025C_1v80 twice, from the kit's SPICE netlists into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib` and from netlists that Magic extracts from the kit's layouts into `liberty/urchin_ring_cells__extracted__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. A behavioural Verilog model with its SDF at every VCTRL setting of the sweep plays back in Icarus against ngspice. The mapping and the timed paths are planned, and `signoff/pending` lists every part that is not built yet.
+urchin-ring characterises `urchin_vco`, a five-stage current-starved ring oscillator on sky130A, and the kit cells around it. The datasheet's figures come from the project's own ngspice runs through libngspice, and the table under Sources of figures names the runs behind every other figure in the repository. The datasheet is measured over control voltage and supply at the nominal corner (process tt, 27 C, VPWR 1.8 V), with a fitted model of frequency and supply current that is proved at control voltages it never saw. The six kit cells nand2_1, inv_2, inv_8, buf_4, clkbuf_8 and mux2_1 are characterised at tt_025C_1v80 twice, from the kit's SPICE netlists into `liberty/urchin_ring_cells__plain__tt_025C_1v80.lib` and from netlists that Magic extracts from the kit's layouts into `liberty/urchin_ring_cells__extracted__tt_025C_1v80.lib`, with timing, pin capacitance, leakage and internal power. The macro's own Liberty, with its pins and both EN to OUT timing groups at VCTRL 0.9 V, is written at tt_027C_1v80 and tt_025C_1v80 into `liberty/urchin_vco__CORNER.lib`. A behavioural Verilog model with its SDF at every VCTRL setting of the sweep plays back in Icarus against ngspice. A small enable-and-select design maps onto both cell Liberty files in Yosys and is proved equivalent to its source. The timed paths are planned, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -44,6 +44,14 @@ The Verilog model and its SDF are written and checked by
 
 The first runs the first three OUT edges after EN rises at every VCTRL setting of the sweep and rewrites `models/urchin_vco.v` and `models/urchin_vco__tt_027C_1v80__VCTRL.sdf`. The second plays the committed model and each SDF back in Icarus against fresh ngspice runs within 5% or 2 ps, and the third has OpenSTA read every SDF with the macro Liberty and fails unless both arcs are annotated (`doc/verilog.rst`).
 
+The enable-and-select design is mapped and proved by
+
+```
+.venv/bin/urchin map
+```
+
+It maps `synth/enable_select.v` with Yosys onto every cell Liberty under `liberty/`, of which the plain and extracted files at tt_025C_1v80 must exist, asserts the count of each of the six cells and the macro instance `u_vco`, and proves the mapped netlist equivalent to the source with a logic stand-in for the macro. It prints the cells used and how often, and exits non-zero on any failure. A Liberty that lacks one of the six cells is not mapped but listed as `urchin:mapping_NETLIST:CELL/CORNER`, which must stand in `signoff/pending` (`doc/mapping.rst`).
+
 ## Tools
 
 | Tool | Use |
@@ -51,15 +59,16 @@ The first runs the first three OUT edges after EN rises at every VCTRL setting o
 | ngspice 45 with libngspice | every simulation, loaded with ctypes from `/usr/local/lib` |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`) and kit cell netlists |
 | Python 3.11 with numpy, scipy, jinja2, matplotlib, liberty-parser 0.0.29 | the package, from PyPI; liberty-parser reads the kit's Liberty header and cell groups |
-| InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
+| InSpice 1.6.3.3, from PyPI | the peer simulation of the datasheet and of the kit cells, through its own ngspice binding (`NgSpiceShared`) on the same libngspice |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | playback of the Verilog model with its SDF; `.ci/run` installs the Debian package when it is missing |
 | OpenSTA (`sta`) | the read check of every SDF |
+| Yosys 0.69 (`yosys`) | the mapping of the enable-and-select design and its equivalence proof |
 | Magic 8.3 with the kit's `sky130A.magicrc`, Netgen | extraction of the kit cells and their comparison with the kit's netlists; `.ci/run` installs the Debian packages when they are missing |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
 
 `signoff` must be installed on the machine. CI runs `signoff run` on every configuration in `signoff/`, which also plants each configuration's faults in a copy of the project and requires each to fail its named item. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which also lists every part not yet built. An accuracy check (a configuration's `reference`, `arcs` or `spec` rows) must pass and may never stand there, so CI also runs `.venv/bin/urchin pending`, which fails on such a row. `signoff` runs a stand-in bench for the macro, so CI rebuilds the macro Liberty at both corners and runs `urchin macro-check` on the committed files, and a miss fails CI.
 
-The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError in that module's own file, and the expression `kwargs['after']` occurs exactly once in it, `urchin_ring/vco/peer.py` compiles the module from its source with those inner quotes changed and every other line as it is. Any other syntax error is raised as it is. The same peer for the kit cells is not built yet.
+The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V through InSpice, one circuit per spawned process, and `urchin datasheet` exits non-zero when either figure differs from the engine's by more than 1%. InSpice 1.6.3.3 does not import on Python 3.11, because one f-string in `InSpice/Spice/NgSpice/Shared.py` nests quotes of the same kind, which only Python 3.12 accepts. Every InSpice release on PyPI (1.6.2 to 1.6.3.3) has that line. When the import fails with a SyntaxError in that module's own file, and the expression `kwargs['after']` occurs exactly once in it, `urchin_ring/vco/peer.py` compiles the module from its source with those inner quotes changed and every other line as it is. Any other syntax error is raised as it is. `urchin cells-peer --netlist plain` (or `extracted`) runs one delay and one transition of every kit cell through InSpice in the same way, at the middle point of the kit's grid, and exits non-zero when either differs from the engine's by more than 1% (`doc/cells.rst`).
 
 ## Layout
 
@@ -68,19 +77,21 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `urchin_ring/` | the command line (`cli.py`), the project root (`paths.py`) and the pending list (`pending.py`) |
 | `urchin_ring/simulation/` | engine, result cache, deck rendering, kit paths and model sets, corners, measurements, the macro netlist, run records |
 | `urchin_ring/vco/` | the sweep, the fit and its proof, the datasheet, the InSpice peer, the datasheet report, the macro's EN to OUT runs (`enable.py`), pin capacitances (`pins.py`), Liberty (`macro.py`) and own check (`macro_check.py`), the Verilog model and SDF (`verilog.py`, templates in `templates/`), their playback (`playback.py`) and the OpenSTA read check (`sdf_read.py`) |
-| `urchin_ring/cells/` | the cell table, arc and capacitance decks, grid refinement, the characterisation run with its step proof, leakage and internal power, the cell groups of the Liberty, the library command, its report, the cost comparison and the extraction (`extract.py`) |
+| `urchin_ring/cells/` | the cell table, arc and capacitance decks, grid refinement, the characterisation run with its step proof, leakage and internal power, the cell groups of the Liberty, the library command, its report, the cost comparison, the extraction (`extract.py`) and the InSpice peer of the cells (`peer.py`) |
+| `urchin_ring/synth/` | the Yosys mapping, its cell-count check and the equivalence proof (`mapping.py`) |
 | `extract/` | the Magic script that extracts one kit cell |
 | `urchin_ring/liberty/` | the kit Liberty reader and its scanner, the Liberty writer and its templates |
 | `cells/sky130_fd_sc_hd.toml` | the cell table: pins, functions and arcs of every characterised kit cell |
 | `liberty/` | the written Liberty, generated by `urchin cells` and `urchin macro` |
 | `models/` | the fitted model of frequency and supply current (`vco_fit__CORNER.json`), written by `urchin datasheet --write-model`, and the Verilog model and SDF, written by `urchin verilog` |
 | `sta/` | the OpenSTA read script of the SDF and its one-instance netlist |
+| `synth/` | the enable-and-select design, the macro's logic stand-in and the Yosys script templates |
 | `decks/` | SPICE deck templates (jinja2) |
 | `netlist/urchin_vco.spice` | the macro netlist, device sizes as `.param` values |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `benches/` | `signoff` benches and their post scripts |
 | `reports/` | short committed reports, each naming the run that made it |
-| `doc/` | the method, the cell Liberty (`doc/cells.rst`), the macro Liberty (`doc/macro.rst`), the Verilog model and SDF (`doc/verilog.rst`) and the design review table |
+| `doc/` | the method, the cell Liberty (`doc/cells.rst`), the macro Liberty (`doc/macro.rst`), the Verilog model and SDF (`doc/verilog.rst`), the mapping (`doc/mapping.rst`) and the design review table |
 | `tests/` | tests, with `cases/` (inputs written here), `fixtures/` (files written by other tools, each with its source in `fixtures/README.md`) and `faults/` (planted faults, each a patch that a `[[fault]]` entry applies to a copy) |
 
 ## Sources of figures
@@ -89,8 +100,10 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 |---|---|
 | `reports/datasheet_*.md`, `models/` and `build/datasheet/` | `urchin datasheet`, libngspice in the project's engine |
 | `liberty/urchin_ring_cells__plain__*.lib` and the grids, capacitances, side states, leakage and energies of `reports/cells_plain_*.md` | `urchin cells`, libngspice in the project's engine, one circuit an arc |
+| the InSpice peer table of `doc/cells.rst` | `urchin cells-peer`, libngspice in the project's engine and through InSpice's `NgSpiceShared` |
 | `liberty/urchin_vco__*.lib` and the figures of `doc/macro.rst` | `urchin macro` and `urchin macro-check`, libngspice in the project's engine |
 | `models/urchin_vco.v`, `models/*.sdf` and the figures of `doc/verilog.rst` | `urchin verilog`, `urchin playback` and `urchin sdf-read`, libngspice in the project's engine, Icarus and OpenSTA |
+| cell counts, proofs and Yosys times in `doc/mapping.rst` | `urchin map`, Yosys |
 | kit errors in `reports/cells_plain_*.md` | `signoff`'s kit comparison (`build/signoff/cells_plain/models/reference.CORNER.csv`), read by `urchin cells-report` |
 | `reports/budget.md` | the command or CI run named in each section |
 | `doc/planned.rst` and the S1 to S5 cases of `doc/design_review.rst` | batch `ngspice -b` of the decks in `tests/cases/review/`, run by `tests/cases/review/cases.py` |
