@@ -358,7 +358,7 @@ cell_rise and fall_transition are compared, so that both output edges are covere
      - 96.5064
      - -4.5e-6%
 
-The figures are the engine's, from ``urchin cells-peer --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache`` and the same command with ``--netlist extracted``, run on two cores on the parent commit 452177c with the peer added. The engine's figures carry seven significant digits (1.364509e-10 s for nand2_1), and the differences are of the size of that rounding. Each engine run took 0.25 s to 0.59 s and each InSpice simulation 0.39 s to 0.90 s. The whole command took 31.9 s for the plain netlists and 30.0 s for the extracted ones, of which the six InSpice processes, two at a time, took 23.2 s and 21.4 s, most of it in starting each process and importing InSpice.
+The figures are the engine's, from ``urchin cells-peer --netlist plain --corner tt_025C_1v80 --jobs 2 --no-cache`` and the same command with ``--netlist extracted``, run on two cores on the tree of commit c841f81 before it was committed. The engine's figures carry seven significant digits (1.364509e-10 s for nand2_1), and the differences are of the size of that rounding. Each engine run took 0.25 s to 0.59 s and each InSpice simulation 0.39 s to 0.90 s. The whole command took 31.9 s for the plain netlists and 30.0 s for the extracted ones, of which the six InSpice processes, two at a time, took 23.2 s and 21.4 s, most of it in starting each process and importing InSpice.
 
 Sign-off and second simulations
 -------------------------------

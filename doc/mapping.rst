@@ -101,7 +101,7 @@ Every Yosys log must end with the end-of-script line and hold no error and no wa
 Results
 -------
 
-.. list-table:: From ``urchin map`` in the working tree after commit 452177c, three runs, Yosys 0.69
+.. list-table:: From ``urchin map`` on the tree of commit c841f81 before it was committed, three runs, Yosys 0.69
    :header-rows: 1
 
    * - Liberty
