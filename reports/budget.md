@@ -101,7 +101,7 @@ The six runs of the swing limit (the kit loads at the smallest transition and fi
 
 ## Mapping and cell peer
 
-`urchin cells-peer` runs one point of each of the six cells through the engine and through InSpice, one spawned process a circuit. On cores 4 to 7 with `--jobs 2 --no-cache`, the plain netlists took 31.9 s and the extracted ones 30.0 s, of which the six engine runs took about 4 s and the six InSpice processes, two at a time, about 22 s, most of it starting each process and importing InSpice. `urchin map` runs Yosys three times a Liberty (mapping, count check and equivalence), 0.40 s to 0.69 s in all for the plain Liberty and 0.49 s to 0.55 s for the extracted one. Both steps are in the next CI run.
+`urchin cells-peer` runs one point of each of the six cells through the engine and through InSpice, one spawned process a circuit. On cores 4 to 7 with `--jobs 2 --no-cache`, the plain netlists took 31.9 s and the extracted ones 30.0 s, of which the six engine runs took about 4 s and the six InSpice processes, two at a time, about 22 s, most of it starting each process and importing InSpice. `urchin map` runs Yosys three times a Liberty (mapping, count check and equivalence), 0.40 s to 0.69 s in all for the plain Liberty and 0.49 s to 0.55 s for the extracted one. The CI table below is from the run before these two steps were added to `.ci/run`.
 
 ## CI
 
