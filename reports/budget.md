@@ -101,7 +101,7 @@ The six runs of the swing limit (the kit loads at the smallest transition and fi
 
 ## Mapping and cell peer
 
-`urchin cells-peer` runs one point of each of the six cells through the engine and through InSpice, one spawned process a circuit. On cores 4 to 7 with `--jobs 2 --no-cache`, the plain netlists took 31.9 s and the extracted ones 30.0 s, of which the six engine runs took about 4 s and the six InSpice processes, two at a time, about 22 s, most of it starting each process and importing InSpice. `urchin map` runs Yosys three times a Liberty (mapping, count check and equivalence), 0.40 s to 0.69 s in all for the plain Liberty and 0.49 s to 0.55 s for the extracted one. The CI table below is from the run before these two steps were added to `.ci/run`.
+`urchin cells-peer` runs one point of each of the six cells through the engine and through InSpice, one spawned process a circuit. On cores 4 to 7 with `--jobs 2 --no-cache`, the plain netlists took 31.9 s and the extracted ones 30.0 s, of which the six engine runs took about 4 s and the six InSpice processes, two at a time, about 22 s, most of it starting each process and importing InSpice. `urchin map` runs Yosys three times a Liberty (mapping, count check and equivalence), 0.40 s to 0.69 s in all for the plain Liberty and 0.49 s to 0.55 s for the extracted one. In the CI run at 70ef5ba on two cores, `urchin cells-peer` for both netlists took 61 s and `urchin map` 4 s.
 
 ## CI
 
@@ -128,3 +128,5 @@ A fresh clone of commit 452177c with an empty HOME, `bash .ci/run` with CI=true 
 | total | 3255 s |
 
 All three configurations ended SIGNOFF PASS, the committed Liberty, model and SDF files equal the ones that CI built, and every fault was caught. The plain cells took 548 s against 959 s in the run at dd27a96, before the step proof and the least hold, and the extracted cells, which needed finer steps for nand2_1 (50 steps an edge), inv_2 and inv_8 (25), took 932 s. The test suite grew by 175 tests and 90 s, most of it Magic extractions and the report's tests. The same steps, grids and proof results came out of this run as out of the runs in the section above, and the core-seconds of the plain cells were lower (1003.4 against 1241.6), because nothing else ran on its two cores. The landing runs of the project reported 1667 s for commit 39048d8, against 2812 s for the same commit under `taskset -c 0,1` on the development machine, so these figures are an upper bound on the landing run's time. About 5 minutes are left of 60 on the development machine.
+
+A fresh clone of commit 70ef5ba, which adds the mapping and the cell peer, passed the same way in 3559 s: `make test` 590 s (1574 tests, 515 s in pytest), `make datasheet` 744 s, the plain cells 726 s, `urchin extract` 6 s, the extracted cells 838 s, `urchin cells-peer` 61 s, `urchin map` 4 s, the macro corners 133 s and 145 s, their checks 35 s and 32 s, `urchin verilog` 29 s, playback 38 s, `urchin sdf-read` 5 s, `urchin netlist` 4 s, `signoff run` 13 s, 58 s and 95 s, and `urchin pending` 3 s. The datasheet and the plain cells ran 102 s and 178 s longer than at 452177c with the same work and the same results, so the same run varies by about 10% on this machine, and less than a minute of 60 is left here. The timed paths and the corners need a cheaper step first: the charge limit of the step proof holds nand2_1, inv_2 and inv_8 to 25 or 50 steps an edge, and the extracted cells alone take 838 s to 932 s.
