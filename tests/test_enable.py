@@ -53,6 +53,36 @@ def test_first_fall_delays_and_transitions():
 def test_third_edge_time():
     # the third crossing at 925 ps
     assert measured(FALL_RISE_FALL)["delay_third"] == pytest.approx(855 * PS, abs=1e-3 * PS)
+    assert measured(FALL_RISE_FALL)["edge_times"] == [pytest.approx(t * PS, abs=1e-3 * PS) for t in (155, 470, 855)]
+
+
+# five more edges after FALL_RISE_FALL, each 50 ps long, crossing 50% at 1125, 1325, 1525, 1725 and 1925 ps
+EIGHT_EDGES = FALL_RISE_FALL + [(1100, 0.0), (1150, VDD), (1300, VDD), (1350, 0.0), (1500, 0.0), (1550, VDD),
+                                 (1700, VDD), (1750, 0.0), (1900, 0.0), (1950, VDD)]
+
+
+def test_edge_times_up_to_the_count_asked():
+    time, en = wave(EN, 2000)
+    _, out = wave(EIGHT_EDGES, 2000)
+    figures = enable.measure(time, en, out, VDD, START, PS, LEVELS, edges=8)
+    assert figures["complete"] == 1 and figures["delay_third"] == pytest.approx(855 * PS, abs=1e-3 * PS)
+    wanted = [155, 470, 855, 1055, 1255, 1455, 1655, 1855]
+    assert figures["edge_times"] == [pytest.approx(t * PS, abs=1e-3 * PS) for t in wanted]
+
+
+def test_one_edge_short_of_the_count_is_incomplete():
+    time, en = wave(EN, 2000)
+    _, out = wave(EIGHT_EDGES[:-1], 2000)
+    assert enable.measure(time, en, out, VDD, START, PS, LEVELS, edges=7)["complete"] == 1
+    figures = enable.measure(time, en, out, VDD, START, PS, LEVELS, edges=8)
+    assert figures["complete"] == 0 and figures["edge_times"] == []
+
+
+def test_fewer_than_three_edges_asked_fails():
+    time, en = wave(EN)
+    _, out = wave(FALL_RISE_FALL)
+    with pytest.raises(EnableError, match="at least 3"):
+        enable.measure(time, en, out, VDD, START, PS, LEVELS, edges=2)
 
 
 def test_first_edges_alone_skip_the_transitions_and_their_step_rule():
@@ -178,6 +208,13 @@ def options(steps):
     return {"vdd": VDD, "start": START, "steps": steps, "shares": tuple(sorted(LEVELS.items()))}
 
 
+def test_reduce_enable_takes_the_edge_count_of_its_options():
+    time, en = wave(EN, 2000)
+    reader = PlotReader({"tran1": {"time": time, "v(en)": en, "v(out)": wave(EIGHT_EDGES, 2000)[1]}})
+    assert len(enable.reduce_enable(reader, options((PS,)))["points"][0]["edge_times"]) == 3
+    assert len(enable.reduce_enable(reader, options((PS,)) | {"edges": 8})["points"][0]["edge_times"]) == 8
+
+
 def test_reduce_enable_keeps_the_order_of_the_plots():
     reader = PlotReader({"tran1": plot(FALL_RISE_FALL), "tran2": plot(mirrored(FALL_RISE_FALL))})
     points = enable.reduce_enable(reader, options((PS, PS)))["points"]
@@ -215,7 +252,7 @@ LOADS = [0.0005, 0.001, 0.032, 0.1]
 
 
 def made_up_job(name, corner, header, points, netlist_text, doublings=None, vctrl=enable.VCTRL, step=enable.MAX_STEP_S,
-                window=enable.WINDOW_S, transitions=True):
+                window=enable.WINDOW_S, transitions=True, edges=enable.EDGES):
     return Job(name, "", "urchin_ring.vco.enable:reduce_enable", corner.temp, corner.vdd,
                (("points", tuple(points)), ("doublings", tuple(doublings or [0] * len(points)))))
 
@@ -300,11 +337,19 @@ def test_window_doubled_until_three_edges(run):
     assert run.doublings == 6 and run.transients == 9 and not run.failures
 
 
+def test_window_fails_after_four_doublings_naming_the_edges_asked(run):
+    run.edges = 8
+    engine = Engine(lambda load: (0.0, 0.0), needed=99)
+    assert enable.run_points(engine, run, [(0.01, 0.001)], "round0") == {}
+    assert run.failures == ["urchin_vco/tt_027C_1v80/EN/round0/slew0.01: OUT shows fewer than 8 edges at "
+                            "(0.01, 0.001) after 4 window doublings"]
+
+
 def test_window_fails_after_four_doublings(run):
     engine = Engine(lambda load: (0.0, 0.0), needed=99)
     assert enable.run_points(engine, run, [(0.01, 0.001)], "round0") == {}
     assert len(engine.calls) == 5
-    assert run.failures == ["urchin_vco/tt_027C_1v80/EN/round0/slew0.01: OUT shows fewer than three edges at "
+    assert run.failures == ["urchin_vco/tt_027C_1v80/EN/round0/slew0.01: OUT shows fewer than 3 edges at "
                             "(0.01, 0.001) after 4 window doublings"]
 
 
@@ -367,14 +412,15 @@ def test_run_points_passes_the_runs_setting_step_window_and_transitions(monkeypa
     seen = []
 
     def capture(name, corner, header, points, netlist_text, doublings=None, vctrl=enable.VCTRL, step=enable.MAX_STEP_S,
-                window=enable.WINDOW_S, transitions=True):
-        seen.append((vctrl, step, window, transitions))
+                window=enable.WINDOW_S, transitions=True, edges=enable.EDGES):
+        seen.append((vctrl, step, window, transitions, edges))
         return made_up_job(name, corner, header, points, netlist_text, doublings)
 
     monkeypatch.setattr(enable, "enable_job", capture)
-    first = enable.EnableRun(corners.NOMINAL, None, "", ((), ()), vctrl=1.6, step=3 * PS, window=7e-9, transitions=False)
+    first = enable.EnableRun(corners.NOMINAL, None, "", ((), ()), vctrl=1.6, step=3 * PS, window=7e-9, transitions=False,
+                             edges=8)
     enable.run_points(Engine(lambda load: (0.01, 0.02)), first, [(0.03, 0.02)], "first")
-    assert seen == [(1.6, 3 * PS, 7e-9, False)]
+    assert seen == [(1.6, 3 * PS, 7e-9, False, 8)]
 
 
 def test_a_midpoint_that_does_not_swing_fails_the_run(monkeypatch):

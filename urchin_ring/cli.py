@@ -109,10 +109,12 @@ def play_back(arguments):
         result = playback.check(simulator, corner)
     playback.write(result, corner.name)
     for setting in result["settings"]:
-        for entry in setting.get("entries", []):
-            if "share" in entry:
-                print(f"{setting['vctrl']:4.2f} V  {entry['figure']:12} Icarus {entry['played_s'] * 1e12:12.3f} ps  "
-                      f"ngspice {entry['run_s'] * 1e12:12.3f} ps  {entry['share']:+7.3%}  {'ok' if entry['ok'] else 'MISS'}")
+        for mode, found in setting["modes"].items():
+            for entry, tabled in zip(found.get("entries", [])[1:], found.get("table", [])):
+                ok = entry["ok"] and tabled["ok"]
+                print(f"{setting['vctrl']:4.2f} V  {mode:7}  {entry['figure']:8} Icarus {entry['played_s'] * 1e12:12.3f} ps  "
+                      f"table {tabled['error_fs']:+3d} fs  ngspice {entry['run_s'] * 1e12:12.3f} ps  {entry['share']:+7.3%}  "
+                      f"{'ok' if ok else 'MISS'}")
         if setting.get("left_out"):
             print(f"{setting['vctrl']:4.2f} V  left out, on the pending list")
     for failure in result["failures"]:

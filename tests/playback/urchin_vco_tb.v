@@ -1,5 +1,6 @@
-// playback of the urchin_vco model with its SDF, run by urchin_ring.vco.playback with these defines:
-// CORNER, VCTRL_MV, SDF (file), SETTLE (ps before EN rises) and LIMIT (ps after it)
+// playback of the urchin_vco model, run by urchin_ring.vco.playback with these defines:
+// CORNER, VCTRL_MV, EDGES (OUT edges to record), SETTLE (ps before EN rises), LIMIT (ps after it) and, with
+// -gspecify, SDF (file)
 `timescale 1ps/1fs
 
 module urchin_vco_tb;
@@ -13,8 +14,10 @@ module urchin_vco_tb;
     urchin_vco #(.CORNER(`CORNER), .VCTRL_MV(`VCTRL_MV)) u_vco (
         .VPWR(vpwr), .VGND(vgnd), .VCTRL(1'b0), .EN(en), .OUT(out));
 
+`ifdef SDF
     // annotated from this scope, so the SDF names the instance u_vco
     initial $sdf_annotate(`SDF);
+`endif
 
     initial begin
         edges = 0;
@@ -32,7 +35,7 @@ module urchin_vco_tb;
         if (en === 1'b1) begin
             edges = edges + 1;
             $display("EDGE %0d %b %0.3f", edges, out, $realtime - enabled);
-            if (edges == 3)
+            if (edges == `EDGES)
                 $finish;
         end
     end

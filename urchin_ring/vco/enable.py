@@ -13,8 +13,9 @@ START_S = 20e-12
 MAX_STEP_S = 1e-12
 MIN_STEPS_PER_EDGE = 10
 
-# first window after the EN ramp, doubled while OUT shows fewer than three edges
+# first window after the EN ramp, doubled while OUT shows fewer edges than its run asks
 WINDOW_S = 2.5e-9
+EDGES = 3
 MAX_DOUBLINGS = 4
 
 # OUT within this share of a rail before EN rises
@@ -72,7 +73,7 @@ def stop_time(ramp, doublings=0, window=WINDOW_S):
 
 
 def enable_job(name, corner, header, points, netlist_text, doublings=None, vctrl=VCTRL, step=MAX_STEP_S, window=WINDOW_S,
-               transitions=True):
+               transitions=True, edges=EDGES):
     """One circuit that runs every (slew, load) point of the list by alter, EN rising once in each."""
     doublings = doublings or [0] * len(points)
     rendered, steps = [], []
@@ -87,6 +88,8 @@ def enable_job(name, corner, header, points, netlist_text, doublings=None, vctrl
     options = (("vdd", corner.vdd), ("start", START_S), ("steps", tuple(steps)), ("shares", tuple(sorted(shares(header).items()))))
     if not transitions:
         options += (("transitions", False),)
+    if edges != EDGES:
+        options += (("edges", edges),)
     return Job(name, deck, "urchin_ring.vco.enable:reduce_enable", corner.temp, corner.vdd, options)
 
 
@@ -118,8 +121,10 @@ def distance(out, edge, vdd):
     return float(np.min(out)) / vdd if edge == "fall" else (vdd - float(np.max(out))) / vdd
 
 
-def measure(time, en, out, vdd, start, step, levels, transitions=True):
-    """First and second OUT edge after EN rises, and the time of the third, from one waveform."""
+def measure(time, en, out, vdd, start, step, levels, transitions=True, edges=EDGES):
+    """First and second OUT edge after EN rises, and the time of every OUT edge up to the count asked, from one waveform."""
+    if edges < EDGES:
+        raise EnableError(f"a run needs at least {EDGES} OUT edges, not {edges}")
     t_en = crossing_after(time, en, levels["in_rise"] * vdd, "rise", -math.inf)
     if t_en is None:
         raise EnableError("EN never crosses its delay threshold")
@@ -133,10 +138,11 @@ def measure(time, en, out, vdd, start, step, levels, transitions=True):
     second = other(first)
     level = {edge: levels[f"out_{edge}"] * vdd for edge in ("rise", "fall")}
     figures = {"first_edge": first, "rest_v": rest, "complete": 0, "swing_first": NOT_MEASURED, "swing_second": NOT_MEASURED}
-    figures |= {name: NOT_MEASURED for name in FIGURES + ("delay_third",)}
+    figures |= {name: NOT_MEASURED for name in FIGURES + ("delay_third",)} | {"edge_times": []}
 
     crossings = [crossing_after(time, out, level[first], first, t_en)]
-    for edge in (second, first):
+    for number in range(1, edges):
+        edge = second if number % 2 else first
         crossings.append(crossing_after(time, out, level[edge], edge, crossings[-1]) if crossings[-1] is not None else None)
     if crossings[-1] is None:
         return figures
@@ -145,8 +151,9 @@ def measure(time, en, out, vdd, start, step, levels, transitions=True):
     early = crossing_after(time, out, level[second], second, t_en)
     if early is not None and early < crossings[0]:
         raise EnableError(f"OUT crosses on a {second} at {early:.6g} s, before its first {first} edge")
-    c1, c2, c3 = crossings
+    c1, c2, c3 = crossings[:3]
     figures["delay_third"] = c3 - t_en
+    figures["edge_times"] = [crossing - t_en for crossing in crossings]
     for order, edge, begin, end in (("first", first, c1, c2), ("second", second, c2, c3)):
         span = (time >= begin) & (time <= end)
         figures[f"swing_{order}"] = distance(out[span], edge, vdd)
@@ -171,11 +178,12 @@ def reduce_enable(reader, options):
     points = []
     for plot, step in zip(plots, steps):
         time, en, out = (np.asarray(reader.get(name, plot), dtype=float) for name in ("time", "v(en)", "v(out)"))
-        points.append(measure(time, en, out, vdd, start, step, levels, options.get("transitions", True)))
+        points.append(measure(time, en, out, vdd, start, step, levels, options.get("transitions", True),
+                              int(options.get("edges", EDGES))))
     return {"points": points}
 
 
-reduce_enable.version = 2
+reduce_enable.version = 3
 
 
 @dataclasses.dataclass
@@ -188,6 +196,7 @@ class EnableRun:
     step: float = MAX_STEP_S
     window: float = WINDOW_S
     transitions: bool = True
+    edges: int = EDGES
     index_1: list = dataclasses.field(default_factory=list)
     index_2: list = dataclasses.field(default_factory=list)
     values: dict = dataclasses.field(default_factory=dict)
@@ -241,7 +250,7 @@ def run_points(engine, run, points, label):
             name = f"urchin_vco/{run.corner.name}/EN/{label}/slew{slew:g}"
             jobs.append((items, enable_job(name, run.corner, run.header, [point for point, _ in items], run.netlist_text,
                                            [doubling for _, doubling in items], run.vctrl, run.step, run.window,
-                                           run.transitions)))
+                                           run.transitions, run.edges)))
         again = {}
         for (items, job), result in zip(jobs, engine.run([job for _, job in jobs])):
             run.transients += len(items)
@@ -253,7 +262,7 @@ def run_points(engine, run, points, label):
                 if figures["complete"]:
                     found[point] = figures
                 elif doubling == MAX_DOUBLINGS:
-                    run.failures.append(f"{job.name}: OUT shows fewer than three edges at ({point[0]:g}, {point[1]:g}) "
+                    run.failures.append(f"{job.name}: OUT shows fewer than {run.edges} edges at ({point[0]:g}, {point[1]:g}) "
                                         f"after {MAX_DOUBLINGS} window doublings")
                 else:
                     run.doublings += 1

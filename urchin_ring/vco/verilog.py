@@ -1,4 +1,6 @@
 import json
+import math
+import re
 from pathlib import Path
 
 import jinja2
@@ -14,6 +16,7 @@ SETTINGS = sweep.CONTROL_SWEEP
 WINDOW_PERIODS = 3
 
 PENDING_ROW = "urchin:verilog:{vctrl}/{corner}"
+TABLE_NAMES = ("latency", "first_half", "second_half", "half")
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
@@ -42,15 +45,15 @@ def summary_path(corner):
     return paths.BUILD / "verilog" / corner / "verilog.json"
 
 
-def first_edges(engine, corner, header, text, periods, step_share=1.0):
-    """The first three OUT edges after EN rises at every setting, at the datasheet's EN ramp and load, each run at its
-    band's step times step_share."""
+def first_edges(engine, corner, header, text, periods, step_share=1.0, edges=enable.EDGES, window_periods=WINDOW_PERIODS):
+    """The first OUT edges after EN rises at every setting, at the datasheet's EN ramp and load, each run at its band's
+    step times step_share."""
     slew, load = enable.stated_point(header)
     found, failures = {}, []
     for vctrl in SETTINGS:
         period = periods[vctrl]
         run = enable.EnableRun(corner, header, text, ((), ()), vctrl=vctrl, step=step_share * sweep.band(period)[1],
-                               window=enable.WINDOW_S + WINDOW_PERIODS * period, transitions=False)
+                               window=enable.WINDOW_S + window_periods * period, transitions=False, edges=edges)
         figures = enable.run_points(engine, run, [(slew, load)], f"first/{vctrl:g}")
         if run.failures:
             failures += run.failures
@@ -97,6 +100,31 @@ def entry(corner, vctrl, figures, period, liberty=None):
 
 def ps(value):
     return f"{value:.3f}"
+
+
+TABLE_ENTRY = re.compile(r'(?:if|else if) \(CORNER == "([^"]*)" && VCTRL_MV == (-?\d+)\) begin : table_entry\s*'
+                         r'initial begin\s*' + r"".join(rf"{name} = ([^;\s]*);\s*" for name in TABLE_NAMES) + r"end\s*end")
+TABLE_HEADER = re.compile(r"begin : table_entry")
+
+
+def table(text):
+    """Entries of a rendered model by corner and mV, each in ps as printed."""
+    found = {}
+    matches = TABLE_ENTRY.findall(text)
+    if len(matches) != len(TABLE_HEADER.findall(text)) or not matches:
+        raise VerilogError(f"the model holds {len(TABLE_HEADER.findall(text))} table entries, of which {len(matches)} read")
+    for corner, millivolts, *values in matches:
+        key = (corner, int(millivolts))
+        if key in found:
+            raise VerilogError(f"the model holds {corner} at {millivolts} mV twice")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise VerilogError(f"the entry of {corner} at {millivolts} mV holds {values}") from None
+        if not all(math.isfinite(number) and number > 0 for number in numbers):
+            raise VerilogError(f"the entry of {corner} at {millivolts} mV holds {values}")
+        found[key] = dict(zip(TABLE_NAMES, numbers))
+    return found
 
 
 def environment():
