@@ -15,8 +15,8 @@ module urchin_vco #(
     // latency of the first OUT edge and the half periods after it, in ps: the first two as measured from EN
     // rising, then the settled one
     real latency, first_half, second_half, half;
-    reg level, running;
-    integer edges;
+    reg level;
+    integer generation;
 
     generate
         if (CORNER == "tt_027C_1v80" && VCTRL_MV == 400) begin : table_entry
@@ -130,45 +130,47 @@ module urchin_vco #(
 
     initial begin
         level = 1'b1;
-        running = 1'b0;
-        edges = 0;
+        generation = 0;
     end
 
-    // EN low holds OUT at rest and stops the ring
+    // EN low holds OUT at rest and ends the running edges
     always @(negedge EN) begin
-        disable first_edge;
-        disable next_edge;
-        running = 1'b0;
-        edges = 0;
+        generation = generation + 1;
         level <= 1'b1;
+    end
+
+    always @(posedge EN) begin
+        generation = generation + 1;
+        fork
+            edges(generation);
+        join_none
     end
 
     // the first edge follows EN by the table's latency, and the path delay below is never later; after an EN low
     // pulse too short for OUT to return to rest, the latency counts from its return, because a pending path delay
     // would swallow the toggle
-    always begin : first_edge
-        @(posedge EN);
-        wait (OUT !== 1'b0);
-        #(latency);
-        if (EN === 1'b1) begin
-            running = 1'b1;
-            level = ~level;
-        end
-    end
+    task automatic edges(input integer started);
+        integer count;
+        begin
+            wait (OUT !== 1'b0);
+            #(latency);
+            count = 0;
+            while (started == generation && EN === 1'b1) begin
+                level = ~level;
 
-    // each later edge is timed from the previous OUT edge
-    always @(OUT) begin : next_edge
-        if (running && EN === 1'b1) begin
-            edges = edges + 1;
-            if (edges == 1)
-                #(first_half);
-            else if (edges == 2)
-                #(second_half);
-            else
-                #(half);
-            level = ~level;
+                // each later edge is timed from OUT's own edge, which a path delay can hold back; a level wait,
+                // unlike @(OUT), cannot miss an OUT update that falls in this time step
+                wait (OUT === level);
+                count = count + 1;
+                if (count == 1)
+                    #(first_half);
+                else if (count == 2)
+                    #(second_half);
+                else
+                    #(half);
+            end
         end
-    end
+    endtask
 
     assign OUT = level;
 
