@@ -6,19 +6,29 @@ import pytest
 from urchin_ring.simulation import corners
 from urchin_ring.vco import playback, verilog
 
-LOG = """REST 1
-EDGE 1 0 300.000
-EDGE 2 1 520.000
-EDGE 3 0 730.000
-tests/playback/urchin_vco_tb.v:36: $finish called at 2730000 (1fs)
-"""
+TIMES_PS = (300.0, 520.0, 730.0, 945.0, 1160.0, 1375.0, 1590.0, 1805.0)
+HALVES_PS = (300.0, 220.0, 210.0, 215.0, 215.0, 215.0, 215.0, 215.0)
+FINISH = "/home/chip/urchin-ring/tests/playback/urchin_vco_tb.v:39: $finish called at 3805000 (1fs)\n"
 
-RUN = {"first_edge": "fall", "latency": 400e-12, "first_half": 250e-12, "second_half": 180e-12}
+
+def log(rest=1, times=TIMES_PS, tail=FINISH):
+    edges = [f"EDGE {number} {(rest + number) % 2} {time:.3f}\n" for number, time in enumerate(times, 1)]
+    return f"REST {rest}\n" + "".join(edges) + tail
+
+
+LOG = log()
+
+RUN = {"first_edge": "fall"} | dict(zip(playback.FIGURES, (400e-12, 250e-12, 180e-12, 300e-12, 120e-12, 350e-12, 90e-12,
+                                                           500e-12)))
 
 
 def edited(old, new):
     assert old in LOG
     return LOG.replace(old, new)
+
+
+def in_seconds(values_ps):
+    return {name: pytest.approx(value * 1e-12, abs=1e-18) for name, value in zip(playback.FIGURES, values_ps)}
 
 
 def failed(entries):
@@ -41,43 +51,81 @@ def rendered(folder, first_edge="fall", vctrl_mv=900, edit=("", "")):
     return model, sdf
 
 
+def checked(folder, monkeypatch, entries=verilog.SETTINGS, logs=None):
+    """check() on a model whose table holds the 900 mV row at each of entries, with an SDF at every setting, a made-up
+    run of nine edges and a play that gives LOG unless logs holds another text or an error for its (mV, mode)."""
+    seen, asked = {}, []
+    model = folder / "urchin_vco.v"
+    model.write_text(verilog.render_model([row(verilog.millivolts(vctrl), "fall", 300.0, 520.0, 730.0) for vctrl in entries],
+                                          "test"))
+    sdf_path = verilog.sdf_path
+
+    # the longer SDF delay, 520 ps, is the rise at some settings and the fall at the others
+    for index, vctrl in enumerate(verilog.SETTINGS):
+        first_edge = ("fall", "rise")[index % 2]
+        sdf_path(corners.NOMINAL.name, vctrl, folder).write_text(
+            verilog.render_sdf(row(verilog.millivolts(vctrl), first_edge, 300.0, 520.0, 730.0), corners.NOMINAL, "test"))
+
+    def first_edges(engine, corner, header, text, periods, step_share, edges, window_periods):
+        asked.append((step_share, edges, window_periods))
+        run = {"first_edge": "fall", "edge_times": [time * 1e-12 for time in TIMES_PS + (2020.0,)]}
+        return {vctrl: dict(run) for vctrl in verilog.SETTINGS}, []
+
+    def play(model, sdf, corner, vctrl_mv, settle_ps, limit_ps, folder, mode="specify"):
+        seen[vctrl_mv, mode] = (settle_ps, limit_ps)
+        found = (logs or {}).get((vctrl_mv, mode), LOG)
+        if isinstance(found, Exception):
+            raise found
+        return 0, found
+
+    monkeypatch.setattr(verilog, "model_path", lambda folder=None: model)
+    monkeypatch.setattr(verilog, "sdf_path", lambda corner, vctrl, where=None: sdf_path(corner, vctrl, folder))
+    monkeypatch.setattr(verilog, "first_edges", first_edges)
+    monkeypatch.setattr(playback, "play", play)
+    return playback.check(None, corners.NOMINAL, folder / "playback", listed=""), seen, asked
+
+
+def setting(report, vctrl):
+    return next(item for item in report["settings"] if item["vctrl"] == vctrl)
+
+
 # parse
 
-@pytest.mark.parametrize("text, first_edge", [
-    (LOG, "fall"),
-    ("REST 0\nEDGE 1 1 300.000\nEDGE 2 0 520.000\nEDGE 3 1 730.000\n", "rise"),
-])
-def test_log_gives_latency_and_half_periods(text, first_edge):
-    assert playback.parse(0, text) == {"first_edge": first_edge, "latency": pytest.approx(300e-12, abs=1e-18),
-                                       "first_half": pytest.approx(220e-12, abs=1e-18),
-                                       "second_half": pytest.approx(210e-12, abs=1e-18)}
+@pytest.mark.parametrize("rest, first_edge", [(1, "fall"), (0, "rise")])
+def test_log_gives_latency_and_half_periods(rest, first_edge):
+    assert playback.parse(0, log(rest)) == {"first_edge": first_edge} | in_seconds(HALVES_PS)
 
 
 @pytest.mark.parametrize("text", [
     "",
     edited("REST 1\n", ""),
     edited("REST 1\n", "REST 1\nREST 1\n"),
-    edited("EDGE 3 0 730.000\n", ""),
-    edited("EDGE 3 0 730.000\n", "LIMIT 2 edges\n"),
-    edited("EDGE 3 0 730.000\n", "EDGE 3 0 730.000\nEDGE 4 1 940.000\n"),
-    edited("EDGE 2 1 520.000\nEDGE 3 0 730.000\n", "EDGE 3 0 730.000\nEDGE 2 1 520.000\n"),
-    edited("EDGE 2 1 520.000", "EDGE 2 1 52O.000"),
-    edited("EDGE 2 1 520.000", "EDGE 2 1"),
+    edited("EDGE 8 1 1805.000\n", ""),
+    log(times=TIMES_PS[:2], tail="LIMIT 2 edges\n" + FINISH),
+    log(times=TIMES_PS + (2020.0,)),
+    edited("EDGE 4 1 945.000\nEDGE 5 0 1160.000\n", "EDGE 5 0 1160.000\nEDGE 4 1 945.000\n"),
+    edited("EDGE 5 0 1160.000", "EDGE 5 0 116O.000"),
+    edited("EDGE 5 0 1160.000", "EDGE 5 0"),
     edited("REST 1\n", "REST 1\nVCD info: dumpfile urchin_vco.vcd opened for output.\n"),
-    edited("REST 1\n", "REST 1\nERROR: tests/playback/urchin_vco_tb.v:16: $sdf_annotate could not open the file\n"),
-    edited("EDGE 1 0", "EDGE 1 1").replace("EDGE 2 1", "EDGE 2 0").replace("EDGE 3 0", "EDGE 3 1"),
-    edited("EDGE 2 1", "EDGE 2 0"),
-    edited("EDGE 3 0", "EDGE 3 1"),
-    edited("EDGE 2 1 520.000", "EDGE 2 1 300.000"),
-    edited("EDGE 3 0 730.000", "EDGE 3 0 500.000"),
+    edited("REST 1\n", "REST 1\nERROR: tests/playback/urchin_vco_tb.v:19: $sdf_annotate could not open the file\n"),
+    log(0).replace("REST 0", "REST 1"),
+    edited("EDGE 5 0", "EDGE 5 1"),
+    edited("EDGE 8 1", "EDGE 8 0"),
+    edited("EDGE 5 0 1160.000", "EDGE 5 0 945.000"),
+    edited("EDGE 5 0 1160.000", "EDGE 5 0 900.000"),
     edited("EDGE 1 0 300.000", "EDGE 1 0 0.000"),
     edited("EDGE 1 0 300.000", "EDGE 1 0 -10.000"),
-], ids=["empty", "no rest", "two rests", "two edges", "limit", "four edges", "out of order", "garbled time", "no time",
-        "unexpected line", "error line", "first edge at rest", "second edge repeats", "third edge repeats", "equal times",
+], ids=["empty", "no rest", "two rests", "seven edges", "limit", "nine edges", "out of order", "garbled time", "no time",
+        "unexpected line", "error line", "first edge at rest", "middle edge repeats", "last edge repeats", "equal times",
         "time falls back", "zero latency", "negative latency"])
 def test_missing_or_garbled_log_fails(text):
     with pytest.raises(playback.PlaybackError):
         playback.parse(0, text)
+
+
+def test_limit_line_names_the_edges_seen():
+    with pytest.raises(playback.PlaybackError, match="2 edges before the run's limit, not 8"):
+        playback.parse(0, log(times=TIMES_PS[:2], tail="LIMIT 2 edges\n" + FINISH))
 
 
 def test_nonzero_exit_fails():
@@ -92,6 +140,12 @@ def test_nonzero_exit_fails():
 def test_sdf_warning_or_error_fails(line):
     with pytest.raises(playback.PlaybackError, match="Icarus printed"):
         playback.parse(0, line + "\n" + LOG)
+
+
+@pytest.mark.parametrize("checkout", ["/home/chip/terrors/urchin-ring", "/home/chip/ring designs/urchin-ring"])
+def test_finish_line_of_any_checkout_passes(checkout):
+    text = LOG.replace("/home/chip/urchin-ring", checkout)
+    assert playback.parse(0, text) == {"first_edge": "fall"} | in_seconds(HALVES_PS)
 
 
 # compare
@@ -122,17 +176,59 @@ def test_first_edge_of_other_direction_fails(played, run):
     assert failed(playback.compare(RUN | {"first_edge": played}, RUN | {"first_edge": run})) == {"first edge"}
 
 
+# against the model's table
+
+@pytest.mark.parametrize("figure", playback.FIGURES)
+@pytest.mark.parametrize("off_fs, ok", [(0, True), (1, True), (-1, True), (1.4, True), (-1.4, True), (1.6, False),
+                                        (-1.6, False), (2, False), (-2, False)])
+def test_table_limit_is_1_fs(figure, off_fs, ok):
+    played = RUN | {figure: RUN[figure] + off_fs * 1e-15}
+    assert failed(playback.against_table(played, RUN)) == (set() if ok else {figure})
+
+
+@pytest.mark.parametrize("off_fs", [2, -2])
+def test_table_miss_is_signed(off_fs):
+    played = RUN | {"half_4": RUN["half_4"] + off_fs * 1e-15}
+    assert [entry["error_fs"] for entry in playback.against_table(played, RUN)] == [0, 0, 0, 0, off_fs, 0, 0, 0]
+
+
+def test_table_entry_gives_two_measured_halves_then_the_settled_one():
+    entry = {"latency": 300.0, "first_half": 220.0, "second_half": 210.0, "half": 215.0}
+    assert playback.tabled(entry) == in_seconds(HALVES_PS)
+
+
+def test_run_figures_are_the_first_eight_edges_of_a_first_edge_run():
+    run = {"first_edge": "fall", "edge_times": [time * 1e-12 for time in TIMES_PS + (2020.0,)]}
+    assert playback.measured(run) == {"first_edge": "fall"} | in_seconds(HALVES_PS)
+
+
+def test_run_of_seven_edges_fails():
+    with pytest.raises(playback.PlaybackError, match="7 OUT edges"):
+        playback.measured({"first_edge": "fall", "edge_times": [time * 1e-12 for time in TIMES_PS[:7]]})
+
+
 # Icarus
 
+# each edge at the table's latency, then its two measured half periods, then 215 ps each:
+#   800 mV: 400, 400 + 250 = 650, 650 + 230 = 880, 1095, 1310, 1525, 1740, 1955
+#   900 mV: 300, 300 + 220 = 520, 520 + 210 = 730, 945, 1160, 1375, 1590, 1805
+# with specify the setting's SDF floors the first two edges at its delays, which these rows make the table's
+@pytest.mark.parametrize("mode", playback.MODES)
 @pytest.mark.parametrize("first_edge", ["fall", "rise"])
-@pytest.mark.parametrize("vctrl_mv, latency, first_half, second_half", [(800, 400e-12, 250e-12, 230e-12),
-                                                                        (900, 300e-12, 220e-12, 210e-12)])
-def test_playback_gives_the_rows_figures(tmp_path, first_edge, vctrl_mv, latency, first_half, second_half):
+@pytest.mark.parametrize("vctrl_mv, figures_ps", [(800, (400.0, 250.0, 230.0, 215.0, 215.0, 215.0, 215.0, 215.0)),
+                                                  (900, HALVES_PS)])
+def test_playback_gives_the_rows_figures(tmp_path, mode, first_edge, vctrl_mv, figures_ps):
     model, sdf = rendered(tmp_path, first_edge, vctrl_mv)
-    played = playback.parse(*playback.play(model, sdf, corners.NOMINAL.name, vctrl_mv, 2000.0, 5000.0, tmp_path))
-    assert played == {"first_edge": first_edge, "latency": pytest.approx(latency, abs=1e-18),
-                      "first_half": pytest.approx(first_half, abs=1e-18),
-                      "second_half": pytest.approx(second_half, abs=1e-18)}
+    played = playback.parse(*playback.play(model, sdf, corners.NOMINAL.name, vctrl_mv, 2000.0, 5000.0, tmp_path, mode))
+    assert played == {"first_edge": first_edge} | in_seconds(figures_ps)
+
+
+# an SDF fall of 350 ps holds the first edge from 300 to 350 ps, and the later edges follow it: 350, 570, 780
+@pytest.mark.parametrize("mode, figures_ps", [("specify", (350.0, 220.0, 210.0)), ("plain", (300.0, 220.0, 210.0))])
+def test_sdf_moves_the_edges_only_with_specify(tmp_path, mode, figures_ps):
+    model, sdf = rendered(tmp_path, edit=("(300.000))", "(350.000))"))
+    played = playback.parse(*playback.play(model, sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path, mode))
+    assert [played[name] for name in playback.FIGURES[:3]] == list(in_seconds(figures_ps).values())
 
 
 def test_other_instance_name_fails_playback(tmp_path):
@@ -147,57 +243,61 @@ def test_sdf_warning_fails_playback(tmp_path):
         playback.parse(*playback.play(model, sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path))
 
 
-def test_missing_model_fails(tmp_path):
+def test_unknown_mode_fails(tmp_path):
+    model, sdf = rendered(tmp_path)
+    with pytest.raises(playback.PlaybackError, match="no playback mode"):
+        playback.play(model, sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path, "timed")
+
+
+@pytest.mark.parametrize("mode", playback.MODES)
+def test_missing_model_fails(tmp_path, mode):
     _, sdf = rendered(tmp_path)
     with pytest.raises(playback.PlaybackError, match="iverilog failed"):
-        playback.play(tmp_path / "nomodel.v", sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path)
+        playback.play(tmp_path / "nomodel.v", sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path, mode)
 
 
-def test_missing_icarus_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("mode", playback.MODES)
+def test_missing_icarus_fails(tmp_path, monkeypatch, mode):
     model, sdf = rendered(tmp_path)
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(playback.PlaybackError, match="not installed"):
-        playback.play(model, sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path)
+        playback.play(model, sdf, corners.NOMINAL.name, 900, 2000.0, 5000.0, tmp_path, mode)
 
 
-def test_reference_runs_take_half_the_step_of_the_model_runs(monkeypatch):
-    seen = []
+# check
 
-    class Stop(Exception):
-        pass
-
-    def first_edges(engine, corner, header, text, periods, step_share=1.0):
-        seen.append(step_share)
-        raise Stop
-
-    monkeypatch.setattr(playback.verilog, "first_edges", first_edges)
-    with pytest.raises(Stop):
-        playback.check(None, corners.NOMINAL, listed="")
-    assert seen == [0.5]
+def test_reference_runs_take_half_the_step_eight_edges_and_five_periods(tmp_path, monkeypatch):
+    _, _, asked = checked(tmp_path, monkeypatch)
+    assert asked == [(0.5, 8, 5)]
 
 
-def test_run_figures_are_the_edges_of_a_first_edge_run():
-    run = {"first_edge": "fall", "delay_first": 300e-12, "delay_second": 520e-12, "delay_third": 730e-12}
-    assert playback.measured(run) == {"first_edge": "fall", "latency": 300e-12, "first_half": pytest.approx(220e-12),
-                                      "second_half": pytest.approx(210e-12)}
-
-
-def test_settle_and_limit_follow_the_sdf_and_the_run(monkeypatch):
-    run = {"first_edge": "fall", "delay_first": 300e-12, "delay_second": 520e-12, "delay_third": 730e-12}
-    seen = {}
-
-    def first_edges(engine, corner, header, text, periods, step_share=1.0):
-        return {vctrl: dict(run) for vctrl in verilog.SETTINGS}, []
-
-    def play(model, sdf, corner, vctrl_mv, settle_ps, limit_ps, folder):
-        seen[vctrl_mv] = (settle_ps, limit_ps, verilog.sdf_path(corner, vctrl_mv / 1000))
-        return 0, "REST 1\nEDGE 1 0 300.0\nEDGE 2 1 520.0\nEDGE 3 0 730.0\n"
-
-    monkeypatch.setattr(playback.verilog, "first_edges", first_edges)
-    monkeypatch.setattr(playback, "play", play)
-    report = playback.check(None, corners.NOMINAL, listed="")
+def test_both_modes_are_played_at_every_setting(tmp_path, monkeypatch):
+    report, seen, _ = checked(tmp_path, monkeypatch)
     assert report["ok"], report["failures"]
-    for vctrl_mv, (settle, limit, sdf) in seen.items():
-        delays = playback.sdf_read.sdf_delays(sdf.read_text())
-        assert settle == pytest.approx(2 * max(delays.values())) and limit == pytest.approx(3 * 730.0)
-    assert len(seen) == len(verilog.SETTINGS)
+    assert set(seen) == {(verilog.millivolts(vctrl), mode) for vctrl in verilog.SETTINGS for mode in playback.MODES}
+    assert all(set(item["modes"]) == set(playback.MODES) for item in report["settings"])
+
+
+# settle is twice the longer SDF delay, 2 * 520; the limit is three times the run's eighth edge, 3 * 1805
+def test_settle_and_limit_follow_the_sdf_and_the_runs_eighth_edge(tmp_path, monkeypatch):
+    _, seen, _ = checked(tmp_path, monkeypatch)
+    assert list(seen.values()) == [(pytest.approx(1040.0), pytest.approx(5415.0))] * 2 * len(verilog.SETTINGS)
+
+
+def test_failed_plain_run_names_the_setting_and_mode(tmp_path, monkeypatch):
+    report, _, _ = checked(tmp_path, monkeypatch, logs={(900, "plain"): playback.PlaybackError("iverilog failed")})
+    assert report["failures"] == ["0.9 V, plain: iverilog failed"]
+    assert setting(report, 0.9)["modes"]["plain"] == {"error": "iverilog failed"}
+    assert failed(setting(report, 0.9)["modes"]["specify"]["entries"]) == set()
+
+
+def test_table_miss_names_the_setting_mode_and_figure(tmp_path, monkeypatch):
+    report, _, _ = checked(tmp_path, monkeypatch, logs={(900, "specify"): edited("1805.000", "1805.002")})
+    assert report["failures"] == ["0.9 V, specify: half_7 misses the model's table by +2 fs"]
+
+
+def test_model_without_the_settings_entry_fails_that_setting(tmp_path, monkeypatch):
+    entries = [vctrl for vctrl in verilog.SETTINGS if vctrl != 0.9]
+    report, seen, _ = checked(tmp_path, monkeypatch, entries)
+    assert report["failures"] == ["0.9 V: the model has no table entry for tt_027C_1v80 at 900 mV"]
+    assert setting(report, 0.9)["modes"] == {} and (900, "specify") not in seen and (800, "plain") in seen

@@ -7,7 +7,7 @@ import pytest
 from urchin_ring import pending
 from urchin_ring.cells import grid
 from urchin_ring.liberty import scan
-from urchin_ring.simulation import corners
+from urchin_ring.simulation import corners, netlist
 from urchin_ring.vco import datasheet, enable, fit, macro, macro_check, playback, sdf_read, sweep, verilog
 
 CORNER = corners.NOMINAL
@@ -35,28 +35,39 @@ TABLE = [SLOW, NOMINAL, FAST]
 
 # Icarus
 
-def bench(vctrl_mv, schedule, stop, sdf=None, corner=CORNER.name, parameters=True):
+# with module path delays (and an SDF where given), and as a plain functional simulation with neither
+MODES = ("specify", "plain")
+
+
+def bench(vctrl_mv, schedule, stop, sdf=None, corner=CORNER.name, parameters=True, tied=None):
     steps, now = [], 0.0
     for time, level in schedule:
         steps.append(f"        #({time - now:.3f}) en = 1'b{level};")
         now = time
     chosen = f'#(.CORNER("{corner}"), .VCTRL_MV({vctrl_mv})) ' if parameters else ""
+    enable_net = "en" if tied is None else f"1'b{tied}"
     annotate = f'    initial $sdf_annotate("{sdf}");\n' if sdf else ""
     return (f"`timescale 1ps/1fs\n\nmodule tb;\n    reg en;\n    wire out;\n\n"
-            f"    urchin_vco {chosen}u_vco (.VPWR(), .VGND(), .VCTRL(1'b0), .EN(en), .OUT(out));\n\n{annotate}"
+            f"    urchin_vco {chosen}u_vco (.VPWR(), .VGND(), .VCTRL(1'b0), .EN({enable_net}), .OUT(out));\n\n{annotate}"
             f'    always @(out) $display("OUT %b %0.3f", out, $realtime);\n\n'
             f"    initial begin\n        en = 1'b0;\n" + "\n".join(steps) + f"\n        #({stop - now:.3f}) $finish;\n    end\nendmodule\n")
 
 
-def icarus(folder, rows, vctrl_mv, schedule, stop, sdf_row=None, corner=CORNER.name, parameters=True):
+def icarus(folder, rows, vctrl_mv, schedule, stop, sdf_row=None, corner=CORNER.name, parameters=True, mode="specify",
+           tied=None):
     """Compile the rendered model with a testbench that drives EN by schedule, and give the exit status and output."""
+    if mode not in MODES:
+        raise ValueError(f"no Icarus mode {mode!r}")
+    if sdf_row is not None and mode != "specify":
+        raise ValueError("Icarus annotates an SDF only with -gspecify")
     (folder / "urchin_vco.v").write_text(verilog.render_model(rows, "test"))
     sdf = None
     if sdf_row is not None:
         sdf = folder / "urchin_vco.sdf"
         sdf.write_text(verilog.render_sdf(sdf_row, CORNER, "test"))
-    (folder / "tb.v").write_text(bench(vctrl_mv, schedule, stop, sdf, corner, parameters))
-    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "urchin_vco.v", "tb.v"], cwd=folder,
+    (folder / "tb.v").write_text(bench(vctrl_mv, schedule, stop, sdf, corner, parameters, tied))
+    timed = ["-gspecify"] if mode == "specify" else []
+    built = subprocess.run(["iverilog", "-g2012", *timed, "-o", "tb.vvp", "urchin_vco.v", "tb.v"], cwd=folder,
                            capture_output=True, text=True, timeout=120)
     if built.returncode != 0:
         return built.returncode, built.stdout + built.stderr
@@ -86,9 +97,9 @@ def level_at(found, time):
     return before[-1] if before else "x"
 
 
-def ring(rows, vctrl_mv, folder, sdf_row=None, count=6, parameters=True):
+def ring(rows, vctrl_mv, folder, sdf_row=None, count=8, parameters=True, mode="specify"):
     stop = SETTLE_PS + 4000 + 1000 * count
-    found = changes(*icarus(folder, rows, vctrl_mv, [(SETTLE_PS, 1)], stop, sdf_row, parameters=parameters))
+    found = changes(*icarus(folder, rows, vctrl_mv, [(SETTLE_PS, 1)], stop, sdf_row, parameters=parameters, mode=mode))
     assert level_at(found, SETTLE_PS) == "1", found
     return after(found, SETTLE_PS)[:count]
 
@@ -104,113 +115,171 @@ def near(found, wanted):
 
 
 # each edge falls at the later of the table's time and EN plus that edge's path delay. Without an SDF the path
-# carries the Liberty setting's delays (rise 1290 ps, fall 700 ps); with one, the setting's own.
+# carries the Liberty setting's delays (rise 1290 ps, fall 700 ps); with one, the setting's own. Without -gspecify
+# there is no path, and every setting keeps its own table times.
 #   NOMINAL: 700, 700 + 590 = 1290, 1290 + 560 = 1850, then 550 each
 #   SLOW:    900, 900 + 750 = 1650, 1650 + 720 = 2370, then 700 each
-#   FAST, own SDF: 600, 600 + 500 = 1100, 1100 + 480 = 1580, then 470 each
+#   FAST, own SDF or plain: 600, 600 + 500 = 1100, 1100 + 480 = 1580, then 470 each
 #   FAST, no SDF:  max(600, 700) = 700, max(700 + 500, 1290) = 1290, 1290 + 480 = 1770, then 470 each
 HAND = {
-    "nominal": (NOMINAL, [700, 1290, 1850, 2400, 2950, 3500]),
-    "slow": (SLOW, [900, 1650, 2370, 3070, 3770, 4470]),
-    "fast": (FAST, [600, 1100, 1580, 2050, 2520, 2990]),
-    "fast floored": (FAST, [700, 1290, 1770, 2240, 2710, 3180]),
+    "nominal": (NOMINAL, [700, 1290, 1850, 2400, 2950, 3500, 4050, 4600]),
+    "slow": (SLOW, [900, 1650, 2370, 3070, 3770, 4470, 5170, 5870]),
+    "fast": (FAST, [600, 1100, 1580, 2050, 2520, 2990, 3460, 3930]),
+    "fast floored": (FAST, [700, 1290, 1770, 2240, 2710, 3180, 3650, 4120]),
 }
+
+# (hand times, mode, SDF of the setting's own)
+HAND_CASES = [("nominal", "specify", False), ("nominal", "specify", True), ("nominal", "plain", False),
+              ("slow", "specify", False), ("slow", "specify", True), ("slow", "plain", False),
+              ("fast", "specify", True), ("fast", "plain", False), ("fast floored", "specify", False)]
+
+
+def settled(name, count):
+    """The hand times of one setting carried on at the settled half period to count edges."""
+    setting, times = HAND[name]
+    return times[:3] + [times[2] + number * setting["half_ps"] for number in range(1, count - 2)]
 
 
 # the model in Icarus
 
-@pytest.mark.parametrize("name, sdf", [("nominal", False), ("nominal", True), ("slow", False), ("slow", True),
-                                       ("fast", True), ("fast floored", False)])
-def test_out_edges_fall_at_the_hand_calculation(tmp_path, name, sdf):
+@pytest.mark.parametrize("name, mode, sdf", HAND_CASES)
+def test_out_edges_fall_at_the_hand_calculation(tmp_path, name, mode, sdf):
     setting, times = HAND[name]
-    found = ring(TABLE, setting["vctrl_mv"], tmp_path, setting if sdf else None)
-    print(f"{name}, {'SDF' if sdf else 'no SDF'}: {found}")
+    found = ring(TABLE, setting["vctrl_mv"], tmp_path, setting if sdf else None, mode=mode)
+    print(f"{name}, {mode}, {'SDF' if sdf else 'no SDF'}: {found}")
     assert near(found, alternating(times)), (found, times)
 
 
-def test_latency_longer_than_half_a_period_plays_back_through_the_project_testbench(tmp_path):
+@pytest.mark.parametrize("name, mode, sdf", HAND_CASES)
+def test_ring_keeps_running_at_the_settled_half_period(tmp_path, name, mode, sdf):
+    setting, _ = HAND[name]
+    found = ring(TABLE, setting["vctrl_mv"], tmp_path, setting if sdf else None, count=24, mode=mode)
+    assert near(found, alternating(settled(name, 24))), found
+
+
+@pytest.mark.parametrize("mode, leaves_x", [("specify", 1290.0), ("plain", 0.0)])
+def test_out_rests_high_once_it_leaves_x(tmp_path, mode, leaves_x):
+    # with specify OUT leaves X through the rise path delay (1290 ps) from time zero; without, at once
+    found = changes(*icarus(tmp_path, TABLE, 900, [], 3000.0, mode=mode))
+    assert found == [("1", leaves_x)]
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_latency_longer_than_half_a_period_plays_back_through_the_project_testbench(tmp_path, mode):
     model, sdf = tmp_path / "urchin_vco.v", tmp_path / "urchin_vco.sdf"
     model.write_text(verilog.render_model(TABLE, "test"))
     sdf.write_text(verilog.render_sdf(NOMINAL, CORNER, "test"))
-    played = playback.parse(*playback.play(model, sdf, CORNER.name, 900, SETTLE_PS, 6000.0, tmp_path))
+    played = playback.parse(*playback.play(model, sdf, CORNER.name, 900, SETTLE_PS, 6000.0, tmp_path, mode))
+    halves = [590, 560] + [550] * (playback.EDGES - 3)
     assert played["first_edge"] == "fall"
     assert played["latency"] == pytest.approx(700 * PS, abs=1e-3 * PS)
-    assert played["first_half"] == pytest.approx(590 * PS, abs=1e-3 * PS)
-    assert played["second_half"] == pytest.approx(560 * PS, abs=1e-3 * PS)
+    for number, half in enumerate(halves, 1):
+        assert played[f"half_{number}"] == pytest.approx(half * PS, abs=1e-3 * PS), number
 
 
 def test_sdf_of_another_setting_moves_the_edges(tmp_path):
     assert not near(ring(TABLE, 1000, tmp_path, FAST), ring(TABLE, 1000, tmp_path))
 
 
-def test_settings_of_one_table_take_their_own_entries_without_an_sdf(tmp_path):
-    slow, nominal = ring(TABLE, 800, tmp_path), ring(TABLE, 900, tmp_path)
+@pytest.mark.parametrize("mode", MODES)
+def test_settings_of_one_table_take_their_own_entries_without_an_sdf(tmp_path, mode):
+    slow, nominal = ring(TABLE, 800, tmp_path, mode=mode), ring(TABLE, 900, tmp_path, mode=mode)
     assert near(slow, alternating(HAND["slow"][1])) and near(nominal, alternating(HAND["nominal"][1]))
 
 
-def test_default_parameters_are_the_liberty_setting(tmp_path):
-    assert near(ring(TABLE, 0, tmp_path, parameters=False), alternating(HAND["nominal"][1]))
+@pytest.mark.parametrize("mode", MODES)
+def test_default_parameters_are_the_liberty_setting(tmp_path, mode):
+    assert near(ring(TABLE, 0, tmp_path, parameters=False, mode=mode), alternating(HAND["nominal"][1]))
 
 
-def test_first_rise_rests_low(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_first_rise_rests_low(tmp_path, mode):
+    # the rise path delay is now the latency (700 ps) and the fall one the second edge (1290 ps), so neither floors
     rising = row(900, 700.0, 1290.0, 1850.0, 550.0, first_edge="rise", from_liberty=True)
-    found = changes(*icarus(tmp_path, [rising], 900, [(SETTLE_PS, 1)], SETTLE_PS + 5000, rising))
+    sdf_row = rising if mode == "specify" else None
+    found = changes(*icarus(tmp_path, [rising], 900, [(SETTLE_PS, 1)], SETTLE_PS + 6000, sdf_row, mode=mode))
     assert level_at(found, SETTLE_PS) == "0"
-    assert near(after(found, SETTLE_PS)[:3], alternating([700, 1290, 1850], rest="0"))
+    assert near(after(found, SETTLE_PS)[:8], alternating(HAND["nominal"][1], rest="0")), found
 
 
+@pytest.mark.parametrize("mode", MODES)
 @pytest.mark.parametrize("vctrl_mv, corner", [(950, CORNER.name), (900, "tt_085C_2v00"), (900, "nokit")])
-def test_setting_without_an_entry_stops_elaboration(tmp_path, vctrl_mv, corner):
-    returncode, text = icarus(tmp_path, TABLE, vctrl_mv, [(SETTLE_PS, 1)], SETTLE_PS + 5000, corner=corner)
+def test_setting_without_an_entry_stops_elaboration(tmp_path, vctrl_mv, corner, mode):
+    returncode, text = icarus(tmp_path, TABLE, vctrl_mv, [(SETTLE_PS, 1)], SETTLE_PS + 5000, corner=corner, mode=mode)
     assert returncode != 0 and "no table entry for this CORNER and VCTRL_MV" in text and "no_entry" in text, text
+
+
+def test_plain_mode_takes_no_sdf(tmp_path):
+    with pytest.raises(ValueError, match="only with -gspecify"):
+        icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1)], SETTLE_PS + 5000, NOMINAL, mode="plain")
 
 
 # EN
 
-@pytest.mark.parametrize("low_at", [1000.0, 2000.0], ids=["out away from rest", "out at rest, edge pending"])
-def test_en_low_holds_out_at_rest(tmp_path, low_at):
-    # at 1000 ps OUT is low after its first edge; at 2000 ps it is low after its third, with the fourth due at 2400 ps
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("level", ["0", "x"])
+@pytest.mark.parametrize("low_at, before", [(1000.0, [700]), (2000.0, [700, 1290, 1850])],
+                         ids=["out away from rest", "out at rest, edge pending"])
+def test_en_low_holds_out_at_rest(tmp_path, low_at, before, level, mode):
+    # at 1000 ps OUT is low after its first edge; at 2000 ps it is low after its third, with the fourth due at 2400 ps.
+    # OUT returns high the rise path delay after EN falls, 1000 + 1290 = 2290 or 2000 + 1290 = 3290, or at once
+    # without specify. EN going from 1 to X is a negedge too.
+    back = low_at + (1290 if mode == "specify" else 0)
     stop = SETTLE_PS + low_at + 10000
-    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (SETTLE_PS + low_at, 0)], stop))
-    held = after(found, SETTLE_PS + low_at)
-    assert level_at(found, SETTLE_PS + low_at) == "0"
-    assert [level for level, _ in held] == ["1"] and held[0][1] <= 1290 + 1e-3, held
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (SETTLE_PS + low_at, level)], stop, mode=mode))
+    assert near(after(found, SETTLE_PS), alternating(before + [back])), found
 
 
-def test_en_low_at_rest_shows_no_edge(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_en_low_at_rest_shows_no_edge(tmp_path, mode):
     # OUT is back high after its second edge at 1290 ps, and its third is due at 1850 ps
     low_at = SETTLE_PS + 1500
-    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (low_at, 0)], low_at + 10000))
-    assert level_at(found, low_at) == "1" and after(found, low_at) == []
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (low_at, 0)], low_at + 10000, mode=mode))
+    assert near(after(found, SETTLE_PS), alternating([700, 1290])), found
 
 
-def test_en_rising_again_restarts_with_the_same_timing(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_en_rising_again_restarts_with_the_same_timing(tmp_path, mode):
     low_at, again = SETTLE_PS + 2000, SETTLE_PS + 6000
-    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (low_at, 0), (again, 1)], again + 5000))
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (low_at, 0), (again, 1)], again + 6000, mode=mode))
     assert level_at(found, again) == "1"
-    assert near(after(found, again)[:6], alternating(HAND["nominal"][1]))
+    assert near(after(found, again)[:8], alternating(HAND["nominal"][1])), found
 
 
-def test_en_pulse_before_the_first_edge_leaves_no_edge(tmp_path):
-    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (SETTLE_PS + 300, 0)], SETTLE_PS + 10000))
+@pytest.mark.parametrize("mode", MODES)
+def test_en_pulse_before_the_first_edge_leaves_no_edge(tmp_path, mode):
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (SETTLE_PS + 300, 0)], SETTLE_PS + 10000, mode=mode))
     assert after(found, SETTLE_PS) == []
 
 
+@pytest.mark.parametrize("mode", MODES)
 @pytest.mark.parametrize("name", ["nominal", "slow"])
-def test_en_toggled_before_the_first_edge_restarts_from_the_last_rise(tmp_path, name):
+def test_en_toggled_before_the_first_edge_restarts_from_the_last_rise(tmp_path, name, mode):
     # without an SDF the slow setting's latency (900 ps) outlasts its path delay (700 ps), so an early toggle shows
+    # with specify too
     setting, times = HAND[name]
     again = SETTLE_PS + 400
-    found = changes(*icarus(tmp_path, TABLE, setting["vctrl_mv"], [(SETTLE_PS, 1), (SETTLE_PS + 300, 0), (again, 1)], again + 6000))
+    schedule = [(SETTLE_PS, 1), (SETTLE_PS + 300, 0), (again, 1)]
+    found = changes(*icarus(tmp_path, TABLE, setting["vctrl_mv"], schedule, again + 7000, mode=mode))
     assert after(found, SETTLE_PS, again) == []
-    assert near(after(found, again)[:6], alternating(times)), found
+    assert near(after(found, again)[:8], alternating(times)), found
 
 
-def test_short_en_low_while_out_is_away_from_rest_keeps_the_ring_running(tmp_path):
-    # EN low for 100 ps after the first edge, so OUT has not yet returned high
+# EN low for 100 ps after the first edge, from 900 to 1000 ps. With specify OUT returns high the rise path delay
+# after EN falls, 900 + 1290 - 1000 = 1190 ps after EN rises again, and the latency counts from there:
+# 1190 + 700 = 1890, 1890 + 590 = 2480, 2480 + 560 = 3040, then 550 each. Without specify OUT is back high as EN
+# falls, and the ring restarts at the hand times.
+SHORT_LOW = {"specify": [1190, 1890, 2480, 3040, 3590, 4140, 4690, 5240], "plain": HAND["nominal"][1]}
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_short_en_low_while_out_is_away_from_rest_keeps_the_ring_running(tmp_path, mode):
     again = SETTLE_PS + 1000
-    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, 1), (SETTLE_PS + 900, 0), (again, 1)], again + 6000))
-    assert len(after(found, again)) >= 6, found
+    schedule = [(SETTLE_PS, 1), (SETTLE_PS + 900, 0), (again, 1)]
+    found = changes(*icarus(tmp_path, TABLE, 900, schedule, again + 7000, mode=mode))
+    returned = [] if mode == "specify" else [900]
+    assert near(after(found, SETTLE_PS, again), alternating([700] + returned)), found
+    assert near(after(found, again)[:8], alternating(SHORT_LOW[mode], rest="0" if mode == "specify" else "1")), found
 
 
 def test_en_rising_before_out_leaves_x_starts_the_ring(tmp_path):
@@ -219,6 +288,56 @@ def test_en_rising_before_out_leaves_x_starts_the_ring(tmp_path):
     leaving_x, *edges = after(found, 1200.0)
     assert leaving_x == ("1", 90.0), found
     assert near(edges[:3], alternating([700, 1290, 1850])), found
+
+
+def test_en_rising_at_1200_ps_without_specify_starts_the_ring_at_the_table_times(tmp_path):
+    found = changes(*icarus(tmp_path, TABLE, 900, [(1200.0, 1)], 10000.0, mode="plain"))
+    assert found[0] == ("1", 0.0)
+    assert near(after(found, 1200.0)[:8], alternating(HAND["nominal"][1])), found
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("level", ["x", "z"])
+def test_en_at_x_or_z_shows_no_edge(tmp_path, level, mode):
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, level)], SETTLE_PS + 6000, mode=mode))
+    assert after(found, SETTLE_PS) == [] and level_at(found, SETTLE_PS) == "1"
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_en_through_x_starts_the_ring_once_from_its_rise_to_1(tmp_path, mode):
+    # 0 to X and X to 1 are both positive edges
+    again = SETTLE_PS + 300
+    found = changes(*icarus(tmp_path, TABLE, 900, [(SETTLE_PS, "x"), (again, 1)], again + 7000, mode=mode))
+    assert after(found, SETTLE_PS, again) == []
+    assert near(after(found, again)[:8], alternating(HAND["nominal"][1])), found
+
+
+# FAST without an SDF, EN low from 650 to 660 ps. With specify the fall of 600 ps is still held back to 700 ps when EN
+# falls, so OUT shows no edge; from the rise at 660 ps: max(660 + 600, 660 + 700) = 1360, max(1360 + 500, 660 + 1290)
+# = 1950, 1950 + 480 = 2430, then 470 each. Without specify OUT falls at 600 and is back at rest at 650; then
+# 660 + 600 = 1260, 1260 + 500 = 1760, 1760 + 480 = 2240, then 470 each.
+SWALLOWED = {"specify": ([], [1360, 1950, 2430, 2900, 3370, 3840]),
+             "plain": ([600, 650], [1260, 1760, 2240, 2710, 3180, 3650])}
+
+
+@pytest.mark.parametrize("mode", [pytest.param("specify", marks=pytest.mark.xfail(
+    strict=True, reason="the EN fall at 650 ps leaves a rest event in Icarus's path delay, which raises OUT at "
+                        "650 + 1290 = 1940 ps, 10 ps before its time")), "plain"])
+def test_en_low_pulse_over_a_held_back_edge_restarts_from_the_last_rise(tmp_path, mode):
+    again = SETTLE_PS + 660
+    schedule = [(SETTLE_PS, 1), (SETTLE_PS + 650, 0), (again, 1)]
+    found = changes(*icarus(tmp_path, TABLE, 1000, schedule, again + 6000, mode=mode))
+    before, times = SWALLOWED[mode]
+    assert near(after(found, SETTLE_PS, again), alternating(before)), found
+    assert near(after(found, SETTLE_PS)[len(before):len(before) + 6], alternating(times)), found
+
+
+@pytest.mark.xfail(strict=True, reason="EN held high from time zero never shows the model a positive edge, so the ring "
+                                       "never starts")
+@pytest.mark.parametrize("mode", MODES)
+def test_en_tied_high_starts_the_ring_from_time_zero(tmp_path, mode):
+    found = changes(*icarus(tmp_path, TABLE, 900, [], 6000.0, mode=mode, tied=1))
+    assert near(after(found, 0.0)[:8], alternating(HAND["nominal"][1])), found
 
 
 # rendering
@@ -255,6 +374,56 @@ def test_sdf_holds_the_setting_path_delays():
 @pytest.mark.parametrize("first_edge, rise, fall", [("fall", 1290.0, 700.0), ("rise", 700.0, 1290.0)])
 def test_path_delays_by_edge(first_edge, rise, fall):
     assert verilog.path_delays(row(900, 700.0, 1290.0, 1850.0, 550.0, first_edge)) == (rise, fall)
+
+
+# the table read back
+
+def test_table_reads_back_every_row():
+    found = verilog.table(verilog.render_model(TABLE, "test"))
+    names = ("latency", "first_half", "second_half", "half")
+    assert found == {(CORNER.name, setting["vctrl_mv"]): {name: setting[f"{name}_ps"] for name in names} for setting in TABLE}
+    assert found[CORNER.name, 800] == {"latency": 900.0, "first_half": 750.0, "second_half": 720.0, "half": 700.0}
+
+
+def test_committed_model_holds_every_setting_of_the_nominal_corner():
+    found = verilog.table(verilog.model_path().read_text())
+    assert sorted(found) == [(CORNER.name, millivolts) for millivolts in range(400, 1700, 100)]
+
+
+def fast_entry_replaced(old, new):
+    text = verilog.render_model(TABLE, "test")
+    start = text.index("VCTRL_MV == 1000)")
+    assert old in text[start:]
+    return text[:start] + text[start:].replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new", [("latency = 600.000;", "latency = 6oo.000;"), ("half = 470.000;", "half = ;")],
+                         ids=["letters", "empty"])
+def test_table_with_a_garbled_value_fails(old, new):
+    with pytest.raises(verilog.VerilogError, match=f"entry of {CORNER.name} at 1000 mV holds"):
+        verilog.table(fast_entry_replaced(old, new))
+
+
+@pytest.mark.parametrize("value", ["0.000", "-470.000", "inf", "nan"])
+def test_table_with_a_value_not_finite_and_positive_fails(value):
+    with pytest.raises(verilog.VerilogError, match=f"entry of {CORNER.name} at 1000 mV holds"):
+        verilog.table(fast_entry_replaced("half = 470.000;", f"half = {value};"))
+
+
+def test_table_with_a_line_missing_from_one_entry_fails():
+    with pytest.raises(verilog.VerilogError, match="holds 3 table entries, of which 2 read"):
+        verilog.table(fast_entry_replaced("second_half = 480.000;\n", ""))
+
+
+def test_table_with_an_entry_twice_fails():
+    with pytest.raises(verilog.VerilogError, match=f"holds {CORNER.name} at 900 mV twice"):
+        verilog.table(fast_entry_replaced("VCTRL_MV == 1000)", "VCTRL_MV == 900)"))
+
+
+@pytest.mark.parametrize("text", ["", "module urchin_vco;\nendmodule\n"], ids=["empty", "no generate"])
+def test_table_of_a_text_without_an_entry_fails(text):
+    with pytest.raises(verilog.VerilogError, match="holds 0 table entries"):
+        verilog.table(text)
 
 
 # names
@@ -408,7 +577,9 @@ def test_model_of_another_corner_fails(tmp_path, monkeypatch):
 
 # first-edge runs
 
-def test_first_edges_run_every_setting_at_the_stated_point(header, monkeypatch):
+@pytest.mark.parametrize("options, edges, window_periods", [({}, 3, 3), ({"edges": 8, "window_periods": 5}, 8, 5)],
+                         ids=["default", "eight edges"])
+def test_first_edges_run_every_setting_at_the_stated_point(header, monkeypatch, options, edges, window_periods):
     periods = {vctrl: (1 + number) * 1e-9 for number, vctrl in enumerate(verilog.SETTINGS)}
     runs = []
 
@@ -420,14 +591,23 @@ def test_first_edges_run_every_setting_at_the_stated_point(header, monkeypatch):
         return {points[0]: {"delay_first": run.vctrl}}
 
     monkeypatch.setattr(enable, "run_points", run_points)
-    found, failures = verilog.first_edges(None, CORNER, header, "netlist", periods, 0.5)
+    found, failures = verilog.first_edges(None, CORNER, header, "netlist", periods, 0.5, **options)
     assert failures == ["no run at 1.2 V"] and sorted(found) == [vctrl for vctrl in verilog.SETTINGS if vctrl != 1.2]
     assert found[0.9] == {"delay_first": 0.9, "step_s": pytest.approx(sweep.band(6e-9)[1] / 2), "window_doublings": 0}
     for run, points, label in runs:
         period = periods[run.vctrl]
         assert points == [enable.stated_point(header)] and label == f"first/{run.vctrl:g}"
-        assert run.window == pytest.approx(2.5e-9 + 3 * period) and not run.transitions
+        assert run.window == pytest.approx(2.5e-9 + window_periods * period) and not run.transitions
+        assert run.edges == edges
         assert run.step == pytest.approx(sweep.band(period)[1] / 2) and run.netlist_text == "netlist"
+
+
+@pytest.mark.parametrize("edges, option", [(8, [("edges", 8)]), (3, [])])
+def test_enable_job_names_the_edges_only_when_not_three(header, edges, option):
+    job = enable.enable_job("first/0.9", CORNER, header, [enable.stated_point(header)], netlist.flat(), vctrl=0.9, step=1e-12,
+                            window=5e-9, transitions=False, edges=edges)
+    assert [item for item in job.options if item[0] == "edges"] == option
+    assert ("transitions", False) in job.options
 
 
 def test_committed_specify_and_sdf_at_0v9_are_the_liberty_entries(header):

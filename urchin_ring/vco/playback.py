@@ -39,7 +39,7 @@ MODES = ("specify", "plain")
 REST = re.compile(r"^REST ([01])$")
 EDGE = re.compile(r"^EDGE (\d+) ([01]) (\S+)$")
 LIMIT = re.compile(r"^LIMIT (\d+) edges$")
-FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+FINISH = re.compile(r"^.+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
 class PlaybackError(Exception):
@@ -53,6 +53,10 @@ def parse(returncode, text):
     rest, edges = None, []
     for line in (line.strip() for line in text.splitlines()):
         if not line:
+            continue
+
+        # the $finish line names the testbench by its path, which may hold any word
+        if FINISH.match(line):
             continue
         if re.match(r"^SDF (WARNING|ERROR)", line, re.I) or "error" in line.lower():
             raise PlaybackError(f"Icarus printed: {line}")
@@ -69,8 +73,6 @@ def parse(returncode, text):
             continue
         if LIMIT.match(line):
             raise PlaybackError(f"OUT showed {LIMIT.match(line)[1]} edges before the run's limit, not {EDGES}")
-        if FINISH.match(line):
-            continue
         raise PlaybackError(f"unexpected line from Icarus: {line!r}")
     if rest is None:
         raise PlaybackError("the log holds no resting level")
