@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Findings T1 to T4 and U1 to U7 come from two later reviews, of the mapping and timed paths and of the corners, and V1 to V5 from a review of the output limits, the package split, the corner sign-off and the CI budget. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
+The plan of urchin-ring was checked against concrete failing cases before any design work, and it was corrected for each one. Findings R1 to R10 come from the first review of the architecture. Their figures are those of that review's trial runs and were not run again here, except the bias currents in R8, which come from the decks of S3. Cases S1 to S5 come from a second reading of the plan against the statement of work (issue 6), and were checked here with short ngspice runs where a circuit could show them. Findings T1 to T4 and U1 to U7 come from two later reviews, of the mapping and timed paths and of the corners, V1 to V5 from a review of the output limits, the package split, the corner sign-off and the CI budget, and X1 from a review of the Verilog model. Every part named "not built yet" stands on the pending list under the key given, and its rule is in :doc:`planned`.
 
 Findings of the architecture review
 -----------------------------------
@@ -19,7 +19,7 @@ Findings of the architecture review
      - The first OUT edge comes later than half a period after EN (1782 ps against 1733 ps on a trial ring at 0.9 V). An EN to OUT path delay over a toggle every half period makes Icarus merge the first two edges or shift every later edge by the latency.
      - high
      - Only the first edge carries the EN to OUT path delay. Every later half period is timed from the previous OUT edge. Playback compares the first three edges at 1.6 V and at a setting where the latency exceeds half a period.
-     - The model times every edge after the first from the previous OUT edge (:doc:`verilog`). ``urchin playback`` compares the first three edges with ngspice within 5% or 2 ps in CI at all 13 settings, 0.4 V to 1.6 V, and the latency exceeds half a period at every one of them. ``tests/test_verilog.py`` plays a made-up table with a latency longer than half a period against hand times, and ``tests/test_second_verilog.py`` compares one latency with a hand-written ``ngspice -b`` deck.
+     - The model times every edge after the first from the previous OUT edge (:doc:`verilog`). ``urchin playback`` compares the first eight edges with ngspice within 5% or 2 ps in CI at all 13 settings, 0.4 V to 1.6 V, with and without specify timing, and the latency exceeds half a period at every one of them. ``tests/test_verilog.py`` plays a made-up table with a latency longer than half a period against hand times, and ``tests/test_second_verilog.py`` compares one latency with a hand-written ``ngspice -b`` deck.
    * - R2
      - One merged non_unate table for mux2_1 S to X carries the slower side state for both edges, and a path through the select comes out 28% slow in OpenSTA.
      - high
@@ -231,3 +231,20 @@ These cases were worked after the plain cell Liberty landed, by parsing the comm
      - An output's max_capacitance is the largest load at which every transition table of the output stays within its max_transition at every slew, or the grid's largest load, whichever is smaller. A table over the limit at its smallest load leaves its cell out, and the cell is listed.
      - ``tests/test_output_limits.py``: the crossing just inside and just past the limit, rise and fall each setting it, a table under the limit keeping the largest load exactly, one over it at its smallest load, the crossing off the grid in both axes and in the last interval on tables whose corners all differ. ``tests/test_cell_liberty.py``: every pin's limits and both variables of every template read back from the written file. ``tests/test_library.py``: a cell over the limit is left out and needs its pending row. The limits written by the run named in ``reports/cells_plain_tt_025C_1v80.md`` are listed there.
 
+Review of the Verilog model
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Without ``-gspecify``, OUT stopped after two edges: ``always @(OUT)`` missed its own edge.
+     - high
+     - Each EN rise forks one edge task, ended by a generation counter, that waits on OUT's level.
+     - ``urchin playback``, plain mode.

@@ -42,7 +42,7 @@ The Verilog model and its SDF are written and checked by
 .venv/bin/urchin sdf-read --corner tt_027C_1v80
 ```
 
-The first runs the first three OUT edges after EN rises at every VCTRL setting of the sweep and rewrites `models/urchin_vco.v` and `models/urchin_vco__tt_027C_1v80__VCTRL.sdf`. The second plays the committed model and each SDF back in Icarus against fresh ngspice runs within 5% or 2 ps, and the third has OpenSTA read every SDF with the macro Liberty and fails unless both arcs are annotated (`doc/verilog.rst`).
+The first runs the first three OUT edges after EN rises at every VCTRL setting of the sweep and rewrites `models/urchin_vco.v` and `models/urchin_vco__tt_027C_1v80__VCTRL.sdf`. The second plays the first eight OUT edges of the committed model back in Icarus, with `-gspecify` and each SDF and again as a plain functional simulation, against fresh ngspice runs within 5% or 2 ps and against the model's own table, and the third has OpenSTA read every SDF with the macro Liberty and fails unless both arcs are annotated (`doc/verilog.rst`).
 
 The enable-and-select design is mapped and proved by
 
