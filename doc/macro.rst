@@ -22,7 +22,7 @@ The header comes from the kit's Liberty of the nearest corner of the same proces
      - capacitance, rise and fall capacitance
    * - OUT
      - output
-     - max_capacitance, max_transition and two timing groups related to EN
+     - max_capacitance (VCTRL 0.9 V), max_transition and two timing groups related to EN
 
 Every signal pin names VPWR and VGND as its related power and ground pins. OUT has no function, because the oscillator has no logic function. The cell is ``dont_use`` and ``dont_touch``, so synthesis never maps logic onto it. Its area, 21.2997 um2, is a lower bound, because no layout exists: the kit areas of nand2_1 and inv_2 (3.7536 um2 each) plus W times L of every sky130_fd_pr device. The file states this basis in a comment.
 
@@ -73,7 +73,7 @@ The grid starts from the kit's sky130_fd_sc_hd__inv_4 axes at the kit corner. It
      - cell_fall at 1.075371 ns and 0.0005 pF, -0.84% (-5.90 ps)
      - 1.1181 ns
 
-At tt_027C_1v80 the kit loads 0.0005 pF to 0.0541202 pF swung, 0.174565 pF left the rising edge 14.0% of VPWR short of its rail, and the halvings ended at 0.1564141 pF (9.96% short) below 0.1622444 pF (11.2% short). Neither transition table reaches 1.5 ns on the grid, so the limit load is OUT's max_capacitance. The limit holds at VCTRL 0.9 V only, because the half period shrinks as VCTRL rises.
+At tt_027C_1v80 the kit loads 0.0005 pF to 0.0541202 pF swung, 0.174565 pF left the rising edge 14.0% of VPWR short of its rail, and the halvings ended at 0.1564141 pF (9.96% short) below 0.1622444 pF (11.2% short). Neither transition table reaches 1.5 ns on the grid, so the limit load is OUT's max_capacitance. That limit is characterised at VCTRL 0.9 V. Above 0.9 V the half period is shorter, so the load that OUT can swing to its rails is smaller, and it is not characterised. The datasheet's control sweep was run at 20 fF on OUT (``reports/datasheet_tt_027C_1v80.md``).
 
 Pin capacitance
 ---------------
