@@ -13,9 +13,10 @@ ven en 0 pwl(0 0 100p 0 150p 1.8)
 xdut vpwr 0 vctrl en out urchin_vco
 cload out 0 20f
 
-.tran 0.5p 2n 0 0.5p
+.tran 0.5p 3n 0 0.5p
 
 * OUT rests high while EN is low, so the first OUT edge after EN rises is a fall and the second a rise
 .meas tran first_edge trig v(en) val=0.9 rise=1 targ v(out) val=0.9 fall=1
 .meas tran second_edge trig v(en) val=0.9 rise=1 targ v(out) val=0.9 rise=1
+.meas tran eighth_edge trig v(en) val=0.9 rise=1 targ v(out) val=0.9 rise=4
 .end
