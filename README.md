@@ -111,4 +111,4 @@ The peer runs frequency and supply current at VCTRL 0.5 V, 0.9 V and 1.5 V throu
 | `signoff` spec rows | `signoff`'s own batch ngspice runs of the benches in `benches/` |
 | frequency moves of the planted fault in `doc/method.rst` | the engine's runs of the clean and the patched netlist in `tests/test_faults.py` |
 | Peer simulation in `reports/datasheet_*.md` | InSpice's `NgSpiceShared` binding, one circuit per process, beside the engine's run of the same point |
-| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice of `tests/cases/second/vco_enable_point.sp` and `vco_vctrl_ac.sp` (`tests/test_second_macro.py`, the macro's EN to OUT delays and transitions at one grid point, its period and VCTRL's AC capacitance), batch ngspice of `tests/cases/second/vco_first_edges.sp` (`tests/test_second_verilog.py`, the first two OUT edges after EN at VCTRL 1.6 V), the engine (`tests/test_second_macro.py`, VCTRL charge over swing against the AC analysis, EN charge over swing against a constant-current drive), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
+| second simulations in the tests | batch ngspice of the hand-written deck `tests/cases/second/vco_0v9.sp` (`tests/test_second.py`, frequency, bias current and power at 0.9 V), batch ngspice of the hand-written decks in `tests/test_second_cells.py` (inv_2 cell_fall and rise_transition at one grid point, and its input capacitance by a quasi-static AC sweep), batch ngspice of `tests/cases/second/vco_enable_point.sp` and `vco_vctrl_ac.sp` (`tests/test_second_macro.py`, the macro's EN to OUT delays and transitions at one grid point, its period and VCTRL's AC capacitance), batch ngspice of `tests/cases/second/vco_first_edges.sp` (`tests/test_second_verilog.py`, the first, second and eighth OUT edges after EN at VCTRL 1.6 V), the engine (`tests/test_second_macro.py`, VCTRL charge over swing against the AC analysis, EN charge over swing against a constant-current drive), batch ngspice (`tests/test_vco.py`, supply current), the engine (`tests/test_engine.py`, whole tt section against continuous includes, and `tests/test_datasheet.py`, the committed model's Kvco at 0.9 V against the slope between direct runs at 0.875 V and 0.925 V) |
