@@ -97,7 +97,7 @@ The six runs of the swing limit (the kit loads at the smallest transition and fi
 
 ## Verilog model and SDF
 
-`urchin verilog` runs 13 first-edge circuits, one a setting, at the band steps of the sweep, and `urchin playback` runs 13 more at half those steps before it compiles and plays 13 Icarus runs. `urchin sdf-read` runs OpenSTA once for each of the 13 SDF files. In the CI run below they took 30 s, 43 s and 5 s.
+`urchin verilog` runs 13 first-edge circuits, one a setting, at the band steps of the sweep. `urchin playback` runs 13 more at half those steps, each to eight OUT edges in a window of five settled periods, and then compiles and plays 26 Icarus runs, one with `-gspecify` and the setting's SDF and one plain at each setting. `urchin sdf-read` runs OpenSTA once for each of the 13 SDF files. In the CI run at 0d8769d they took 14 s, 30 s and 3 s. The planted fault `verilog_edge_race` rebuilds the model in `signoff`'s copy and plays it back there, and the first-edge runs of both come from the cache that CI's own steps filled, so the fault costs the Icarus runs and the command's start. The four fault copies of `signoff/vco.toml` took 56.5 s together in that run.
 
 ## Mapping and cell peer
 
@@ -130,3 +130,24 @@ A fresh clone of commit 452177c with an empty HOME, `bash .ci/run` with CI=true 
 All three configurations ended SIGNOFF PASS, the committed Liberty, model and SDF files equal the ones that CI built, and every fault was caught. The plain cells took 548 s against 959 s in the run at dd27a96, before the step proof and the least hold, and the extracted cells, which needed finer steps for nand2_1 (50 steps an edge), inv_2 and inv_8 (25), took 932 s. The test suite grew by 175 tests and 90 s, most of it Magic extractions and the report's tests. The same steps, grids and proof results came out of this run as out of the runs in the section above, and the core-seconds of the plain cells were lower (1003.4 against 1241.6), because nothing else ran on its two cores. The landing runs of the project reported 1667 s for commit 39048d8, against 2812 s for the same commit under `taskset -c 0,1` on the development machine, so these figures are an upper bound on the landing run's time. About 5 minutes are left of 60 on the development machine.
 
 A fresh clone of commit 70ef5ba, which adds the mapping and the cell peer, passed the same way in 3559 s: `make test` 590 s (1574 tests, 515 s in pytest), `make datasheet` 744 s, the plain cells 726 s, `urchin extract` 6 s, the extracted cells 838 s, `urchin cells-peer` 61 s, `urchin map` 4 s, the macro corners 133 s and 145 s, their checks 35 s and 32 s, `urchin verilog` 29 s, playback 38 s, `urchin sdf-read` 5 s, `urchin netlist` 4 s, `signoff run` 13 s, 58 s and 95 s, and `urchin pending` 3 s. The datasheet and the plain cells ran 102 s and 178 s longer than at 452177c with the same work and the same results, so the same run varies by about 10% on this machine, and less than a minute of 60 is left here. The timed paths and the corners need a cheaper step first: the charge limit of the step proof holds nand2_1, inv_2 and inv_8 to 25 or 50 steps an edge, and the extracted cells alone take 838 s to 932 s.
+
+A fresh clone of commit 0d8769d, which adds the playback of eight edges with and without specify timing, the repaired model and its planted fault, passed the same way in 1773 s, with all three configurations SIGNOFF PASS and all four faults of `signoff/vco.toml` caught. Steps that this change does not touch took about half their time at 452177c (the datasheet 313 s against 642 s, the extracted cells 506 s against 932 s), so the two totals do not measure the change; its own steps are `urchin playback` and the fault copy above.
+
+| Step | Time on 2 cores |
+|---|---|
+| `make test` (1797 passed, 3 listed misses, 211 s in pytest) | 238 s |
+| `make datasheet` | 313 s |
+| `urchin cells --netlist plain` | 329 s |
+| `urchin extract` | 3 s |
+| `urchin cells --netlist extracted` | 506 s |
+| `urchin cells-peer`, both netlists | 37 s |
+| `urchin map` | 3 s |
+| `urchin macro`, tt_027C_1v80 and tt_025C_1v80 | 68 s and 71 s |
+| `urchin macro-check`, both corners | 18 s and 17 s |
+| `urchin verilog` | 14 s |
+| `urchin playback` | 30 s |
+| `urchin sdf-read` | 3 s |
+| `urchin netlist` | 2 s |
+| `signoff run`, cells_extracted, cells_plain and vco | 8 s, 32 s and 78 s |
+| `urchin pending` | 2 s |
+| total | 1773 s |
